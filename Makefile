@@ -1,0 +1,26 @@
+CONFIG := signoff/noomix.toml
+
+.PHONY: all sim test check signoff pending clean
+all: rtl
+
+-include mk/logic.mk
+
+sim: rtl
+	signoff sim $(CONFIG) conversion --corner tt
+
+test:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+check: rtl test
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+noomix rf input reflection, lo on
+vcc vcc 0 {vdd}
+vdd vdd 0 {vdd_core}
+
+* three tones at -30 dbm each, 5 mhz grid
+vrf rfs 0 sin(0 0.02 5.725e9)
+vrf2 rf2 rfs sin(0 0.02 5.8e9)
+vrf3 rf3 rf2 sin(0 0.02 5.875e9)
+rrf rf3 rf 50
+vlo los 0 sin(0 {2*sqrt(0.1*10**(-4/10))} 5.79e9)
+rlo los lo 50
+
+vtm1 tm1s 0 pulse(0 0 0 1n 1n 1u 2u)
+rtm1 tm1s tm1 1k
+vtm0 tm0s 0 pulse(0 0 0 1n 1n 1u 2u)
+rtm0 tm0s tm0 1k
+
+xdut vcc vdd 0 rf lo ifp ifn tm1 tm0 dcmon noomix
+
+rif1 ifp 0 2k
+cif1 ifp 0 1p
+rif2 ifn 0 2k
+cif2 ifn 0 1p
+rmon dcmon 0 1meg
+cmon dcmon 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rf) v(rf3)
+tran 5p 300n 0 5p
+let vport = v(rf)
+let vsrc = v(rf3)
+wrdata s11.txt vport vsrc
+.endc
+.end

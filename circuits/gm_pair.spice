@@ -1,0 +1,17 @@
+* gm_pair
+.subckt gm_pair inp inn outp outn ep en tail dp dn mon vb_gm vb_ptat gnd
+xq1 outp inp ep gnd npn13G2 Nx=4 ; 3 ma per side, 0.75 ma per emitter
+xq2 outn inn en gnd npn13G2 Nx=4
+xcbe1 inp ep cap_cmim w=20u l=20u ; 0.6 pf lowers the effective ft
+xcbe2 inn en cap_cmim w=20u l=20u
+xrb1 inp vb_gm gnd rppd w=2u l=4.6u ; 600 ohm, below 700 ohm for breakdown
+xrb2 inn vb_gm gnd rppd w=2u l=4.6u
+
+* tail sink, 6 ma ptat
+xqt tail vb_ptat mon gnd npn13G2 Nx=8
+xre mon gnd gnd rppd w=20u l=1.7u ; 25 ohm, 150 mv at 6 ma
+
+* collector level shift
+xd1 dp dp outp gnd npn13G2 Nx=4 ; one vbe keeps the pair at 1.3 v vce
+xd2 dn dn outn gnd npn13G2 Nx=4
+.ends gm_pair

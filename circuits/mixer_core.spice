@@ -1,0 +1,27 @@
+* mixer_core
+.subckt mixer_core rfp rfn lop lon ifp ifn ep en tail dp dn e1 e2 s1 s2 mon vcc gnd vb_gm vb_ptat vb_quad vb_ztc vg_sink
+xgm rfp rfn cp cn ep en tail dp dn mon vb_gm vb_ptat gnd gm_pair
+
+* coupling into the quad
+xcc1 cp e1 cap_cmim w=36u l=36u ; 2 pf, 14 ohm at 5.8 ghz
+xcc2 cn e2 cap_cmim w=36u l=36u
+
+* lo coupling and quad base bias
+xcq1 lop bp cap_cmim w=18u l=18u ; 0.5 pf into the quad bases
+xcq2 lon bn cap_cmim w=18u l=18u
+xrq1 bp vb_quad gnd rppd w=2u l=4.6u ; 630 ohm, below 700 ohm for breakdown
+xrq2 bn vb_quad gnd rppd w=2u l=4.6u
+xquad bp bn e1 e2 op on s1 s2 vb_ztc gnd quad
+
+xload op on ifp ifn vcc gnd vg_sink if_load
+
+* wire loads
+xw1 cp gnd cparasitic c=20f
+xw2 cn gnd cparasitic c=20f
+xw3 e1 gnd cparasitic c=15f
+xw4 e2 gnd cparasitic c=15f
+xw5 bp gnd cparasitic c=15f
+xw6 bn gnd cparasitic c=15f
+xw7 op gnd cparasitic c=20f
+xw8 on gnd cparasitic c=20f
+.ends mixer_core

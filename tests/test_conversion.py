@@ -1,0 +1,139 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from noomix import conversion
+from noomix.spectrum import MeasureError
+from records import uneven_time, write_record
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def mixer_record(path, gain_db, rf_dbm, stop=200e-9):
+    time = uneven_time(stop, 2e-12)
+    incident = math.sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))
+    output = incident * 10 ** (gain_db / 20)
+
+    # neighbours of the wanted bins catch an off-by-one or a mixed-up tone
+    vsrc = 2 * incident * np.cos(2 * np.pi * conversion.RF_HZ * time + 0.3)
+    vsrc += 0.5 * incident * np.cos(2 * np.pi * (conversion.RF_HZ + 10e6) * time)
+    vif = output * np.sin(2 * np.pi * conversion.IF_HZ * time + 1.1)
+    vif += 2 * output * np.cos(2 * np.pi * 10e6 * time) + 1.5 * output * np.cos(2 * np.pi * 30e6 * time)
+    vif += 0.7 + 0.5 * output * np.cos(2 * np.pi * conversion.LO_HZ * time)
+    write_record(path, {"time": time, "vif": vif, "vsrc": vsrc})
+
+
+def test_gain_and_compression(tmp_path):
+    mixer_record(tmp_path / "conv_small.txt", 16.5, -30)
+    mixer_record(tmp_path / "conv_large.txt", 15.7, -10)
+    figures = conversion.measure(tmp_path)
+    assert figures["cg_db"] == pytest.approx(16.5, abs=0.02)
+    assert figures["compression_db"] == pytest.approx(-0.8, abs=0.02)
+
+
+def test_expansion_keeps_its_sign(tmp_path):
+    mixer_record(tmp_path / "conv_small.txt", 14.0, -30)
+    mixer_record(tmp_path / "conv_large.txt", 14.6, -10)
+    figures = conversion.measure(tmp_path)
+    assert figures["cg_db"] == pytest.approx(14.0, abs=0.02)
+    assert figures["compression_db"] == pytest.approx(0.6, abs=0.02)
+
+
+def test_window_is_the_end_of_the_record(tmp_path):
+    time = uneven_time(200e-9, 2e-12)
+    settled = time >= 100e-9
+    vsrc = 0.02 * np.cos(2 * np.pi * conversion.RF_HZ * time)
+    vif = np.where(settled, 0.05, 0.5) * np.cos(2 * np.pi * conversion.IF_HZ * time)
+    for name in ("conv_small.txt", "conv_large.txt"):
+        write_record(tmp_path / name, {"time": time, "vif": vif, "vsrc": vsrc})
+    assert conversion.measure(tmp_path)["cg_db"] == pytest.approx(20 * math.log10(0.05 / 0.01), abs=0.05)
+
+
+def test_command_prints_two_figures(tmp_path):
+    mixer_record(tmp_path / "conv_small.txt", 16.5, -30)
+    mixer_record(tmp_path / "conv_large.txt", 16.0, -10)
+    result = subprocess.run([sys.executable, "-m", "noomix.conversion"], cwd=ROOT, capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 0, result.stderr
+    figures = [line for line in result.stdout.splitlines() if " = " in line]
+    assert [line.split(" = ")[0] for line in figures] == ["cg_db", "compression_db"]
+
+
+def test_missing_file_fails(tmp_path):
+    mixer_record(tmp_path / "conv_small.txt", 16.5, -30)
+    with pytest.raises(MeasureError, match="missing"):
+        conversion.measure(tmp_path)
+
+
+def test_missing_file_exits_non_zero(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "noomix.conversion"], cwd=ROOT, capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_missing_column_fails(tmp_path):
+    time = uneven_time(200e-9, 2e-12)
+    for name in ("conv_small.txt", "conv_large.txt"):
+        write_record(tmp_path / name, {"time": time, "v(ifp)": time, "vsrc": time})
+    with pytest.raises(MeasureError, match="no column vif"):
+        conversion.measure(tmp_path)
+
+
+def test_short_record_fails(tmp_path):
+    mixer_record(tmp_path / "conv_small.txt", 16.5, -30, stop=60e-9)
+    mixer_record(tmp_path / "conv_large.txt", 16.0, -10, stop=60e-9)
+    with pytest.raises(MeasureError, match="shorter"):
+        conversion.measure(tmp_path)
+
+
+def test_sparse_record_fails(tmp_path):
+    time = np.linspace(0, 200e-9, 801)
+    for name in ("conv_small.txt", "conv_large.txt"):
+        write_record(tmp_path / name, {"time": time, "vif": np.sin(time), "vsrc": np.cos(time)})
+    with pytest.raises(MeasureError, match="too few"):
+        conversion.measure(tmp_path)
+
+
+def test_garbled_number_fails(tmp_path):
+    mixer_record(tmp_path / "conv_small.txt", 16.5, -30)
+    mixer_record(tmp_path / "conv_large.txt", 16.0, -10)
+    lines = (tmp_path / "conv_large.txt").read_text().split("\n")
+    lines[500] = lines[500].replace("e", "x", 1)
+    (tmp_path / "conv_large.txt").write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="unreadable"):
+        conversion.measure(tmp_path)
+
+
+def test_non_finite_sample_fails(tmp_path):
+    mixer_record(tmp_path / "conv_small.txt", 16.5, -30)
+    mixer_record(tmp_path / "conv_large.txt", 16.0, -10)
+    lines = (tmp_path / "conv_small.txt").read_text().split("\n")
+    fields = lines[900].split()
+    lines[900] = " ".join([fields[0], "nan", fields[2]])
+    (tmp_path / "conv_small.txt").write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="non-finite"):
+        conversion.measure(tmp_path)
+
+
+def test_silent_output_fails(tmp_path):
+    time = uneven_time(200e-9, 2e-12)
+    vsrc = 0.02 * np.cos(2 * np.pi * conversion.RF_HZ * time)
+    for name in ("conv_small.txt", "conv_large.txt"):
+        write_record(tmp_path / name, {"time": time, "vif": np.zeros_like(time), "vsrc": vsrc})
+    with pytest.raises(MeasureError, match="finite"):
+        conversion.measure(tmp_path)
+
+
+def test_missing_rf_drive_fails(tmp_path):
+    time = uneven_time(200e-9, 2e-12)
+    vsrc = 0.02 * np.cos(2 * np.pi * (conversion.RF_HZ + 10e6) * time)
+    vif = 0.05 * np.cos(2 * np.pi * conversion.IF_HZ * time)
+    for name in ("conv_small.txt", "conv_large.txt"):
+        write_record(tmp_path / name, {"time": time, "vif": vif, "vsrc": vsrc})
+    with pytest.raises(MeasureError, match="no drive"):
+        conversion.measure(tmp_path)
