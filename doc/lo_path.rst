@@ -75,3 +75,38 @@ buffer output with 0.5 pF Cq into 700 ohm to 1.75 V and 80 fF to ground.
      - 3.6 V, -40 C, LO -10 dBm
      - 1.58 V (buffer tail)
      - schematic, block testbench
+   * - DCMON step, LO -4 to -10 dBm
+     - 3.3 V, 27 C, TM = 01, whole macro
+     - 120 mV
+     - schematic, detector testbench
+   * - DCMON leakage, VDD at 0 V
+     - 3.3 V, 27 C, LO -4 dBm
+     - 0.0037 uA
+     - schematic, power_order testbench
+   * - Detector sink current, VDD at 0 V
+     - 3.3 V, 27 C, LO -4 dBm
+     - 6e-9 uA
+     - schematic, power_order testbench
+
+The buffer tail device reaches 1.71 V, above 1.5 V, so its base must see at
+most 0.9 kohm. It takes vb_ptat directly, and the bias block's follower output
+resistance is the whole of it.
+
+Changes from the plan
+---------------------
+
+A 600 ohm rppd across the balun secondary was added, because the base
+resistors alone present 1.4 kohm rather than 400 ohm. The shunt-peaking coils
+are 2.7 nH, found by a sweep (1.5 nH gives 0.205 V, 3 nH gives 0.263 V per
+side at the quad bases).
+
+Failures met
+------------
+
+With 8 um transmission-gate PMOS devices, DCMON still lay 33 mV under the hold
+node 30 ns into the run, because the 10 pF DCMON load settled slowly through
+the gate. The PMOS devices were widened to 20 um, which leaves a 4 mV gap.
+
+In the block testbench the 3.6 V, -40 C operating point fails to converge
+when it follows the 27 C runs in the same deck. The peak Vce figures above
+come from the same deck with the 27 C runs left out.
