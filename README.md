@@ -31,7 +31,17 @@ TM[1:0] ─[tm_decode]─[tm_switch: level shifters + sg13_hv gates]── DCMON
 
 Every figure below is from the schematic (no layout is drawn yet), at the typical corner (tt, 3.3 V, 27 C) unless stated. The run that produced each one is named beside it. The whole table of every corner is left by `make signoff` in build/signoff/noomix/spec/table.md.
 
-RESULTS_TABLE
+| Figure | Value | Specification's limit | Run |
+|---|---|---|---|
+| conversion gain, RF -30 dBm | 21.76 dB | at least 15 dB (tt), 12 dB (corners) | `signoff sim signoff/noomix.toml conversion --corner tt`, schematic |
+| gain at -10 dBm less small-signal gain | -0.24 dB | within 1 dB | same run, schematic |
+| supply current, TM = 00 | 18.0 mA | at most 21 mA | same run, schematic (transient average) |
+| detector step, LO -4 to -10 dBm | 120 mV | at least 50 mV | `signoff sim signoff/noomix.toml detector --corner tt`, schematic |
+| DCMON leakage, VDD at 0 V | 0.0037 uA | under 1 uA (project row power_order) | `signoff sim signoff/noomix.toml power_order --corner tt`, schematic |
+| detector sink current, VDD at 0 V | 6e-9 uA | off (project row power_order_sink) | same run, schematic |
+| logic bench failures, unknown outputs | 0, 0 | 0, 0 | `make -s logic` (Icarus, RTL) |
+| start-up ratio | 0.0007 | 0.95 to 1.05 | block-level run of benches/startup.sp with bias and its loads, schematic; unmet |
+| S11, peak Vce, base resistance | see table.md | | `make signoff`, every corner, schematic |
 
 ## Blocks
 
