@@ -27,3 +27,8 @@ LO block bench at -40 C
 -----------------------
 
 In the lo block bench the 3.6 V, -40 C operating point fails with 'timestep too small' when it follows the 27 C runs in the same deck. The cold runs were made in a deck of their own.
+
+CPU time of a whole-macro transient
+-----------------------------------
+
+One whole-macro transient of 200 ns at tt took about 4 to 5 CPU-minutes (the conversion deck's two transients had used 8 CPU-minutes and were still running, read from the process table during the full run), against the plan's 2 CPU-minute budget. The whole `signoff run` took 23 minutes on 8 cores and 175 CPU-minutes.

@@ -41,7 +41,11 @@ Every figure below is from the schematic (no layout is drawn yet), at the typica
 | detector sink current, VDD at 0 V | 6e-9 uA | off (project row power_order_sink) | same run, schematic |
 | logic bench failures, unknown outputs | 0, 0 | 0, 0 | `make -s logic` (Icarus, RTL) |
 | start-up ratio | 0.0007 | 0.95 to 1.05 | block-level run of benches/startup.sp with bias and its loads, schematic; unmet |
-| S11, peak Vce, base resistance | see table.md | | `make signoff`, every corner, schematic |
+| S11 at 5.725, 5.8, 5.875 GHz | -25.0, -24.1, -23.3 dB (worst corner ss_hot: -20.4 dB) | at most -10 dB | `signoff run signoff/noomix.toml`, every corner, schematic |
+| conversion gain, worst corner | 21.29 dB (ss_hot) | at least 12 dB | same run, schematic |
+| compression, worst corner | -0.33 dB (ss_cold) | within 1 dB | same run, schematic |
+| detector step, worst corner | 118.5 mV | at least 50 mV | same run, schematic |
+| peak Vce, base resistance | not measured | at most 2.2 V, 1 kΩ | breakdown command stops on a failed operating point |
 
 ## Blocks
 
