@@ -4,7 +4,7 @@ xq1 outp inp ep gnd npn13G2 Nx=4 ; 3 ma per side, 0.75 ma per emitter
 xq2 outn inn en gnd npn13G2 Nx=4
 xcbe1 inp ep cap_cmim w=20u l=20u ; 0.6 pf lowers the effective ft
 xcbe2 inn en cap_cmim w=20u l=20u
-xrb1 inp vb_gm gnd rppd w=2u l=4.6u ; 600 ohm, below 700 ohm for breakdown
+xrb1 inp vb_gm gnd rppd w=2u l=4.6u ; 630 ohm, below 700 ohm for breakdown
 xrb2 inn vb_gm gnd rppd w=2u l=4.6u
 
 * tail sink, 6 ma ptat

@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R2
      - 1 kΩ base resistors become 1.12 kΩ at res wcs and 125 C, and the bias node adds its own output resistance, so quad and LO buffer devices failed base_resistance.
      - high
-     - Base resistors of at most 700 Ω (600 to 630 Ω drawn) to follower-driven nodes of at least 0.3 mA.
+     - Base resistors of at most 700 Ω (630 Ω drawn) to follower-driven nodes of at least 0.3 mA.
      - base_resistance (breakdown bench, 3.6 V, -40 and 125 C, tt, ss_cold, ff_cold)
    * - R3
      - Bias strings and follower sinks stood above the Vce budget, and the quad-base follower saw several kΩ at its base.
