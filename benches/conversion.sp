@@ -1,4 +1,5 @@
 noomix conversion gain, compression and supply current
+.include $ROOT/circuits/noomix.spice
 .param prf=-30 plo=-4
 vcc vcc 0 {vdd}
 vdd vdd 0 {vdd_core}

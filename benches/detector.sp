@@ -1,4 +1,5 @@
 noomix lo detector step on dcmon between lo -4 and -10 dbm, tm = 01
+.include $ROOT/circuits/noomix.spice
 .param plo=-4
 vcc vcc 0 {vdd}
 vdd vdd 0 {vdd_core}

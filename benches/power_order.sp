@@ -1,4 +1,5 @@
 noomix test mode off with the core supply absent
+.include $ROOT/circuits/noomix.spice
 .param prf=-30 plo=-4
 vcc vcc 0 {vdd}
 vdd vdd 0 0

@@ -1,4 +1,5 @@
 noomix rf input reflection, lo on
+.include $ROOT/circuits/noomix.spice
 vcc vcc 0 {vdd}
 vdd vdd 0 {vdd_core}
 

@@ -1,4 +1,5 @@
 noomix startup: vcc ramp from zero against a start in the operating state
+.include $ROOT/circuits/noomix.spice
 .param vstart=0
 vvcc vcc 0 pwl(0 {vdd*vstart} 1u {vdd})
 vvdd vdd 0 {vdd_core}

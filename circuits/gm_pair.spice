@@ -8,8 +8,12 @@ xrb1 inp vb_gm gnd rppd w=2u l=4.6u ; 630 ohm, below 700 ohm for breakdown
 xrb2 inn vb_gm gnd rppd w=2u l=4.6u
 
 * tail sink, 6 ma ptat
-xqt tail vb_ptat mon gnd npn13G2 Nx=8
-xre mon gnd gnd rppd w=20u l=1.7u ; 25 ohm, 150 mv at 6 ma
+xqt tail vb_ptat te gnd npn13G2 Nx=8
+xre1 te mon gnd rppd w=12u l=1.7u ; two 41.6 ohm strips, 125 mv at 6 ma
+xre2 te mon gnd rppd w=12u l=1.7u
+
+* tail monitor sense, read at mon by tm = 10
+xrs mon gnd gnd rsil w=10u l=5u ; 4.3 ohm, 26 mv at 6 ma; another film than the rppd that sets the tail
 
 * collector level shift
 xd1 dp dp outp gnd npn13G2 Nx=4 ; one vbe keeps the pair at 1.3 v vce

@@ -1,4 +1,8 @@
 * mixer_core
+.include gm_pair.spice
+.include quad.spice
+.include if_load.spice
+
 .subckt mixer_core rfp rfn lop lon ifp ifn ep en tail dp dn e1 e2 s1 s2 mon vcc gnd vb_gm vb_ptat vb_quad vb_ztc vg_sink
 xgm rfp rfn cp cn ep en tail dp dn mon vb_gm vb_ptat gnd gm_pair
 

@@ -1,6 +1,4 @@
 * noomix
-.include mixer_core.spice
-
 .subckt noomix vcc vdd gnd rf lo ifp ifn tm1 tm0 dcmon
 xbias vcc gnd vb_gm vb_quad vb_lo vb_ptat vb_ztc vg_sink bias
 

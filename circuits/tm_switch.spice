@@ -22,7 +22,7 @@ xm13 hold end dcmon gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=1.7p ad=1.7p ps=10.68
 xm14 hold enbd dcmon vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=1.7p ad=1.7p ps=11.36u pd=11.36u ; settles the 10 pf dcmon load within a few ns
 
 * mon to dcmon
-xm15 mon ent dcmon gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; mon sits near 0.15 v, the nmos carries it
+xm15 mon ent dcmon gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; mon sits near 26 mv, the nmos carries it
 xm16 mon enbt dcmon vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=1.7p ad=1.7p ps=11.36u pd=11.36u ; keeps the gate symmetric for a high mon
 
 * detector sink gate
