@@ -30,13 +30,13 @@ cmon dcmon 0 10p
 set wr_singlescale
 set wr_vecnames
 
-* small signal, 100 ns settle then 100 ns window
+* small signal, 20 ns settle then a 50 ns window
 save v(ifp) v(ifn) v(rfs) i(vcc)
-tran 5p 200n 0 5p
+tran 5p 70n 0 5p
 let vif = v(ifp)-v(ifn)
 let vsrc = v(rfs)
 wrdata conv_small.txt vif vsrc
-meas tran iavg avg i(vcc) from=100n to=200n
+meas tran iavg avg i(vcc) from=20n to=70n
 let icc_ma = -iavg*1000
 print icc_ma
 
@@ -44,7 +44,7 @@ print icc_ma
 alterparam prf=-10
 reset
 save v(ifp) v(ifn) v(rfs)
-tran 5p 200n 0 5p
+tran 5p 70n 0 5p
 let vif = v(ifp)-v(ifn)
 let vsrc = v(rfs)
 wrdata conv_large.txt vif vsrc

@@ -3,7 +3,7 @@ noomix rf input reflection, lo on
 vcc vcc 0 {vdd}
 vdd vdd 0 {vdd_core}
 
-* three tones at -30 dbm each, 5 mhz grid
+* three tones at -30 dbm each
 vrf rfs 0 sin(0 0.02 5.725e9)
 vrf2 rf2 rfs sin(0 0.02 5.8e9)
 vrf3 rf3 rf2 sin(0 0.02 5.875e9)
@@ -29,7 +29,7 @@ cmon dcmon 0 10p
 set wr_singlescale
 set wr_vecnames
 save v(rf) v(rf3)
-tran 5p 300n 0 5p
+tran 5p 120n 0 5p
 let vport = v(rf)
 let vsrc = v(rf3)
 wrdata s11.txt vport vsrc

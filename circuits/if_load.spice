@@ -1,9 +1,9 @@
 * if_load
 .subckt if_load inp inn outp outn vcc gnd vg_sink
-xrl1 vcc inp gnd rppd w=2u l=4.1u ; 560 ohm, 1.0 v at 1.8 ma
-xrl2 vcc inn gnd rppd w=2u l=4.1u
-xcl1 vcc inp cap_cmim w=30u l=31u ; 1.4 pf, 200 mhz corner
-xcl2 vcc inn cap_cmim w=30u l=31u
+xrl1 vcc inp gnd rppd w=2u l=3u ; 417 ohm, 1.0 v at 2.4 ma
+xrl2 vcc inn gnd rppd w=2u l=3u
+xcl1 vcc inp cap_cmim w=36u l=36u ; 1.9 pf, 200 mhz corner
+xcl2 vcc inn cap_cmim w=36u l=36u
 
 * followers, diode in the collector
 xdf1 vcc vcc cf1 gnd npn13G2 Nx=1 ; drops one vbe off the follower vce

@@ -9,8 +9,8 @@ xle1 ep tail coil l=1.4n ; real part of the input near 200 ohm
 xle2 en tail coil l=1.4n
 xlc1 dp vcc coil l=6n ; 220 ohm keeps rf current out of the diode
 xlc2 dn vcc coil l=6n
-xlq1 s1 e1 coil l=10n ; quad sink rf chokes
-xlq2 s2 e2 coil l=10n
+xlq1 s1 e1 coil l=6n ; quad sink rf chokes, 22 ohm dc
+xlq2 s2 e2 coil l=6n
 
 * lo path
 xlobal lo lbp lbn gnd lo_balun

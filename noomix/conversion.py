@@ -1,20 +1,21 @@
-from .spectrum import db, drive, main, phasor, read_wrdata, window
+from .spectrum import db, drive, last, main, read_wrdata, tones
 
 RF_HZ = 5.81e9
 LO_HZ = 5.79e9
 IF_HZ = 20e6
-WINDOW_S = 100e-9
+SETTLE_S = 20e-9
+WINDOW_S = 50e-9
 SMALL_FILE = "conv_small.txt"
 LARGE_FILE = "conv_large.txt"
 
 
 def gain_db(path):
     record = read_wrdata(path, ["time", "vif", "vsrc"])
-    vif, vsrc = window(record["time"], [record["vif"], record["vsrc"]], WINDOW_S, RF_HZ)
+    time, (vif, vsrc) = last(record["time"], [record["vif"], record["vsrc"]], WINDOW_S, SETTLE_S, RF_HZ)
 
     # the source's open-circuit voltage is twice the incident wave into a matched 50 ohm port
-    incident = abs(drive(vsrc, RF_HZ, WINDOW_S, 0.5)) / 2
-    output = abs(phasor(vif, IF_HZ, WINDOW_S))
+    incident = abs(drive(time, vsrc, RF_HZ, 0.5)) / 2
+    output = abs(tones(time, vif, [IF_HZ, 2 * IF_HZ, 3 * IF_HZ])[0])
     return db(output / incident)
 
 

@@ -1,20 +1,32 @@
-from .spectrum import db, drive, main, phasor, read_wrdata, window
+import numpy as np
+
+from .spectrum import MeasureError, db, last, main, read_wrdata, tones
 
 TONES_HZ = {"s11_5725_db": 5.725e9, "s11_5800_db": 5.8e9, "s11_5875_db": 5.875e9}
-WINDOW_S = 200e-9
+LO_HZ = 5.79e9
+SETTLE_S = 20e-9
+WINDOW_S = 100e-9
+SOURCE_SHARE = 0.1
 RECORD_FILE = "s11.txt"
 
 
 def measure(folder):
     record = read_wrdata(folder / RECORD_FILE, ["time", "vport", "vsrc"])
-    vport, vsrc = window(record["time"], [record["vport"], record["vsrc"]], WINDOW_S, max(TONES_HZ.values()))
+    highest = max(TONES_HZ.values())
+    time, (vport, vsrc) = last(record["time"], [record["vport"], record["vsrc"]], WINDOW_S, SETTLE_S, highest)
 
+    # the lo leaks back to the port, and each tone's image about the lo with it
+    wanted = list(TONES_HZ.values())
+    others = [LO_HZ] + [2 * LO_HZ - frequency for frequency in wanted]
     incident = vsrc / 2
-    reflected = vport - incident
+    forward = tones(time, incident, wanted)
+    reflected = tones(time, vport - incident, wanted + others)[:len(wanted)]
+
+    whole = np.sqrt(2) * np.std(incident)
     figures = {}
-    for name, frequency in TONES_HZ.items():
-        a = drive(incident, frequency, WINDOW_S, 0.1)
-        b = phasor(reflected, frequency, WINDOW_S)
+    for (name, frequency), a, b in zip(TONES_HZ.items(), forward, reflected):
+        if not abs(a) >= SOURCE_SHARE * whole:
+            raise MeasureError(f"no drive at {frequency:.6g} Hz")
         figures[name] = db(abs(b / a))
     return figures
 

@@ -5,7 +5,6 @@ from pathlib import Path
 
 import numpy as np
 
-GRID_POINTS = 8192
 MIN_POINTS_PER_PERIOD = 4
 
 
@@ -50,54 +49,42 @@ def read_wrdata(path, columns):
     return {name: table[:, names.index(name)] for name in columns}
 
 
-def window(time, signals, length, highest):
-    """Resample the last `length` seconds onto a uniform grid."""
+def last(time, signals, length, settle, highest):
+    """The samples of the last `length` seconds, after at least `settle` seconds of settling."""
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time is not strictly increasing")
     end = time[-1]
     start = end - length
     if time[0] > start + 1e-3 * length:
         raise MeasureError(f"record ends at {end:.4g} s, shorter than the {length:.4g} s window")
-    inside = np.count_nonzero(time >= start)
-    if inside < MIN_POINTS_PER_PERIOD * highest * length:
-        raise MeasureError(f"only {inside} samples in the window, too few for {highest:.4g} Hz")
+    if start < settle * (1 - 1e-6):
+        raise MeasureError(f"record ends at {end:.4g} s, so the window starts before {settle:.4g} s of settling")
+    inside = time >= start
+    if np.count_nonzero(inside) < MIN_POINTS_PER_PERIOD * highest * length:
+        raise MeasureError(f"only {np.count_nonzero(inside)} samples in the window, too few for {highest:.4g} Hz")
+    return time[inside], [signal[inside] for signal in signals]
 
-    grid = start + np.arange(GRID_POINTS) * (length / GRID_POINTS)
-    return [resample(time, signal, grid) for signal in signals]
 
+def tones(time, signal, frequencies):
+    """Complex amplitudes of known tones, by a least-squares fit with a constant term.
 
-def resample(time, signal, grid):
-    """Cubic Lagrange interpolation through the four nearest samples.
-
-    Linear interpolation would shrink a 5.8 GHz tone by about 0.02 dB at a 5 ps step, so a cubic is used.
+    Each sample is weighted by its share of the window, because ngspice's steps are uneven.
     """
-    if len(time) < 4:
-        raise MeasureError("fewer than four samples")
-    first = np.clip(np.searchsorted(time, grid, side="right") - 2, 0, len(time) - 4)
-    points = first[:, None] + np.arange(4)
-    knots, values = time[points], signal[points]
-    result = np.zeros_like(grid)
-    for j in range(4):
-        weight = np.ones_like(grid)
-        for m in range(4):
-            if m != j:
-                weight *= (grid - knots[:, m]) / (knots[:, j] - knots[:, m])
-        result += weight * values[:, j]
-    return result
+    share = np.zeros_like(time)
+    share[:-1] += np.diff(time) / 2
+    share[1:] += np.diff(time) / 2
+    phase = 2 * np.pi * np.outer(time - time[0], frequencies)
+    basis = np.column_stack([np.ones_like(time), np.cos(phase), np.sin(phase)]) * np.sqrt(share)[:, None]
+    if np.linalg.cond(basis) > 1e3:
+        raise MeasureError("the tones cannot be told apart in this window")
+    solution = np.linalg.lstsq(basis, signal * np.sqrt(share), rcond=None)[0]
+    count = len(frequencies)
+    return solution[1:1 + count] - 1j * solution[1 + count:]
 
 
-def phasor(samples, frequency, length):
-    """Complex amplitude of one tone that falls on a bin of the window."""
-    cycles = frequency * length
-    bin_index = round(cycles)
-    if abs(cycles - bin_index) > 1e-6 or not 0 < bin_index < len(samples) // 2:
-        raise MeasureError(f"{frequency:.6g} Hz is not coherent with a {length:.4g} s window")
-    return 2 * np.fft.rfft(samples)[bin_index] / len(samples)
-
-
-def drive(samples, frequency, length, share):
-    """Phasor of a source tone, refused when it carries less than `share` of the record's amplitude."""
-    value = phasor(samples, frequency, length)
+def drive(time, samples, frequency, share):
+    """Amplitude of a source tone, refused when it carries less than `share` of the record's amplitude."""
+    value = tones(time, samples, [frequency])[0]
     whole = np.sqrt(2) * np.std(samples)
     if not abs(value) >= share * whole or whole == 0:
         raise MeasureError(f"no drive at {frequency:.6g} Hz")

@@ -18,11 +18,11 @@ def mixer_record(path, gain_db, rf_dbm, stop=200e-9):
     incident = math.sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))
     output = incident * 10 ** (gain_db / 20)
 
-    # neighbours of the wanted bins catch an off-by-one or a mixed-up tone
+    # larger neighbours catch a mixed-up tone: lo in the source, if harmonics and lo at the output
     vsrc = 2 * incident * np.cos(2 * np.pi * conversion.RF_HZ * time + 0.3)
-    vsrc += 0.5 * incident * np.cos(2 * np.pi * (conversion.RF_HZ + 10e6) * time)
+    vsrc += 0.5 * incident * np.cos(2 * np.pi * conversion.LO_HZ * time)
     vif = output * np.sin(2 * np.pi * conversion.IF_HZ * time + 1.1)
-    vif += 2 * output * np.cos(2 * np.pi * 10e6 * time) + 1.5 * output * np.cos(2 * np.pi * 30e6 * time)
+    vif += 2 * output * np.cos(2 * np.pi * 2 * conversion.IF_HZ * time) + 1.5 * output * np.cos(2 * np.pi * 3 * conversion.IF_HZ * time)
     vif += 0.7 + 0.5 * output * np.cos(2 * np.pi * conversion.LO_HZ * time)
     write_record(path, {"time": time, "vif": vif, "vsrc": vsrc})
 
@@ -85,10 +85,25 @@ def test_missing_column_fails(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    mixer_record(tmp_path / "conv_small.txt", 16.5, -30, stop=60e-9)
-    mixer_record(tmp_path / "conv_large.txt", 16.0, -10, stop=60e-9)
+    mixer_record(tmp_path / "conv_small.txt", 16.5, -30, stop=40e-9)
+    mixer_record(tmp_path / "conv_large.txt", 16.0, -10, stop=40e-9)
     with pytest.raises(MeasureError, match="shorter"):
         conversion.measure(tmp_path)
+
+
+def test_unsettled_window_fails(tmp_path):
+    mixer_record(tmp_path / "conv_small.txt", 16.5, -30, stop=60e-9)
+    mixer_record(tmp_path / "conv_large.txt", 16.0, -10, stop=60e-9)
+    with pytest.raises(MeasureError, match="settling"):
+        conversion.measure(tmp_path)
+
+
+def test_window_needs_no_whole_number_of_cycles(tmp_path):
+    mixer_record(tmp_path / "conv_small.txt", 16.5, -30, stop=83.7e-9)
+    mixer_record(tmp_path / "conv_large.txt", 15.7, -10, stop=91.3e-9)
+    figures = conversion.measure(tmp_path)
+    assert figures["cg_db"] == pytest.approx(16.5, abs=0.02)
+    assert figures["compression_db"] == pytest.approx(-0.8, abs=0.02)
 
 
 def test_sparse_record_fails(tmp_path):
@@ -131,7 +146,7 @@ def test_silent_output_fails(tmp_path):
 
 def test_missing_rf_drive_fails(tmp_path):
     time = uneven_time(200e-9, 2e-12)
-    vsrc = 0.02 * np.cos(2 * np.pi * (conversion.RF_HZ + 10e6) * time)
+    vsrc = 0.02 * np.cos(2 * np.pi * conversion.LO_HZ * time)
     vif = 0.05 * np.cos(2 * np.pi * conversion.IF_HZ * time)
     for name in ("conv_small.txt", "conv_large.txt"):
         write_record(tmp_path / name, {"time": time, "vif": vif, "vsrc": vsrc})
