@@ -1,23 +1,35 @@
 CONFIG := signoff/noomix.toml
 
-.PHONY: all sim test check signoff pending clean
+.PHONY: all setup sim test check signoff pending crossings p1db clean
 all: rtl
 
 -include mk/logic.mk
 
-sim: rtl
+# python packages the measurements and tests import
+setup:
+	@python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install --quiet numpy pytest
+
+sim: setup rtl
 	signoff sim $(CONFIG) conversion --corner tt
 
-test:
+test: setup
 	python3 -m pytest -q tests
 
 signoff: rtl
 	signoff run $(CONFIG)
 
-check: rtl test
+check: setup rtl test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# outside ci: crossings of the ranges, and the input compression point at tt and ss_cold
+CROSSINGS := ss_cold,ff_hot_low,ss_passives_bcs,ff_passives_wcs
+crossings: setup rtl
+	signoff sim sweeps/noomix.toml conversion s11 detector startup tail_monitor power_order --corner $(CROSSINGS) --out build/crossings
+
+p1db: setup rtl
+	signoff sim sweeps/noomix.toml compression_sweep --corner tt,ss_cold --out build/p1db
 
 pending:
 	@cat signoff/pending

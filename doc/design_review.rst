@@ -52,3 +52,85 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - Each quad sink feeds its emitter node through an off-core RF choke with a cap_cmim bypass at the sink.
      - not built yet (noise bench is pending)
+
+A second reading of the plan, also without simulation, added three cases. Each was then run or reasoned against the circuits as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Rows that the specification sets on the extracted core (corner gain, compression, S11, peak Vce, model agreement) were judged on the schematic only, so 0.8 dB of layout capacitance at ss_hot could ship a macro under 12 dB unseen.
+     - high
+     - The drawn core is a listed leaf cell with its layout, so every bench of the whole macro simulates the extracted core. cg_typical is also read from a schematic run.
+     - every row of signoff/noomix.toml; signoff/mixer_core.toml for the core alone
+   * - P2
+     - The tail monitor read I_tail x R_E on the same rppd that sets the PTAT tail, so a resistor spread left the reading still while the tail moved, and an open R_E strip moved it the wrong way.
+     - high
+     - The tail returns to ground through a separate rsil sense resistor, and DCMON reads its top end.
+     - project rows tail_monitor, tail_monitor_changed and tail_monitor_moved; fault monitor_on_ground
+   * - P3
+     - No bench selected TM = 10, so a dead or misrouted tail gate passed every row.
+     - medium
+     - The tail_monitor bench runs TM = 10 at every corner with the DCMON load.
+     - tail_monitor at every corner; fault monitor_on_ground
+
+Review of the first landing
+---------------------------
+
+The first transistor-level landing was read and partly re-run. Each case below was seen in a simulation unless it says reasoned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Every MOS of the bias block gave its junction area a million times too large (as=2u is 2 mm²). The bias nodes carried nanofarads, so after a supply ramp the PTAT core was still off at 3 µs and start_ratio read 0.0007.
+     - high
+     - Areas in square metres and perimeters in metres on every MOS.
+     - startup at every corner; fault no_startup
+   * - L2
+     - With L1 mended, the start-up ramp at ss_cold stopped with 'timestep too small' in the detector follower.
+     - medium
+     - See the design note on the ss_cold start-up.
+     - startup at ss_cold
+   * - L3
+     - The bias references xqv, xqp and xqz sat two Vbe from collector to emitter (up to 1.72 V) and saw 8.45 kΩ and 3.73 kΩ from a lifted base. The same loop had no DC solution with the base held, which stopped the breakdown command.
+     - high
+     - An sg13_hv NMOS cascode in each reference collector.
+     - vce_peak and base_resistance at 3.6 V, -40 and 125 C
+   * - L4
+     - The gm stage gave 19 mS against 13 mS, so each quad emitter node carried about as much RF current as bias at -10 dBm, the input 1 dB compression point was near -7 dBm and the quad peak Vce reached 1.945 V at ff_cold.
+     - medium
+     - The quad runs at 2.4 mA per pair with a 417 Ω load, which keeps the 1.0 V drop and trades 2.6 dB of surplus gain for headroom.
+     - compression at every corner; make p1db at tt and ss_cold
+   * - L5
+     - The tail monitor read the rppd that sets the tail, and no bench selected TM = 10 (as P2 and P3).
+     - high
+     - rsil sense resistor and the tail_monitor bench.
+     - tail_monitor at every corner
+   * - L6
+     - A 200 ns whole-macro transient took about 3 CPU-minutes, while the IF amplitude had settled by 50 ns.
+     - medium
+     - A least-squares fit at the known tones on a 50 ns window after 20 ns of settling.
+     - doc/cpu_time.rst; the whole CI run
+   * - L7
+     - A one-square rsil sense resistor reads its own film, with ±14 % spread and 3100 ppm/K, and shared ground resistance moves a small reading (reasoned).
+     - medium
+     - The rsil carries a sixth of the tail's emitter drop, has its own ground return, and the tester's window is set from its spread (design note on the tail monitor).
+     - tail_monitor rows with the tail changed on purpose
+   * - L8
+     - One diode-stack gate for the three reference cascodes would leave xqp with 0.17 V Vce at 125 C (reasoned).
+     - medium
+     - Each cascode gate tracks its own reference.
+     - startup, vce_peak and base_resistance at every corner; the crossings
