@@ -1,6 +1,6 @@
 CONFIG := signoff/noomix.toml
 
-.PHONY: all setup sim test check signoff pending crossings p1db clean
+.PHONY: all setup sim test check signoff pending crossings p1db monitor-window clean
 all: rtl
 
 -include mk/logic.mk
@@ -30,6 +30,11 @@ crossings: setup rtl
 
 p1db: setup rtl
 	signoff sim sweeps/noomix.toml compression_sweep --corner tt,ss_cold --out build/p1db
+
+# outside ci: the tail monitor reading at 27 c over the process and resistor corners, and its mismatch spread
+monitor-window: setup rtl
+	signoff sim sweeps/noomix.toml tail_monitor --corner tt,ss_cold,ff_cold,ss_passives_bcs,ff_passives_wcs --at temp=27 --samples 0 --out build/monitor-window/corners
+	signoff sim sweeps/noomix.toml tail_monitor --corner tt --out build/monitor-window/samples
 
 pending:
 	@cat signoff/pending

@@ -44,8 +44,8 @@ let mon_error_pct = 100*(mon/(tail*rs) - 1)
 set tail_built = "$&tail"
 print dcmon_mv tail_ma mon_error_pct
 
-* deliberate tail change: every rppd sheet raised to 340 ohm, above its wcs value
-alterparam rsh_rppd=340
+* deliberate tail change: every rppd sheet raised to 400 ohm, 40 % above its wcs value
+alterparam rsh_rppd=400
 reset
 save v(dcmon) v(rsense) i(l.xdut.xle1.l1) i(l.xdut.xle2.l1)
 tran 2n 400n
