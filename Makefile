@@ -4,6 +4,7 @@ CONFIG := signoff/noomix.toml
 all: rtl
 
 -include mk/logic.mk
+-include mk/layout.mk
 
 sim: rtl
 	signoff sim $(CONFIG) conversion --corner tt
@@ -14,7 +15,7 @@ test:
 signoff: rtl
 	signoff run $(CONFIG)
 
-check: rtl test
+check: rtl layout test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -1,14 +1,27 @@
 * gm_pair
 .subckt gm_pair inp inn outp outn ep en tail dp dn mon vb_gm vb_ptat gnd
-xq1 outp inp ep gnd npn13G2 Nx=4 ; 3 ma per side, 0.75 ma per emitter
-xq2 outn inn en gnd npn13G2 Nx=4
+xq1a outp inp ep gnd npn13G2 Nx=1 ; 3 ma per side, 0.75 ma per emitter
+xq1b outp inp ep gnd npn13G2 Nx=1
+xq1c outp inp ep gnd npn13G2 Nx=1
+xq1d outp inp ep gnd npn13G2 Nx=1
+xq2a outn inn en gnd npn13G2 Nx=1
+xq2b outn inn en gnd npn13G2 Nx=1
+xq2c outn inn en gnd npn13G2 Nx=1
+xq2d outn inn en gnd npn13G2 Nx=1
 xcbe1 inp ep cap_cmim w=20u l=20u ; 0.6 pf lowers the effective ft
 xcbe2 inn en cap_cmim w=20u l=20u
 xrb1 inp vb_gm gnd rppd w=2u l=4.6u ; 630 ohm, below 700 ohm for breakdown
 xrb2 inn vb_gm gnd rppd w=2u l=4.6u
 
 * tail sink, 6 ma ptat
-xqt tail vb_ptat te gnd npn13G2 Nx=8
+xqta tail vb_ptat te gnd npn13G2 Nx=1
+xqtb tail vb_ptat te gnd npn13G2 Nx=1
+xqtc tail vb_ptat te gnd npn13G2 Nx=1
+xqtd tail vb_ptat te gnd npn13G2 Nx=1
+xqte tail vb_ptat te gnd npn13G2 Nx=1
+xqtf tail vb_ptat te gnd npn13G2 Nx=1
+xqtg tail vb_ptat te gnd npn13G2 Nx=1
+xqth tail vb_ptat te gnd npn13G2 Nx=1
 xre1 te mon gnd rppd w=12u l=1.7u ; two 41.6 ohm strips, 125 mv at 6 ma
 xre2 te mon gnd rppd w=12u l=1.7u
 
@@ -16,6 +29,12 @@ xre2 te mon gnd rppd w=12u l=1.7u
 xrs mon gnd gnd rsil w=10u l=5u ; 4.3 ohm, 26 mv at 6 ma; another film than the rppd that sets the tail
 
 * collector level shift
-xd1 dp dp outp gnd npn13G2 Nx=4 ; one vbe keeps the pair at 1.3 v vce
-xd2 dn dn outn gnd npn13G2 Nx=4
+xd1a dp dp outp gnd npn13G2 Nx=1 ; one vbe keeps the pair at 1.3 v vce
+xd1b dp dp outp gnd npn13G2 Nx=1
+xd1c dp dp outp gnd npn13G2 Nx=1
+xd1d dp dp outp gnd npn13G2 Nx=1
+xd2a dn dn outn gnd npn13G2 Nx=1
+xd2b dn dn outn gnd npn13G2 Nx=1
+xd2c dn dn outn gnd npn13G2 Nx=1
+xd2d dn dn outn gnd npn13G2 Nx=1
 .ends gm_pair

@@ -8,8 +8,10 @@ xcl2 vcc inn cap_cmim w=36u l=36u
 * followers, diode in the collector
 xdf1 vcc vcc cf1 gnd npn13G2 Nx=1 ; drops one vbe off the follower vce
 xdf2 vcc vcc cf2 gnd npn13G2 Nx=1
-xqf1 cf1 inp outp gnd npn13G2 Nx=2 ; 1 ma plus the 2 kohm load
-xqf2 cf2 inn outn gnd npn13G2 Nx=2
+xqf1a cf1 inp outp gnd npn13G2 Nx=1 ; 1 ma plus the 2 kohm load
+xqf1b cf1 inp outp gnd npn13G2 Nx=1
+xqf2a cf2 inn outn gnd npn13G2 Nx=1
+xqf2b cf2 inn outn gnd npn13G2 Nx=1
 xms1 outp vg_sink gnd gnd sg13_hv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=48u pd=48u ; four sink units, 1 ma
 xms2 outn vg_sink gnd gnd sg13_hv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=48u pd=48u
 .ends if_load

@@ -18,14 +18,4 @@ xrq2 bn vb_quad gnd rppd w=2u l=4.6u
 xquad bp bn e1 e2 op on s1 s2 vb_ztc gnd quad
 
 xload op on ifp ifn vcc gnd vg_sink if_load
-
-* wire loads
-xw1 cp gnd cparasitic c=20f
-xw2 cn gnd cparasitic c=20f
-xw3 e1 gnd cparasitic c=15f
-xw4 e2 gnd cparasitic c=15f
-xw5 bp gnd cparasitic c=15f
-xw6 bn gnd cparasitic c=15f
-xw7 op gnd cparasitic c=20f
-xw8 on gnd cparasitic c=20f
 .ends mixer_core
