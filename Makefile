@@ -1,18 +1,18 @@
 CONFIG := signoff/noomix.toml
 
 .PHONY: all sim test check signoff pending clean
-all: rtl
+all: rtl layout
 
 -include mk/logic.mk
 -include mk/layout.mk
 
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) conversion --corner tt
 
 test:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 check: rtl layout test

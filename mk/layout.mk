@@ -11,3 +11,8 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl layout/extblock.py
 	  || { tail -20 magic.log; exit 1; }
 	test -s build/layout/mixer_core.gds
 	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-png: doc/mixer_core.png
+
+doc/mixer_core.png: build/layout/mixer_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
