@@ -46,7 +46,7 @@ capacitors             mirrored about the core's axis
 
 The bottom quad row is mirrored vertically, so both rows face the base tracks between them. The upper row's base stubs are offset 0.55 um to the left of the unit centre and the lower row's to the right, so the two never overlap.
 
-The sense resistor's ground end is taken to the gnd pin by its own wire. The tail and quad sink returns reach the pin by other wires, so their current never flows in the sense path.
+The sense resistor's ground end is taken to the gnd pin by its own wire. The quad sink, output sink and dummy returns reach the pin by other wires, so their current never adds to the monitor reading.
 
 Some of the matching is simpler than it could be. No npn13G2 dummies are placed. The gm and quad base resistors share one rppd row. The p and n tracks of a row lie 0.8 um apart, so the wiring, unlike the devices, is not an exact mirror. The rsil is drawn without its guard ring, because the generator places that ring 0.2 um from the resistor's EXTBlock where the rule EXTB.c asks for 0.31 um.
 

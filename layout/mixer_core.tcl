@@ -52,7 +52,6 @@ load mixer_core
 # npn13G2 rows
 # every unit is the kit's single-emitter cell: collector metal1 strip on top,
 # base metal1 strip below, emitter metal2 over the centre
-set pitch 7.2
 proc unit {x y flip} {
     if {$flip} {
         getcell npn13G2 child 0 0 parent ${x}um ${y}um v
@@ -198,8 +197,8 @@ via 2 0 -51.3
 
 # gnd star at the bottom edge
 r metal2 -3 -61.5 3 -59.5
-# kelvin return: the sense resistor's ground end has its own wire to the gnd pin,
-# so the tail current returning through the rest of the core never flows in it
+# kelvin return: the sense resistor's ground end has its own wire to the gnd pin, shared with
+# neither the tail emitter resistors nor the sinks, so no other return current drops in the reading
 v metal2 0 -60 -56.7 1.0
 foreach s {-1 1} {
     via 1 [mx $s 22.5] -45.84
