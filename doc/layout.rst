@@ -58,7 +58,7 @@ Every multi-emitter npn13G2 in ``gm_pair``, ``quad`` and ``if_load`` is written 
 Results
 -------
 
-The figures below come from ``signoff run signoff/mixer_core.toml`` (DRC, LVS, extraction and the core's own row) and from ``signoff sim signoff/noomix.toml conversion --corner tt`` with the extracted core in the macro.
+The figures below come from ``signoff run signoff/mixer_core.toml`` (DRC, LVS, extraction and the core's own row) and from ``signoff sim signoff/noomix.toml conversion --corner tt``.
 
 =================================  ===================  ==========================
 Figure                             Value                Run
@@ -81,14 +81,14 @@ ss_cold    18.42                  4.15
 ff_cold    18.90                  5.25
 =========  =====================  ==================
 
-With the extracted core in the macro, the conversion bench at tt gives:
+The conversion bench at tt gives the figures below, once with the core's schematic (``--schematic``, single-emitter instances and no wire loads) and once with the extracted core. The extracted wiring costs 0.44 dB of gain.
 
 ================  ===========  ============
 Figure            Schematic    Extracted
 ================  ===========  ============
-conversion gain   19.17 dB     18.75 dB
-compression       -0.185 dB    -0.158 dB
-supply current    (not read)   19.09 mA
+conversion gain   19.19 dB     18.75 dB
+compression       -0.169 dB    -0.158 dB
+supply current    19.09 mA     19.09 mA
 ================  ===========  ============
 
 The extracted figures at the other corners, and the other rows of the macro, come from the full ``signoff run signoff/noomix.toml``, which was not run with the drawn core here.

@@ -29,7 +29,7 @@ TM[1:0] ─[tm_decode]─[tm_switch: level shifters + sg13_hv gates]── DCMON
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), at the typical corner (tt, 3.3 V, 27 C) unless stated. The run that produced each one is named beside it. The whole table of every corner is left by `make signoff` in build/signoff/noomix/spec/table.md.
+Every figure below is from the schematic unless it says extracted, at the typical corner (tt, 3.3 V, 27 C) unless stated. The run that produced each one is named beside it. The whole table of every corner is left by `make signoff` in build/signoff/noomix/spec/table.md.
 
 | Figure | Value | Specification's limit | Run |
 |---|---|---|---|
@@ -45,6 +45,8 @@ Every figure below is from the schematic (no layout is drawn yet), at the typica
 | conversion gain, worst corner | 21.29 dB (ss_hot) | at least 12 dB | same run, schematic |
 | compression, worst corner | -0.33 dB (ss_cold) | within 1 dB | same run, schematic |
 | detector step, worst corner | 118.5 mV | at least 50 mV | same run, schematic |
+| conversion gain, compression, with the drawn core | 18.75 dB, -0.158 dB | as above | `signoff sim signoff/noomix.toml conversion --corner tt`, extracted core |
+| core DRC errors, LVS | 0, match | zero, match | `signoff run signoff/mixer_core.toml`, see doc/layout.rst |
 | peak Vce, base resistance | not measured | at most 2.2 V, 1 kΩ | breakdown command stops on a failed operating point |
 
 ## Blocks
@@ -65,17 +67,20 @@ Every figure below is from the schematic (no layout is drawn yet), at the typica
 
 ## Tools
 
-The project needs ngspice 45, Icarus Verilog, Yosys with read_slang, Python 3 with numpy and pytest, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds every unmet figure and every part not yet built.
+The project needs ngspice 45, Icarus Verilog, Yosys with read_slang, Magic, KLayout's Python module ($PYTHON_EXE), Python 3 with numpy and pytest, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds every unmet figure and every part not yet built.
 
 On a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the logic netlist and runs the conversion bench at tt, printing its figures |
+| `make layout` | draws the core in Magic to build/layout/mixer_core.gds |
+| `make layout-png` | redraws doc/mixer_core.png from that GDS |
 | `make check` | builds from source, runs the pytest suite, runs `signoff run` on each configuration in signoff/ and prints signoff/pending (the command that .ci/run calls) |
 
 ## Documents
 
 - doc/design_review.rst: faults found in the plan and the test that covers each.
 - doc/design_notes.rst: design decisions and failures met while designing.
+- doc/layout.rst: the drawn core, its floorplan, matching and results.
 - doc/bias.rst, doc/lo_path.rst: block notes.
