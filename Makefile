@@ -1,38 +1,39 @@
 CONFIG := signoff/noomix.toml
 
 .PHONY: all setup sim test check signoff pending crossings p1db monitor-window clean
-all: rtl
+all: rtl layout
 
 -include mk/logic.mk
+-include mk/layout.mk
 
 # python packages the measurements and tests import
 setup:
 	@python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install --quiet numpy pytest
 
-sim: setup rtl
+sim: setup rtl layout
 	signoff sim $(CONFIG) conversion --corner tt
 
 test: setup
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
-check: setup rtl test
+check: setup rtl layout test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # outside ci: crossings of the ranges, and the input compression point at tt and ss_cold
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_bcs,ff_passives_wcs
-crossings: setup rtl
+crossings: setup rtl layout
 	signoff sim sweeps/noomix.toml conversion s11 detector startup tail_monitor power_order --corner $(CROSSINGS) --out build/crossings
 
-p1db: setup rtl
+p1db: setup rtl layout
 	signoff sim sweeps/noomix.toml compression_sweep --corner tt,ss_cold --out build/p1db
 
 # outside ci: the tail monitor reading at 27 c over the process and resistor corners, and its mismatch spread
-monitor-window: setup rtl
+monitor-window: setup rtl layout
 	signoff sim sweeps/noomix.toml tail_monitor --corner tt,ss_cold,ff_cold,ss_passives_bcs,ff_passives_wcs --at temp=27 --samples 0 --out build/monitor-window/corners
 	signoff sim sweeps/noomix.toml tail_monitor --corner tt --out build/monitor-window/samples
 

@@ -28,7 +28,47 @@ LO block bench at -40 C
 
 In the lo block bench the 3.6 V, -40 C operating point fails with 'timestep too small' when it follows the 27 C runs in the same deck. The cold runs were made in a deck of their own.
 
-CPU time of a whole-macro transient
------------------------------------
+Quad balance against the gm stage
+---------------------------------
 
-One whole-macro transient of 200 ns at tt took about 4 to 5 CPU-minutes (the conversion deck's two transients had used 8 CPU-minutes and were still running, read from the process table during the full run), against the plan's 2 CPU-minute budget. The whole `signoff run` took 23 minutes on 8 cores and 175 CPU-minutes.
+The gm stage gives 19 mS rather than the 13 mS of the plan, so at -10 dBm each quad emitter node carried about as much RF current as its 1.8 mA bias, and the input 1 dB compression point was near -7 dBm. The quad now runs at 2.4 mA per pair: the sinks are Nx = 4 at the unit density of vb_ztc with 41 Ω emitter resistors, RL is 417 Ω so the IF drop stays at 1.0 V, and CL is 1.9 pF for the 200 MHz corner. The sink chokes are 6 nH, whose 22 Ω of series resistance drops 53 mV at 2.4 mA where the 10 nH coils dropped 87 mV, and whose 219 Ω at 5.8 GHz is still twenty times the emitter node's own impedance.
+
+At tt on the schematic (`signoff sim signoff/noomix.toml conversion --corner tt`, before the bias cascodes) the gain went from 21.77 dB to 19.16 dB and the compression at -10 dBm from -0.24 dB to -0.19 dB. Quad devices of Nx = 3 gave 19.32 dB and -0.18 dB in the same run, so the quad keeps Nx = 2, which halves the common-centroid array.
+
+Tail monitor
+------------
+
+In TM = 10 DCMON reads the drop of the gm tail current on a sense resistor of its own. The tail's emitter resistance is split: two parallel rppd strips of 41.6 Ω (20.8 Ω, 125 mV at 6 mA) set the current with the bias block's rppd references, and an rsil resistor of 4.4 Ω (w = 10 µm, l = 5 µm) below them carries the same current to ground. The reading is I_tail x R_rsil, so it follows the tail current whatever moves it, an open R_E strip included, while the rsil film adds its own spread. Because the rsil takes only a sixth of the emitter drop, its film moves the tail by about 2 % at its corners and by -9 % at 125 C, where its 3100 ppm/K raises it by 45 %.
+
+The rsil ground end returns to the core's ground port on its own wire, so the drop of the other core currents on shared ground stays out of the reading. The transmission gate carries only the 26 nA that the 1 MΩ tester load draws.
+
+Readings of `make monitor-window` (schematic, tail_monitor bench, 27 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, resistors
+     - Tail (mA)
+     - DCMON (mV)
+   * - tt, typical
+     - 5.92
+     - 26.05
+   * - ss, wcs
+     - 5.21
+     - 25.51
+   * - ff, bcs
+     - 6.73
+     - 26.31
+   * - ss, bcs
+     - 6.34
+     - 24.83
+   * - ff, wcs
+     - 5.54
+     - 27.06
+
+The resistor corners move the tail by ±13 % but the reading by less than ±5 %, because rsil and rppd move together in the kit's corners. Mismatch spreads the tail itself: 20 samples at tt gave readings from 22.4 to 33.0 mV, and 3 of the 20 samples failed the deliberately changed second run with 'timestep too small' (bias block before its cascodes). With one of the two R_E strips open, the same bench gave 16.1 mV at tt (tail 3.67 mA), 10.1 mV at ss_cold and 9.9 mV at ff_cold. A tester window at 27 C of 19 to 35 mV holds the corners with four mismatch sigmas and rejects the open strip at typical. The reading at the corners' own temperatures is 16.2 mV at ss_cold (-40 C), 16.5 mV at ff_cold and 41.1 mV at ss_hot (125 C), so the window is set at 27 C only.
+
+Measurement windows and CPU time
+--------------------------------
+
+The conversion and S11 figures are least-squares fits at the known tone frequencies, so a window needs no whole number of cycles. On one 200 ns record at tt the conversion gain over 10 to 60 ns, 20 to 70 ns, 50 to 100 ns and 100 to 200 ns agreed within 0.001 dB (21.7684 to 21.7694 dB), so the conversion deck settles 20 ns and fits the next 50 ns. The S11 deck fits 100 ns after 20 ns, which resolves the LO leaking back at 5.79 GHz from the 5.8 GHz tone. A 10 ps maximum step gave the same gain as 5 ps within 0.0003 dB and took no less CPU time (98 s and 101 s for both conversion transients at tt), because ngspice's own error control sets the step, so the decks keep 5 ps. CPU times per bench are in doc/cpu_time.rst.
