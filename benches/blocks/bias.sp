@@ -24,10 +24,10 @@ xrs2 qe2 0 0 rppd w=20u l=4u
 
 * if follower sinks, 4 units
 vif ifd 0 1.4
-xms1 ifd vg_sink 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=5u ad=5u ps=21u pd=21u
-xms2 ifd vg_sink 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=5u ad=5u ps=21u pd=21u
-xms3 ifd vg_sink 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=5u ad=5u ps=21u pd=21u
-xms4 ifd vg_sink 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=5u ad=5u ps=21u pd=21u
+xms1 ifd vg_sink 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xms2 ifd vg_sink 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xms3 ifd vg_sink 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xms4 ifd vg_sink 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * base resistor loads
 vgml gml 0 0
