@@ -21,42 +21,27 @@ xmng vg_sink vg_sink gnd gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.6
 
 * vbe over r cell
 xmpc cv pg vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 25 ua into qv
-xmcv cv gv kv gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; cascode, 5 ua/um
-xqv kv vbv gnd gnd npn13G2 Nx=1 ; vce about one vbe under the cascode
-xccv cv gnd cap_cmim w=23u l=23u ; 0.8 pf, the cascode took away the miller cap of qv, crossing near 200 mhz
+xqv cv vbv gnd gnd npn13G2 Nx=1
 xqvf dv cv vbv gnd npn13G2 Nx=1 ; drives rv, vce stays near one vbe
 xrv vbv gnd gnd rppd w=1u l=47u ; 12.3 k, about 60 ua
 xmpv dv dv vcc vcc sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 60 ua master of the vbe/r share
 
-* qv cascode gate, one vbe plus a replica vgs
-xmgv gv pg vcc vcc sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; 5 ua
-xmrv gv gv sv gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; density of xmcv
-xqrv sv sv gnd gnd npn13G2 Nx=1 ; stands in for the qv base, which carries the vbe/r master current
-
 * ptat reference, 0.25 ma
 xmpp cp pg vcc vcc sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 5x the core
-xmcp cp gp kp gnd sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; cascode, 6.25 ua/um
-xqp kp vb_ptat ep gnd npn13G2 Nx=1 ; unit density at a third of 0.75 ma
-xccp cp gnd cap_cmim w=26u l=26u ; 1 pf against 1.2 ms degenerated gm
+xqp cp vb_ptat ep gnd npn13G2 Nx=1 ; unit density at a third of 0.75 ma
 xrp ep gnd gnd rppd w=2u l=5.9u ; 150 mv plus vt ln3 at 0.25 ma
 xqpf fp cp vb_ptat gnd npn13G2 Nx=1 ; beta helper for the 40 ua base load
 xmpf vcc vcc fp gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one vgs off the collector keeps qpf under 1.5 v
 xmps vb_ptat vg_sink gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 100 ua
-xmgp gp pg vcc vcc sg13_hv_pmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 10 ua
-xmrp gp gp vb_ptat gnd sg13_hv_nmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; density of xmcp, returns into the helper emitter
 
 * zero-tc reference, 0.3 ma
 xmzp cz pg vcc vcc sg13_hv_pmos w=9.4u l=2u ng=1 as=3.196p ad=3.196p ps=19.48u pd=19.48u ; 117 ua ptat share
 xmzc cz dv vcc vcc sg13_hv_pmos w=24u l=2u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 183 ua vbe/r share
-xmcz cz gz kz gnd sg13_hv_nmos w=48u l=1u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; cascode, 6.25 ua/um
-xqz kz vb_ztc ez gnd npn13G2 Nx=1 ; unit density at half of 0.6 ma
-xccz cz gnd cap_cmim w=34u l=34u ; 1.7 pf against 2.1 ms degenerated gm
+xqz cz vb_ztc ez gnd npn13G2 Nx=1 ; unit density at half of 0.6 ma
 xrz ez gnd gnd rppd w=2u l=3u ; 100 mv plus vt ln2 at 0.3 ma
 xqzf fz cz vb_ztc gnd npn13G2 Nx=1
 xmzf vcc vcc fz gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmzs vb_ztc vg_sink gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 100 ua
-xmgz gz pg vcc vcc sg13_hv_pmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 10 ua
-xmrz gz gz vb_ztc gnd sg13_hv_nmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; density of xmcz
 
 * vb_gm, vcc - 1.3 v
 xrgm vcc sgm gnd rppd w=1u l=18.3u ; ptat drop plus vbe tracks a bandgap
@@ -71,7 +56,7 @@ xqlo vcc slo vb_lo gnd npn13G2 Nx=1 ; vce 1.1 v
 xmlf vb_lo vg_sink gnd gnd sg13_hv_nmos w=14u l=1u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 
 * vb_quad, vcc - 2.42 v + vbe
-xrq vcc lq gnd rppd w=1u l=30.8u ; 2.42 v plus the diode-follower vbe difference at 0.3 ma
+xrq vcc lq gnd rppd w=1u l=31.4u ; 2.42 v plus the diode-follower vbe difference at 0.28 ma
 xqqs lq vb_ztc eq gnd npn13G2 Nx=1 ; copy of qz, 0.3 ma
 xrqs eq gnd gnd rppd w=2u l=3u
 xmqu uq pg vcc vcc sg13_hv_pmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 20 ua through the two diodes

@@ -2,7 +2,6 @@ bias block bench with its next-stage loads
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .include ../../circuits/bias.spice
 .param vsupply=3.3
@@ -63,27 +62,9 @@ while k < 5
   let isinkif = -i(vif)/4
   let ibias = -i(vcc) - 52u
   print itail isinkquad isinkif ibias
-  let vce_q2 = v(xbias.c2) - v(xbias.e2)
-  let vce_qsd = v(xbias.kick)
-  let vce_qv = v(xbias.kv)
-  let vce_qvf = v(xbias.dv) - v(xbias.vbv)
-  let vce_qrv = v(xbias.sv)
-  let vce_qp = v(xbias.kp) - v(xbias.ep)
-  let vce_qpf = v(xbias.fp) - v(vb_ptat)
-  let vce_qz = v(xbias.kz) - v(xbias.ez)
-  let vce_qzf = v(xbias.fz) - v(vb_ztc)
-  let vce_qgm = v(vcc) - v(vb_gm)
-  let vce_qlo = v(vcc) - v(vb_lo)
-  let vce_qqs = v(xbias.lq) - v(xbias.eq)
-  let vce_dq1 = v(xbias.uq) - v(xbias.mq)
-  let vce_dq2 = v(xbias.mq) - v(xbias.lq)
-  let vce_dqc = v(vcc) - v(xbias.cq)
-  let vce_qq = v(xbias.cq) - v(vb_quad)
-  print vce_q2 vce_qsd vce_qv vce_qvf vce_qrv vce_qp vce_qpf vce_qz
-  print vce_qzf vce_qgm vce_qlo vce_qqs vce_dq1 vce_dq2 vce_dqc vce_qq
-  let vce_max = max(vce_q2, max(vce_qv, max(vce_qvf, max(vce_qp, max(vce_qpf, max(vce_qz, max(vce_qzf, max(vce_qgm, max(vce_qlo, max(vce_qqs, vce_qq))))))))))
-  print vce_max
-  print v(xbias.cv)-v(xbias.kv) v(xbias.cp)-v(xbias.kp) v(xbias.cz)-v(xbias.kz) v(xbias.gv) v(xbias.gp) v(xbias.gz)
+  print v(xbias.nb) v(xbias.c2)-v(xbias.e2) v(xbias.cv) v(xbias.dv)-v(xbias.vbv) v(xbias.cp)-v(xbias.ep) v(xbias.fp)-v(vb_ptat)
+  print v(xbias.cz)-v(xbias.ez) v(xbias.fz)-v(vb_ztc) v(vcc)-v(vb_gm) v(vcc)-v(vb_lo) v(xbias.lq)-v(xbias.eq)
+  print v(xbias.uq)-v(xbias.mq) v(xbias.mq)-v(xbias.lq) v(vcc)-v(xbias.cq) v(xbias.cq)-v(vb_quad)
   let k = k + 1
 end
 .endc
