@@ -75,9 +75,42 @@ Block bench benches/blocks/bias.sp, schematic, tt models, with the real next sta
 
 The npns above 1.5 V (the Vbe-over-R cell and the two reference devices) have their bases on follower-driven nodes. The ss and ff process corners were not run in this bench.
 
+A unit-density sink copies vb_ztc at 0.6 mA per emitter (Nx = 1) with 100 mV across its emitter resistor. The reference xqz runs at half of that with VT ln 2 more across its own resistor.
+
+Loop stability
+--------------
+
+Loop gain was measured in the block bench with tt models by breaking each loop at the reference base (1 MH in series, 1 F to the AC source).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - 3.3 V, 27 C
+     - 3.6 V, -40 C
+     - 3.0 V, 125 C
+   * - PTAT core, DC loop gain (positive)
+     - 0.34
+     - 0.35
+     - 0.26
+   * - Vbe/R cell, phase margin (deg)
+     - 55.6
+     - 56.0
+     - 56.7
+   * - PTAT reference, phase margin (deg)
+     - 61.8
+     - 60.9
+     - 70.7
+   * - zero-TC reference, phase margin (deg)
+     - 64.6
+     - 64.1
+     - 66.5
+
+The core loop gain never rises above its DC value. The three reference loops cross unity between 5 and 27 GHz, where the device parasitics set the phase, so these margins are only indicative.
+
 Known limits
 ------------
 
 - vb_quad tracks VCC - 2.42 V + Vbe only to 40 to 80 mV over temperature, because its two diodes run at 20 uA and their Vbe differs from the follower's.
 - The zero-TC reference runs at 0.3 mA rather than the unit's 0.6 mA, which leaves about ±3 % of temperature drift in the quad current.
-- The core does not start from a supply ramp (doc/design_notes.rst, Bias start-up).
+- The reference devices xqv, xqp and xqz reach 1.73 V Vce at 3.6 V and -40 C, above the 1.5 V at which the base resistance limit applies, and their bases see several kΩ when lifted. The cascoded version is described in the design notes (Reference cascodes) and is not in this netlist.

@@ -18,10 +18,20 @@ LO peaking coils
 
 The shunt-peaking coils of the LO buffer are 2.7 nH rather than 2 nH, because 2 nH gave 0.225 V per side at the quad bases at LO -4 dBm against the 0.25 V target (lo block bench).
 
-Bias start-up (open)
---------------------
+Bias junction areas
+-------------------
 
-The first bias core did not start. After a VCC ramp from zero, with or without uic, the PTAT core settles in a second state: the PMOS gate line sits near 1.1 V, the diode node of the delta-Vbe pair at 0.52 V, the delta-Vbe resistor carries no current, and the block draws 12.6 mA. A start-up made of a kick NMOS from the PMOS gate line into the core, and an always-on bleed in its place, both ended in that state, so the cause is a second operating point of the loop and not the kick. The startup row is listed as unmet until the core is redesigned.
+The first bias core did not start after a VCC ramp (start_ratio 0.0007 at tt), which was taken for a second operating point of the loop. The cause was the MOS junction areas of the bias block, written in square micrometres as if they were square metres (as=2u is 2 mm2), which put nanofarads on the bias nodes. With every as, ad, ps and pd in square metres and metres (W x 0.34 um per diffusion), the startup bench gives start_ratio 1.000 at tt, ss_hot, ss_cold and ff_cold, and 2.9e-6 at tt with the start-up device removed (schematic).
+
+Start-up ramp at ss_cold
+------------------------
+
+With the areas scaled from the old values (as=2p, ps=9u for a 4 um device) the ss_cold ramp stopped with 'timestep too small' at 0.82 us in the LO detector follower. The temperature limiter's NaN message appears at that same step and not earlier. The step falls where vb_lo drops by about 0.1 V as the core starts (VCC near 2.1 V) and the followers, holding their 1.95 pF hold capacitor, turn off at -40 C. No circuit fault was found: the same deck completes with a 2, 3, 4 or 6 ns step limit, or with self-heating off on the two followers, and a bleed on the hold node moves the stop to 0.70 us. With the areas from the drawn geometry the ramp completes at every corner and with 2 to 6 ns step limits at ss_cold.
+
+Reference cascodes (not merged)
+-------------------------------
+
+An sg13_hv NMOS cascode was placed in the collector of each reference device (xqv, xqp, xqz), each gated by its own base node plus a replica Vgs at the cascode's current density (xqv through a replica npn diode, since its base carries the Vbe/R master current). The block bench gave at most 1.28 V Vce at 3.6 V, -40 C and 1.42 V at 125 C over every bias npn, outputs within 2 % of the table in the bias document, and 83 to 87 degrees of phase margin with 0.8 to 1.7 pF cap_cmim on the follower base nodes, which replace the Miller capacitance the cascode removes. In the whole macro the operating point then failed at tt and ff_cold: a NaN from the self-heating of the beta helper xqpf stops every stepping method, and the startup and conversion benches cannot start from their operating point. The cascodes were withdrawn until that is solved.
 
 LO block bench at -40 C
 -----------------------
