@@ -21,14 +21,18 @@ xmng vg_sink vg_sink gnd gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.6
 
 * vbe over r cell
 xmpc cv pg vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 25 ua into qv
-xqv cv vbv gnd gnd npn13G2 Nx=1
+xrcv cv kv gnd rppd w=1u l=77u ; 20 k drops 0.5 v at 25 ua, so qv stays under 1.5 v vce
+xqv kv vbv gnd gnd npn13G2 Nx=1
+xccv cv gnd cap_cmim w=23u l=23u ; 0.8 pf, the collector resistor hides the miller cap of qv, crossing near 200 mhz
 xqvf dv cv vbv gnd npn13G2 Nx=1 ; drives rv, vce stays near one vbe
 xrv vbv gnd gnd rppd w=1u l=47u ; 12.3 k, about 60 ua
 xmpv dv dv vcc vcc sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 60 ua master of the vbe/r share
 
 * ptat reference, 0.25 ma
 xmpp cp pg vcc vcc sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 5x the core
-xqp cp vb_ptat ep gnd npn13G2 Nx=1 ; unit density at a third of 0.75 ma
+xrcp cp kp gnd rppd w=2u l=13.6u ; 1.8 k drops 0.45 v at 0.25 ma, so qp stays under 1.5 v vce
+xqp kp vb_ptat ep gnd npn13G2 Nx=1 ; unit density at a third of 0.75 ma
+xccp cp gnd cap_cmim w=26u l=26u ; 1 pf against the 1.2 ms degenerated gm
 xrp ep gnd gnd rppd w=2u l=5.9u ; 150 mv plus vt ln3 at 0.25 ma
 xqpf fp cp vb_ptat gnd npn13G2 Nx=1 ; beta helper for the 40 ua base load
 xmpf vcc vcc fp gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one vgs off the collector keeps qpf under 1.5 v
@@ -37,7 +41,9 @@ xmps vb_ptat vg_sink gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.
 * zero-tc reference, 0.3 ma
 xmzp cz pg vcc vcc sg13_hv_pmos w=9.4u l=2u ng=1 as=3.196p ad=3.196p ps=19.48u pd=19.48u ; 117 ua ptat share
 xmzc cz dv vcc vcc sg13_hv_pmos w=24u l=2u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 183 ua vbe/r share
-xqz cz vb_ztc ez gnd npn13G2 Nx=1 ; unit density at half of 0.6 ma
+xrcz cz kz gnd rppd w=2u l=11.4u ; 1.5 k drops 0.45 v at 0.3 ma, so qz stays under 1.5 v vce
+xqz kz vb_ztc ez gnd npn13G2 Nx=1 ; unit density at half of 0.6 ma
+xccz cz gnd cap_cmim w=34u l=34u ; 1.7 pf against the 2.1 ms degenerated gm
 xrz ez gnd gnd rppd w=2u l=3u ; 100 mv plus vt ln2 at 0.3 ma
 xqzf fz cz vb_ztc gnd npn13G2 Nx=1
 xmzf vcc vcc fz gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
