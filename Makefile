@@ -1,6 +1,6 @@
 CONFIG := signoff/noomix.toml
 
-.PHONY: all setup sim test check signoff pending crossings p1db monitor-window clean
+.PHONY: all setup sim test check signoff pending crossings p1db monitor-window bias-loops clean
 all: rtl layout
 
 -include mk/logic.mk
@@ -36,6 +36,10 @@ p1db: setup rtl layout
 monitor-window: setup rtl layout
 	signoff sim sweeps/noomix.toml tail_monitor --corner tt,ss_cold,ff_cold,ss_passives_bcs,ff_passives_wcs --at temp=27 --samples 0 --out build/monitor-window/corners
 	signoff sim sweeps/noomix.toml tail_monitor --corner tt --out build/monitor-window/samples
+
+# outside ci: loop gain and phase margin of the bias loops, block bench at tt models
+bias-loops: setup
+	python3 benches/blocks/bias_loops.py
 
 pending:
 	@cat signoff/pending
