@@ -28,10 +28,14 @@ Start-up ramp at ss_cold
 
 With the areas scaled from the old values (as=2p, ps=9u for a 4 um device) the ss_cold ramp stopped with 'timestep too small' at 0.82 us in the LO detector follower. The temperature limiter's NaN message appears at that same step and not earlier. The step falls where vb_lo drops by about 0.1 V as the core starts (VCC near 2.1 V) and the followers, holding their 1.95 pF hold capacitor, turn off at -40 C. No circuit fault was found: the same deck completes with a 2, 3, 4 or 6 ns step limit, or with self-heating off on the two followers, and a bleed on the hold node moves the stop to 0.70 us. With the areas from the drawn geometry the ramp completes at every corner and with 2 to 6 ns step limits at ss_cold.
 
-Reference cascodes (not merged)
--------------------------------
+Reference collector resistors in place of cascodes
+--------------------------------------------------
 
-An sg13_hv NMOS cascode was placed in the collector of each reference device (xqv, xqp, xqz), each gated by its own base node plus a replica Vgs at the cascode's current density (xqv through a replica npn diode, since its base carries the Vbe/R master current). The block bench gave at most 1.28 V Vce at 3.6 V, -40 C and 1.42 V at 125 C over every bias npn, outputs within 2 % of the table in the bias document, and 83 to 87 degrees of phase margin with 0.8 to 1.7 pF cap_cmim on the follower base nodes, which replace the Miller capacitance the cascode removes. In the whole macro the operating point then failed at tt and ff_cold: a NaN from the self-heating of the beta helper xqpf stops every stepping method, and the startup and conversion benches cannot start from their operating point. The cascodes were withdrawn until that is solved.
+The reference devices xqv, xqp and xqz sat two Vbe from collector to emitter, up to 1.73 V at 3.6 V and -40 C, and their bases saw several kΩ when lifted, because the follower that drives each base hangs from a current-source node.
+
+An sg13_hv NMOS cascode was first placed in each reference collector, each gated by its own base node plus a replica Vgs at the cascode's current density. The block bench gave at most 1.28 V Vce and 83 to 87 degrees of phase margin with 0.8 to 1.7 pF on the follower base nodes, which replace the Miller capacitance that the cascode hides. In the whole macro the operating point then failed at tt and ff_cold: a NaN from the self-heating of the beta helper xqpf stopped every stepping method.
+
+A resistor in each reference collector does the same job without a new loop. It drops 0.45 V at 27 C (20 kΩ at 25 µA for xqv, 1.8 kΩ at 0.25 mA for xqp, 1.5 kΩ at 0.3 mA for xqz), which leaves at most 1.38 V Vce at 3.6 V and -40 C and at least 0.63 V at 125 C. The follower base node stays where it was, so the PMOS sources keep their headroom. The resistor isolates the collector-base capacitance too, and the phase margins fell to 21 degrees (Vbe/R cell) and 48 degrees (references) until the same 0.8, 1.0 and 1.7 pF cap_cmim were placed on the collector nodes. The margins are now 80 to 91 degrees with crossings near 160 MHz (doc/bias.rst), and the whole macro starts at every corner.
 
 LO block bench at -40 C
 -----------------------
