@@ -3,31 +3,44 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from .netlist import NetlistError, flatten, lift_base, parse
+from .netlist import NetlistError, chain, lift_base, parse
 
 TOP = "noomix"
-TOP_NETS = ["vcc", "vdd", "0", "rf", "lo", "ifp", "ifn", "tm1", "tm0", "dcmon"]
+TOP_FILE = "circuits/noomix.spice"
+DUT = "xdut"
+DEVICE_MODEL = "npn13g2_nx_vbic"
 RF_HZ = 5.81e9
 LO_HZ = 5.79e9
 RF_DBM = -10
 LO_DBM = {"lo_high": -4, "lo_low": -10}
-SETTLE_S = 100e-9
-WINDOW_S = 100e-9
+SETTLE_S = 20e-9
+WINDOW_S = 50e-9
 MAX_STEP_S = 4e-12
 VCE_LIMIT_V = 1.5
+PROBE_HZ = 1e-3
 TABLE_ROWS = 8
 PARALLEL_RUNS = 2
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
 ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|"
-                   r"too (few|many) parameters for subcircuit|measure .* failed", re.I)
+                   r"too (few|many) parameters for subcircuit|measure .* failed|no such vector|"
+                   r"iteration limit reached|transient op", re.I)
 
 
 class BreakdownError(Exception):
     pass
+
+
+@dataclass
+class Device:
+    path: str
+    collector: str
+    base: str
+    emitter: str
 
 
 def source_amplitude(dbm):
@@ -41,7 +54,7 @@ def volts(net):
 
 def bench(top_cell, extra_nodes=()):
     nodes = " ".join(["vcc vdd 0 rf lo ifp ifn tm1 tm0 dcmon", *extra_nodes])
-    return f"""xdut {nodes} {top_cell}
+    return f"""{DUT} {nodes} {top_cell}
 vcc vcc 0 dc {{vdd}}
 vdd vdd 0 dc {{vdd_core}}
 vtm1 tm1_drive 0 dc 0
@@ -65,69 +78,135 @@ rlo lo_drive lo 50
 """
 
 
-def includes(extra=()):
-    lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    return "\n".join(lines + [f'.include "{path}"' for path in extra]) + "\n"
+def includes(paths):
+    return "\n".join(f'.include "{Path(path).resolve()}"' for path in paths) + "\n"
 
 
-def transient_deck(devices, lo_dbm, with_bias):
-    nets = sorted({device.nodes[port] for device in devices for port in ("c", "e", "b")} - {"0"})
-    lines = [f"* breakdown, rf {RF_DBM} dbm, lo {lo_dbm} dbm", includes(), bench(TOP), drives(lo_dbm), ".control", "set num_threads=1"]
-    lines.append("save " + " ".join(volts(net) for net in nets))
-    if with_bias:
-        lines.append("op")
-        for index, device in enumerate(devices):
-            lines.append(f"let base_{index} = {volts(device.nodes['b'])}")
-            lines.append(f"print base_{index}")
-    lines.append(f"tran {MAX_STEP_S:.3g} {SETTLE_S + WINDOW_S:.4g} 0 {MAX_STEP_S:.3g}")
+def operating_point_deck(paths):
+    lines = ["* breakdown, npn13g2 list and operating point", includes(paths), bench(TOP), drives(LO_DBM["lo_high"]),
+             ".control", "set num_threads=1", "listing expand", "op", "set filetype=ascii", "write op.raw", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def transient_deck(paths, devices, lo_dbm, settle=SETTLE_S, windows=None):
+    windows = windows or {"": (settle, settle + WINDOW_S)}
+    stop = max(end for _, end in windows.values())
+    start = min(begin for begin, _ in windows.values())
+    nets = sorted({net for device in devices for net in (device.collector, device.emitter)} - {"0"})
+    lines = [f"* breakdown, rf {RF_DBM} dbm, lo {lo_dbm} dbm", includes(paths), bench(TOP), drives(lo_dbm),
+             ".control", "set num_threads=1", "save " + " ".join(volts(net) for net in nets),
+             f"tran {MAX_STEP_S:.3g} {stop:.4g} {start:.4g} {MAX_STEP_S:.3g}"]
     for index, device in enumerate(devices):
-        lines.append(f"let vce_{index} = {volts(device.nodes['c'])} - {volts(device.nodes['e'])}")
-        lines.append(f"meas tran vce_peak_{index} max vce_{index} from={SETTLE_S:.4g} to={SETTLE_S + WINDOW_S:.4g}")
+        lines.append(f"let vce_{index} = {volts(device.collector)} - {volts(device.emitter)}")
+        for suffix, (begin, end) in windows.items():
+            lines.append(f"meas tran vce_peak{suffix}_{index} max vce_{index} from={begin:.4g} to={end:.4g}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def resistance_deck(device, copies_path, base_volts):
-    net = device.nodes["b"]
-    lines = [f"* base resistance of {device.path}", includes([copies_path]), bench(TOP + "_lift", ["lift_base"]),
-             drives(LO_DBM["lo_high"]),
-             f"vlift lift_base 0 dc {base_volts:.6g}",
-             f"itest 0 {net} dc 0",
-             ".control", "set num_threads=1", f"tf v({net}) itest", "print transfer_function", ".endc", ".end", ""]
+def resistance_deck(paths, copies_path, device, base_volts, nodeset):
+    # ngspice 45 crashes in tf once a .nodeset is given, so the resistance is read from an ac run at 1 mhz
+    seeds = [f".nodeset v({net})={value:.9g}" for net, value in sorted(nodeset.items())]
+    lines = [f"* base resistance of {device.path}", includes([*paths, copies_path]), bench(TOP + "_lift", ["lift_base"]),
+             drives(LO_DBM["lo_high"]), f"vlift lift_base 0 dc {base_volts:.9g}", f"itest 0 {device.base} dc 0 ac 1", *seeds,
+             ".control", "set num_threads=1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
+             f"let base_re = real(v({device.base}))", f"let base_im = imag(v({device.base}))", "print base_re base_im",
+             ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(folder, jobs):
-    """Run decks two at a time; a log with an error or a failed exit is fatal."""
-    logs = {}
-    pending = list(jobs.items())
-    while pending:
-        batch, pending = pending[:PARALLEL_RUNS], pending[PARALLEL_RUNS:]
-        running = []
-        for name, text in batch:
+def listed_devices(listing):
+    """Every npn13G2 in ngspice's expanded netlist, by instance path, with its c, b and e nets."""
+    model = re.compile(rf"^(\S+):{DEVICE_MODEL}$", re.I)
+    devices, models = {}, set()
+    for line in listing.split("\n"):
+        words = line.split(":", 1)[-1].split() if re.match(r"^\s*\d+\s*:", line) else []
+        if not words:
+            continue
+        if words[0].lower() == ".model" and len(words) > 1 and model.match(words[1]):
+            models.add(model.match(words[1])[1].lower())
+        elif words[0].lower().startswith("q"):
+            found = next((model.match(word) for word in words[1:] if model.match(word)), None)
+            if found is None:
+                continue
+            path = found[1].lower()
+            if path in devices:
+                raise BreakdownError(f"npn13G2 {path} is listed twice")
+            if len(words) < 5:
+                raise BreakdownError(f"npn13G2 {path} has too few nodes: {line.strip()}")
+            devices[path] = Device(path, *(word.lower() for word in words[1:4]))
+    if models != set(devices):
+        missing = sorted(models ^ set(devices))
+        raise BreakdownError(f"npn13G2 models and devices of the expanded netlist disagree at {missing[0]}")
+    if not devices:
+        raise BreakdownError("no npn13G2 in the expanded netlist")
+    return [devices[path] for path in sorted(devices)]
+
+
+def raw_values(text):
+    """Node voltages of a one-point ascii raw file."""
+    if "\nValues:" not in text or "\nVariables:" not in text:
+        raise BreakdownError("operating point raw file has no values")
+    head, body = text.split("\nValues:", 1)
+    names = []
+    for line in head.split("\nVariables:", 1)[1].strip().split("\n"):
+        words = line.split()
+        if len(words) >= 3:
+            names.append((words[1].lower(), words[2].lower()))
+    numbers = re.findall(NUMBER, body)
+    if len(numbers) != len(names) + 1:
+        raise BreakdownError(f"operating point raw file has {len(numbers) - 1} values for {len(names)} names")
+    result = {}
+    for (name, kind), number in zip(names, numbers[1:]):
+        name = re.sub(r"^v\((.*)\)$", r"\1", name)
+        if kind == "voltage" and "#" not in name:
+            result[name] = float(number)
+    return result
+
+
+def run(folder, jobs):
+    """Run decks two at a time; a log with an error or a failed exit is fatal. Returns logs and CPU seconds."""
+    logs, cpu, pending, running = {}, 0.0, list(jobs.items()), {}
+    failures = []
+    while pending or running:
+        while pending and len(running) < PARALLEL_RUNS:
+            name, text = pending.pop(0)
             (folder / f"{name}.sp").write_text(text)
             log = open(folder / f"{name}.log", "w")
-            running.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                                        stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"})))
-        for name, log, process in running:
-            code = process.wait()
-            log.close()
-            text = (folder / f"{name}.log").read_text(errors="replace")
-            errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
-            if code != 0 or errors:
-                raise BreakdownError(f"ngspice run {name} failed (exit {code}): {'; '.join(errors[:3])}")
-            logs[name] = text
-    return logs
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            running[process.pid] = (name, log)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        name, log = running.pop(pid)
+        log.close()
+        cpu += usage.ru_utime + usage.ru_stime
+        code = os.waitstatus_to_exitcode(status)
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
+        if code != 0 or errors:
+            failures.append(f"ngspice run {name} failed (exit {code}): {'; '.join(errors[:3])}")
+        logs[name] = text
+    if failures:
+        raise BreakdownError("\n".join(failures))
+    return logs, cpu
 
 
-def values(log, prefix, count, run):
+def values(log, prefix, count, run_name):
     found = {}
     for name, number in re.findall(rf"(?m)^\s*{prefix}_(\d+)\s*=\s*({NUMBER})(?:\s|$)", log, re.I):
         found[int(name)] = float(number)
     missing = [index for index in range(count) if index not in found or not math.isfinite(found[index])]
     if missing:
-        raise BreakdownError(f"run {run}: no {prefix} value for device {missing[0]}")
+        raise BreakdownError(f"run {run_name}: no {prefix} value for device {missing[0]}")
     return [found[index] for index in range(count)]
+
+
+def impedance(log, run_name):
+    parts = [re.findall(rf"(?m)^\s*base_{part}\s*=\s*({NUMBER})\s*$", log, re.I) for part in ("re", "im")]
+    if any(len(found) != 1 for found in parts) or not all(math.isfinite(float(found[0])) for found in parts):
+        raise BreakdownError(f"run {run_name}: no base impedance")
+    return float(parts[0][0]), float(parts[1][0])
 
 
 def worst(rows, key):
@@ -135,33 +214,55 @@ def worst(rows, key):
     return sorted(rows, key=lambda row: -row[key])
 
 
-def measure(folder, netlist_path):
-    text = Path(netlist_path).read_text()
-    subckts, globals_ = parse(text, Path(netlist_path).parent)
-    devices = flatten(subckts, globals_, TOP, "xdut", TOP_NETS)
-    if not devices:
-        raise BreakdownError(f"no npn13G2 under .subckt {TOP}")
+def measure(folder, paths):
+    """Peak Vce of every npn13G2, and base resistance of those above VCE_LIMIT_V. paths[0] is the model header."""
+    folder = Path(folder)
+    subckts = {}
+    for path in paths[1:]:
+        for name, subckt in parse(Path(path).read_text(), Path(path).parent).items():
+            subckts.setdefault(name, subckt)
+    cpu = 0.0
 
-    decks = {name: transient_deck(devices, dbm, name == "lo_high") for name, dbm in LO_DBM.items()}
-    logs = simulate(folder, decks)
-    bases = values(logs["lo_high"], "base", len(devices), "lo_high")
+    # device list and operating point
+    logs, seconds = run(folder, {"op": operating_point_deck(paths)})
+    cpu += seconds
+    devices = listed_devices(logs["op"])
+    nodes = raw_values((folder / "op.raw").read_text(errors="replace"))
+    unknown = sorted({device.base for device in devices} - set(nodes) - {"0"})
+    if unknown:
+        raise BreakdownError(f"no operating-point voltage for base net {unknown[0]}")
+
+    # peak vce at both lo levels
+    logs, seconds = run(folder, {name: transient_deck(paths, devices, dbm) for name, dbm in LO_DBM.items()})
+    cpu += seconds
     peaks = [max(pair) for pair in zip(*(values(logs[name], "vce_peak", len(devices), name) for name in LO_DBM))]
+    rows = [{"path": device.path, "vce": peak, "rb": None, "device": device} for device, peak in zip(devices, peaks)]
 
-    rows = [{"path": device.path, "vce": peak, "rb": None, "device": device, "base": base}
-            for device, peak, base in zip(devices, peaks, bases)]
+    # base lifted onto its operating-point voltage
     exposed = [row for row in rows if row["vce"] > VCE_LIMIT_V]
     jobs = {}
     for index, row in enumerate(exposed):
+        device = row["device"]
+        prefix = f"{DUT}."
+        if not device.path.startswith(prefix):
+            raise BreakdownError(f"npn13G2 {device.path} is not under {DUT}")
+        steps = chain(subckts, TOP, device.path[len(prefix):])
         copies = folder / f"lift_{index}.spice"
-        copies.write_text("\n\n".join(copy.text() for copy in lift_base(subckts, row["device"])) + "\n")
-        jobs[f"lift_{index}"] = resistance_deck(row["device"], copies, row["base"])
-    logs = simulate(folder, jobs)
+        copies.write_text("\n\n".join(copy.text() for copy in lift_base(subckts, steps)) + "\n")
+        jobs[f"lift_{index}"] = resistance_deck(paths, copies, device, nodes.get(device.base, 0.0), nodes)
+    try:
+        logs, seconds = run(folder, jobs)
+    except BreakdownError as error:
+        named = {f"lift_{index}": row["path"] for index, row in enumerate(exposed)}
+        message = re.sub(r"ngspice run (lift_\d+)", lambda found: f"base lift of {named[found[1]]} ({found[1]})", str(error))
+        raise BreakdownError(message) from None
+    cpu += seconds
     for index, row in enumerate(exposed):
-        found = re.search(rf"(?m)^\s*transfer_function\s*=\s*({NUMBER})(?:\s|$)", logs[f"lift_{index}"], re.I)
-        if not found or not math.isfinite(float(found[1])):
-            raise BreakdownError(f"run lift_{index}: no base resistance for {row['path']}")
-        row["rb"] = abs(float(found[1]))
-    return rows
+        real, imaginary = impedance(logs[f"lift_{index}"], f"lift_{index}")
+        if not real > 0 or abs(imaginary) > 1e-3 * real:
+            raise BreakdownError(f"base lift of {row['path']} (lift_{index}) gave {real:.4g} {imaginary:+.4g}j ohm")
+        row["rb"] = real
+    return rows, cpu
 
 
 def table(rows):
@@ -174,25 +275,33 @@ def table(rows):
     return lines
 
 
+def report(rows, cpu):
+    lines = [f"vce_peak_v = {worst(rows, 'vce')[0]['vce']:.4f}"]
+    exposed = [row for row in rows if row["rb"] is not None]
+    if exposed:
+        top = worst(exposed, "rb")[0]
+        lines.append(f"rb_max_ohm = {top['rb']:.1f}")
+        lines.append(f"largest base resistance: {top['path']}")
+    else:
+        # nothing lifted means nothing measured, so the row is left without a figure
+        lines.append(f"no npn13G2 exceeds {VCE_LIMIT_V} V, so no base was lifted and rb_max_ohm is not given")
+    lines += table(rows)
+    lines.append(f"ngspice cpu time: {cpu:.0f} s")
+    return lines
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        rows = measure(folder, os.environ["SIGNOFF_NETLIST"])
+        paths = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], TOP_FILE]
+        rows, cpu = measure(folder, paths)
     except KeyError as missing:
         print(f"error: {missing} is not set", file=sys.stderr)
         sys.exit(1)
     except (BreakdownError, NetlistError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-
-    exposed = [row for row in rows if row["rb"] is not None]
-    print(f"vce_peak_v = {worst(rows, 'vce')[0]['vce']:.4f}")
-    if exposed:
-        print(f"rb_max_ohm = {worst(exposed, 'rb')[0]['rb']:.1f}")
-    else:
-        print(f"no npn13G2 exceeds {VCE_LIMIT_V} V, so no base was lifted")
-        print("rb_max_ohm = 0")
-    for line in table(rows):
+    for line in report(rows, cpu):
         print(line)
 
 

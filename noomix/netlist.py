@@ -2,8 +2,6 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-GROUND = {"0"}
-
 
 class NetlistError(Exception):
     pass
@@ -36,14 +34,6 @@ class Subckt:
         return "\n".join(lines + [f".ends {self.name}"])
 
 
-@dataclass
-class Device:
-    path: str
-    nodes: dict
-    chain: list
-    local_base: str
-
-
 def logical_lines(text):
     lines = []
     for raw in text.split("\n"):
@@ -74,16 +64,15 @@ def parse_instance(line):
 
 
 def parse(text, folder=None):
-    """Subckts by name and the global nodes of a netlist."""
-    subckts, globals_, current = {}, set(GROUND), None
+    """Subckts by name; a later definition of a name is ignored, as in ngspice."""
+    subckts, current = {}, None
     for line in logical_lines(text):
         words = tokens(line)
         keyword = words[0]
         if keyword == ".include" and folder is not None:
-            included = Path(words[1].strip("\"'"))
-            more, more_globals = parse(Path(folder, included).read_text(), Path(folder, included).parent)
-            subckts.update(more)
-            globals_ |= more_globals
+            included = Path(folder, words[1].strip("\"'"))
+            for name, subckt in parse(included.read_text(), included.parent).items():
+                subckts.setdefault(name, subckt)
         elif keyword == ".subckt":
             if current is not None:
                 raise NetlistError(f"nested .subckt {words[1]} in {current.name}")
@@ -95,64 +84,42 @@ def parse(text, folder=None):
         elif keyword == ".ends":
             if current is None:
                 raise NetlistError(".ends without .subckt")
-            subckts[current.name] = current
+            subckts.setdefault(current.name, current)
             current = None
-        elif keyword == ".global":
-            globals_ |= set(words[1:])
         elif current is not None:
             current.body.append(parse_instance(line) if keyword.startswith("x") else line)
     if current is not None:
         raise NetlistError(f".subckt {current.name} has no .ends")
-    return subckts, globals_
+    return subckts
 
 
-def flatten(subckts, globals_, top, path, nets, device_cell="npn13g2", device_ports=("c", "b", "e", "bn")):
-    """Every instance of device_cell under top, with the net names that ngspice gives them."""
-    if top not in subckts:
-        raise NetlistError(f"no .subckt {top}")
-    found = []
-
-    def walk(cell, prefix, mapping, chain):
-        for instance in subckts[cell].instances():
-            local = {}
-            for node in instance.nodes:
-                if node in mapping:
-                    local[node] = mapping[node]
-                elif node in globals_:
-                    local[node] = node
-                else:
-                    local[node] = f"{prefix}.{node}"
-            here = f"{prefix}.{instance.name}"
-            step = chain + [(cell, instance.name)]
-            if instance.cell == device_cell:
-                if len(instance.nodes) != len(device_ports):
-                    raise NetlistError(f"{here}: {device_cell} with {len(instance.nodes)} nodes")
-                nodes = {port: local[node] for port, node in zip(device_ports, instance.nodes)}
-                found.append(Device(here, nodes, step, instance.nodes[device_ports.index("b")]))
-            elif instance.cell in subckts:
-                child = subckts[instance.cell]
-                if len(child.ports) != len(instance.nodes):
-                    raise NetlistError(f"{here}: {len(instance.nodes)} nodes for .subckt {child.name} of {len(child.ports)} ports")
-                if any(cell == instance.cell for cell, _ in step):
-                    raise NetlistError(f"{here}: .subckt {instance.cell} contains itself")
-                walk(instance.cell, here, dict(zip(child.ports, (local[node] for node in instance.nodes))), step)
-
-    if len(subckts[top].ports) != len(nets):
-        raise NetlistError(f".subckt {top} has {len(subckts[top].ports)} ports, the bench gives {len(nets)}")
-    walk(top, path, dict(zip(subckts[top].ports, nets)), [])
-    return found
+def chain(subckts, top, path, device_cell="npn13g2"):
+    """The (subckt, instance) steps from top down to the device at a dotted instance path."""
+    steps, cell = [], top
+    names = path.lower().split(".")
+    for depth, name in enumerate(names):
+        if cell not in subckts:
+            raise NetlistError(f"{path}: no .subckt {cell}")
+        instance = next((line for line in subckts[cell].instances() if line.name == name), None)
+        if instance is None:
+            raise NetlistError(f"{path}: no instance {name} in .subckt {cell}")
+        steps.append((cell, instance))
+        cell = instance.cell
+    if cell != device_cell:
+        raise NetlistError(f"{path} is a {cell}, not a {device_cell}")
+    return steps
 
 
-def lift_base(subckts, device, suffix="_lift", port="lift_base"):
+def lift_base(subckts, steps, suffix="_lift", port="lift_base", base_index=1):
     """Copies of the subckts on a device's path, with its base taken out to a new last port."""
     copies = []
-    for depth, (cell, instance_name) in enumerate(device.chain):
+    for depth, (cell, target) in enumerate(steps):
         original = subckts[cell]
         copy = Subckt(original.name + suffix, original.ports + [port], list(original.header_rest), [])
         for line in original.body:
-            if isinstance(line, Instance) and line.name == instance_name:
-                if depth == len(device.chain) - 1:
-                    nodes = [port if index == 1 else node for index, node in enumerate(line.nodes)]
+            if line is target:
+                if depth == len(steps) - 1:
+                    nodes = [port if index == base_index else node for index, node in enumerate(line.nodes)]
                     line = Instance(line.name, nodes, line.cell, line.parameters)
                 else:
                     line = Instance(line.name, line.nodes + [port], line.cell + suffix, line.parameters)
