@@ -1,3 +1,5 @@
+import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -5,37 +7,41 @@ from pathlib import Path
 import pytest
 
 from noomix import breakdown
-from noomix.netlist import NetlistError, flatten, lift_base, parse
+from noomix.netlist import NetlistError, chain, lift_base, parse
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parents[1]
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not MODELS.is_dir(),
+                                   reason="ngspice or the kit's models are missing")
 
 
-def devices(name):
-    subckts, globals_ = parse((CASES / name).read_text())
-    return subckts, flatten(subckts, globals_, "noomix", "xdut", breakdown.TOP_NETS)
+def header(folder):
+    path = Path(folder, "header.spice")
+    path.write_text(f"* test header\n.lib {MODELS}/cornerHBT.lib hbt_typ\n.option seed=1 method=gear reltol=1e-4\n"
+                    ".temp 27\n.param vdd=3.6\n.param vdd_core=1.2\n")
+    return path
 
 
-def test_flattening_names_every_device():
-    _, found = devices("breakdown_macro.spice")
-    nodes = {device.path: device.nodes for device in found}
-    assert nodes == {
-        "xdut.xpair.xa.xq1": {"c": "ifp", "b": "xdut.xpair.xa.b", "e": "xdut.xpair.xa.e", "bn": "0"},
-        "xdut.xpair.xb.xq1": {"c": "ifn", "b": "xdut.xpair.xb.b", "e": "xdut.xpair.xb.e", "bn": "0"},
-        "xdut.xpair.xtail": {"c": "xdut.xpair.t", "b": "xdut.vbias", "e": "0", "bn": "0"},
-        "xdut.xq2": {"c": "vcc", "b": "xdut.vbias", "e": "xdut.hold", "bn": "0"},
-    }
+def macro():
+    return parse((CASES / "breakdown_macro.spice").read_text())
 
 
-def test_port_count_mismatch_fails():
-    with pytest.raises(NetlistError, match="3 ports"):
-        devices("breakdown_bad_ports.spice")
+# netlist rewriting
+
+def test_chain_follows_instance_names():
+    steps = chain(macro(), "noomix", "xpair.xb.xq1")
+    assert [(cell, instance.name) for cell, instance in steps] == [("noomix", "xpair"), ("pair", "xb"), ("stage", "xq1")]
 
 
-def test_missing_top_fails():
-    subckts, globals_ = parse(".subckt other a\n.ends other\n")
+def test_chain_refuses_a_missing_instance_or_another_cell():
+    with pytest.raises(NetlistError, match="no instance xc"):
+        chain(macro(), "noomix", "xpair.xc.xq1")
+    with pytest.raises(NetlistError, match="not a npn13g2"):
+        chain(macro(), "noomix", "xr1")
     with pytest.raises(NetlistError, match="no .subckt noomix"):
-        flatten(subckts, globals_, "noomix", "xdut", breakdown.TOP_NETS)
+        chain(parse(".subckt other a\n.ends other\n"), "noomix", "xq1")
 
 
 def test_unterminated_subckt_fails():
@@ -44,9 +50,8 @@ def test_unterminated_subckt_fails():
 
 
 def test_lifted_copy_touches_one_path_only():
-    subckts, found = devices("breakdown_macro.spice")
-    device = next(item for item in found if item.path == "xdut.xpair.xb.xq1")
-    copies = {copy.name: copy for copy in lift_base(subckts, device)}
+    subckts = macro()
+    copies = {copy.name: copy for copy in lift_base(subckts, chain(subckts, "noomix", "xpair.xb.xq1"))}
     assert list(copies) == ["noomix_lift", "pair_lift", "stage_lift"]
 
     assert copies["noomix_lift"].ports[-1] == "lift_base"
@@ -64,15 +69,42 @@ def test_lifted_copy_touches_one_path_only():
     assert subckts["stage"].instances()[0].nodes[1] == "b"
 
 
-def rows(*pairs):
-    return [{"path": path, "vce": vce, "rb": rb} for path, vce, rb in pairs]
+# ngspice output
+
+LISTING = """\
+  12 : .model xdut.xa.xq:npn13g2_nx_vbic npn level=9 is=1e-18
+  12 : .model xdut.xb:npn13g2_nx_vbic npn level=9 is=1e-18
+  40 : q.xdut.xa.xq.qnpn13g2 xdut.xa.c xdut.bias 0 xdut.xa.xq.s1 xdut.xa.xq.t xdut.xa.xq:npn13g2_nx_vbic dtemp=0 m=1
+  40 : q.xdut.xb.qnpn13g2 vcc xdut.b2 xdut.e2 xdut.xb.s1 xdut.xb.t xdut.xb:npn13g2_nx_vbic dtemp=0 m=1
+  41 : r.xdut.xa.r1 xdut.xa.c vcc 1000
+"""
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_picks_the_largest_in_either_order(order):
-    table = rows(("low", 1.2, 300.0), ("high", 1.9, 800.0), ("mid", 1.6, 950.0))[::order]
-    assert breakdown.worst(table, "vce")[0]["path"] == "high"
-    assert breakdown.worst(table, "rb")[0]["path"] == "mid"
+def test_listing_names_every_device_in_port_order():
+    devices = breakdown.listed_devices(LISTING)
+    assert [(device.path, device.collector, device.base, device.emitter) for device in devices] == [
+        ("xdut.xa.xq", "xdut.xa.c", "xdut.bias", "0"),
+        ("xdut.xb", "vcc", "xdut.b2", "xdut.e2"),
+    ]
+
+
+def test_listing_without_npn_fails():
+    with pytest.raises(breakdown.BreakdownError, match="no npn13G2"):
+        breakdown.listed_devices("  41 : r.xdut.r1 a b 1000\n")
+
+
+def test_listing_with_a_truncated_device_fails():
+    cut = "\n".join(line for line in LISTING.split("\n") if not line.startswith("  40 : q.xdut.xb."))
+    with pytest.raises(breakdown.BreakdownError, match="xdut.xb"):
+        breakdown.listed_devices(cut)
+
+
+def test_raw_values_keep_node_voltages_only():
+    text = ("Title: op\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tv(xdut.a)\tvoltage\n"
+            "\t1\ti(vcc)\tcurrent\n\t2\tb\tvoltage\nValues:\n 0\t1.5e+00\n\t-2e-03\n\t7e-01\n")
+    assert breakdown.raw_values(text) == {"xdut.a": 1.5, "b": 0.7}
+    with pytest.raises(breakdown.BreakdownError, match="2 values for 3 names"):
+        breakdown.raw_values(text.replace("\t7e-01\n", ""))
 
 
 def test_log_values_are_all_required():
@@ -88,9 +120,76 @@ def test_garbled_log_value_fails():
         breakdown.values("vce_peak_0 = nan\n", "vce_peak", 1, "lo_low")
 
 
+# picking the worst
+
+def rows(*triples):
+    return [{"path": path, "vce": vce, "rb": rb} for path, vce, rb in triples]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_the_largest_in_either_order(order):
+    table = rows(("low", 1.2, None), ("high", 1.9, 800.0), ("mid", 1.6, 950.0))[::order]
+    assert breakdown.worst(table, "vce")[0]["path"] == "high"
+    report = breakdown.report(table, 0)
+    assert report[:3] == ["vce_peak_v = 1.9000", "rb_max_ohm = 950.0", "largest base resistance: mid"]
+
+
+def test_nothing_lifted_gives_no_resistance_figure():
+    report = breakdown.report(rows(("low", 1.2, None)), 0)
+    assert report[0] == "vce_peak_v = 1.2000"
+    assert not any(line.startswith("rb_max_ohm") for line in report)
+
+
 def test_source_levels():
     assert breakdown.source_amplitude(-10) == pytest.approx(0.2, rel=1e-9)
     assert breakdown.source_amplitude(-4) == pytest.approx(0.3991, rel=1e-3)
+
+
+# whole command on small circuits
+
+@needs_ngspice
+def test_known_circuit(tmp_path):
+    rows, cpu = breakdown.measure(tmp_path, [header(tmp_path), CASES / "breakdown_known.spice"])
+    found = {row["path"]: row for row in rows}
+    assert set(found) == {"xdut.xhigh.xq", "xdut.xlow.xq", "xdut.xq3"}
+
+    assert found["xdut.xhigh.xq"]["vce"] == pytest.approx(3.6 + breakdown.source_amplitude(-4), abs=5e-3)
+    assert found["xdut.xlow.xq"]["vce"] == pytest.approx(3.6 + breakdown.source_amplitude(-10), abs=5e-3)
+    assert found["xdut.xq3"]["vce"] == pytest.approx(1.2, abs=5e-3)
+
+    assert found["xdut.xhigh.xq"]["rb"] == pytest.approx(500, rel=1e-3)
+    assert found["xdut.xlow.xq"]["rb"] == pytest.approx(2000, rel=1e-3)
+    assert found["xdut.xq3"]["rb"] is None
+
+    report = breakdown.report(rows, cpu)
+    assert float(report[0].split(" = ")[1]) == pytest.approx(3.6 + breakdown.source_amplitude(-4), abs=5e-3)
+    assert report[1:3] == ["rb_max_ohm = 2000.0", "largest base resistance: xdut.xlow.xq"]
+
+
+@needs_ngspice
+def test_failed_lift_names_the_device(tmp_path, monkeypatch):
+    def broken(paths, copies_path, device, base_volts, nodeset):
+        return f"* broken lift of {device.path}\nxq a b c 0 no_such_cell\n.end\n"
+
+    monkeypatch.setattr(breakdown, "resistance_deck", broken)
+    with pytest.raises(breakdown.BreakdownError, match=r"base lift of xdut\.xhigh\.xq \(lift_0\) failed"):
+        breakdown.measure(tmp_path, [header(tmp_path), CASES / "breakdown_known.spice"])
+
+
+@needs_ngspice
+def test_unparsed_resistance_fails(tmp_path, monkeypatch):
+    def silent(paths, copies_path, device, base_volts, nodeset):
+        return "* lift that prints nothing\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+
+    monkeypatch.setattr(breakdown, "resistance_deck", silent)
+    with pytest.raises(breakdown.BreakdownError, match="lift_0: no base impedance"):
+        breakdown.measure(tmp_path, [header(tmp_path), CASES / "breakdown_known.spice"])
+
+
+@needs_ngspice
+def test_circuit_without_npn_fails(tmp_path):
+    with pytest.raises(breakdown.BreakdownError, match="no npn13G2"):
+        breakdown.measure(tmp_path, [header(tmp_path), CASES / "breakdown_none.spice"])
 
 
 def test_command_without_netlist_fails(tmp_path):
