@@ -21,6 +21,8 @@ WINDOW_S = 50e-9
 MAX_STEP_S = 4e-12
 VCE_LIMIT_V = 1.5
 PROBE_HZ = 1e-3
+LIFT_HENRY = 1e12
+LIFT_FARAD = 1e12
 TABLE_ROWS = 8
 PARALLEL_RUNS = 2
 
@@ -32,7 +34,9 @@ ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborte
 
 
 class BreakdownError(Exception):
-    pass
+    def __init__(self, message, rows=None):
+        super().__init__(message)
+        self.rows = rows
 
 
 @dataclass
@@ -84,7 +88,7 @@ def includes(paths):
 
 def operating_point_deck(paths):
     lines = ["* breakdown, npn13g2 list and operating point", includes(paths), bench(TOP), drives(LO_DBM["lo_high"]),
-             ".control", "set num_threads=1", "listing expand", "op", "set filetype=ascii", "write op.raw", ".endc", ".end", ""]
+             ".control", "set num_threads=1", "listing expand", "op", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -104,11 +108,12 @@ def transient_deck(paths, devices, lo_dbm, settle=SETTLE_S, windows=None):
     return "\n".join(lines)
 
 
-def resistance_deck(paths, copies_path, device, base_volts, nodeset):
-    # ngspice 45 crashes in tf once a .nodeset is given, so the resistance is read from an ac run at 1 mhz
-    seeds = [f".nodeset v({net})={value:.9g}" for net, value in sorted(nodeset.items())]
+def resistance_deck(paths, copies_path, device):
+    # the inductor closes the lift at dc and the capacitor grounds it at PROBE_HZ, so the operating point stays the
+    # unlifted one while the ac run sees the base held at that voltage
     lines = [f"* base resistance of {device.path}", includes([*paths, copies_path]), bench(TOP + "_lift", ["lift_base"]),
-             drives(LO_DBM["lo_high"]), f"vlift lift_base 0 dc {base_volts:.9g}", f"itest 0 {device.base} dc 0 ac 1", *seeds,
+             drives(LO_DBM["lo_high"]), f"llift lift_base {device.base} {LIFT_HENRY:g}", f"clift lift_base 0 {LIFT_FARAD:g}",
+             f"itest 0 {device.base} dc 0 ac 1",
              ".control", "set num_threads=1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
              f"let base_re = real(v({device.base}))", f"let base_im = imag(v({device.base}))", "print base_re base_im",
              ".endc", ".end", ""]
@@ -141,27 +146,6 @@ def listed_devices(listing):
     if not devices:
         raise BreakdownError("no npn13G2 in the expanded netlist")
     return [devices[path] for path in sorted(devices)]
-
-
-def raw_values(text):
-    """Node voltages of a one-point ascii raw file."""
-    if "\nValues:" not in text or "\nVariables:" not in text:
-        raise BreakdownError("operating point raw file has no values")
-    head, body = text.split("\nValues:", 1)
-    names = []
-    for line in head.split("\nVariables:", 1)[1].strip().split("\n"):
-        words = line.split()
-        if len(words) >= 3:
-            names.append((words[1].lower(), words[2].lower()))
-    numbers = re.findall(NUMBER, body)
-    if len(numbers) != len(names) + 1:
-        raise BreakdownError(f"operating point raw file has {len(numbers) - 1} values for {len(names)} names")
-    result = {}
-    for (name, kind), number in zip(names, numbers[1:]):
-        name = re.sub(r"^v\((.*)\)$", r"\1", name)
-        if kind == "voltage" and "#" not in name:
-            result[name] = float(number)
-    return result
 
 
 def run(folder, jobs):
@@ -227,10 +211,6 @@ def measure(folder, paths):
     logs, seconds = run(folder, {"op": operating_point_deck(paths)})
     cpu += seconds
     devices = listed_devices(logs["op"])
-    nodes = raw_values((folder / "op.raw").read_text(errors="replace"))
-    unknown = sorted({device.base for device in devices} - set(nodes) - {"0"})
-    if unknown:
-        raise BreakdownError(f"no operating-point voltage for base net {unknown[0]}")
 
     # peak vce at both lo levels
     logs, seconds = run(folder, {name: transient_deck(paths, devices, dbm) for name, dbm in LO_DBM.items()})
@@ -249,7 +229,7 @@ def measure(folder, paths):
         steps = chain(subckts, TOP, device.path[len(prefix):])
         copies = folder / f"lift_{index}.spice"
         copies.write_text("\n\n".join(copy.text() for copy in lift_base(subckts, steps)) + "\n")
-        jobs[f"lift_{index}"] = resistance_deck(paths, copies, device, nodes.get(device.base, 0.0), nodes)
+        jobs[f"lift_{index}"] = resistance_deck(paths, copies, device)
     try:
         logs, seconds = run(folder, jobs)
     except BreakdownError as error:
@@ -257,15 +237,21 @@ def measure(folder, paths):
         message = re.sub(r"ngspice run (lift_\d+)", lambda found: f"base lift of {named[found[1]]} ({found[1]})", str(error))
         raise BreakdownError(message) from None
     cpu += seconds
+    failures = []
     for index, row in enumerate(exposed):
         real, imaginary = impedance(logs[f"lift_{index}"], f"lift_{index}")
-        if not real > 0 or abs(imaginary) > 1e-3 * real:
-            raise BreakdownError(f"base lift of {row['path']} (lift_{index}) gave {real:.4g} {imaginary:+.4g}j ohm")
-        row["rb"] = real
+        if real > 0 and abs(imaginary) <= 1e-3 * real:
+            row["rb"] = real
+        else:
+            failures.append(f"base lift of {row['path']} (lift_{index}) gave {real:.4g} {imaginary:+.4g}j ohm")
+    if failures:
+        raise BreakdownError("\n".join(failures), rows)
     return rows, cpu
 
 
 def table(rows):
+    if not rows:
+        return []
     ranked = worst(rows, "vce")[:TABLE_ROWS]
     width = max(len(row["path"]) for row in ranked)
     lines = [f"{'device':<{width}}  vce_peak_v  rb_ohm"]
@@ -298,7 +284,12 @@ def main():
     except KeyError as missing:
         print(f"error: {missing} is not set", file=sys.stderr)
         sys.exit(1)
-    except (BreakdownError, NetlistError, OSError) as error:
+    except BreakdownError as error:
+        print(f"error: {error}", file=sys.stderr)
+        for line in table(error.rows or []):
+            print(line, file=sys.stderr)
+        sys.exit(1)
+    except (NetlistError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
     for line in report(rows, cpu):
