@@ -88,7 +88,7 @@ def includes(paths):
 
 def operating_point_deck(paths):
     lines = ["* breakdown, npn13g2 list and operating point", includes(paths), bench(TOP), drives(LO_DBM["lo_high"]),
-             ".control", "set num_threads=1", "listing expand", "op", ".endc", ".end", ""]
+             ".control", "set num_threads=1", "listing expand", "op", "set filetype=ascii", "write op.raw", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -108,12 +108,14 @@ def transient_deck(paths, devices, lo_dbm, settle=SETTLE_S, windows=None):
     return "\n".join(lines)
 
 
-def resistance_deck(paths, copies_path, device):
+def resistance_deck(paths, copies_path, device, nodeset):
     # the inductor closes the lift at dc and the capacitor grounds it at PROBE_HZ, so the operating point stays the
-    # unlifted one while the ac run sees the base held at that voltage
+    # unlifted one while the ac run sees the base held at that voltage. The unlifted operating point seeds every node,
+    # because at 125 C gmin and source stepping fail now and then on this same circuit.
+    seeds = {**nodeset, "lift_base": nodeset.get(device.base, 0.0)} if nodeset else {}
     lines = [f"* base resistance of {device.path}", includes([*paths, copies_path]), bench(TOP + "_lift", ["lift_base"]),
              drives(LO_DBM["lo_high"]), f"llift lift_base {device.base} {LIFT_HENRY:g}", f"clift lift_base 0 {LIFT_FARAD:g}",
-             f"itest 0 {device.base} dc 0 ac 1",
+             f"itest 0 {device.base} dc 0 ac 1", *(f".nodeset v({net})={value:.10g}" for net, value in sorted(seeds.items())),
              ".control", "set num_threads=1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
              f"let base_re = real(v({device.base}))", f"let base_im = imag(v({device.base}))", "print base_re base_im",
              ".endc", ".end", ""]
@@ -148,8 +150,24 @@ def listed_devices(listing):
     return [devices[path] for path in sorted(devices)]
 
 
-def run(folder, jobs):
-    """Run decks two at a time; a log with an error or a failed exit is fatal. Returns logs and CPU seconds."""
+def raw_values(text):
+    """Node voltages of a one-point ascii raw file."""
+    if "\nValues:" not in text or "\nVariables:" not in text:
+        raise BreakdownError("operating point raw file has no values")
+    head, body = text.split("\nValues:", 1)
+    names = []
+    for line in head.split("\nVariables:", 1)[1].strip().split("\n"):
+        words = line.split()
+        if len(words) >= 3:
+            names.append((re.sub(r"^v\((.*)\)$", r"\1", words[1].lower()), words[2].lower()))
+    numbers = re.findall(NUMBER, body)
+    if len(numbers) != len(names) + 1 or not all(math.isfinite(float(number)) for number in numbers):
+        raise BreakdownError(f"operating point raw file has {len(numbers) - 1} values for {len(names)} names")
+    return {name: float(number) for (name, kind), number in zip(names, numbers[1:]) if kind == "voltage" and "#" not in name}
+
+
+def run(folder, jobs, failed=None):
+    """Run decks two at a time. A log with an error or a failed exit is fatal, or is listed in failed when given."""
     logs, cpu, pending, running = {}, 0.0, list(jobs.items()), {}
     failures = []
     while pending or running:
@@ -170,6 +188,9 @@ def run(folder, jobs):
         errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
         if code != 0 or errors:
             failures.append(f"ngspice run {name} failed (exit {code}): {'; '.join(errors[:3])}")
+            if failed is not None:
+                failed[name] = failures.pop()
+                continue
         logs[name] = text
     if failures:
         raise BreakdownError("\n".join(failures))
@@ -211,6 +232,10 @@ def measure(folder, paths):
     logs, seconds = run(folder, {"op": operating_point_deck(paths)})
     cpu += seconds
     devices = listed_devices(logs["op"])
+    nodes = raw_values((folder / "op.raw").read_text(errors="replace"))
+    unknown = sorted({device.base for device in devices} - set(nodes) - {"0"})
+    if unknown:
+        raise BreakdownError(f"no operating-point voltage for base net {unknown[0]}")
 
     # peak vce at both lo levels
     logs, seconds = run(folder, {name: transient_deck(paths, devices, dbm) for name, dbm in LO_DBM.items()})
@@ -229,14 +254,23 @@ def measure(folder, paths):
         steps = chain(subckts, TOP, device.path[len(prefix):])
         copies = folder / f"lift_{index}.spice"
         copies.write_text("\n\n".join(copy.text() for copy in lift_base(subckts, steps)) + "\n")
-        jobs[f"lift_{index}"] = resistance_deck(paths, copies, device)
-    try:
-        logs, seconds = run(folder, jobs)
-    except BreakdownError as error:
-        named = {f"lift_{index}": row["path"] for index, row in enumerate(exposed)}
-        message = re.sub(r"ngspice run (lift_\d+)", lambda found: f"base lift of {named[found[1]]} ({found[1]})", str(error))
-        raise BreakdownError(message) from None
+        jobs[f"lift_{index}"] = resistance_deck(paths, copies, device, nodes)
+    failed = {}
+    logs, seconds = run(folder, jobs, failed)
     cpu += seconds
+
+    # at 125 C the seeded start sometimes stalls in self-heating (nan temperature), so a failed lift gets one unseeded retry
+    retries = {f"{name}_unseeded": resistance_deck(paths, folder / f"{name}.spice", exposed[int(name[5:])]["device"], None)
+               for name in failed}
+    failed_again = {}
+    more, seconds = run(folder, retries, failed_again)
+    cpu += seconds
+    logs.update({name.removesuffix("_unseeded"): text for name, text in more.items()})
+    if failed_again:
+        named = {f"lift_{index}": row["path"] for index, row in enumerate(exposed)}
+        lines = [re.sub(r"ngspice run (lift_\d+)_unseeded", lambda found: f"base lift of {named[found[1]]} ({found[1]})", line)
+                 for line in failed_again.values()]
+        raise BreakdownError("\n".join(lines), rows)
     failures = []
     for index, row in enumerate(exposed):
         real, imaginary = impedance(logs[f"lift_{index}"], f"lift_{index}")
@@ -252,7 +286,8 @@ def measure(folder, paths):
 def table(rows):
     if not rows:
         return []
-    ranked = worst(rows, "vce")[:TABLE_ROWS]
+    ranked = worst(rows, "vce")
+    ranked = [row for index, row in enumerate(ranked) if row["vce"] > VCE_LIMIT_V or index < TABLE_ROWS]
     width = max(len(row["path"]) for row in ranked)
     lines = [f"{'device':<{width}}  vce_peak_v  rb_ohm"]
     for row in ranked:

@@ -99,6 +99,16 @@ def test_listing_with_a_truncated_device_fails():
         breakdown.listed_devices(cut)
 
 
+def test_raw_values_keep_node_voltages_only():
+    text = ("Title: op\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tv(xdut.a)\tvoltage\n"
+            "\t1\ti(vcc)\tcurrent\n\t2\tb\tvoltage\nValues:\n 0\t1.5e+00\n\t-2e-03\n\t7e-01\n")
+    assert breakdown.raw_values(text) == {"xdut.a": 1.5, "b": 0.7}
+    with pytest.raises(breakdown.BreakdownError, match="2 values for 3 names"):
+        breakdown.raw_values(text.replace("\t7e-01\n", ""))
+    with pytest.raises(breakdown.BreakdownError):
+        breakdown.raw_values(text.replace("7e-01", "nan"))
+
+
 def test_log_values_are_all_required():
     log = "vce_peak_0 = 1.5e+00 at= 1.2e-07\nvce_peak_2 = 1.7e+00 at= 1.5e-07\n"
     with pytest.raises(breakdown.BreakdownError, match="device 1"):
@@ -160,7 +170,7 @@ def test_known_circuit(tmp_path):
 
 @needs_ngspice
 def test_failed_lift_names_the_device(tmp_path, monkeypatch):
-    def broken(paths, copies_path, device):
+    def broken(paths, copies_path, device, nodeset):
         return f"* broken lift of {device.path}\nxq a b c 0 no_such_cell\n.end\n"
 
     monkeypatch.setattr(breakdown, "resistance_deck", broken)
@@ -169,8 +179,20 @@ def test_failed_lift_names_the_device(tmp_path, monkeypatch):
 
 
 @needs_ngspice
+def test_failed_seeded_lift_is_retried_unseeded(tmp_path, monkeypatch):
+    def seeded_fails(paths, copies_path, device, nodeset):
+        if nodeset:
+            return "* seeded lift\nxq a b c 0 no_such_cell\n.end\n"
+        return "* unseeded lift\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho base_re = 750\necho base_im = 0\n.endc\n.end\n"
+
+    monkeypatch.setattr(breakdown, "resistance_deck", seeded_fails)
+    rows, _ = breakdown.measure(tmp_path, [header(tmp_path), CASES / "breakdown_known.spice"])
+    assert sorted(row["rb"] for row in rows if row["rb"] is not None) == [750, 750]
+
+
+@needs_ngspice
 def test_unparsed_resistance_fails(tmp_path, monkeypatch):
-    def silent(paths, copies_path, device):
+    def silent(paths, copies_path, device, nodeset):
         return "* lift that prints nothing\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
 
     monkeypatch.setattr(breakdown, "resistance_deck", silent)
@@ -180,7 +202,7 @@ def test_unparsed_resistance_fails(tmp_path, monkeypatch):
 
 @needs_ngspice
 def test_negative_resistance_fails(tmp_path, monkeypatch):
-    def negative(paths, copies_path, device):
+    def negative(paths, copies_path, device, nodeset):
         return "* lift with a negative resistance\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho base_re = -500\necho base_im = 0\n.endc\n.end\n"
 
     monkeypatch.setattr(breakdown, "resistance_deck", negative)

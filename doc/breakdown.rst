@@ -1,0 +1,105 @@
+Breakdown bench
+===============
+
+Design
+------
+
+The breakdown bench is the command ``python3 -m noomix.breakdown``. It gives
+two figures for the rows vce_peak and base_resistance: ``vce_peak_v``, the
+largest peak Vce of any npn13G2 in the macro, and ``rb_max_ohm``, the largest
+DC resistance seen from the base of any npn13G2 whose peak Vce exceeds 1.5 V.
+
+The bench lists every leaf cell of the macro in ``cell``, mixer_core first, so
+signoff hands over the extracted netlist of a drawn cell and the schematic of
+every other one in $SIGNOFF_NETLIST. The command adds the top level,
+circuits/noomix.spice, itself. Every run uses the same testbench as the
+conversion bench: 50 ohm RF and LO sources, TM = 00 through 1 kohm, and
+2 kohm parallel to 1 pF on each IF pin.
+
+The command runs ngspice in four steps, never more than two at a time.
+
+1. The expanded netlist (``listing expand``) and the operating point. Every Q
+   device whose model is the kit's ``npn13g2_nx_vbic`` is an npn13G2, and its
+   first three nodes are the collector, base and emitter nets. The instance
+   path comes from the model name, so the devices are found at any depth and
+   in a flat extracted subcircuit. The per-instance ``.model`` lines of the
+   listing are counted as well, and a device missing from either list stops
+   the command.
+2. Two transients with RF at -10 dBm, one with LO at -4 dBm and one at
+   -10 dBm. Each device's peak Vce is the larger of the two maxima of
+   v(c) - v(e) over the window.
+3. One run for each device whose peak Vce exceeds 1.5 V, with its base
+   lifted. The subcircuits on the device's path are copied with the base taken
+   out to a new top-level port, which is held at the base net's voltage.
+4. The resistance is read from that run.
+
+Base lift
+---------
+
+The base port is joined to its old net by a 1e12 H inductor and grounded by a
+1e12 F capacitor. At DC the inductor is a short, so the operating point is the
+unlifted one, and every node is seeded from step 1 with ``.nodeset``. A 1 A AC
+current is injected into the base net at 1 mHz, where the inductor is an open
+(6.3 Gohm) and the capacitor a short, so the base is held at its
+operating-point voltage while the net is driven. The real part of v(base net)
+is the resistance to the bias node, the bias node's own output resistance
+included. Other devices whose bases share the net stay connected.
+
+A lifted run that fails, a missing value, an imaginary part above 0.1 % of
+the real part, or a resistance that is not positive stops the command with a
+non-zero exit and names every device concerned. The table of the devices is
+then written to the error stream.
+
+Two simpler forms of the lift failed. A DC source on the base with a new
+operating point has no solution inside the bias references, where the held
+base opens a high-gain loop, and gmin and source stepping fail for it even
+from a seeded start. ngspice 45 crashes in ``tf`` once any ``.nodeset`` is
+given, so the resistance is read from the AC run. On xqv at 3.6 V and -40 C,
+a DC lift with the base current still drawn from the net gave 8445.2 ohm and
+the AC lift 8445.3 ohm.
+
+Settling and window
+-------------------
+
+RF and LO differ by 20 MHz, so one 50 ns IF period sweeps every RF phase
+against every LO peak. The bench settles for 20 ns and takes the peak over
+the next 50 ns, at a 4 ps maximum step.
+
+The length was chosen from one run of 200 ns at tt, 3.6 V and -40 C on the
+schematic, with each device's peak taken over several windows of the same
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Largest peak Vce
+     - Largest change of any device's peak
+   * - 100 to 200 ns (reference)
+     - 1.9756 V
+     - (reference)
+   * - 50 to 100 ns
+     - 1.9750 V
+     - 1.04 mV
+   * - 20 to 70 ns
+     - 1.9758 V
+     - 1.26 mV
+   * - 10 to 60 ns
+     - 1.9758 V
+     - 1.26 mV
+
+A 50 ns window taken after 100 ns differs from the reference by 1.28 mV as
+well, so this spread comes from the time step, not the settling. The two
+200 ns transients took 262 CPU seconds together, and the two 70 ns ones take
+about a third of that.
+
+Tests
+-----
+
+tests/test_breakdown.py runs the command on tests/cases/breakdown_known.spice,
+where two npn13G2 with their bases held off have their emitters on the LO and
+RF pins and their collectors on VCC. Their peak Vce is then 3.6 V plus the
+open-circuit source amplitude (0.399 V and 0.200 V), and their base
+resistances are 500 ohm and 2 kohm, the larger one on the device with the
+lower Vce. A third device under 1.5 V has 100 kohm at its base and must not
+be lifted.
