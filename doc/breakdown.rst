@@ -45,7 +45,12 @@ operating-point voltage while the net is driven. The real part of v(base net)
 is the resistance to the bias node, the bias node's own output resistance
 included. Other devices whose bases share the net stay connected.
 
-A lifted run that fails, a missing value, an imaginary part above 0.1 % of
+At 125 C the operating point of the lifted circuit sometimes fails in the
+HBT self-heating (the temperature limit function receives NaN), seeded or not,
+and on a different quad device from one run to the next. A lift that fails
+seeded is therefore run once more without seeds.
+
+A lifted run that fails twice, a missing value, an imaginary part above 0.1 % of
 the real part, or a resistance that is not positive stops the command with a
 non-zero exit and names every device concerned. The table of the devices is
 then written to the error stream.

@@ -45,7 +45,7 @@ Every figure below is from the schematic (no layout is drawn yet), at the typica
 | conversion gain, worst corner | 21.29 dB (ss_hot) | at least 12 dB | same run, schematic |
 | compression, worst corner | -0.33 dB (ss_cold) | within 1 dB | same run, schematic |
 | detector step, worst corner | 118.5 mV | at least 50 mV | same run, schematic |
-| peak Vce, base resistance | not measured | at most 2.2 V, 1 kΩ | breakdown command stops on a failed operating point |
+| peak Vce, base resistance | 1.976 V (quad, 3.6 V, -40 C); 774 Ω at 125 C, while bias references xqp and xqv fail at -40 C | at most 2.2 V, 1 kΩ | `signoff sim signoff/noomix.toml breakdown --corner tt`, schematic, see doc/breakdown.rst; unmet |
 
 ## Blocks
 
@@ -78,4 +78,5 @@ On a fresh machine:
 
 - doc/design_review.rst: faults found in the plan and the test that covers each.
 - doc/design_notes.rst: design decisions and failures met while designing.
+- doc/breakdown.rst: the breakdown bench, its base lift and its settling window.
 - doc/bias.rst, doc/lo_path.rst: block notes.
