@@ -95,8 +95,45 @@ run.
 
 A 50 ns window taken after 100 ns differs from the reference by 1.28 mV as
 well, so this spread comes from the time step, not the settling. The two
-200 ns transients took 262 CPU seconds together, and the two 70 ns ones take
-about a third of that.
+200 ns transients took 262 CPU seconds together.
+
+Results
+-------
+
+Schematic, 3.6 V, one ``signoff sim`` run for each corner. At -40 C the command
+fails on the bias references, so the -40 C figures are taken from its error
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest peak Vce at -40 C
+     - Largest Rb at -40 C
+     - Largest peak Vce at 125 C
+     - Largest Rb at 125 C
+   * - tt
+     - 1.976 V (quad xqb1)
+     - xqp -3764 ohm, xqv 8445 ohm
+     - 2.175 V (quad xqb1)
+     - 774 ohm (gm xq1)
+   * - ss_cold
+     - 1.989 V (quad xqb2)
+     - xqz -361 ohm, xqp 9871 ohm, xqv 8801 ohm
+     - 2.199 V (quad xqb2)
+     - 857 ohm (gm xq1)
+   * - ff_cold
+     - 1.959 V (quad xqb1)
+     - xqp -482 ohm, xqv 11762 ohm
+     - 2.150 V (quad xqb1)
+     - 695 ohm (gm xq1)
+
+The bias references xqp, xqv and xqz stand 1.66 to 1.74 V from collector to
+emitter, and with the base held the follower loop around each reference gives
+a negative or a high resistance. Every other lifted device is under 860 ohm.
+The quad comes within 1 mV of 2.2 V at ss_cold and 125 C, where the
+specification sets no limit. One run of the command takes 90 to 145 CPU
+seconds at 125 C.
 
 Tests
 -----
