@@ -131,7 +131,7 @@ table.
 The bias references xqp, xqv and xqz stand 1.66 to 1.74 V from collector to
 emitter, and with the base held the follower loop around each reference gives
 a negative or a high resistance. Every other lifted device is under 860 ohm.
-The quad comes within 1 mV of 2.2 V at ss_cold and 125 C, where the
+The quad comes within 2 mV of 2.2 V at ss_cold and 125 C, where the
 specification sets no limit. One run of the command takes 90 to 145 CPU
 seconds at 125 C.
 
