@@ -48,6 +48,7 @@ Every figure below is from the schematic unless it says extracted, at the typica
 | conversion gain, compression, with the drawn core | 18.75 dB, -0.158 dB | as above | `signoff sim signoff/noomix.toml conversion --corner tt`, extracted core |
 | core DRC errors, LVS | 0, match | zero, match | `signoff run signoff/mixer_core.toml`, see doc/layout.rst |
 | peak Vce, base resistance | not measured | at most 2.2 V, 1 kΩ | breakdown command stops on a failed operating point |
+| peak Vce, base resistance | 1.976 V (quad, 3.6 V, -40 C); 774 Ω at 125 C, while bias references xqp and xqv fail at -40 C | at most 2.2 V, 1 kΩ | `signoff sim signoff/noomix.toml breakdown --corner tt`, schematic, see doc/breakdown.rst; unmet |
 
 ## Blocks
 
@@ -83,4 +84,5 @@ On a fresh machine:
 - doc/design_review.rst: faults found in the plan and the test that covers each.
 - doc/design_notes.rst: design decisions and failures met while designing.
 - doc/layout.rst: the drawn core, its floorplan, matching and results.
+- doc/breakdown.rst: the breakdown bench, its base lift and its settling window.
 - doc/bias.rst, doc/lo_path.rst: block notes.
