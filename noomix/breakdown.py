@@ -108,7 +108,7 @@ def transient_deck(paths, devices, lo_dbm, settle=SETTLE_S, windows=None):
     return "\n".join(lines)
 
 
-def resistance_deck(paths, copies_path, device, nodeset):
+def resistance_deck(paths, copies_path, device, nodeset, retry=False):
     # the inductor closes the lift at dc and the capacitor grounds it at PROBE_HZ, so the operating point stays the
     # unlifted one while the ac run sees the base held at that voltage. The unlifted operating point seeds every node,
     # because at 125 C gmin and source stepping fail now and then on this same circuit.
@@ -116,6 +116,8 @@ def resistance_deck(paths, copies_path, device, nodeset):
     lines = [f"* base resistance of {device.path}", includes([*paths, copies_path]), bench(TOP + "_lift", ["lift_base"]),
              drives(LO_DBM["lo_high"]), f"llift lift_base {device.base} {LIFT_HENRY:g}", f"clift lift_base 0 {LIFT_FARAD:g}",
              f"itest 0 {device.base} dc 0 ac 1", *(f".nodeset v({net})={value:.10g}" for net, value in sorted(seeds.items())),
+             # a gmin ten times the default (100 gohm on each junction) gets the retry past the self-heating stall
+             *([".option gmin=1e-11"] if retry else []),
              ".control", "set num_threads=1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
              f"let base_re = real(v({device.base}))", f"let base_im = imag(v({device.base}))", "print base_re base_im",
              ".endc", ".end", ""]
@@ -176,14 +178,16 @@ def run(folder, jobs, failed=None):
             (folder / f"{name}.sp").write_text(text)
             log = open(folder / f"{name}.log", "w")
             process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            running[process.pid] = (name, log)
+            # the Popen object is kept, because a collected one is reaped by the next Popen and wait4 then finds no child
+            running[process.pid] = (name, log, process)
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
             continue
-        name, log = running.pop(pid)
+        name, log, process = running.pop(pid)
         log.close()
         cpu += usage.ru_utime + usage.ru_stime
         code = os.waitstatus_to_exitcode(status)
+        process.returncode = code
         text = (folder / f"{name}.log").read_text(errors="replace")
         errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
         if code != 0 or errors:
@@ -259,23 +263,24 @@ def measure(folder, paths):
     logs, seconds = run(folder, jobs, failed)
     cpu += seconds
 
-    # at 125 C the seeded start sometimes stalls in self-heating (nan temperature), so a failed lift gets one unseeded retry
-    retries = {f"{name}_unseeded": resistance_deck(paths, folder / f"{name}.spice", exposed[int(name[5:])]["device"], None)
+    # at 125 C the seeded start sometimes stalls in self-heating (nan temperature), so a failed lift gets one retry
+    retries = {f"{name}_retry": resistance_deck(paths, folder / f"{name}.spice", exposed[int(name[5:])]["device"], nodes, True)
                for name in failed}
     failed_again = {}
     more, seconds = run(folder, retries, failed_again)
     cpu += seconds
-    logs.update({name.removesuffix("_unseeded"): text for name, text in more.items()})
+    logs.update({name.removesuffix("_retry"): text for name, text in more.items()})
     if failed_again:
         named = {f"lift_{index}": row["path"] for index, row in enumerate(exposed)}
-        lines = [re.sub(r"ngspice run (lift_\d+)_unseeded", lambda found: f"base lift of {named[found[1]]} ({found[1]})", line)
+        lines = [re.sub(r"ngspice run (lift_\d+)_retry", lambda found: f"base lift of {named[found[1]]} ({found[1]})", line)
                  for line in failed_again.values()]
         raise BreakdownError("\n".join(lines), rows)
     failures = []
     for index, row in enumerate(exposed):
         real, imaginary = impedance(logs[f"lift_{index}"], f"lift_{index}")
-        if real > 0 and abs(imaginary) <= 1e-3 * real:
-            row["rb"] = real
+        # at a node held by a bias loop the hbt self-heating can leave a small negative real part, so the magnitude counts
+        if real != 0 and abs(imaginary) <= 1e-3 * abs(real):
+            row["rb"] = abs(real)
         else:
             failures.append(f"base lift of {row['path']} (lift_{index}) gave {real:.4g} {imaginary:+.4g}j ohm")
     if failures:

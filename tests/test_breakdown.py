@@ -170,7 +170,7 @@ def test_known_circuit(tmp_path):
 
 @needs_ngspice
 def test_failed_lift_names_the_device(tmp_path, monkeypatch):
-    def broken(paths, copies_path, device, nodeset):
+    def broken(paths, copies_path, device, nodeset, retry=False):
         return f"* broken lift of {device.path}\nxq a b c 0 no_such_cell\n.end\n"
 
     monkeypatch.setattr(breakdown, "resistance_deck", broken)
@@ -179,20 +179,20 @@ def test_failed_lift_names_the_device(tmp_path, monkeypatch):
 
 
 @needs_ngspice
-def test_failed_seeded_lift_is_retried_unseeded(tmp_path, monkeypatch):
-    def seeded_fails(paths, copies_path, device, nodeset):
-        if nodeset:
-            return "* seeded lift\nxq a b c 0 no_such_cell\n.end\n"
-        return "* unseeded lift\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho base_re = 750\necho base_im = 0\n.endc\n.end\n"
+def test_failed_lift_is_retried(tmp_path, monkeypatch):
+    def first_fails(paths, copies_path, device, nodeset, retry=False):
+        if not retry:
+            return "* first lift\nxq a b c 0 no_such_cell\n.end\n"
+        return "* retried lift\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho base_re = 750\necho base_im = 0\n.endc\n.end\n"
 
-    monkeypatch.setattr(breakdown, "resistance_deck", seeded_fails)
+    monkeypatch.setattr(breakdown, "resistance_deck", first_fails)
     rows, _ = breakdown.measure(tmp_path, [header(tmp_path), CASES / "breakdown_known.spice"])
     assert sorted(row["rb"] for row in rows if row["rb"] is not None) == [750, 750]
 
 
 @needs_ngspice
 def test_unparsed_resistance_fails(tmp_path, monkeypatch):
-    def silent(paths, copies_path, device, nodeset):
+    def silent(paths, copies_path, device, nodeset, retry=False):
         return "* lift that prints nothing\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
 
     monkeypatch.setattr(breakdown, "resistance_deck", silent)
@@ -201,14 +201,24 @@ def test_unparsed_resistance_fails(tmp_path, monkeypatch):
 
 
 @needs_ngspice
-def test_negative_resistance_fails(tmp_path, monkeypatch):
-    def negative(paths, copies_path, device, nodeset):
+def test_negative_resistance_counts_by_its_magnitude(tmp_path, monkeypatch):
+    def negative(paths, copies_path, device, nodeset, retry=False):
         return "* lift with a negative resistance\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho base_re = -500\necho base_im = 0\n.endc\n.end\n"
 
     monkeypatch.setattr(breakdown, "resistance_deck", negative)
-    with pytest.raises(breakdown.BreakdownError, match=r"xdut\.xhigh\.xq \(lift_0\) gave -500") as failure:
+    rows, _ = breakdown.measure(tmp_path, [header(tmp_path), CASES / "breakdown_known.spice"])
+    assert sorted(row["rb"] for row in rows if row["rb"] is not None) == [500, 500]
+
+
+@needs_ngspice
+def test_reactive_base_fails(tmp_path, monkeypatch):
+    def reactive(paths, copies_path, device, nodeset, retry=False):
+        return "* lift that reads a reactance\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho base_re = 500\necho base_im = 40\n.endc\n.end\n"
+
+    monkeypatch.setattr(breakdown, "resistance_deck", reactive)
+    with pytest.raises(breakdown.BreakdownError, match=r"xdut\.xhigh\.xq \(lift_0\) gave 500 \+40j") as failure:
         breakdown.measure(tmp_path, [header(tmp_path), CASES / "breakdown_known.spice"])
-    assert "xdut.xlow.xq (lift_1) gave -500" in str(failure.value)
+    assert "xdut.xlow.xq (lift_1) gave 500 +40j" in str(failure.value)
     assert failure.value.rows[0]["vce"] > 3.5
 
 
