@@ -37,7 +37,8 @@ foreach power 30 14 12 10 8 6 4 2 0
   tran 5p 70n 0 5p
   let vif = v(ifp)-v(ifn)
   let vsrc = v(rfs)
-  wrdata sweep_m$power.txt vif vsrc
+  set record = sweep_m{$power}.txt
+  wrdata $record vif vsrc
 end
 .endc
 .end

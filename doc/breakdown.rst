@@ -48,9 +48,10 @@ included. Other devices whose bases share the net stay connected.
 At 125 C the operating point of the lifted circuit sometimes fails in the
 HBT self-heating (the temperature limit function receives NaN), seeded or not,
 and on a different quad device from one run to the next. A lift that fails
-is therefore run once more, seeded, with gmin at 1e-11 S (100 Gohm on every
-junction, ten times the default), which converged the lift of a quad unit at
-ff_cold and 125 C that had failed both seeded and unseeded. At a base net
+is therefore run again, seeded, with gmin at 1e-11 S and then at 1e-10 S (100
+and 10 Gohm on every junction, against the default 1 Tohm). At ff_cold and
+125 C this converged the lifts of two quad units that had failed seeded and
+unseeded; both read 680.6 ohm. At a base net
 held by a bias loop the self-heating can leave a small negative real part
 (-0.015 ohm on the LO buffer tail at ff_cold and -40 C), so the resistance is
 the magnitude of the real part. A reactive answer, with an imaginary part over

@@ -25,6 +25,7 @@ LIFT_HENRY = 1e12
 LIFT_FARAD = 1e12
 TABLE_ROWS = 8
 PARALLEL_RUNS = 2
+RETRY_GMIN = [1e-11, 1e-10]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
 ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -108,7 +109,7 @@ def transient_deck(paths, devices, lo_dbm, settle=SETTLE_S, windows=None):
     return "\n".join(lines)
 
 
-def resistance_deck(paths, copies_path, device, nodeset, retry=False):
+def resistance_deck(paths, copies_path, device, nodeset, gmin=None):
     # the inductor closes the lift at dc and the capacitor grounds it at PROBE_HZ, so the operating point stays the
     # unlifted one while the ac run sees the base held at that voltage. The unlifted operating point seeds every node,
     # because at 125 C gmin and source stepping fail now and then on this same circuit.
@@ -116,8 +117,8 @@ def resistance_deck(paths, copies_path, device, nodeset, retry=False):
     lines = [f"* base resistance of {device.path}", includes([*paths, copies_path]), bench(TOP + "_lift", ["lift_base"]),
              drives(LO_DBM["lo_high"]), f"llift lift_base {device.base} {LIFT_HENRY:g}", f"clift lift_base 0 {LIFT_FARAD:g}",
              f"itest 0 {device.base} dc 0 ac 1", *(f".nodeset v({net})={value:.10g}" for net, value in sorted(seeds.items())),
-             # a gmin ten times the default (100 gohm on each junction) gets the retry past the self-heating stall
-             *([".option gmin=1e-11"] if retry else []),
+             # a larger gmin (10 to 100 gohm on each junction) gets a retry past the self-heating stall
+             *([f".option gmin={gmin:g}"] if gmin else []),
              ".control", "set num_threads=1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
              f"let base_re = real(v({device.base}))", f"let base_im = imag(v({device.base}))", "print base_re base_im",
              ".endc", ".end", ""]
@@ -263,17 +264,19 @@ def measure(folder, paths):
     logs, seconds = run(folder, jobs, failed)
     cpu += seconds
 
-    # at 125 C the seeded start sometimes stalls in self-heating (nan temperature), so a failed lift gets one retry
-    retries = {f"{name}_retry": resistance_deck(paths, folder / f"{name}.spice", exposed[int(name[5:])]["device"], nodes, True)
-               for name in failed}
-    failed_again = {}
-    more, seconds = run(folder, retries, failed_again)
-    cpu += seconds
-    logs.update({name.removesuffix("_retry"): text for name, text in more.items()})
-    if failed_again:
+    # at 125 C the seeded start sometimes stalls in self-heating (nan temperature), so a failed lift is retried
+    for gmin in RETRY_GMIN:
+        retries = {f"{name}_retry": resistance_deck(paths, folder / f"{name}.spice", exposed[int(name[5:])]["device"], nodes, gmin)
+                   for name in failed}
+        failed = {}
+        more, seconds = run(folder, retries, failed)
+        cpu += seconds
+        logs.update({name.removesuffix("_retry"): text for name, text in more.items()})
+        failed = {name.removesuffix("_retry"): text for name, text in failed.items()}
+    if failed:
         named = {f"lift_{index}": row["path"] for index, row in enumerate(exposed)}
         lines = [re.sub(r"ngspice run (lift_\d+)_retry", lambda found: f"base lift of {named[found[1]]} ({found[1]})", line)
-                 for line in failed_again.values()]
+                 for line in failed.values()]
         raise BreakdownError("\n".join(lines), rows)
     failures = []
     for index, row in enumerate(exposed):

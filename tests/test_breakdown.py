@@ -170,7 +170,7 @@ def test_known_circuit(tmp_path):
 
 @needs_ngspice
 def test_failed_lift_names_the_device(tmp_path, monkeypatch):
-    def broken(paths, copies_path, device, nodeset, retry=False):
+    def broken(paths, copies_path, device, nodeset, gmin=None):
         return f"* broken lift of {device.path}\nxq a b c 0 no_such_cell\n.end\n"
 
     monkeypatch.setattr(breakdown, "resistance_deck", broken)
@@ -180,8 +180,8 @@ def test_failed_lift_names_the_device(tmp_path, monkeypatch):
 
 @needs_ngspice
 def test_failed_lift_is_retried(tmp_path, monkeypatch):
-    def first_fails(paths, copies_path, device, nodeset, retry=False):
-        if not retry:
+    def first_fails(paths, copies_path, device, nodeset, gmin=None):
+        if not gmin:
             return "* first lift\nxq a b c 0 no_such_cell\n.end\n"
         return "* retried lift\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho base_re = 750\necho base_im = 0\n.endc\n.end\n"
 
@@ -192,7 +192,7 @@ def test_failed_lift_is_retried(tmp_path, monkeypatch):
 
 @needs_ngspice
 def test_unparsed_resistance_fails(tmp_path, monkeypatch):
-    def silent(paths, copies_path, device, nodeset, retry=False):
+    def silent(paths, copies_path, device, nodeset, gmin=None):
         return "* lift that prints nothing\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
 
     monkeypatch.setattr(breakdown, "resistance_deck", silent)
@@ -202,7 +202,7 @@ def test_unparsed_resistance_fails(tmp_path, monkeypatch):
 
 @needs_ngspice
 def test_negative_resistance_counts_by_its_magnitude(tmp_path, monkeypatch):
-    def negative(paths, copies_path, device, nodeset, retry=False):
+    def negative(paths, copies_path, device, nodeset, gmin=None):
         return "* lift with a negative resistance\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho base_re = -500\necho base_im = 0\n.endc\n.end\n"
 
     monkeypatch.setattr(breakdown, "resistance_deck", negative)
@@ -212,7 +212,7 @@ def test_negative_resistance_counts_by_its_magnitude(tmp_path, monkeypatch):
 
 @needs_ngspice
 def test_reactive_base_fails(tmp_path, monkeypatch):
-    def reactive(paths, copies_path, device, nodeset, retry=False):
+    def reactive(paths, copies_path, device, nodeset, gmin=None):
         return "* lift that reads a reactance\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho base_re = 500\necho base_im = 40\n.endc\n.end\n"
 
     monkeypatch.setattr(breakdown, "resistance_deck", reactive)
