@@ -1,18 +1,18 @@
 noomix untrimmed if dc offset, tm = 00, lo on, rf off
 .include $ROOT/circuits/noomix.spice
-vcc vcc 0 {vdd}
-vdd vdd 0 {vdd_core}
+vcc vcc 0 pwl(0 0 0.5u {vdd})
+vdd vdd 0 pwl(0 0 0.5u {vdd_core})
 
-* rf idle behind 50 ohm, lo at -4 dbm
+* rf idle behind 50 ohm, lo at -4 dbm from 1 us
 vrf rfs 0 0
 rrf rfs rf 50
-vlo los 0 sin(0 {2*sqrt(0.1*10**(-4/10))} 5.79e9)
+vlo los 0 sin(0 {2*sqrt(0.1*10**(-4/10))} 5.79e9 1u)
 rlo los lo 50
 
 * tm = 00 through 1 kohm
-vtm1 tm1s 0 pulse(0 0 0 1n 1n 1u 2u)
+vtm1 tm1s 0 0
 rtm1 tm1s tm1 1k
-vtm0 tm0s 0 pulse(0 0 0 1n 1n 1u 2u)
+vtm0 tm0s 0 0
 rtm0 tm0s tm0 1k
 
 xdut vcc vdd 0 rf lo ifp ifn tm1 tm0 dcmon noomix
@@ -25,11 +25,12 @@ rmon dcmon 0 1meg
 cmon dcmon 0 10p
 
 .control
-* 20 ns settle, then the average over 58 lo periods
+* the supplies ramp from zero (uic), because some mismatch samples find no operating point from a cold start;
+* no maximum step is set, so the ramp takes long steps and the lo its own short ones
 save v(ifp) v(ifn)
-tran 5p 30n 0 5p
+tran 1n 1.03u uic
 let vifd = v(ifp)-v(ifn)
-meas tran offset avg vifd from=20n to=30.0173n
+meas tran offset avg vifd from=1.02u to=1.0300173u
 let if_offset_mv = offset*1000
 print if_offset_mv
 .endc

@@ -49,6 +49,42 @@ The gm stage gives 19 mS rather than the 13 mS of the plan, so at -10 dBm each q
 
 At tt on the schematic (`signoff sim signoff/noomix.toml conversion --corner tt`, before the bias cascodes) the gain went from 21.77 dB to 19.16 dB and the compression at -10 dBm from -0.24 dB to -0.19 dB. Quad devices of Nx = 3 gave 19.32 dB and -0.18 dB in the same run, so the quad keeps Nx = 2, which halves the common-centroid array.
 
+`make p1db` sweeps the RF input from -30 to 0 dBm on the whole macro with the extracted core. The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold, against about -7 dBm at tt before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RF input (dBm)
+     - -30
+     - -14
+     - -12
+     - -10
+     - -8
+     - -6
+     - -4
+     - -2
+     - 0
+   * - gain at tt (dB)
+     - 18.73
+     - 18.67
+     - 18.63
+     - 18.57
+     - 18.46
+     - 18.27
+     - 17.74
+     - 16.28
+     - 14.31
+   * - gain at ss_cold (dB)
+     - 18.45
+     - 18.35
+     - 18.29
+     - 18.20
+     - 18.05
+     - 17.70
+     - 17.04
+     - 15.76
+     - 13.90
+
 Tail monitor
 ------------
 
