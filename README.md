@@ -29,26 +29,35 @@ TM[1:0] ─[tm_decode]─[tm_switch: level shifters + sg13_hv gates]── DCMON
 
 ## Results
 
-Every figure below is from the schematic unless it says extracted, at the typical corner (tt, 3.3 V, 27 C) unless stated. The run that produced each one is named beside it. The whole table of every corner is left by `make signoff` in build/signoff/noomix/spec/table.md.
+Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V and 125 C; ss_cold, ss at 3.0 V and -40 C; ff_cold, ff at 3.6 V and -40 C), on the whole macro with the drawn core extracted, unless it says schematic. Each was printed by `signoff sim signoff/noomix.toml BENCH`, which runs the bench at every corner of its rows; `make check` runs the same benches with their faults and leaves the whole table in build/signoff/noomix/spec/table.md.
 
-| Figure | Value | Specification's limit | Run |
-|---|---|---|---|
-| conversion gain, RF -30 dBm | 21.76 dB | at least 15 dB (tt), 12 dB (corners) | `signoff sim signoff/noomix.toml conversion --corner tt`, schematic |
-| gain at -10 dBm less small-signal gain | -0.24 dB | within 1 dB | same run, schematic |
-| supply current, TM = 00 | 18.0 mA | at most 21 mA | same run, schematic (transient average) |
-| detector step, LO -4 to -10 dBm | 120 mV | at least 50 mV | `signoff sim signoff/noomix.toml detector --corner tt`, schematic |
-| DCMON leakage, VDD at 0 V | 0.0037 uA | under 1 uA (project row power_order) | `signoff sim signoff/noomix.toml power_order --corner tt`, schematic |
-| detector sink current, VDD at 0 V | 6e-9 uA | off (project row power_order_sink) | same run, schematic |
-| logic bench failures, unknown outputs | 0, 0 | 0, 0 | `make -s logic` (Icarus, RTL) |
-| start-up ratio | 0.0007 | 0.95 to 1.05 | block-level run of benches/startup.sp with bias and its loads, schematic; unmet |
-| S11 at 5.725, 5.8, 5.875 GHz | -25.0, -24.1, -23.3 dB (worst corner ss_hot: -20.4 dB) | at most -10 dB | `signoff run signoff/noomix.toml`, every corner, schematic |
-| conversion gain, worst corner | 21.29 dB (ss_hot) | at least 12 dB | same run, schematic |
-| compression, worst corner | -0.33 dB (ss_cold) | within 1 dB | same run, schematic |
-| detector step, worst corner | 118.5 mV | at least 50 mV | same run, schematic |
-| conversion gain, compression, with the drawn core | 18.75 dB, -0.158 dB | as above | `signoff sim signoff/noomix.toml conversion --corner tt`, extracted core |
-| core DRC errors, LVS | 0, match | zero, match | `signoff run signoff/mixer_core.toml`, see doc/layout.rst |
-| peak Vce, base resistance | not measured | at most 2.2 V, 1 kΩ | breakdown command stops on a failed operating point |
-| peak Vce, base resistance | 1.976 V (quad, 3.6 V, -40 C); 774 Ω at 125 C, while bias references xqp and xqv fail at -40 C | at most 2.2 V, 1 kΩ | `signoff sim signoff/noomix.toml breakdown --corner tt`, schematic, see doc/breakdown.rst; unmet |
+| Row | Figure | Where | Specification's limit | Bench |
+|---|---|---|---|---|
+| cg_typical | 18.73 dB extracted, 19.19 dB schematic | tt | at least 15 dB | conversion (schematic: with `--schematic`) |
+| cg_corners | 18.21 dB | ss_hot | at least 12 dB | conversion |
+| compression | -0.25 dB | ss_cold | within 1 dB | conversion |
+| supply_current | 19.03 mA | tt | at most 21 mA | conversion |
+| s11_5725, s11_5800, s11_5875 | -19.53, -19.23, -18.87 dB | ss_hot, ss_hot, ff_cold | at most -10 dB | s11 |
+| vce_peak | 1.854 V | ss_cold at 3.6 V, -40 C | at most 2.2 V | breakdown |
+| base_resistance | 847 Ω | ss_cold at 3.6 V, 125 C | at most 1 kΩ | breakdown |
+| detector_step | 117.9 mV | ss_hot | at least 50 mV | detector |
+| startup | 0.99998 | ss_hot | 0.95 to 1.05 | startup |
+| logic_bench, logic_reset | 0, 0 | Icarus, RTL | 0, 0 | logic |
+| if_offset (stretch) | see signoff/pending | tt, 20 samples | 3 sigma within 30 mV | offset |
+| model_agreement, flow_routing, flow_setup, flow_hold, nf_ssb (stretch) | not built | | | listed in signoff/pending |
+
+Rows of the project's own:
+
+| Row | Figure | Where | Limit | Bench |
+|---|---|---|---|---|
+| power_order (DCMON leakage, VDD at 0 V) | 0.00077 µA | tt | under 1 µA | power_order |
+| power_order_sink (detector sink, VDD at 0 V) | 2.0e-6 µA | ss_hot | under 1 µA | power_order |
+| tail_monitor (DCMON against tail current x sense resistor) | 0.43 % | ss_hot | within 5 % | tail_monitor |
+| tail_monitor_changed (the same, every rppd at 400 Ω/sq) | 0.41 % | ss_hot | within 5 % | tail_monitor |
+| tail_monitor_moved (tail fall under that change) | 18.4 % | ss_hot | at least 10 % | tail_monitor |
+| core gm (mixer_core alone, 5.8 GHz) | 18.33 mS | ss_hot | at least 13 mS | core_gm in signoff/mixer_core.toml |
+
+The core passes DRC and LVS with 551 fF of extracted wiring (`signoff run signoff/mixer_core.toml`, SIGNOFF PASS). The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold (`make p1db`, extracted). In TM = 10 DCMON reads 26.1 mV at tt (tail_monitor, extracted).
 
 ## Blocks
 
@@ -56,10 +65,10 @@ Every figure below is from the schematic unless it says extracted, at the typica
 |---|---|---|
 | coil | circuits/coil.spice | lumped inductor with Q = 10 at 5.8 GHz, off-core |
 | rf_balun | circuits/rf_balun.spice | LC lattice balun, 50 Ω to 200 Ω differential, series DC blocks |
-| gm_pair | circuits/gm_pair.spice | degenerated npn pair, PTAT tail sink, collector level-shift diodes |
+| gm_pair | circuits/gm_pair.spice | degenerated npn pair, PTAT tail sink with its rsil monitor resistor, collector level-shift diodes |
 | quad | circuits/quad.spice | switch quad and its two zero-TC sinks behind RF chokes |
-| if_load | circuits/if_load.spice | 560 Ω ‖ 1.4 pF loads and emitter followers |
-| mixer_core | circuits/mixer_core.spice | gm_pair, Cc, quad, Cq, quad base resistors and if_load |
+| if_load | circuits/if_load.spice | 417 Ω ‖ 1.9 pF loads and emitter followers |
+| mixer_core | circuits/mixer_core.spice, layout/mixer_core.tcl | gm_pair, Cc, quad, Cq, quad base resistors and if_load; drawn, see doc/layout.rst |
 | lo_balun, lo_buffer, lo_detector | circuits/lo_*.spice | LO path, see doc/lo_path.rst |
 | bias | circuits/bias.spice | PTAT core, zero-TC current, levels, see doc/bias.rst |
 | tm_decode | rtl/tm_decode.sv | synthesised onto sg13g2 cells by `make rtl` |
@@ -68,16 +77,24 @@ Every figure below is from the schematic unless it says extracted, at the typica
 
 ## Tools
 
-The project needs ngspice 45, Icarus Verilog, Yosys with read_slang, Magic, KLayout's Python module ($PYTHON_EXE), Python 3 with numpy and pytest, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds every unmet figure and every part not yet built.
+The project needs ngspice 45, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout's Python module (python3 or $PYTHON_EXE), Python 3 with numpy and pytest, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds every unmet figure and every part not yet built.
 
-On a fresh machine:
+On a fresh machine these two commands set up what they use (numpy and pytest, when missing) and build from source:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic netlist and runs the conversion bench at tt, printing its figures |
-| `make layout` | draws the core in Magic to build/layout/mixer_core.gds |
-| `make layout-png` | redraws doc/mixer_core.png from that GDS |
-| `make check` | builds from source, runs the pytest suite, runs `signoff run` on each configuration in signoff/ and prints signoff/pending (the command that .ci/run calls) |
+| `make sim` | builds the logic netlist and the core layout, and runs the conversion bench at tt, printing its figures |
+| `make check` | runs the pytest suite and `signoff run` on each configuration in signoff/, and prints signoff/pending (the command that .ci/run calls) |
+
+Longer runs, outside CI, whose results are recorded in doc/:
+
+| Command | What it does |
+|---|---|
+| `make layout`, `make layout-png` | draws the core in Magic to build/layout/mixer_core.gds, and redraws doc/mixer_core.png |
+| `make p1db` | conversion gain from -30 to 0 dBm and the input 1 dB compression point at tt and ss_cold |
+| `make crossings` | the shortest benches at the crossings of the ranges (doc/crossings.rst) |
+| `make monitor-window` | the tail monitor reading at 27 C over the corners and under mismatch |
+| `make bias-loops` | loop gain and phase margin of the bias loops |
 
 ## Documents
 
@@ -85,4 +102,6 @@ On a fresh machine:
 - doc/design_notes.rst: design decisions and failures met while designing.
 - doc/layout.rst: the drawn core, its floorplan, matching and results.
 - doc/breakdown.rst: the breakdown bench, its base lift and its settling window.
+- doc/crossings.rst: the crossings of the ranges.
+- doc/cpu_time.rst: CPU time of each bench.
 - doc/bias.rst, doc/lo_path.rst: block notes.
