@@ -122,3 +122,10 @@ Measurement windows and CPU time
 --------------------------------
 
 The conversion and S11 figures are least-squares fits at the known tone frequencies, so a window needs no whole number of cycles. On one 200 ns record at tt the conversion gain over 10 to 60 ns, 20 to 70 ns, 50 to 100 ns and 100 to 200 ns agreed within 0.001 dB (21.7684 to 21.7694 dB), so the conversion deck settles 20 ns and fits the next 50 ns. The S11 deck fits 100 ns after 20 ns, which resolves the LO leaking back at 5.79 GHz from the 5.8 GHz tone. A 10 ps maximum step gave the same gain as 5 ps within 0.0003 dB and took no less CPU time (98 s and 101 s for both conversion transients at tt), because ngspice's own error control sets the step, so the decks keep 5 ps. CPU times per bench are in doc/cpu_time.rst.
+
+IF offset under mismatch
+------------------------
+
+The offset bench gives a 3 sigma IF offset of -49.7 mV about a mean of -4.7 mV (sigma 15.0 mV, 20 samples at tt, extracted core), against the 30 mV of the stretch row. Four times the IF load area moved sigma only from 16.9 to 14.4 mV in a 3-sample run on the schematic, so the loads are not the main source. The kit draws each npn13G2 area with a 10 % sigma, about 2.6 mV of Vbe, and with 0.25 V of LO at the quad bases each quad pair's mismatch leaves roughly 2.4 mA x 417 Ω x 3.7 mV / 0.39 V, about 9 mV, at the IF. Both pairs and the followers together give about the 15 mV seen. More quad units per device or a larger LO swing would lower it, and neither is done yet.
+
+A cold-start operating point failed in 9 of 20 mismatch samples with a NaN from the HBT self-heating, and the same samples run with the HBT mismatch taken out. The offset bench therefore ramps the supplies from zero with uic and turns the LO on at 1 µs; on two samples that both forms finished, the offsets agreed within 0.002 mV.

@@ -43,7 +43,7 @@ Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V an
 | detector_step | 117.9 mV | ss_hot | at least 50 mV | detector |
 | startup | 0.99998 | ss_hot | 0.95 to 1.05 | startup |
 | logic_bench, logic_reset | 0, 0 | Icarus, RTL | 0, 0 | logic |
-| if_offset (stretch) | see signoff/pending | tt, 20 samples | 3 sigma within 30 mV | offset |
+| if_offset (stretch) | -49.7 mV at 3 sigma (mean -4.7 mV), unmet | tt, 20 samples | 3 sigma within 30 mV | offset |
 | model_agreement, flow_routing, flow_setup, flow_hold, nf_ssb (stretch) | not built | | | listed in signoff/pending |
 
 Rows of the project's own:
