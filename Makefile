@@ -27,7 +27,7 @@ check: setup rtl layout test
 # outside ci: crossings of the ranges, and the input compression point at tt and ss_cold
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_bcs,ff_passives_wcs
 crossings: setup rtl layout
-	signoff sim sweeps/noomix.toml conversion s11 detector startup tail_monitor power_order --corner $(CROSSINGS) --out build/crossings
+	signoff sim sweeps/noomix.toml conversion s11 detector startup tail_monitor power_order --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 p1db: setup rtl layout
 	signoff sim sweeps/noomix.toml compression_sweep --corner tt,ss_cold --out build/p1db

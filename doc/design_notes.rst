@@ -92,31 +92,41 @@ In TM = 10 DCMON reads the drop of the gm tail current on a sense resistor of it
 
 The rsil ground end returns to the core's ground port on its own wire, so the drop of the other core currents on shared ground stays out of the reading. The transmission gate carries only the 26 nA that the 1 MΩ tester load draws.
 
-Readings of `make monitor-window` (schematic, tail_monitor bench, 27 C):
+Readings of `make monitor-window` (tail_monitor bench at 27 C, extracted core):
 
 .. list-table::
    :header-rows: 1
 
    * - Process, resistors
      - Tail (mA)
+     - Sense resistor (Ω)
      - DCMON (mV)
    * - tt, typical
      - 5.92
-     - 26.05
+     - 4.39
+     - 26.03
    * - ss, wcs
-     - 5.21
-     - 25.51
+     - 5.22
+     - 4.88
+     - 25.55
    * - ff, bcs
-     - 6.73
-     - 26.31
+     - 6.71
+     - 3.90
+     - 26.21
    * - ss, bcs
      - 6.34
-     - 24.83
+     - 3.90
+     - 24.82
    * - ff, wcs
-     - 5.54
-     - 27.06
+     - 5.53
+     - 4.88
+     - 27.03
 
-The resistor corners move the tail by ±13 % but the reading by less than ±5 %, because rsil and rppd move together in the kit's corners. Mismatch spreads the tail itself: 20 samples at tt gave readings from 22.4 to 33.0 mV, and 3 of the 20 samples failed the deliberately changed second run with 'timestep too small' (bias block before its cascodes). With one of the two R_E strips open, the same bench gave 16.1 mV at tt (tail 3.67 mA), 10.1 mV at ss_cold and 9.9 mV at ff_cold. A tester window at 27 C of 19 to 35 mV holds the corners with four mismatch sigmas and rejects the open strip at typical. The reading at the corners' own temperatures is 16.2 mV at ss_cold (-40 C), 16.5 mV at ff_cold and 41.1 mV at ss_hot (125 C), so the window is set at 27 C only.
+The resistor corners move the tail by ±13 % but the reading by less than ±5 %, because rsil and rppd move together in the kit's corners. Under mismatch the tail itself spreads: 20 samples at tt gave a mean of 26.6 mV with a sigma of 2.65 mV (21.3 to 32.9 mV), mostly from the 10 % area sigma that the kit gives each npn13G2 of the PTAT core. The monitor error against I_tail x R_rsil stays under 0.5 % at every corner, so this spread is the tail's, and a tester reads it as such.
+
+A window at 27 C of 16.9 to 35.0 mV holds the corner readings with three mismatch sigmas. A dead or misrouted gate (0 V, or the 150 mV of the whole emitter drop) falls far outside it. With one of the two R_E strips open the same bench gave 16.1 mV at tt (tail 3.67 mA), just under the window, so a local defect is rejected when the rest of the tail sits near nominal and may pass on a part whose tail is already two sigmas high. At their own temperatures the corners read 16.2 mV (ss_cold, -40 C), 16.5 mV (ff_cold, -40 C) and 41.1 mV (ss_hot, 125 C), so the window holds at 27 C only.
+
+The bench ramps the supplies from zero with uic: from a cold start 3 of 20 mismatch samples found no operating point (the HBT self-heating NaN described under IF offset), and none failed from the ramp.
 
 Measurement windows and CPU time
 --------------------------------
