@@ -1,0 +1,115 @@
+Crossings of the ranges
+=======================
+
+The locked corners pair slow devices with high resistors and fast devices with low ones. `make crossings` runs the shortest bench of each block once at the other crossings that the specification's ranges allow, on the whole macro with the extracted core. Slow and cold is the locked ss_cold corner (ss, 3.0 V, -40 C, wcs), run again here. The corners are defined in sweeps/noomix.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VCC, temperature
+     - Resistors and capacitors
+     - HBT
+   * - ss_cold
+     - ss
+     - 3.0 V, -40 C
+     - wcs
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 3.0 V, 125 C
+     - bcs
+     - bcs
+   * - ss_passives_bcs
+     - ss
+     - 3.3 V, 27 C
+     - bcs
+     - wcs
+   * - ff_passives_wcs
+     - ff
+     - 3.3 V, 27 C
+     - wcs
+     - bcs
+
+Results of one `make crossings` run (extracted core). Every row holds at every crossing except the supply current, whose limit applies at typical only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_bcs
+     - ff_passives_wcs
+     - Limit
+   * - conversion gain (dB)
+     - 18.45
+     - 18.61
+     - 17.78
+     - 19.54
+     - at least 12
+   * - compression at -10 dBm (dB)
+     - -0.25
+     - -0.14
+     - -0.13
+     - -0.20
+     - within 1
+   * - S11 at 5.725, 5.8, 5.875 GHz (dB)
+     - -19.7, -19.4, -19.1
+     - -20.6, -20.1, -19.7
+     - -21.2, -20.5, -20.0
+     - -18.7, -18.3, -17.9
+     - at most -10
+   * - supply current, TM = 00 (mA)
+     - 14.44
+     - 23.77
+     - 20.44
+     - 17.79
+     - 21 at tt only
+   * - detector step (mV)
+     - 129.3
+     - 118.3
+     - 122.6
+     - 128.2
+     - at least 50
+   * - start_ratio
+     - 1.000
+     - 1.000
+     - 0.99992
+     - 0.999998
+     - 0.95 to 1.05
+   * - DCMON leakage, VDD at 0 V (µA)
+     - 0.00058
+     - 0.00082
+     - 0.00047
+     - 0.00077
+     - under 1
+   * - detector sink, VDD at 0 V (µA)
+     - 9.5e-13
+     - 1.1e-5
+     - 1.9e-9
+     - 2.1e-8
+     - under 1
+   * - tail monitor error (%)
+     - 0.12
+     - 0.13
+     - 0.25
+     - 0.06
+     - within 5
+   * - tail monitor error, tail changed (%)
+     - 0.11
+     - 0.11
+     - 0.23
+     - 0.06
+     - within 5
+   * - tail fall under the change (%)
+     - 22.4
+     - 29.6
+     - 33.0
+     - 22.7
+     - at least 10
+
+The supply current reaches 23.8 mA at ff_hot_low, because the PTAT tail grows with temperature and the fast HBTs draw more base current, and 20.4 mA at ss_passives_bcs, where the low rppd raises every bias current. Neither is a corner of the supply current row, which the specification sets at typical, 3.3 V and 27 C (19.03 mA). No block stopped working at a crossing, so no case was added as a row.
+
+The quad sinks' room at 3.0 V and 125 C, reasoned at 0.37 V in the review of the first landing, is covered by the ff_hot_low run: with the 6 nH chokes and the 2.4 mA quad the gain there is 18.61 dB and the compression -0.14 dB.
