@@ -112,4 +112,4 @@ Results of one `make crossings` run (extracted core). Every row holds at every c
 
 The supply current reaches 23.8 mA at ff_hot_low, because the PTAT tail grows with temperature and the fast HBTs draw more base current, and 20.4 mA at ss_passives_bcs, where the low rppd raises every bias current. Neither is a corner of the supply current row, which the specification sets at typical, 3.3 V and 27 C (19.03 mA). No block stopped working at a crossing, so no case was added as a row.
 
-The quad sinks' room at 3.0 V and 125 C, reasoned at 0.37 V in the review of the first landing, is covered by the ff_hot_low run: with the 6 nH chokes and the 2.4 mA quad the gain there is 18.61 dB and the compression -0.14 dB.
+The quad sinks' room at 3.0 V and 125 C, reasoned at 0.37 V in the review of the first landing, was not read directly. The runs at 3.0 V and 125 C show no sign of a sink in saturation: 18.21 dB and -0.17 dB at the locked ss_hot corner, 18.61 dB and -0.14 dB at ff_hot_low.
