@@ -29,7 +29,7 @@ cmon dcmon 0 10p
 set wr_singlescale
 set wr_vecnames
 save v(rf) v(rf3)
-tran 5p 120n 0 5p
+tran 5p 70n 0 5p
 let vport = v(rf)
 let vsrc = v(rf3)
 wrdata s11.txt vport vsrc

@@ -131,7 +131,7 @@ The bench ramps the supplies from zero with uic: from a cold start 3 of 20 misma
 Measurement windows and CPU time
 --------------------------------
 
-The conversion and S11 figures are least-squares fits at the known tone frequencies, so a window needs no whole number of cycles. On one 200 ns record at tt the conversion gain over 10 to 60 ns, 20 to 70 ns, 50 to 100 ns and 100 to 200 ns agreed within 0.001 dB (21.7684 to 21.7694 dB), so the conversion deck settles 20 ns and fits the next 50 ns. The S11 deck fits 100 ns after 20 ns, which resolves the LO leaking back at 5.79 GHz from the 5.8 GHz tone. A 10 ps maximum step gave the same gain as 5 ps within 0.0003 dB and took no less CPU time (98 s and 101 s for both conversion transients at tt), because ngspice's own error control sets the step, so the decks keep 5 ps. CPU times per bench are in doc/cpu_time.rst.
+The conversion and S11 figures are least-squares fits at the known tone frequencies, so a window needs no whole number of cycles. On one 200 ns record at tt the conversion gain over 10 to 60 ns, 20 to 70 ns, 50 to 100 ns and 100 to 200 ns agreed within 0.001 dB (21.7684 to 21.7694 dB), so the conversion deck settles 20 ns and fits the next 50 ns. The S11 deck fits 50 ns after 20 ns, with the LO leaking back at 5.79 GHz and each tone's image about the LO in the fit, so the 10 MHz between the LO and the 5.8 GHz tone needs no 100 ns window. On one 120 ns record at tt (extracted core) windows of 50, 60, 70, 80 and 100 ns gave each S11 within 0.03 dB. A 10 ps maximum step gave the same gain as 5 ps within 0.0003 dB and took no less CPU time (98 s and 101 s for both conversion transients at tt), because ngspice's own error control sets the step, so the decks keep 5 ps. CPU times per bench are in doc/cpu_time.rst.
 
 IF offset under mismatch
 ------------------------

@@ -64,7 +64,7 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    port_record(tmp_path / "s11.txt", REFLECTIONS, stop=90e-9)
+    port_record(tmp_path / "s11.txt", REFLECTIONS, stop=40e-9)
     with pytest.raises(MeasureError, match="shorter"):
         s11.measure(tmp_path)
 
