@@ -1,0 +1,50 @@
+CPU time
+========
+
+Each bench was run alone at tt with one worker (`signoff sim signoff/noomix.toml BENCH --corner tt -j 1`) on the whole macro with the extracted core, on an otherwise idle 8-core machine of this project. The figure is the user CPU time of the whole command, ngspice and the post script included. The plan's budget is 2 CPU-minutes for each whole-macro transient at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What one corner runs
+     - CPU at tt (s)
+     - Per transient (s)
+   * - conversion
+     - operating point, two 70 ns transients at 5 ps
+     - 189
+     - about 95
+   * - s11
+     - operating point, one 70 ns transient at 5 ps
+     - 105
+     - about 105
+   * - detector
+     - two 50 ns transients at 5 ps, each from its own operating point
+     - 163
+     - about 81
+   * - power_order
+     - one 40 ns transient at 5 ps
+     - 76
+     - 76
+   * - startup
+     - two 3 µs transients at 5 ns, one from a supply ramp
+     - 51
+     - about 25
+   * - tail_monitor
+     - two 1.5 µs transients from a supply ramp, LO off
+     - 6 (4 corners, 25 s with other runs sharing the cores)
+     -
+   * - offset
+     - one 1.03 µs transient from a supply ramp, LO on for the last 30 ns
+     - 57 per sample (20 samples, 1140 s, with other runs sharing the cores)
+     - 57
+   * - breakdown
+     - operating point and listing, two 70 ns transients at 4 ps, one AC run for each lifted base (10 to 17 of them)
+     - 210 per corner and temperature (21 min for three corners at two temperatures, with other runs sharing the cores)
+     -
+   * - logic
+     - Icarus testbench
+     - 1
+     -
+
+The same conversion bench at tt on the schematic took 145 s, so the extracted core costs about 30 % more. Before the least-squares fit the conversion bench ran two 200 ns transients (about 5 CPU-minutes at tt on the schematic) and the S11 bench one of 300 ns. A 120 ns S11 transient on the extracted core took 158 s, over the budget, which set its 50 ns window.

@@ -33,7 +33,7 @@ Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V an
 
 | Row | Figure | Where | Specification's limit | Bench |
 |---|---|---|---|---|
-| cg_typical | 18.73 dB extracted, 19.19 dB schematic | tt | at least 15 dB | conversion (schematic: with `--schematic`) |
+| cg_typical | 18.73 dB extracted, 19.17 dB schematic | tt | at least 15 dB | conversion (schematic: with `--schematic`) |
 | cg_corners | 18.21 dB | ss_hot | at least 12 dB | conversion |
 | compression | -0.25 dB | ss_cold | within 1 dB | conversion |
 | supply_current | 19.03 mA | tt | at most 21 mA | conversion |
