@@ -32,8 +32,8 @@ Each bench was run alone at tt with one worker (`signoff sim signoff/noomix.toml
      - about 25
    * - tail_monitor
      - two 1.5 µs transients from a supply ramp, LO off
-     - 6 (4 corners, 25 s with other runs sharing the cores)
-     -
+     - 23
+     - about 11
    * - offset
      - one 1.03 µs transient from a supply ramp, LO on for the last 30 ns
      - 57 per sample (20 samples, 1140 s, with other runs sharing the cores)
