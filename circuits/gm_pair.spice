@@ -14,7 +14,7 @@ xrb1 inp vb_gm gnd rppd w=2u l=4.6u ; 630 ohm, below 700 ohm for breakdown
 xrb2 inn vb_gm gnd rppd w=2u l=4.6u
 
 * tail sink, 6 ma ptat
-xqta tail vb_ptat te gnd npn13G2 Nx=1
+xqta tail vb_ptat te gnd npn13G2 Nx=1 ; eight units at the 0.75 ma unit density
 xqtb tail vb_ptat te gnd npn13G2 Nx=1
 xqtc tail vb_ptat te gnd npn13G2 Nx=1
 xqtd tail vb_ptat te gnd npn13G2 Nx=1
