@@ -28,13 +28,13 @@ xdut vcc vdd 0 rf lo ifp ifn tm1 tm0 dcmon noomix
 
 .control
 * the ptat core current is read as the drop on its delta-vbe resistor
-tran 5n 3u uic
-meas tran ramped find v(xdut.xbias.e2) at=3u
+tran 5n 2u uic
+meas tran ramped find v(xdut.xbias.e2) at=2u
 set ramped_drop = $&ramped
 alterparam vstart=1
 reset
-tran 5n 3u
-meas tran settled find v(xdut.xbias.e2) at=3u
+tran 5n 2u
+meas tran settled find v(xdut.xbias.e2) at=2u
 let ratio = $ramped_drop/settled
 echo "start_ratio = $&ratio"
 .endc

@@ -27,8 +27,8 @@ Each bench was run alone at tt with one worker (`signoff sim signoff/noomix.toml
      - 76
      - 76
    * - startup
-     - two 3 µs transients at 5 ns, one from a supply ramp
-     - 51
+     - two 2 µs transients at 5 ns, one from a supply ramp
+     - 51 (with 3 µs transients)
      - about 25
    * - tail_monitor
      - two 1.5 µs transients from a supply ramp, LO off

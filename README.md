@@ -29,7 +29,7 @@ TM[1:0] ─[tm_decode]─[tm_switch: level shifters + sg13_hv gates]── DCMON
 
 ## Results
 
-Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V and 125 C; ss_cold, ss at 3.0 V and -40 C; ff_cold, ff at 3.6 V and -40 C), on the whole macro with the drawn core extracted, unless it says schematic. Each was printed by `signoff sim signoff/noomix.toml BENCH`, which runs the bench at every corner of its rows; `make check` runs the same benches with their faults and leaves the whole table in build/signoff/noomix/spec/table.md.
+Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V and 125 C; ss_cold, ss at 3.0 V and -40 C; ff_cold, ff at 3.6 V and -40 C), on the whole macro with the drawn core extracted, unless it says schematic. They come from one run of .ci/run (`make check`) in a fresh clone, which leaves the whole table in build/signoff/noomix/spec/table.md. signoff labels these rows "on the schematic" because the blocks outside the core have no layout; its log notes that every listed cell but mixer_core was simulated from its SPICE netlist, and mixer_core from its extraction. The schematic figure of cg_typical is from `signoff sim signoff/noomix.toml conversion --corner tt --schematic`.
 
 | Row | Figure | Where | Specification's limit | Bench |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V an
 | cg_corners | 18.21 dB | ss_hot | at least 12 dB | conversion |
 | compression | -0.25 dB | ss_cold | within 1 dB | conversion |
 | supply_current | 19.03 mA | tt | at most 21 mA | conversion |
-| s11_5725, s11_5800, s11_5875 | -19.53, -19.23, -18.87 dB | ss_hot, ss_hot, ff_cold | at most -10 dB | s11 |
+| s11_5725, s11_5800, s11_5875 | -19.53, -19.21, -18.87 dB | ss_hot, ss_hot, ff_cold | at most -10 dB | s11 |
 | vce_peak | 1.854 V | ss_cold at 3.6 V, -40 C | at most 2.2 V | breakdown |
 | base_resistance | 847 Ω | ss_cold at 3.6 V, 125 C | at most 1 kΩ | breakdown |
 | detector_step | 117.9 mV | ss_hot | at least 50 mV | detector |
@@ -55,7 +55,7 @@ Rows of the project's own:
 | tail_monitor (DCMON against tail current x sense resistor) | 0.43 % | ss_hot | within 5 % | tail_monitor |
 | tail_monitor_changed (the same, every rppd at 400 Ω/sq) | 0.41 % | ss_hot | within 5 % | tail_monitor |
 | tail_monitor_moved (tail fall under that change) | 18.4 % | ss_hot | at least 10 % | tail_monitor |
-| core gm (mixer_core alone, 5.8 GHz) | 18.33 mS | ss_hot | at least 13 mS | core_gm in signoff/mixer_core.toml |
+| core gm (mixer_core alone, 5.8 GHz) | 18.33 mS | ss_hot | at least 13 mS | core_gm, in the same run of signoff/mixer_core.toml |
 
 The core passes DRC and LVS with 551 fF of extracted wiring (`signoff run signoff/mixer_core.toml`, SIGNOFF PASS). The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold (`make p1db`, extracted). In TM = 10 DCMON reads 26.1 mV at tt (tail_monitor, extracted).
 
