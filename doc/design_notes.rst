@@ -1,17 +1,17 @@
 Design notes
 ============
 
-Each entry records a value that departs from the plan, or a failure met while designing, with its cause and fix. Figures are from the schematic.
+Each entry records a value that departs from the plan, or a failure met while designing, with its cause and fix. Each figure names its run and says whether the core was the schematic or the extraction.
 
 Input match without a separate L-match
 --------------------------------------
 
-The plan put an L-match between the balun and the transconductor. With 0.6 pF base-emitter cap_cmim and 1.4 nH emitter coils, the pair's own differential input is close to 200 Ω (190 - j20 Ω at 5.8 GHz in an AC run of gm_pair with 1.3 nH, 225 - j11 Ω with 1.6 nH), so the lattice balun meets it directly and the L-match is left out. The series 3 pF blocks remain for DC. The transconductance from the differential input to the differential collector current is 19 mS in that run, against 13 mS in the plan, so the gain margin is larger and the compression is set by the 6 mA tail.
+The plan put an L-match between the balun and the transconductor. With 0.6 pF base-emitter cap_cmim and 1.4 nH emitter coils, the pair's own differential input is close to 200 Ω (190 - j20 Ω at 5.8 GHz in an AC run of gm_pair with 1.3 nH, 225 - j11 Ω with 1.6 nH), so the lattice balun meets it directly and the L-match is left out (schematic). The series 3 pF blocks remain for DC. The transconductance from the differential input to the differential collector current is 19 mS in that run, against 13 mS in the plan, so the gain margin is larger and the compression is set by the 6 mA tail.
 
 Coupling capacitor and collector choke
 --------------------------------------
 
-Cc is 2 pF (14 Ω at 5.8 GHz) and the gm collector coil Lc is 6 nH (220 Ω), so most of the RF current reaches the quad emitters rather than the level-shift diodes. The quad sink chokes are 10 nH.
+Cc is 2 pF (14 Ω at 5.8 GHz) and the gm collector coil Lc is 6 nH (220 Ω), so most of the RF current reaches the quad emitters rather than the level-shift diodes. The quad sink chokes are 6 nH (see Quad balance against the gm stage).
 
 LO peaking coils
 ----------------
@@ -47,7 +47,7 @@ Quad balance against the gm stage
 
 The gm stage gives 19 mS rather than the 13 mS of the plan, so at -10 dBm each quad emitter node carried about as much RF current as its 1.8 mA bias, and the input 1 dB compression point was near -7 dBm. The quad now runs at 2.4 mA per pair: the sinks are Nx = 4 at the unit density of vb_ztc with 41 Ω emitter resistors, RL is 417 Ω so the IF drop stays at 1.0 V, and CL is 1.9 pF for the 200 MHz corner. The sink chokes are 6 nH, whose 22 Ω of series resistance drops 53 mV at 2.4 mA where the 10 nH coils dropped 87 mV, and whose 219 Ω at 5.8 GHz is still twenty times the emitter node's own impedance.
 
-At tt on the schematic (`signoff sim signoff/noomix.toml conversion --corner tt`, before the bias cascodes) the gain went from 21.77 dB to 19.16 dB and the compression at -10 dBm from -0.24 dB to -0.19 dB. Quad devices of Nx = 3 gave 19.32 dB and -0.18 dB in the same run, so the quad keeps Nx = 2, which halves the common-centroid array.
+At tt on the schematic (`signoff sim signoff/noomix.toml conversion --corner tt`, before the bias collector resistors and the drawn core) the gain went from 21.77 dB to 19.16 dB and the compression at -10 dBm from -0.24 dB to -0.19 dB. Quad devices of Nx = 3 gave 19.32 dB and -0.18 dB in the same run, so the quad keeps Nx = 2, which halves the common-centroid array.
 
 `make p1db` sweeps the RF input from -30 to 0 dBm on the whole macro with the extracted core. The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold, against about -7 dBm at tt before the change.
 
