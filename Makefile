@@ -8,7 +8,7 @@ all: rtl layout
 
 # python packages the measurements and tests import
 setup:
-	@python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install --quiet numpy pytest
+	@python3 -c 'import numpy, pytest, klayout.db' 2>/dev/null || python3 -m pip install --quiet numpy pytest klayout
 
 sim: setup rtl layout
 	signoff sim $(CONFIG) conversion --corner tt

@@ -200,22 +200,23 @@ def test_unparsed_resistance_fails(tmp_path, monkeypatch):
         breakdown.measure(tmp_path, [header(tmp_path), CASES / "breakdown_known.spice"])
 
 
+def printed_lift(real, imaginary):
+    """A stand-in lift deck that prints a given base impedance."""
+    def deck(paths, copies_path, device, nodeset, gmin=None):
+        return f"* lift\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho base_re = {real}\necho base_im = {imaginary}\n.endc\n.end\n"
+    return deck
+
+
 @needs_ngspice
 def test_negative_resistance_counts_by_its_magnitude(tmp_path, monkeypatch):
-    def negative(paths, copies_path, device, nodeset, gmin=None):
-        return "* lift with a negative resistance\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho base_re = -500\necho base_im = 0\n.endc\n.end\n"
-
-    monkeypatch.setattr(breakdown, "resistance_deck", negative)
+    monkeypatch.setattr(breakdown, "resistance_deck", printed_lift(-500, 0))
     rows, _ = breakdown.measure(tmp_path, [header(tmp_path), CASES / "breakdown_known.spice"])
     assert sorted(row["rb"] for row in rows if row["rb"] is not None) == [500, 500]
 
 
 @needs_ngspice
 def test_reactive_base_fails(tmp_path, monkeypatch):
-    def reactive(paths, copies_path, device, nodeset, gmin=None):
-        return "* lift that reads a reactance\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho base_re = 500\necho base_im = 40\n.endc\n.end\n"
-
-    monkeypatch.setattr(breakdown, "resistance_deck", reactive)
+    monkeypatch.setattr(breakdown, "resistance_deck", printed_lift(500, 40))
     with pytest.raises(breakdown.BreakdownError, match=r"xdut\.xhigh\.xq \(lift_0\) gave 500 \+40j") as failure:
         breakdown.measure(tmp_path, [header(tmp_path), CASES / "breakdown_known.spice"])
     assert "xdut.xlow.xq (lift_1) gave 500 +40j" in str(failure.value)

@@ -79,7 +79,7 @@ The core passes DRC and LVS with 551 fF of extracted wiring (`signoff run signof
 
 The project needs ngspice 45, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout's Python module (python3 or $PYTHON_EXE), Python 3 with numpy and pytest, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds every unmet figure and every part not yet built.
 
-On a fresh machine these two commands set up what they use (numpy and pytest, when missing) and build from source:
+On a fresh machine these two commands set up what they use (numpy, pytest and the klayout module, when missing) and build from source:
 
 | Command | What it does |
 |---|---|
