@@ -1,25 +1,26 @@
 CONFIG := signoff/noomix.toml
 
 .PHONY: all setup sim test check signoff pending crossings p1db monitor-window bias-loops clean
-all: rtl layout
+all: rtl layout model
 
 -include mk/logic.mk
 -include mk/layout.mk
+-include mk/model.mk
 
 # python packages the measurements and tests import
 setup:
 	@python3 -c 'import numpy, pytest, klayout.db' 2>/dev/null || python3 -m pip install --quiet numpy pytest klayout
 
-sim: setup rtl layout
+sim: setup rtl layout model
 	signoff sim $(CONFIG) conversion --corner tt
 
 test: setup
 	python3 -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout model
 	signoff run $(CONFIG)
 
-check: setup rtl layout test
+check: setup rtl layout model test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -1,11 +1,11 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import ngspice
 from .netlist import NetlistError, chain, lift_base, parse
 
 TOP = "noomix"
@@ -24,14 +24,10 @@ PROBE_HZ = 1e-3
 LIFT_HENRY = 1e12
 LIFT_FARAD = 1e12
 TABLE_ROWS = 8
-PARALLEL_RUNS = 2
 RETRY_GMIN = [1e-11, 1e-10]
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
-ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                   r"no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|"
-                   r"too (few|many) parameters for subcircuit|measure .* failed|no such vector|"
-                   r"iteration limit reached|transient op", re.I)
+NUMBER = ngspice.NUMBER
+ERROR = ngspice.ERROR
 
 
 class BreakdownError(Exception):
@@ -170,36 +166,10 @@ def raw_values(text):
 
 
 def run(folder, jobs, failed=None):
-    """Run decks two at a time. A log with an error or a failed exit is fatal, or is listed in failed when given."""
-    logs, cpu, pending, running = {}, 0.0, list(jobs.items()), {}
-    failures = []
-    while pending or running:
-        while pending and len(running) < PARALLEL_RUNS:
-            name, text = pending.pop(0)
-            (folder / f"{name}.sp").write_text(text)
-            log = open(folder / f"{name}.log", "w")
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            # the Popen object is kept, because a collected one is reaped by the next Popen and wait4 then finds no child
-            running[process.pid] = (name, log, process)
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in running:
-            continue
-        name, log, process = running.pop(pid)
-        log.close()
-        cpu += usage.ru_utime + usage.ru_stime
-        code = os.waitstatus_to_exitcode(status)
-        process.returncode = code
-        text = (folder / f"{name}.log").read_text(errors="replace")
-        errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
-        if code != 0 or errors:
-            failures.append(f"ngspice run {name} failed (exit {code}): {'; '.join(errors[:3])}")
-            if failed is not None:
-                failed[name] = failures.pop()
-                continue
-        logs[name] = text
-    if failures:
-        raise BreakdownError("\n".join(failures))
-    return logs, cpu
+    try:
+        return ngspice.run(folder, jobs, failed)
+    except ngspice.SimulationError as error:
+        raise BreakdownError(str(error))
 
 
 def values(log, prefix, count, run_name):

@@ -1,0 +1,532 @@
+import cmath
+import math
+import os
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import conversion, ngspice
+from .spectrum import MeasureError, last, read_wrdata, tones
+
+ROOT = Path(__file__).resolve().parents[1]
+OSDI_FILE = ROOT / "build/model/noomix.osdi"
+CONVERSION_DECK = ROOT / "benches/conversion.sp"
+NOISE_DECK = ROOT / "benches/noise.sp"
+BLOCK_FILES = ["circuits/gm_pair.spice", "circuits/quad.spice", "circuits/if_load.spice"]
+CORE = "mixer_core"
+
+RF_HZ = conversion.RF_HZ
+LO_HZ = conversion.LO_HZ
+IF_HZ = conversion.IF_HZ
+SOURCE_OHM = 50
+LOAD_OHM = 2e3
+LOAD_FARAD = 1e-12 + 30e-15
+LO_DBM = -4
+GM_DBM = [-30, -10, -4, 0]
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+FROZEN_WINDOW_S = 10e-9
+FROZEN_SETTLE_S = 10e-9
+IF_WINDOW_S = 50e-9
+IF_SETTLE_S = 20e-9
+
+# the core's nets that the block benches name alike, and the instance names of its sub-blocks
+CORE_NETS = {"rfp", "rfn", "cp", "cn", "ep", "en", "tail", "dp", "dn", "mon", "e1", "e2", "s1", "s2", "bp", "bn",
+             "lop", "lon", "op", "on", "ifp", "ifn", "vcc", "gnd", "vb_gm", "vb_ptat", "vb_quad", "vb_ztc", "vg_sink"}
+INSTANCES = {"xgm": "gm_pair", "xquad": "quad", "xload": "if_load"}
+
+
+class ModelError(Exception):
+    pass
+
+
+def source_amplitude(dbm):
+    # open-circuit amplitude of a 50 ohm source delivering dbm into a matched load
+    return 2 * math.sqrt(2 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
+# fitting
+
+def switching_gain(x):
+    """IF current over RF current for a pair steered by tanh(x sin(wt)): half the fundamental of the steering."""
+    if not x > 0:
+        raise ModelError(f"lo drive {x} at the quad bases is not positive")
+    phase = (np.arange(4096) + 0.5) * 2 * np.pi / 4096
+    return float(np.mean(np.tanh(x * np.sin(phase)) * np.sin(phase)))
+
+
+def rapp_fundamental(amplitude, isat, smooth):
+    """Fundamental of x / (1 + |x/isat|^2p)^(1/2p) for x = amplitude sin(wt)."""
+    phase = (np.arange(2048) + 0.5) * 2 * np.pi / 2048
+    x = amplitude * np.sin(phase)
+    y = x / (1 + np.abs(x / isat) ** (2 * smooth)) ** (1 / (2 * smooth))
+    return float(2 * np.mean(y * np.sin(phase)))
+
+
+def fit_rapp(drives, outputs):
+    """Knee and smoothness that best give the measured output amplitudes for the linear drive amplitudes."""
+    drives, outputs = np.asarray(drives, float), np.asarray(outputs, float)
+    if len(drives) < 2 or not np.all(drives > 0) or not np.all(outputs > 0):
+        raise ModelError("the compression fit needs two or more positive points")
+    if not np.any(outputs < 0.98 * drives):
+        raise ModelError("no point is compressed, so the knee cannot be placed")
+
+    def error(isat, smooth):
+        fitted = np.array([rapp_fundamental(drive, isat, smooth) for drive in drives])
+        return float(np.sum(np.log(fitted / outputs) ** 2))
+
+    best = None
+    for smooth in np.geomspace(0.3, 10, 25):
+        for isat in np.geomspace(0.3, 3, 25) * np.max(outputs):
+            value = error(isat, smooth)
+            if best is None or value < best[0]:
+                best = (value, isat, smooth)
+    _, isat, smooth = best
+    step = 1.1
+    while step > 1.0005:
+        moved = False
+        for candidate in ((isat * step, smooth), (isat / step, smooth), (isat, smooth * step), (isat, smooth / step)):
+            value = error(*candidate)
+            if value < best[0]:
+                best, moved = (value, *candidate), True
+                isat, smooth = candidate
+        if not moved:
+            step = math.sqrt(step)
+    return isat, smooth
+
+
+def input_network(impedance, frequency):
+    """Shunt conductance with a capacitance or an inductance that gives the port impedance at one frequency."""
+    admittance = 1 / impedance
+    if not admittance.real > 0:
+        raise ModelError(f"input impedance {impedance:.4g} has no positive real part")
+    omega = 2 * math.pi * frequency
+    if admittance.imag >= 0:
+        return admittance.real, admittance.imag / omega, 0.0
+    return admittance.real, 0.0, -1 / (omega * admittance.imag)
+
+
+def follower(side, loaded_gain, loaded_output, load):
+    """Load per side (rl, cl) and the followers' open gain and output resistance from the loaded bench."""
+    omega = 2 * math.pi * IF_HZ
+    admittance = 1 / side
+    if not admittance.real > 0 or admittance.imag < 0:
+        raise ModelError(f"if load {side:.4g} is not a resistor with a shunt capacitor")
+    source = 1 / (1 / loaded_output - 1 / load)
+    if not source.real > 0:
+        raise ModelError(f"follower output impedance {source:.4g} has no positive real part")
+    open_gain = loaded_gain * (load + source) / load
+    return {"rl": 1 / admittance.real, "cl": admittance.imag / omega, "af": abs(open_gain), "rout": abs(source)}
+
+
+def noise_density(noise_factor, gin, cin, lin, celsius):
+    """Input noise voltage density that, added to the port voltage, raises the source's own noise by the factor."""
+    if not noise_factor >= 1:
+        raise ModelError(f"noise factor {noise_factor} is below 1")
+    omega = 2 * math.pi * RF_HZ
+    admittance = gin + 1j * omega * cin + (1 / (1j * omega * lin) if lin > 0 else 0)
+    share = abs((1 / admittance) / (1 / admittance + SOURCE_OHM)) ** 2
+    return (noise_factor - 1) * 4 * BOLTZMANN * (celsius + 273.15) * SOURCE_OHM * share
+
+
+# records
+
+def phasor(time, samples, frequency, others):
+    return tones(time, samples, [frequency, *others])[0]
+
+
+def frozen(folder, name, columns):
+    record = read_wrdata(folder / name, ["time", *columns])
+    time, signals = last(record["time"], [record[column] for column in columns], FROZEN_WINDOW_S, FROZEN_SETTLE_S, 2 * RF_HZ)
+    return time, dict(zip(columns, signals))
+
+
+def quad_switching(folder):
+    record = read_wrdata(folder / "quad_switching.txt", ["time", "iq", "vb", "vlo"])
+    time, (iq, vb, vlo) = last(record["time"], [record["iq"], record["vb"], record["vlo"]], IF_WINDOW_S, IF_SETTLE_S, 2 * RF_HZ)
+    mixing = [2 * IF_HZ, LO_HZ, RF_HZ, LO_HZ + RF_HZ, 2 * LO_HZ]
+    return {"if_current": abs(phasor(time, iq, IF_HZ, mixing)),
+            "base_drive": abs(phasor(time, vb, LO_HZ, [RF_HZ, 3 * LO_HZ])),
+            "lo_source": abs(phasor(time, vlo, LO_HZ, []))}
+
+
+def quad_frozen(folder):
+    time, signals = frozen(folder, "quad_frozen.txt", ["iq"])
+    return abs(phasor(time, signals["iq"], RF_HZ, [2 * RF_HZ]))
+
+
+def gm_path(folder):
+    points = []
+    for dbm in GM_DBM:
+        time, signals = frozen(folder, f"gm_{-dbm}.txt", ["iq", "vport", "vsrc"])
+        current = phasor(time, signals["iq"], RF_HZ, [2 * RF_HZ])
+        port = phasor(time, signals["vport"], RF_HZ, [2 * RF_HZ])
+        source = phasor(time, signals["vsrc"], RF_HZ, [])
+        if not abs(source) > 0.5 * source_amplitude(dbm):
+            raise ModelError(f"gm path at {dbm} dBm: no rf drive")
+        points.append({"dbm": dbm, "current": current, "port": port, "incident": abs(source) / 2,
+                       "impedance": port / ((source - port) / SOURCE_OHM)})
+    return points
+
+
+COMPLEX = rf"({ngspice.NUMBER})\s*,\s*({ngspice.NUMBER})"
+
+
+def printed(log, name, count=1):
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*{COMPLEX}", log)
+    if len(found) != count:
+        raise ModelError(f"if load bench printed {name} {len(found)} times, expected {count}")
+    return [complex(float(real), float(imag)) for real, imag in found]
+
+
+def printed_real(log, name):
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*({ngspice.NUMBER})\s*$", log)
+    if len(found) != 1:
+        raise ModelError(f"if load bench printed {name} {len(found)} times, expected once")
+    return float(found[0])
+
+
+def if_load(log):
+    side = printed(log, "v(op,on)")[0]
+    output, back = printed(log, "v(ifp,ifn)", 2)
+    load = 1 / (1 / LOAD_OHM + 2j * math.pi * IF_HZ * LOAD_FARAD)
+    values = follower(side, output / side, back, load)
+    values["vdc"] = (printed_real(log, "v(ifp)") + printed_real(log, "v(ifn)")) / 2
+    values["transimpedance"] = abs(output)
+    return values
+
+
+# parameters
+
+def parameters(gm_points, switching, frozen_current, load, noise_factor, celsius):
+    small = gm_points[0]
+    gm = abs(small["current"] / small["port"])
+    gin, cin, lin = input_network(small["impedance"], RF_HZ)
+
+    # the limiter sees the port voltage that a linear port would give, so its knee also carries the port's own change
+    port_gain = abs(small["port"]) / small["incident"]
+    drives = [gm * port_gain * point["incident"] for point in gm_points]
+    isat, smooth = fit_rapp(drives[1:], [abs(point["current"]) for point in gm_points[1:]])
+
+    thermal = thermal_voltage(celsius)
+    lo_port = switching["lo_source"] * SOURCE_OHM / (2 * SOURCE_OHM)
+    alo = switching["base_drive"] / lo_port
+    kq = switching["if_current"] / frozen_current / switching_gain(switching["base_drive"] / (2 * thermal))
+
+    values = {"gin": gin, "cin": cin, "lin": lin, "gm": gm, "isat": isat, "smooth": smooth, "rlo": SOURCE_OHM,
+              "alo": alo, "kq": kq, "rl": load["rl"], "cl": load["cl"], "af": load["af"], "rout": load["rout"],
+              "vdc": load["vdc"]}
+    values["vn2"] = noise_density(noise_factor, gin, cin, lin, celsius)
+    return values
+
+
+def model_card(values):
+    return ".model noomix_model noomix " + " ".join(f"{name}={value:.6g}" for name, value in values.items())
+
+
+# decks
+
+def includes(paths):
+    return "".join(f'.include "{Path(path).resolve()}"\n' for path in paths)
+
+
+def wiring(netlist_text):
+    """Capacitors of the extracted core between nets that the block benches share, with the sub-block nets renamed."""
+    body = re.search(rf"(?ims)^\.subckt\s+{CORE}\s.*?^\.ends", netlist_text)
+    if not body:
+        raise ModelError(f"the netlist has no subcircuit {CORE}")
+    capacitors, kept, dropped = [], 0.0, 0.0
+    for line in body.group(0).split("\n"):
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("c"):
+            continue
+        try:
+            farads = float(words[3])
+        except ValueError:
+            raise ModelError(f"unreadable capacitor in the extraction: {line.strip()}")
+        nets = [rename(net.lower()) for net in words[1:3]]
+        if None in nets:
+            dropped += farads
+            continue
+        capacitors.append((nets[0], nets[1], farads))
+        kept += farads
+    return capacitors, kept, dropped
+
+
+def rename(net):
+    if net == "gnd":
+        return "0"
+    if net in CORE_NETS:
+        return net
+    for instance in INSTANCES:
+        if net.startswith(instance + "_"):
+            return f"{instance}.{net[len(instance) + 1:]}"
+    return None
+
+
+def wire_lines(capacitors, nets, instances):
+    lines = []
+    for index, (first, second, farads) in enumerate(capacitors):
+        if all(net == "0" or net in nets or net.split(".")[0] in instances for net in (first, second)):
+            lines.append(f"cw{index} {first} {second} {farads:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+SUPPLY = """vcc vcc 0 {vdd}
+xbias vcc 0 vb_gm vb_quad vb_lo vb_ptat vb_ztc vg_sink bias
+"""
+
+LO_PATH = """vlo los 0 sin(0 {alo_source} 5.79e9)
+rlo los lo 50
+xlobal lo lbp lbn 0 lo_balun
+xlobuf lbp lbn lop lon lp ln ls vcc 0 vb_lo vb_ptat lo_buffer
+xlp1 lp ls coil l=2.7n
+xlp2 ln ls coil l=2.7n
+xdet lbp lbn hold 0 vcc 0 lo_detector
+xw1 lop 0 cparasitic c=20f
+xw2 lon 0 cparasitic c=20f
+xcq1 lop bp cap_cmim w=18u l=18u
+xcq2 lon bn cap_cmim w=18u l=18u
+vhp vqp vb_quad {hold}
+vhn vqn vb_quad {-hold}
+xrq1 bp vqp 0 rppd w=2u l=4.6u
+xrq2 bn vqn 0 rppd w=2u l=4.6u
+"""
+
+# zero-volt sources carry the quad's collector current into the load
+QUAD_AND_LOAD = """xquad bp bn e1 e2 opq onq s1 s2 vb_ztc 0 quad
+xlq1 s1 e1 coil l=6n
+xlq2 s2 e2 coil l=6n
+vap opq op 0
+van onq on 0
+xload op on ifp ifn vcc 0 vg_sink if_load
+xw5 ifp 0 cparasitic c=30f
+xw6 ifn 0 cparasitic c=30f
+rif1 ifp 0 2k
+cif1 ifp 0 1p
+rif2 ifn 0 2k
+cif2 ifn 0 1p
+"""
+
+COUPLING = """xcc1 cp e1 cap_cmim w=36u l=36u
+xcc2 cn e2 cap_cmim w=36u l=36u
+"""
+
+GM_PAIR = """vrf rfs 0 sin(0 {rf_source} 5.81e9)
+rrf rfs rf 50
+xrfbal rf rfp rfn 0 rf_balun
+xgm rfp rfn cp cn ep en tail dp dn mon vb_gm vb_ptat 0 gm_pair
+xle1 ep tail coil l=1.4n
+xle2 en tail coil l=1.4n
+xlc1 dp vcc coil l=6n
+xlc2 dn vcc coil l=6n
+xw3 rfp 0 cparasitic c=20f
+xw4 rfn 0 cparasitic c=20f
+"""
+
+# the rf current reaches the quad through the coupling caps from a 300 ohm source, about the gm collector's own
+INJECTION = """vinp ip 0 sin(0 0.2 5.81e9)
+rinp ip cp 300
+vinn in 0 sin(0 -0.2 5.81e9)
+rinn in cn 300
+"""
+
+QUAD_NETS = {"cp", "cn", "e1", "e2", "s1", "s2", "bp", "bn", "lop", "lon", "op", "on", "ifp", "ifn", "vcc",
+             "vb_quad", "vb_ztc", "vg_sink"}
+LOAD_NETS = QUAD_NETS - {"cp", "cn"}
+
+
+def control(runs):
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, (settings, stop, saves, record, vectors) in enumerate(runs):
+        if index:
+            lines += [f"alterparam {name}={value:.6g}" for name, value in settings.items()] + ["reset"]
+        lines += [f"save {' '.join(saves)}", f"tran 5p {stop} 0 5p"]
+        lines += [f"let {name} = {expression}" for name, expression in vectors.items()]
+        lines.append(f"wrdata {record} {' '.join(vectors)}")
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def block_deck(title, paths, parameters, parts, wires):
+    head = f"* {title}\n" + includes(paths) + includes(ROOT / path for path in BLOCK_FILES)
+    head += ".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()) + "\n"
+    return head + SUPPLY + "".join(parts) + wires
+
+
+def quad_switching_deck(paths, wires):
+    runs = [({}, "70n", ["i(vap)", "i(van)", "v(bp)", "v(bn)", "v(los)"], "quad_switching.txt",
+             {"iq": "i(vap)-i(van)", "vb": "v(bp)-v(bn)", "vlo": "v(los)"})]
+    parameters = {"alo_source": source_amplitude(LO_DBM), "hold": 0}
+    return block_deck("quad switching", paths, parameters, [LO_PATH, QUAD_AND_LOAD, COUPLING, INJECTION],
+                      wires(QUAD_NETS, {"xquad", "xload"})) + control(runs)
+
+
+def quad_frozen_deck(paths, wires, hold):
+    runs = [({}, "20n", ["i(vap)", "i(van)"], "quad_frozen.txt", {"iq": "i(vap)-i(van)"})]
+    parameters = {"alo_source": 0, "hold": hold}
+    return block_deck("quad frozen", paths, parameters, [LO_PATH, QUAD_AND_LOAD, COUPLING, INJECTION],
+                      wires(QUAD_NETS, {"xquad", "xload"})) + control(runs)
+
+
+def gm_path_deck(paths, wires, hold):
+    runs = [({"rf_source": source_amplitude(dbm)}, "20n", ["i(vap)", "i(van)", "v(rf)", "v(rfs)"], f"gm_{-dbm}.txt",
+             {"iq": "i(vap)-i(van)", "vport": "v(rf)", "vsrc": "v(rfs)"}) for dbm in GM_DBM]
+    parameters = {"alo_source": 0, "hold": hold, "rf_source": source_amplitude(GM_DBM[0])}
+    return block_deck("gm path, quad frozen", paths, parameters, [LO_PATH, QUAD_AND_LOAD, COUPLING, GM_PAIR],
+                      wires(CORE_NETS, set(INSTANCES))) + control(runs)
+
+
+def if_load_deck(paths, wires):
+    # a differential test current into the collectors, then into the follower outputs
+    stimulus = """iinp 0 op dc 0 ac 0.5
+iinn 0 on dc 0 ac 0.5 180
+iotp 0 ifp dc 0 ac 0
+iotn 0 ifn dc 0 ac 0
+.control
+op
+print v(ifp)
+print v(ifn)
+ac lin 1 20e6 20e6
+print v(op,on)
+print v(ifp,ifn)
+alter iinp acmag=0
+alter iinn acmag=0
+alter iotp acmag=0.5
+alter iotn acmag=0.5
+alter @iotn[acphase]=180
+ac lin 1 20e6 20e6
+print v(ifp,ifn)
+.endc
+.end
+"""
+    parameters = {"alo_source": 0, "hold": 0}
+    return block_deck("if load and followers", paths, parameters, [LO_PATH, QUAD_AND_LOAD],
+                      wires(LOAD_NETS, {"xquad", "xload"})) + stimulus
+
+
+def conversion_text():
+    text = CONVERSION_DECK.read_text()
+    if "$ROOT/circuits/noomix.spice" not in text or "\n* -10 dbm\n" not in text:
+        raise ModelError(f"{CONVERSION_DECK} no longer has the lines that the model bench edits")
+    return text
+
+
+def macro_deck(paths):
+    # the small-signal half of the conversion bench, on the whole macro
+    title, body = conversion_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT)).split("\n* -10 dbm\n")[0]
+    return f"{title}, small signal\n" + includes(paths) + body + "\n.endc\n.end\n"
+
+
+def model_deck(values, settings):
+    title, body = conversion_text().split("\n", 1)
+    body = body.replace(".include $ROOT/circuits/noomix.spice\n", "")
+    lines = body.split("\n")
+    duts = [index for index, line in enumerate(lines) if line.startswith("xdut ")]
+    if len(duts) != 1:
+        raise ModelError(f"{CONVERSION_DECK} has {len(duts)} xdut lines, expected one")
+    lines[duts[0]] = "nmix rf lo ifp ifn noomix_model\n" + model_card(values)
+    head = f"{title}, verilog-a model\n.temp {settings['temp']:.6g}\n"
+    head += f".param vdd={settings['vdd']:.6g} vdd_core={settings['vdd_core']:.6g}\n"
+    return head + "\n".join(lines)
+
+
+def noise_deck(paths):
+    title, body = NOISE_DECK.read_text().split("\n", 1)
+    return title + "\n" + includes(paths) + body.replace("$ROOT", str(ROOT))
+
+
+# the bench
+
+def subfolder(folder, name):
+    path = folder / name
+    path.mkdir(exist_ok=True)
+    if (folder / ".spiceinit").is_file():
+        shutil.copy(folder / ".spiceinit", path / ".spiceinit")
+    return path
+
+
+def measure(folder, paths, settings):
+    from . import noise
+
+    capacitors, kept, dropped = wiring(Path(paths[1]).read_text())
+
+    def wires(nets, instances):
+        return wire_lines(capacitors, nets, instances)
+
+    # the long whole-macro run goes beside the block runs, in a folder of its own
+    macro = subfolder(folder, "macro")
+    blocks = subfolder(folder, "blocks")
+    top = [*paths, ROOT / "circuits/noomix.spice"]
+    logs, cpu = ngspice.run(blocks, {"macro": macro_deck(top), "quad_switching": quad_switching_deck(paths, wires),
+                                     "if_load": if_load_deck(paths, wires), "noise": noise_deck(paths)},
+                            where={"macro": macro})
+
+    switching = quad_switching(blocks)
+    hold = switching["base_drive"] / 2
+    more, seconds = ngspice.run(blocks, {"quad_frozen": quad_frozen_deck(paths, wires, hold),
+                                         "gm_path": gm_path_deck(paths, wires, hold)})
+    cpu += seconds
+
+    estimate = noise.estimate(blocks)
+    points = gm_path(blocks)
+    values = parameters(points, switching, quad_frozen(blocks), if_load(logs["if_load"]),
+                        10 ** (estimate["nf_ssb_db"] / 10), settings["temp"])
+
+    model = subfolder(folder, "model")
+    if not OSDI_FILE.is_file():
+        raise ModelError(f"{OSDI_FILE} is missing (make model)")
+    _, seconds = ngspice.run(model, {"model": model_deck(values, settings)})
+    cpu += seconds
+
+    transistors = conversion.gain_db(macro / conversion.SMALL_FILE)
+    figures = conversion.measure(model)
+    result = {"cg_error_db": figures["cg_db"] - transistors, "cg_model_db": figures["cg_db"], "cg_macro_db": transistors,
+              "model_compression_db": figures["compression_db"], "nf_ssb_db": estimate["nf_ssb_db"],
+              "gm_ms": values["gm"] * 1e3, "isat_ma": values["isat"] * 1e3, "smooth": values["smooth"],
+              "kq": values["kq"], "alo": values["alo"], "rl_ohm": values["rl"], "cl_pf": values["cl"] * 1e12,
+              "af": values["af"], "rout_ohm": values["rout"], "zin_real_ohm": points[0]["impedance"].real,
+              "zin_imag_ohm": points[0]["impedance"].imag, "wiring_kept_ff": kept * 1e15,
+              "wiring_dropped_ff": dropped * 1e15}
+    return result, values, cpu
+
+
+def settings_from_environment():
+    try:
+        return {"temp": float(os.environ["SIGNOFF_TEMP"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
+                "vdd_core": float(os.environ["SIGNOFF_VDD_CORE"])}
+    except KeyError as missing:
+        raise ModelError(f"{missing} is not set")
+    except ValueError as error:
+        raise ModelError(f"unreadable corner setting: {error}")
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        paths = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+        result, values, cpu = measure(folder, paths, settings_from_environment())
+    except KeyError as missing:
+        print(f"error: {missing} is not set", file=sys.stderr)
+        sys.exit(1)
+    except (ModelError, MeasureError, ngspice.SimulationError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in result.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            sys.exit(1)
+        print(f"{name} = {value:.4f}")
+    print(model_card(values))
+    print(f"ngspice cpu time: {cpu:.0f} s")
+
+
+if __name__ == "__main__":
+    main()
