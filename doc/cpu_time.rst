@@ -46,6 +46,10 @@ Each bench was run alone at tt with one worker (`signoff sim signoff/noomix.toml
      - Icarus testbench
      - 1
      -
+   * - flow
+     - the stock ORFS flow of tm_decode from synthesis to the finish report, from an empty build/flow on 2 cores (no corner, 4 s with an up-to-date build)
+     - 37
+     -
 
 The same conversion bench at tt on the schematic took 145 s, so the extracted core costs about 30 % more. Before the least-squares fit the conversion bench ran two 200 ns transients (about 5 CPU-minutes at tt on the schematic) and the S11 bench one of 300 ns. A 120 ns S11 transient on the extracted core took 158 s, over the budget, which set its 50 ns window.
 

@@ -77,7 +77,7 @@ The core passes DRC and LVS with 551 fF of extracted wiring (`signoff run signof
 
 ## Tools
 
-The project needs ngspice 45, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout's Python module (python3 or $PYTHON_EXE), Python 3 with numpy and pytest, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds every unmet figure and every part not yet built.
+The project needs ngspice 45, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Magic, Netgen, KLayout's Python module (python3 or $PYTHON_EXE), Python 3 with numpy and pytest, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds every unmet figure and every part not yet built.
 
 On a fresh machine these two commands set up what they use (numpy, pytest and the klayout module, when missing) and build from source:
 
@@ -91,6 +91,7 @@ Longer runs, outside CI, whose results are recorded in doc/:
 | Command | What it does |
 |---|---|
 | `make layout`, `make layout-png` | draws the core in Magic to build/layout/mixer_core.gds, and redraws doc/mixer_core.png |
+| `make flow`, `make flow-png` | places and routes tm_decode with the stock ORFS flow in build/flow, prints its routing violations and slack, and redraws doc/tm_decode.png; the flow bench runs `make flow` in CI |
 | `make p1db` | conversion gain from -30 to 0 dBm and the input 1 dB compression point at tt and ss_cold |
 | `make crossings` | the shortest benches at the crossings of the ranges (doc/crossings.rst) |
 | `make monitor-window` | the tail monitor reading at 27 C over the corners and under mismatch |
@@ -101,6 +102,7 @@ Longer runs, outside CI, whose results are recorded in doc/:
 - doc/design_review.rst: faults found in the plan and the test that covers each.
 - doc/design_notes.rst: design decisions and failures met while designing.
 - doc/layout.rst: the drawn core, its floorplan, matching and results.
+- doc/flow.rst: the stock place-and-route flow of tm_decode, its constraints, corners and results.
 - doc/breakdown.rst: the breakdown bench, its base lift and its settling window.
 - doc/crossings.rst: the crossings of the ranges.
 - doc/cpu_time.rst: CPU time of each bench.
