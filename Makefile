@@ -6,6 +6,7 @@ all: rtl layout model
 -include mk/logic.mk
 -include mk/layout.mk
 -include mk/model.mk
+-include mk/flow.mk
 
 # python packages the measurements and tests import
 setup:
