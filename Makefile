@@ -5,6 +5,7 @@ all: rtl layout
 
 -include mk/logic.mk
 -include mk/layout.mk
+-include mk/noise.mk
 
 # python packages the measurements and tests import
 setup:

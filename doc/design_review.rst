@@ -46,12 +46,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A noise bench with the LO port at DC left the quad balanced, so the RF-to-IF gain was zero and the noise figure infinite.
      - medium
      - The quad's base nodes are ports of quad, so a noise deck can hold them at bias ± 0.25 V.
-     - not built yet (noise bench is pending)
+     - noise bench at tt, which prints nf_ssb_db with frozen_gain_db beside it (doc/noise.rst)
    * - R8
      - The quad sinks' noise was left out of the budget and added 1.6 to 2.0 dB.
      - medium
      - Each quad sink feeds its emitter node through an off-core RF choke with a cap_cmim bypass at the sink.
-     - not built yet (noise bench is pending)
+     - noise bench at tt, which prints the sinks' share of the RF output noise as sink_noise_pct
 
 A second reading of the plan, also without simulation, added three cases. Each was then run or reasoned against the circuits as built.
 

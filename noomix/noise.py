@@ -1,0 +1,185 @@
+import math
+import re
+from pathlib import Path
+
+from .spectrum import MeasureError, db, main
+
+RF_HZ = 5.81e9
+IMAGE_HZ = 5.77e9
+IF_HZ = 20e6
+STATES = ("plus", "minus")
+
+# hard switching moves each sideband to the if with the square wave's fundamental, 2/pi in amplitude
+SWITCHING = (2 / math.pi) ** 2
+
+SOURCE = "onoise_rrf"
+LOAD = re.compile(r"onoise_\w\.xload\.")
+SINKS = re.compile(r"onoise_\w\.(xquad\.x(qs\d[a-d]|re\d|cs\d)|xlq\d)\.")
+
+
+def read_printed(path):
+    """The lines 'name = value' that ngspice's print writes, as {name: [values]}; an ac value keeps its real part."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text().split("\n"), start=1):
+        if not line.strip():
+            continue
+        name, separator, text = line.partition(" = ")
+        if not separator:
+            raise MeasureError(f"{path}:{number}: no value in '{line.strip()[:60]}'")
+        try:
+            value = float(text.split(",")[0])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable number in '{line.strip()[:60]}'")
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: non-finite value of {name.strip()}")
+        values.setdefault(name.strip(), []).append(value)
+    if not values:
+        raise MeasureError(f"{path} holds no values")
+    return values
+
+
+def single(values, name, path):
+    if name not in values:
+        raise MeasureError(f"{path}: no {name}")
+    if len(values[name]) != 1:
+        raise MeasureError(f"{path}: {len(values[name])} values of {name}, expected one")
+    return values[name][0]
+
+
+def at_frequency(values, path, frequency):
+    found = single(values, "frequency", path)
+    if abs(found - frequency) > 1e-6 * frequency:
+        raise MeasureError(f"{path}: run at {found:.6g} Hz, expected {frequency:.6g} Hz")
+
+
+def noise_powers(path, frequency):
+    """Output noise power densities (V^2/Hz): the total, the source resistor's, the if load's and the quad sinks'.
+
+    Each device prints its total and then its generators under its own name plus a suffix, so a name that
+    extends another one by '_...' is a generator and is not counted again.
+    """
+    values = read_printed(path)
+    at_frequency(values, path, frequency)
+    total = single(values, "onoise_spectrum", path) ** 2
+
+    names = [name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
+    devices = [name for name in names
+               if not any("_".join(name.split("_")[:cut]) in known for cut in range(2, name.count("_") + 1))]
+    for name in devices:
+        if len(values[name]) != 1:
+            raise MeasureError(f"{path}: {len(values[name])} values of {name}, expected one")
+        if values[name][0] < 0:
+            raise MeasureError(f"{path}: negative noise from {name}")
+    power = {name: values[name][0] ** 2 for name in devices}
+
+    # a missing line or a device without noise would otherwise pass unseen
+    if not math.isclose(sum(power.values()), total, rel_tol=1e-3):
+        raise MeasureError(f"{path}: the devices' noise adds up to {sum(power.values()):.4g} V^2/Hz, the total is {total:.4g}")
+    if SOURCE not in power or not power[SOURCE] > 0:
+        raise MeasureError(f"{path}: no noise from the source resistor ({SOURCE})")
+    load = [value for name, value in power.items() if LOAD.match(name)]
+    sinks = [value for name, value in power.items() if SINKS.match(name)]
+    if not load:
+        raise MeasureError(f"{path}: no noise from the if load")
+    if not sinks:
+        raise MeasureError(f"{path}: no noise from the quad sinks")
+    return {"total": total, "source": power[SOURCE], "load": sum(load), "sinks": sum(sinks)}
+
+
+def ac_values(path, frequency, names):
+    values = read_printed(path)
+    at_frequency(values, path, frequency)
+    found = [single(values, name, path) for name in names]
+    for name, value in zip(names, found):
+        if not value > 0:
+            raise MeasureError(f"{path}: {name} is {value:.4g}")
+    return found
+
+
+def state(folder, side):
+    rf = noise_powers(folder / f"noise_{side}_rf.txt", RF_HZ)
+    image = noise_powers(folder / f"noise_{side}_image.txt", IMAGE_HZ)
+    intermediate = noise_powers(folder / f"noise_{side}_if.txt", IF_HZ)
+    g_rf, h_rf = ac_values(folder / f"ac_{side}_rf.txt", RF_HZ, ["g_siemens", "h_volt"])
+    g_image, _ = ac_values(folder / f"ac_{side}_image.txt", IMAGE_HZ, ["g_siemens", "h_volt"])
+    (z_t,) = ac_values(folder / f"ac_{side}_if.txt", IF_HZ, ["z_t_ohm"])
+
+    # the if load's own noise at rf stays at rf, so it is taken out before the factor is formed
+    f_rf = (rf["total"] - rf["load"]) / rf["source"]
+    f_image = (image["total"] - image["load"]) / image["source"]
+    for name, value in (("rf", f_rf), ("image", f_image)):
+        if value < 1:
+            raise MeasureError(f"{side}: noise factor at {name} is {value:.4g}, below one")
+
+    return {
+        "f_rf": f_rf,
+        "f_image": f_image,
+        "g_rf": g_rf,
+        "g_image": g_image,
+        "h_rf": h_rf,
+        "z_t": z_t,
+        "source_density": rf["source"] / h_rf ** 2,
+        "if_current": intermediate["load"] / z_t ** 2,
+        "sink_share": rf["sinks"] / (rf["total"] - rf["load"]),
+    }
+
+
+def mean(values):
+    values = list(values)
+    return sum(values) / len(values)
+
+
+def estimate(folder):
+    """SSB noise factor from the two frozen quad states, with the if load's noise referred to the quad output."""
+    folder = Path(folder)
+    states = {side: state(folder, side) for side in STATES}
+
+    # each state holds for half the lo period, so output noise powers and gains are averaged over the states
+    gain_squared = mean(one["g_rf"] ** 2 for one in states.values())
+    source_density = mean(one["source_density"] for one in states.values())
+    rf_part = mean(one["f_rf"] * one["g_rf"] ** 2 for one in states.values()) / gain_squared
+    image_part = mean(one["f_image"] * one["g_image"] ** 2 for one in states.values()) / gain_squared
+    if_part = mean(one["if_current"] for one in states.values()) / (SWITCHING * gain_squared * source_density)
+
+    f_ssb = rf_part + image_part + if_part
+    g = math.sqrt(gain_squared)
+    z_t = mean(one["z_t"] for one in states.values())
+    return {
+        "nf_ssb_db": 10 * math.log10(f_ssb),
+        "nf_no_image_db": 10 * math.log10(rf_part + if_part),
+        "f_ssb": f_ssb,
+        "f_rf": {side: one["f_rf"] for side, one in states.items()},
+        "f_image": {side: one["f_image"] for side, one in states.items()},
+        "g_siemens": g,
+        "z_t_ohm": z_t,
+        "source_density": source_density,
+        "if_noise_pct": 100 * if_part / f_ssb,
+        "sink_noise_pct": 100 * mean(one["sink_share"] for one in states.values()),
+        # referred to the incident wave, half the source voltage, as the conversion bench's gain is
+        "frozen_gain_db": db(2 * math.sqrt(SWITCHING) * g * z_t),
+        "rf_gain_db": db(2 * mean(one["h_rf"] for one in states.values())),
+    }
+
+
+def measure(folder):
+    result = estimate(folder)
+    return {
+        "nf_ssb_db": result["nf_ssb_db"],
+        "nf_no_image_db": result["nf_no_image_db"],
+        "frozen_gain_db": result["frozen_gain_db"],
+        "rf_gain_db": result["rf_gain_db"],
+        "f_rf_plus": result["f_rf"]["plus"],
+        "f_rf_minus": result["f_rf"]["minus"],
+        "g_ms": 1e3 * result["g_siemens"],
+        "z_t_ohm": result["z_t_ohm"],
+        "if_noise_pct": result["if_noise_pct"],
+        "sink_noise_pct": result["sink_noise_pct"],
+    }
+
+
+if __name__ == "__main__":
+    main(measure)

@@ -1,0 +1,174 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from noomix import noise
+from noomix.spectrum import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCE_DENSITY = 4 * 1.380649e-23 * 300.15 * 50
+G_SIEMENS = 0.016
+H_VOLT = 0.25
+Z_T_OHM = 400.0
+
+
+def noise_record(path, frequency, powers, spectrum=None):
+    """A noise plot as ngspice prints it: each device's total, then its generators under longer names."""
+    lines = [f"frequency = {frequency:.10e}", "inoise_spectrum = 2.1e-09"]
+    for name, power in powers.items():
+        density = math.sqrt(power)
+        lines.append(f"{name} = {density:.10e}")
+        lines.append(f"{name}_thermal = {0.9 * density:.10e}")
+        lines.append(f"{name}_flicker = 0.0000000000e+00")
+        lines.append(f"{name}_flicker = {0.1 * density:.10e}")
+    total = sum(powers.values()) if spectrum is None else spectrum
+    lines.append(f"onoise_spectrum = {math.sqrt(total):.10e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def rf_powers(factor, sink_share, h_volt=H_VOLT):
+    source = SOURCE_DENSITY * h_volt ** 2
+    sinks = sink_share * factor * source
+    return {
+        "onoise_rrf": source,
+        "onoise_q.xgm.xq1a.qnpn13g2": 0.7 * (factor * source - source - sinks),
+        "onoise_n.xbias.xmgf.nsg13_hv_nmos": 0.3 * (factor * source - source - sinks),
+        "onoise_q.xquad.xqs1a.qnpn13g2": 0.5 * sinks,
+        "onoise_n.xquad.xre2.nr1": 0.3 * sinks,
+        "onoise_r.xlq1.r1": 0.2 * sinks,
+        # the load's own noise at rf never reaches the if and must be left out
+        "onoise_n.xload.xrl1.nr1": 2 * source,
+    }
+
+
+def if_powers(if_factor, gain=G_SIEMENS):
+    load = if_factor * noise.SWITCHING * gain ** 2 * SOURCE_DENSITY * Z_T_OHM ** 2
+    return {
+        "onoise_rrf": 1e-6 * load,
+        "onoise_n.xload.xrl1.nr1": 0.4 * load,
+        "onoise_q.xload.xqf1a.qnpn13g2": 0.4 * load,
+        "onoise_n.xload.xms2.nsg13_hv_nmos": 0.2 * load,
+        # in the frozen quad the sinks reach the if directly, which the switching quad prevents
+        "onoise_q.xquad.xqs1a.qnpn13g2": 30 * load,
+    }
+
+
+def ac_record(path, frequency, values):
+    lines = [f"frequency = {frequency:.10e},0.0000000000e+00"] + [f"{name} = {value:.10e}" for name, value in values.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def frozen_records(folder, f_rf=None, f_image=4.0, image_gain=G_SIEMENS, if_factor=1.0, sink_share=0.05):
+    f_rf = f_rf or {"plus": 4.0, "minus": 4.0}
+    for side in noise.STATES:
+        noise_record(folder / f"noise_{side}_rf.txt", noise.RF_HZ, rf_powers(f_rf[side], sink_share))
+        noise_record(folder / f"noise_{side}_image.txt", noise.IMAGE_HZ, rf_powers(f_image, sink_share))
+        noise_record(folder / f"noise_{side}_if.txt", noise.IF_HZ, if_powers(if_factor))
+        ac_record(folder / f"ac_{side}_rf.txt", noise.RF_HZ, {"g_siemens": G_SIEMENS, "h_volt": H_VOLT})
+        ac_record(folder / f"ac_{side}_image.txt", noise.IMAGE_HZ, {"g_siemens": image_gain, "h_volt": H_VOLT})
+        ac_record(folder / f"ac_{side}_if.txt", noise.IF_HZ, {"z_t_ohm": Z_T_OHM})
+
+
+def test_known_noise_figure(tmp_path):
+    # 4 at rf, 4 at the image and 1 from the if load make 9, so a lost image, a lost (2/pi)^2
+    # or the load counted at rf too would each move the figure by 0.3 dB or more
+    frozen_records(tmp_path)
+    result = noise.estimate(tmp_path)
+    assert result["nf_ssb_db"] == pytest.approx(10 * math.log10(9), abs=0.005)
+    assert result["nf_no_image_db"] == pytest.approx(10 * math.log10(5), abs=0.005)
+    assert result["f_rf"] == pytest.approx({"plus": 4.0, "minus": 4.0}, rel=1e-6)
+    assert result["g_siemens"] == pytest.approx(G_SIEMENS, rel=1e-6)
+    assert result["z_t_ohm"] == pytest.approx(Z_T_OHM, rel=1e-6)
+    assert result["source_density"] == pytest.approx(SOURCE_DENSITY, rel=1e-6)
+    assert result["sink_noise_pct"] == pytest.approx(5.0, abs=0.01)
+    assert result["if_noise_pct"] == pytest.approx(100 / 9, abs=0.01)
+    assert result["frozen_gain_db"] == pytest.approx(20 * math.log10(2 * 2 / math.pi * G_SIEMENS * Z_T_OHM), abs=0.005)
+    assert result["rf_gain_db"] == pytest.approx(20 * math.log10(2 * H_VOLT), abs=0.005)
+
+
+def test_states_are_averaged(tmp_path):
+    frozen_records(tmp_path, f_rf={"plus": 3.0, "minus": 5.0})
+    result = noise.estimate(tmp_path)
+    assert result["f_rf"] == pytest.approx({"plus": 3.0, "minus": 5.0}, rel=1e-6)
+    assert result["nf_ssb_db"] == pytest.approx(10 * math.log10(9), abs=0.005)
+
+
+def test_image_counts_with_its_own_gain(tmp_path):
+    frozen_records(tmp_path, image_gain=1.1 * G_SIEMENS)
+    assert noise.estimate(tmp_path)["nf_ssb_db"] == pytest.approx(10 * math.log10(4 + 4 * 1.21 + 1), abs=0.005)
+
+
+def test_command_prints_the_figures(tmp_path):
+    frozen_records(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "noomix.noise"], cwd=ROOT, capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["nf_ssb_db"]) == pytest.approx(9.5424, abs=0.001)
+    assert {"frozen_gain_db", "sink_noise_pct", "f_rf_plus", "f_rf_minus", "g_ms"} <= set(figures)
+
+
+def test_missing_file_fails(tmp_path):
+    frozen_records(tmp_path)
+    (tmp_path / "noise_minus_image.txt").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        noise.estimate(tmp_path)
+
+
+def test_missing_file_exits_non_zero(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "noomix.noise"], cwd=ROOT, capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_garbled_number_fails(tmp_path):
+    frozen_records(tmp_path)
+    path = tmp_path / "noise_plus_rf.txt"
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(MeasureError, match="unreadable"):
+        noise.estimate(tmp_path)
+
+
+def test_truncated_noise_plot_fails(tmp_path):
+    frozen_records(tmp_path)
+    powers = rf_powers(4.0, 0.05)
+    noise_record(tmp_path / "noise_plus_rf.txt", noise.RF_HZ, powers, spectrum=1.5 * sum(powers.values()))
+    with pytest.raises(MeasureError, match="adds up"):
+        noise.estimate(tmp_path)
+
+
+def test_nan_noise_fails(tmp_path):
+    frozen_records(tmp_path)
+    path = tmp_path / "noise_minus_if.txt"
+    lines = path.read_text().split("\n")
+    lines[2] = lines[2].split(" = ")[0] + " = nan"
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="non-finite"):
+        noise.estimate(tmp_path)
+
+
+def test_missing_source_fails(tmp_path):
+    frozen_records(tmp_path)
+    powers = rf_powers(4.0, 0.05)
+    powers["onoise_rsource"] = powers.pop("onoise_rrf")
+    noise_record(tmp_path / "noise_plus_rf.txt", noise.RF_HZ, powers)
+    with pytest.raises(MeasureError, match="source resistor"):
+        noise.estimate(tmp_path)
+
+
+def test_wrong_frequency_fails(tmp_path):
+    frozen_records(tmp_path)
+    noise_record(tmp_path / "noise_plus_image.txt", noise.RF_HZ, rf_powers(4.0, 0.05))
+    with pytest.raises(MeasureError, match="expected 5.77e"):
+        noise.estimate(tmp_path)
+
+
+def test_missing_gain_fails(tmp_path):
+    frozen_records(tmp_path)
+    ac_record(tmp_path / "ac_minus_rf.txt", noise.RF_HZ, {"h_volt": H_VOLT})
+    with pytest.raises(MeasureError, match="no g_siemens"):
+        noise.estimate(tmp_path)

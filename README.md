@@ -95,6 +95,7 @@ Longer runs, outside CI, whose results are recorded in doc/:
 | `make crossings` | the shortest benches at the crossings of the ranges (doc/crossings.rst) |
 | `make monitor-window` | the tail monitor reading at 27 C over the corners and under mismatch |
 | `make bias-loops` | loop gain and phase margin of the bias loops |
+| `make noise-check` | thermal noise of the kit's rppd and sg13_hv NMOS in .noise against 4kT/R, within 10 % (doc/noise.rst) |
 
 ## Documents
 
@@ -102,6 +103,7 @@ Longer runs, outside CI, whose results are recorded in doc/:
 - doc/design_notes.rst: design decisions and failures met while designing.
 - doc/layout.rst: the drawn core, its floorplan, matching and results.
 - doc/breakdown.rst: the breakdown bench, its base lift and its settling window.
+- doc/noise.rst: the noise bench, its frozen quad states and the SSB noise estimate.
 - doc/crossings.rst: the crossings of the ranges.
 - doc/cpu_time.rst: CPU time of each bench.
 - doc/bias.rst, doc/lo_path.rst: block notes.
