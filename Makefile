@@ -7,6 +7,7 @@ all: rtl layout model
 -include mk/layout.mk
 -include mk/model.mk
 -include mk/flow.mk
+-include mk/noise.mk
 
 # python packages the measurements and tests import
 setup:
