@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The model drove RL ‖ CL straight onto its pins, so the 2 kΩ ‖ 1 pF bench load fell across RL and the model read 1.7 to 3.4 dB low.
      - high
      - The model's IF output drives each pin through a follower whose gain and output resistance come from the if_load block bench.
-     - not built yet (model_agreement is pending)
+     - model_agreement at every corner (model bench); tests/test_model.py runs the model with the load removed and attached
    * - R2
      - 1 kΩ base resistors become 1.12 kΩ at res wcs and 125 C, and the bias node adds its own output resistance, so quad and LO buffer devices failed base_resistance.
      - high

@@ -2,7 +2,7 @@ import cmath
 import math
 import os
 import re
-import shutil
+import json
 import sys
 from pathlib import Path
 
@@ -32,6 +32,9 @@ FROZEN_WINDOW_S = 10e-9
 FROZEN_SETTLE_S = 10e-9
 IF_WINDOW_S = 50e-9
 IF_SETTLE_S = 20e-9
+
+# a harder knee than this overflows the limiter's power law in the model at a few times isat
+SMOOTH_RANGE = (0.5, 10)
 
 # the core's nets that the block benches name alike, and the instance names of its sub-blocks
 CORE_NETS = {"rfp", "rfn", "cp", "cn", "ep", "en", "tail", "dp", "dn", "mon", "e1", "e2", "s1", "s2", "bp", "bn",
@@ -83,7 +86,7 @@ def fit_rapp(drives, outputs):
         return float(np.sum(np.log(fitted / outputs) ** 2))
 
     best = None
-    for smooth in np.geomspace(0.3, 10, 25):
+    for smooth in np.geomspace(*SMOOTH_RANGE, 25):
         for isat in np.geomspace(0.3, 3, 25) * np.max(outputs):
             value = error(isat, smooth)
             if best is None or value < best[0]:
@@ -93,6 +96,8 @@ def fit_rapp(drives, outputs):
     while step > 1.0005:
         moved = False
         for candidate in ((isat * step, smooth), (isat / step, smooth), (isat, smooth * step), (isat, smooth / step)):
+            if not SMOOTH_RANGE[0] <= candidate[1] <= SMOOTH_RANGE[1]:
+                continue
             value = error(*candidate)
             if value < best[0]:
                 best, moved = (value, *candidate), True
@@ -425,7 +430,7 @@ def macro_deck(paths):
     return f"{title}, small signal\n" + includes(paths) + body + "\n.endc\n.end\n"
 
 
-def model_deck(values, settings):
+def model_deck(values, settings, osdi=None):
     title, body = conversion_text().split("\n", 1)
     body = body.replace(".include $ROOT/circuits/noomix.spice\n", "")
     lines = body.split("\n")
@@ -435,7 +440,11 @@ def model_deck(values, settings):
     lines[duts[0]] = "nmix rf lo ifp ifn noomix_model\n" + model_card(values)
     head = f"{title}, verilog-a model\n.temp {settings['temp']:.6g}\n"
     head += f".param vdd={settings['vdd']:.6g} vdd_core={settings['vdd_core']:.6g}\n"
-    return head + "\n".join(lines)
+    text = head + "\n".join(lines)
+    if osdi:
+        # outside signoff no start-up file loads the model
+        text = text.replace("\n.control\n", f"\n.control\npre_osdi {osdi}\n", 1)
+    return text
 
 
 def noise_deck(paths):
@@ -448,8 +457,6 @@ def noise_deck(paths):
 def subfolder(folder, name):
     path = folder / name
     path.mkdir(exist_ok=True)
-    if (folder / ".spiceinit").is_file():
-        shutil.copy(folder / ".spiceinit", path / ".spiceinit")
     return path
 
 
@@ -512,7 +519,8 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         paths = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-        result, values, cpu = measure(folder, paths, settings_from_environment())
+        settings = settings_from_environment()
+        result, values, cpu = measure(folder, paths, settings)
     except KeyError as missing:
         print(f"error: {missing} is not set", file=sys.stderr)
         sys.exit(1)
@@ -524,8 +532,8 @@ def main():
             print(f"error: {name} is not finite", file=sys.stderr)
             sys.exit(1)
         print(f"{name} = {value:.4f}")
-    print(model_card(values))
-    print(f"ngspice cpu time: {cpu:.0f} s")
+    (folder / "model.json").write_text(json.dumps({"values": values, "settings": settings}, indent=1) + "\n")
+    print(f"model parameters in {folder / 'model.json'}, ngspice cpu time {cpu:.0f} s")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,222 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from noomix import conversion, model, model_curve
+from noomix.spectrum import MeasureError
+from records import uneven_time, write_record
+
+ROOT = Path(__file__).resolve().parents[1]
+OMEGA_RF = 2 * math.pi * model.RF_HZ
+OMEGA_IF = 2 * math.pi * model.IF_HZ
+
+
+def test_switching_gain_limits():
+    assert model.switching_gain(1e3) == pytest.approx(2 / math.pi, rel=1e-3)
+    assert model.switching_gain(0.01) == pytest.approx(0.005, rel=1e-3)
+    assert model.switching_gain(1) < model.switching_gain(3)
+    with pytest.raises(model.ModelError):
+        model.switching_gain(0)
+
+
+def test_rapp_fundamental():
+    assert model.rapp_fundamental(1e-6, 1e-3, 2) == pytest.approx(1e-6, rel=1e-4)
+
+    # a hard knee clips like an ideal limiter: (2/pi)(asin r + r sqrt(1 - r^2)) of the drive
+    ratio = 0.5
+    clipped = 2 / math.pi * (math.asin(ratio) + ratio * math.sqrt(1 - ratio ** 2))
+    assert model.rapp_fundamental(2e-3, 1e-3, 10) == pytest.approx(2e-3 * clipped, rel=0.02)
+
+
+def test_rapp_fit_finds_a_known_knee():
+    drives = [3e-3, 6e-3, 9e-3]
+    outputs = [model.rapp_fundamental(drive, 5e-3, 2) for drive in drives]
+    isat, smooth = model.fit_rapp(drives, outputs)
+    assert isat == pytest.approx(5e-3, rel=0.02)
+    assert smooth == pytest.approx(2, rel=0.05)
+
+
+def test_rapp_fit_refuses_a_linear_record():
+    with pytest.raises(model.ModelError):
+        model.fit_rapp([1e-3, 2e-3], [1e-3, 2e-3])
+    with pytest.raises(model.ModelError):
+        model.fit_rapp([1e-3, 2e-3], [-1e-3, 1e-3])
+
+
+def test_input_network_with_a_capacitor_and_with_an_inductor():
+    capacitive = 1 / (1 / 60 + 1j * OMEGA_RF * 0.3e-12)
+    gin, cin, lin = model.input_network(capacitive, model.RF_HZ)
+    assert (gin, cin, lin) == pytest.approx((1 / 60, 0.3e-12, 0), rel=1e-6)
+
+    inductive = 1 / (1 / 45 + 1 / (1j * OMEGA_RF * 7e-9))
+    gin, cin, lin = model.input_network(inductive, model.RF_HZ)
+    assert (gin, cin, lin) == pytest.approx((1 / 45, 0, 7e-9), rel=1e-6)
+
+    with pytest.raises(model.ModelError):
+        model.input_network(-20 + 5j, model.RF_HZ)
+
+
+def test_follower_from_a_loaded_bench():
+    rl, cl, af, rout = 430.0, 2.5e-12, 0.97, 40.0
+    load = 1 / (1 / 2e3 + 1j * OMEGA_IF * 1e-12)
+    side = 1 / (1 / rl + 1j * OMEGA_IF * cl)
+    loaded_gain = af * load / (load + rout)
+    loaded_output = 1 / (1 / rout + 1 / load)
+    values = model.follower(side, loaded_gain, loaded_output, load)
+    assert values == pytest.approx({"rl": rl, "cl": cl, "af": af, "rout": rout}, rel=1e-6)
+
+    with pytest.raises(model.ModelError):
+        model.follower(-side, loaded_gain, loaded_output, load)
+
+
+def test_noise_density_of_a_matched_port():
+    # a 3 dB noise figure doubles the source's noise at the port, where a matched port halves its voltage
+    density = model.noise_density(2, 1 / 50, 0, 0, 16.85)
+    assert density == pytest.approx(4 * 1.380649e-23 * 290 * 50 / 4, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.noise_density(0.9, 1 / 50, 0, 0, 27)
+
+
+EXTRACTION = """* mixer_core, extracted
+.subckt mixer_core rfp rfn cp e1 gnd
+X0 cp e1 cap_cmim l=36u w=36u
+Cw0 cp gnd 2.5e-15
+Cw1 e1 xgm_te 1e-15
+Cw2 net_1_2_3 gnd 4e-15
+.ends mixer_core
+"""
+
+
+def test_wiring_keeps_named_nets():
+    capacitors, kept, dropped = model.wiring(EXTRACTION)
+    assert capacitors == [("cp", "0", 2.5e-15), ("e1", "xgm.te", 1e-15)]
+    assert kept == pytest.approx(3.5e-15)
+    assert dropped == pytest.approx(4e-15)
+
+    lines = model.wire_lines(capacitors, {"cp", "e1"}, set())
+    assert lines.split("\n")[:-1] == ["cw0 cp 0 2.5e-15"]
+    assert "xgm.te" in model.wire_lines(capacitors, {"cp", "e1"}, {"xgm"})
+
+
+def test_wiring_refuses_a_garbled_extraction():
+    with pytest.raises(model.ModelError):
+        model.wiring(EXTRACTION.replace("mixer_core", "other_core"))
+    with pytest.raises(model.ModelError):
+        model.wiring(EXTRACTION.replace("2.5e-15", "2.5q"))
+
+
+IF_LOAD_LOG = """v(ifp) = 1.444e+00
+v(ifn) = 1.446e+00
+v(op,on) = 4.2681345479e+02,-6.683042626e+01
+v(ifp,ifn) = 4.1933891635e+02,-6.877241942e+01
+v(ifp,ifn) = 3.5334432227e+01,-2.090069712e+00
+"""
+
+
+def test_if_load_reads_its_log():
+    values = model.if_load(IF_LOAD_LOG)
+    assert values["vdc"] == pytest.approx(1.445)
+    assert values["transimpedance"] == pytest.approx(abs(419.33891635 - 68.77241942j))
+    assert values["rl"] == pytest.approx(1 / (1 / (426.81345479 - 66.83042626j)).real)
+    with pytest.raises(model.ModelError):
+        model.if_load(IF_LOAD_LOG.replace("v(op,on)", "v(op)"))
+    with pytest.raises(model.ModelError):
+        model.if_load(IF_LOAD_LOG + "v(ifp,ifn) = 1,2\n")
+
+
+def test_quad_records_are_required(tmp_path):
+    with pytest.raises(MeasureError):
+        model.quad_frozen(tmp_path)
+    (tmp_path / "quad_frozen.txt").write_text("time iq\n0 x\n")
+    with pytest.raises(MeasureError):
+        model.quad_frozen(tmp_path)
+
+
+def test_quad_frozen_amplitude(tmp_path):
+    time = uneven_time(21e-9, 2e-12)
+    current = 1.2e-3 * np.cos(2 * np.pi * model.RF_HZ * time + 0.4) + 0.3e-3 * np.cos(2 * np.pi * 2 * model.RF_HZ * time)
+    write_record(tmp_path / "quad_frozen.txt", {"time": time, "iq": current + 4.8e-3})
+    assert model.quad_frozen(tmp_path) == pytest.approx(1.2e-3, rel=1e-3)
+
+
+def test_model_deck_replaces_the_macro():
+    values = {"gin": 0.02, "gm": 0.03}
+    deck = model.model_deck(values, {"temp": 27, "vdd": 3.3, "vdd_core": 1.2})
+    assert "xdut" not in deck and "noomix.spice" not in deck
+    assert "nmix rf lo ifp ifn noomix_model\n.model noomix_model noomix gin=0.02 gm=0.03" in deck
+    assert ".temp 27\n" in deck
+
+
+def model_gain(folder, values, loaded=True):
+    deck = model.model_deck(values, {"temp": 27, "vdd": 3.3, "vdd_core": 1.2}, folder / "noomix.osdi")
+    if not loaded:
+        deck = deck.replace("rif1 ifp 0 2k\ncif1 ifp 0 1p\nrif2 ifn 0 2k\ncif2 ifn 0 1p\n", "")
+    (folder / "model.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    return conversion.gain_db(folder / conversion.SMALL_FILE)
+
+
+@pytest.fixture
+def compiled(tmp_path):
+    if not shutil.which("openvaf") or not shutil.which("ngspice"):
+        pytest.fail("openvaf and ngspice are needed to run the model")
+    subprocess.run(["openvaf", str(ROOT / "model/noomix.va"), "-o", str(tmp_path / "noomix.osdi")], check=True,
+                   capture_output=True)
+    return tmp_path
+
+
+VALUES = {"gin": 0.02, "cin": 0, "lin": 0, "gm": 0.03, "isat": 0.01, "smooth": 2, "rlo": 50, "alo": 2.6, "kq": 1.0,
+          "rl": 420, "cl": 0.1e-12, "af": 1.0, "rout": 40, "vdc": 1.4, "vn2": 0}
+
+
+def test_model_gain_follows_its_equations(compiled):
+    # matched port, so the port carries the incident wave; -4 dbm steers the quad hard
+    lo_port = model.source_amplitude(-4) / 2
+    steering = model.switching_gain(VALUES["alo"] * lo_port / (2 * model.thermal_voltage(27)))
+    load = 1 / (1 / 2e3 + 1j * OMEGA_IF * 1e-12)
+    side = 1 / (1 / VALUES["rl"] + 1j * OMEGA_IF * VALUES["cl"])
+    expected = VALUES["gm"] * steering * abs(side) * abs(load / (load + VALUES["rout"]))
+    assert model_gain(compiled, VALUES) == pytest.approx(20 * math.log10(expected), abs=0.05)
+
+
+def test_model_pins_carry_the_follower_resistance(compiled):
+    loaded = model_gain(compiled, VALUES)
+    unloaded = model_gain(compiled, VALUES, loaded=False)
+    load = 1 / (1 / 2e3 + 1j * OMEGA_IF * 1e-12)
+    assert unloaded - loaded == pytest.approx(-20 * math.log10(abs(load / (load + VALUES["rout"]))), abs=0.02)
+
+
+def test_model_noise_figure_is_its_noise_bench_figure(compiled, tmp_path):
+    values = dict(VALUES, vn2=model.noise_density(10 ** 1.05, VALUES["gin"], 0, 0, 27))
+    (tmp_path / "noise.sp").write_text(model_curve.noise_deck(values, {"temp": 27}).replace(
+        str(model.OSDI_FILE), str(compiled / "noomix.osdi")))
+    done = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    assert model_curve.noise_figure(done.stdout) == pytest.approx(10.5, abs=0.01)
+
+
+def test_model_noise_log_must_name_both_sources():
+    assert model_curve.noise_figure("onoise_nmix = 3e-9\nonoise_rrf = 1e-9\n") == pytest.approx(10.0, abs=1e-9)
+    with pytest.raises(model.ModelError):
+        model_curve.noise_figure("onoise_nmix = 3e-9\n")
+    with pytest.raises(model.ModelError):
+        model_curve.noise_figure("onoise_nmix = 3e-9\nonoise_rrf = 0\n")
+
+
+def test_model_curve_needs_the_model_bench_parameters(tmp_path):
+    with pytest.raises(model.ModelError):
+        model_curve.load(tmp_path)
+    (tmp_path / "model.json").write_text('{"values": {}}')
+    with pytest.raises(model.ModelError):
+        model_curve.load(tmp_path)
+
+
+def test_gain_deck_sets_the_power():
+    deck = model_curve.gain_deck(VALUES, {"temp": 27, "vdd": 3.3, "vdd_core": 1.2}, -14)
+    assert ".param prf=-14 plo=-4\n" in deck and "alterparam" not in deck
+    assert deck.rstrip().endswith(".endc\n.end")
