@@ -1,3 +1,7 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 
 
@@ -16,3 +20,10 @@ def write_record(path, columns):
         handle.write(" ".join(names) + "\n")
         for row in table:
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def run_post(module, folder):
+    # a post script as signoff starts it, from the project root with only the run folder set
+    root = Path(__file__).resolve().parents[1]
+    return subprocess.run([sys.executable, "-m", module], cwd=root, capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})

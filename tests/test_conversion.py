@@ -1,16 +1,12 @@
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from noomix import conversion
 from noomix.spectrum import MeasureError
-from records import uneven_time, write_record
+from records import run_post, uneven_time, write_record
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def mixer_record(path, gain_db, rf_dbm, stop=200e-9):
@@ -56,8 +52,7 @@ def test_window_is_the_end_of_the_record(tmp_path):
 def test_command_prints_two_figures(tmp_path):
     mixer_record(tmp_path / "conv_small.txt", 16.5, -30)
     mixer_record(tmp_path / "conv_large.txt", 16.0, -10)
-    result = subprocess.run([sys.executable, "-m", "noomix.conversion"], cwd=ROOT, capture_output=True, text=True,
-                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    result = run_post("noomix.conversion", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = [line for line in result.stdout.splitlines() if " = " in line]
     assert [line.split(" = ")[0] for line in figures] == ["cg_db", "compression_db"]
@@ -70,8 +65,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_file_exits_non_zero(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "noomix.conversion"], cwd=ROOT, capture_output=True, text=True,
-                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    result = run_post("noomix.conversion", tmp_path)
     assert result.returncode != 0
     assert " = " not in result.stdout
 

@@ -1,14 +1,11 @@
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
 from noomix import noise
 from noomix.spectrum import MeasureError
+from records import run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 SOURCE_DENSITY = 4 * 1.380649e-23 * 300.15 * 50
 G_SIEMENS = 0.016
 H_VOLT = 0.25
@@ -103,8 +100,7 @@ def test_image_counts_with_its_own_gain(tmp_path):
 
 def test_command_prints_the_figures(tmp_path):
     frozen_records(tmp_path)
-    result = subprocess.run([sys.executable, "-m", "noomix.noise"], cwd=ROOT, capture_output=True, text=True,
-                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    result = run_post("noomix.noise", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(figures["nf_ssb_db"]) == pytest.approx(9.5424, abs=0.001)
@@ -119,8 +115,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_file_exits_non_zero(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "noomix.noise"], cwd=ROOT, capture_output=True, text=True,
-                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    result = run_post("noomix.noise", tmp_path)
     assert result.returncode != 0
     assert " = " not in result.stdout
 
