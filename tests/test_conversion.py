@@ -8,7 +8,6 @@ from noomix.spectrum import MeasureError
 from records import run_post, uneven_time, write_record
 
 
-
 def mixer_record(path, gain_db, rf_dbm, stop=200e-9):
     time = uneven_time(stop, 2e-12)
     incident = math.sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))
