@@ -42,6 +42,14 @@ Each bench was run alone at tt with one worker (`signoff sim signoff/noomix.toml
      - operating point and listing, two 70 ns transients at 4 ps, one AC run for each lifted base (10 to 17 of them)
      - 210 per corner and temperature (21 min for three corners at two temperatures, with other runs sharing the cores)
      -
+   * - model
+     - the small-signal conversion transient (70 ns) on the whole macro beside the block benches (quad switching 70 ns, quad frozen and gm path 20 ns each at four powers, if load .ac, noise), then the model in the conversion bench, two ngspice at a time
+     - 198 of ngspice (190 to 210 over the four corners, run together in `make model-curve`)
+     - about 100 for the whole-macro transient
+   * - noise
+     - three .noise and three .ac runs in each of two frozen states, on the front end from sub-blocks
+     - 5
+     -
    * - logic
      - Icarus testbench
      - 1
