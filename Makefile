@@ -1,14 +1,14 @@
 CONFIG := signoff/noomix.toml
 
-.PHONY: all setup sim test check signoff pending crossings p1db monitor-window bias-loops clean
+.PHONY: all setup sim test check signoff pending crossings p1db s11-sweep monitor-window bias-loops plot-data plots clean
 all: rtl layout
 
 -include mk/logic.mk
 -include mk/layout.mk
 
-# python packages the measurements and tests import
+# python packages the measurements, tests and doc/plots.py import
 setup:
-	@python3 -c 'import numpy, pytest, klayout.db' 2>/dev/null || python3 -m pip install --quiet numpy pytest klayout
+	@python3 -c 'import numpy, pytest, klayout.db, matplotlib' 2>/dev/null || python3 -m pip install --quiet numpy pytest klayout matplotlib
 
 sim: setup rtl layout
 	signoff sim $(CONFIG) conversion --corner tt
@@ -32,6 +32,10 @@ crossings: setup rtl layout
 p1db: setup rtl layout
 	signoff sim sweeps/noomix.toml compression_sweep --corner tt,ss_cold --out build/p1db
 
+# outside ci: s11 from 5.6 to 6.0 ghz at the four locked corners
+s11-sweep: setup rtl layout
+	signoff sim sweeps/noomix.toml s11_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/s11-sweep
+
 # outside ci: the tail monitor reading at 27 c over the process and resistor corners, and its mismatch spread
 monitor-window: setup rtl layout
 	signoff sim sweeps/noomix.toml tail_monitor --corner tt,ss_cold,ff_cold,ss_passives_bcs,ff_passives_wcs --at temp=27 --samples 0 --out build/monitor-window/corners
@@ -40,6 +44,15 @@ monitor-window: setup rtl layout
 # outside ci: loop gain and phase margin of the bias loops, block bench at tt models
 bias-loops: setup
 	python3 benches/blocks/bias_loops.py
+
+# datasheet plots: plot-data turns the run folders into doc/data/*.csv, plots draws doc/*.png from them
+CONVERSION_RUN ?= build/signoff/noomix
+CONVERSION_COMMAND ?= make check
+plot-data: setup
+	python3 doc/plots.py data --conversion $(CONVERSION_RUN) --conversion-command '$(CONVERSION_COMMAND)'
+
+plots: setup
+	python3 doc/plots.py
 
 pending:
 	@cat signoff/pending

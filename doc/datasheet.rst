@@ -1,0 +1,415 @@
+noomix datasheet
+================
+
+noomix is a 5.8 GHz mixer-first downconverter hard macro for a short-range ISM receiver on IHP SG13G2. Because it is the first stage of the receiver, it sets both gain and noise. A single-ended RF input is split by an LC balun into an inductively degenerated npn13G2 transconductor, whose collector current is AC-coupled through cap_cmim capacitors into the emitters of a switch quad. The quad runs on its own, smaller current, is switched by a buffered LO from its own balun, and drives an rppd/cap_cmim load with a 200 MHz corner and emitter followers. Static test-mode pins route an LO detector or the transconductor's tail monitor to the DCMON pin, so that a production tester can screen parts on DC readings alone.
+
+Block diagram
+-------------
+
+The coils are lumped models with a Q of 10 and are placed outside the drawn core, mixer_core.
+
+.. code-block:: text
+
+               coils (Q = 10, off-core)                 core: mixer_core
+   RF ──[rf_balun]──Cs──┬─ gm_pair ─┬─ D ── Lc ── VCC
+     50 Ω → 200 Ω diff  │  Le   Le  └─Cc─┐
+                        │   tail ─R_E ───┼──────────────┐ tail monitor
+   LO ──[lo_balun]──┬─[lo_buffer]─Cq─┬─ quad ────┴─ if_load ─ EF ─┬─ IFP/IFN
+        50 Ω → 400 Ω│                │                            │  2 kΩ ‖ 1 pF
+                    └─[lo_detector]  │                            │
+                           │      [bias]  PTAT and zero-TC currents, VCC-referenced levels
+   TM[1:0] ─[tm_decode]─[tm_switch: level shifters + sg13_hv gates]── DCMON
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VCC
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - test-mode logic supply
+   * - GND
+     - supply
+     - 0 V
+     - ground
+   * - RF
+     - in
+     - 50 Ω
+     - RF input, 5.725 to 5.875 GHz
+   * - LO
+     - in
+     - 50 Ω, -4 dBm
+     - LO input
+   * - IFP, IFN
+     - out
+     - about VCC - 1.9 V
+     - differential IF
+   * - TM1, TM0
+     - in
+     - VDD logic, static
+     - test mode (see Test modes)
+   * - DCMON
+     - out
+     - 0 to VCC
+     - DC monitor, high impedance in modes 00 and 11 and with VDD absent
+
+Absolute maximum ratings
+------------------------
+
+No bench was run beyond these values, so they bound what the simulations have shown and are not destruction limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Rating
+     - Basis
+   * - VCC
+     - 3.6 V
+     - highest supply of every bench
+   * - VDD
+     - 1.32 V
+     - highest VDD of every bench (ff_cold)
+   * - npn13G2 peak Vce, RF at -10 dBm, 3.6 V, -40 C
+     - 2.2 V
+     - the specification's limit, met with 1.854 V at ss_cold (breakdown, extracted, CI run)
+   * - DC resistance from base to bias node of an npn13G2 above 1.5 V Vce
+     - 1 kΩ
+     - the specification's limit, met with 847 Ω at ss_cold, 3.6 V, 125 C (breakdown, extracted, CI run)
+   * - RF input power
+     - -10 dBm
+     - breakdown bench at 3.6 V, -40 and 125 C
+   * - LO input power
+     - -4 dBm
+     - breakdown bench, which also runs the LO at -10 dBm
+   * - Temperature
+     - -40 to 125 C
+     - device temperature of the corners
+
+The open-base breakdown of the npn13G2 is about 1.6 V. The quad collectors may stand above it only because every base is held by a low resistance, as the two npn13G2 rows require. The compression sweep drives RF up to 0 dBm at tt and ss_cold, but no Vce was read in those runs.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VCC
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - RF frequency
+     - 5.725
+     -
+     - 5.875
+     - GHz
+   * - LO power
+     -
+     - -4
+     -
+     - dBm
+   * - IF load per pin
+     -
+     - 2 kΩ ‖ 1 pF
+     -
+     -
+
+The benches drive RF and LO from 50 Ω sources with RF at 5.81 GHz and LO at 5.79 GHz, drive TM1 and TM0 through 1 kΩ with 1 ns edges, and load DCMON with 1 MΩ ‖ 10 pF. They run at four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VCC, VDD
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 3.3 V, 1.2 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - ss
+     - 3.0 V, 1.08 V
+     - 125 C
+     - wcs
+   * - ss_cold
+     - ss
+     - 3.0 V, 1.08 V
+     - -40 C
+     - wcs
+   * - ff_cold
+     - ff
+     - 3.6 V, 1.32 V
+     - -40 C
+     - bcs
+
+Electrical characteristics
+--------------------------
+
+Figures labelled extracted come from the whole macro with mixer_core taken from its extraction and every other cell from its SPICE netlist (signoff names such rows "on the schematic", because the cells outside the core have no layout). Typical is the tt corner, and minimum and maximum are taken over the four corners, with the corner in parentheses. TM = 00 and RF is at -30 dBm unless a condition says otherwise. The runs are listed below the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 10 8 10 8 14 10
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Specification's limit
+     - Label, run
+   * - Conversion gain
+     -
+     - 18.21 (ss_hot)
+     - 18.73
+     - 18.97 (ff_cold)
+     - dB
+     - at least 12 at every corner
+     - extracted, corners
+   * - Conversion gain
+     - tt
+     -
+     - 19.17
+     -
+     - dB
+     - at least 15 at tt
+     - schematic, cg schematic
+   * - Compression (gain at -10 dBm less gain at -30 dBm)
+     - RF -10 dBm
+     - -0.25 (ss_cold)
+     - -0.16
+     - -0.16 (tt)
+     - dB
+     - within 1
+     - extracted, corners
+   * - Input 1 dB compression point
+     - tt and ss_cold only
+     - -5.2 (ss_cold)
+     - -4.0
+     - not run
+     - dBm
+     -
+     - extracted, p1db
+   * - S11 at 5.725 GHz
+     - LO on
+     - -20.12 (tt)
+     - -20.12
+     - -19.53 (ss_hot)
+     - dB
+     - at most -10
+     - extracted, corners
+   * - S11 at 5.8 GHz
+     - LO on
+     - -19.60 (tt)
+     - -19.60
+     - -19.21 (ss_hot)
+     - dB
+     - at most -10
+     - extracted, corners
+   * - S11 at 5.875 GHz
+     - LO on
+     - -19.17 (tt)
+     - -19.17
+     - -18.87 (ff_cold)
+     - dB
+     - at most -10
+     - extracted, corners
+   * - Supply current
+     - TM = 00
+     - 14.44 (ss_cold)
+     - 19.03
+     - 19.53 (ss_hot)
+     - mA
+     - at most 21 at tt
+     - extracted, corners
+   * - Detector step (DCMON, LO -4 dBm against -10 dBm)
+     - TM = 01
+     - 117.9 (ss_hot)
+     - 119.9
+     - 129.3 (ss_cold)
+     - mV
+     - at least 50
+     - extracted, corners
+   * - Tail monitor reading (DCMON)
+     - TM = 10, LO off
+     - 16.17 (ss_cold)
+     - 26.03
+     - 41.08 (ss_hot)
+     - mV
+     - see Test modes
+     - extracted, corners
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50 34
+
+   * - Run
+     - Command
+     - Notes
+   * - corners
+     - ``signoff sim signoff/noomix.toml conversion s11 detector tail_monitor --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/corners``
+     - the CI benches at the four corners, whose worst figures agree with the CI run's in the README
+   * - cg schematic
+     - ``signoff sim signoff/noomix.toml conversion --corner tt --schematic``
+     - the core from its schematic, as quoted in the README
+   * - p1db
+     - ``make p1db``
+     - nine RF levels from -30 to 0 dBm at tt and ss_cold
+   * - s11 sweep
+     - ``make s11-sweep``
+     - nine tones from 5.6 to 6.0 GHz at the four corners
+   * - CI run
+     - ``bash .ci/run`` (``make check``)
+     - the README's results, including the breakdown rows
+   * - monitor window
+     - ``make monitor-window``
+     - tail monitor at 27 C over five process and resistor corners, and 20 mismatch samples at tt
+   * - core
+     - ``signoff run signoff/mixer_core.toml``
+     - DRC, LVS and extraction of mixer_core
+
+The noise figure and the agreement of a behavioural model are not given, because neither the noise bench nor the model is built yet. The IF DC offset under mismatch is -49.7 mV at 3 sigma about a mean of -4.7 mV (20 samples at tt, extracted, CI run), which misses the specification's stretch row of 30 mV.
+
+Typical performance
+-------------------
+
+Conversion gain at the four corners (corners run). The gain varies by 0.76 dB over the corners.
+
+.. image:: conversion_corners.png
+
+Conversion gain against RF input power at tt and ss_cold (p1db run). The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold, and the gain at -10 dBm is 0.16 dB and 0.25 dB below its small-signal value.
+
+.. image:: p1db.png
+
+S11 from 5.6 to 6.0 GHz with the LO on at -4 dBm (s11 sweep run). Nine tones at -30 dBm each, 50 MHz apart and with Schroeder phases, drive the port at once, and each reflection is fitted at its own frequency with the LO and every tone's image about the LO in the fit. S11 rises with frequency at every corner. The worst figure of each corner is at 6.0 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst S11, 5.6 to 6.0 GHz
+     - S11 at 5.8 GHz, sweep
+     - S11 at 5.8 GHz, s11 bench (corners run)
+   * - tt
+     - -18.42 dB at 6.0 GHz
+     - -19.69 dB
+     - -19.60 dB
+   * - ss_hot
+     - -18.52 dB at 6.0 GHz
+     - -19.25 dB
+     - -19.21 dB
+   * - ss_cold
+     - -18.59 dB at 6.0 GHz
+     - -19.47 dB
+     - -19.37 dB
+   * - ff_cold
+     - -18.20 dB at 6.0 GHz
+     - -19.34 dB
+     - -19.22 dB
+
+The sweep and the three-tone s11 bench agree within 0.12 dB at 5.8 GHz. One corner of the sweep takes about 91 CPU seconds.
+
+.. image:: s11_sweep.png
+
+The plots are drawn by ``make plots`` (doc/plots.py) from the CSV files under doc/data, which ``make plot-data`` writes from the run folders. The first line of each CSV names the command and run that made it and its label. A model curve is added to the compression plot once doc/data/model_compression.csv (columns prf_dbm and cg_db) exists.
+
+Test modes
+----------
+
+TM1 and TM0 are static inputs in the VDD domain. The decoder asserts at most one select, and each select reaches its sg13_hv transmission gate through a level shifter whose pulled-up state is off, so DCMON is high impedance in modes 00 and 11 and whenever VDD is absent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - TM1 TM0
+     - Mode
+     - DCMON carries
+   * - 00
+     - normal
+     - nothing (both gates off, detector sink off)
+   * - 01
+     - LO detector
+     - the peak of the LO balun secondary less one Vbe, held on 1.95 pF
+   * - 10
+     - tail monitor
+     - the gm tail current times its rsil sense resistor (4.4 Ω)
+   * - 11
+     - reserved
+     - nothing, as in 00
+
+The readings below are those a tester should expect at 27 C with DCMON loaded by 1 MΩ ‖ 10 pF, as in the benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Condition
+     - Reading at tt
+     - Limit
+     - Label, run
+   * - 01
+     - LO at -4 dBm
+     - 1.645 V
+     -
+     - extracted, corners
+   * - 01
+     - LO at -10 dBm
+     - 1.525 V
+     -
+     - extracted, corners
+   * - 01
+     - step between the two
+     - 119.9 mV
+     - at least 50 mV (the specification's)
+     - extracted, corners
+   * - 10
+     - LO off
+     - 26.0 mV
+     - 16.9 to 35.0 mV at 27 C
+     - extracted, corners and monitor window
+   * - 00
+     - VDD at 0 V, LO on
+     - 0.00077 µA leakage (worst corner)
+     - under 1 µA
+     - extracted, CI run (power_order)
+
+The tail monitor window holds the 27 C readings of five process and resistor corners (24.8 to 27.0 mV) with three sigmas of mismatch (2.65 mV at tt). A dead or misrouted gate reads 0 V, or the 150 mV of the whole emitter drop, and falls far outside it. With one of the two tail emitter resistor strips open the reading is 16.1 mV at tt, just under the window. The window applies at 27 C only, because the tail is PTAT and the sense resistor has its own temperature coefficient. At their own temperatures the corners read 16.17 mV (ss_cold, -40 C), 16.38 mV (ff_cold, -40 C) and 41.08 mV (ss_hot, 125 C). At every corner the reading is within 0.5 % of the simulated tail current times the sense resistor.
+
+In mode 01 the reading moves with the LO level and the corner (1.30 to 1.91 V at LO -4 dBm over the four corners). No tester window is set for it, and the reading with the LO off was not simulated.
+
+Layout
+------
+
+The drawn core, mixer_core, contains the gm pair with its tail sink and level-shift diodes, the coupling capacitors, the common-centroid switch quad with its sinks, and the IF load with its followers. It measures 216.8 x 157.35 µm (34113 µm²), passes DRC with the kit's KLayout deck and LVS, and adds 551 fF of extracted wiring (core run). The coils, baluns, LO buffer, detector, bias and test-mode blocks have no layout yet.
+
+.. image:: mixer_core.png

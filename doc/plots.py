@@ -1,0 +1,280 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import os
+import re
+import sys
+import textwrap
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from noomix import s11_sweep
+from noomix.spectrum import MeasureError
+from noomix.sweep import SMALL_SIGNAL_DBM, compression_point
+
+DATA = ROOT / "doc" / "data"
+PICTURES = ROOT / "doc"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+P1DB_CORNERS = ["tt", "ss_cold"]
+MODEL_FILE = DATA / "model_compression.csv"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+GAIN = re.compile(r"gain_at_m(\d+)_dbm")
+COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
+
+
+class DataError(Exception):
+    pass
+
+
+# reading run folders
+
+def printed(path):
+    """Figures that a post script printed as "name = value"."""
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise DataError(f"{path}: unreadable value in '{line.strip()}'")
+    return figures
+
+
+def netlist(folder):
+    path = folder / "cells.spice"
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    return "extracted" if re.search(r"(?m)^\* mixer_core, extracted", path.read_text()) else "schematic"
+
+
+def corner_folders(run, bench, corners):
+    folders = {corner: run / "spec" / bench / corner for corner in corners}
+    missing = [str(folder) for folder in folders.values() if not folder.is_dir()]
+    if missing:
+        raise DataError(f"no run folder {', '.join(missing)}")
+    return folders
+
+
+def one_label(folders):
+    labels = {netlist(folder) for folder in folders.values()}
+    if len(labels) != 1:
+        raise DataError(f"the corners mix netlists: {sorted(labels)}")
+    return labels.pop()
+
+
+def finished(paths):
+    stamp = max(path.stat().st_mtime for path in paths)
+    return datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def write(name, comment, header, rows):
+    DATA.mkdir(parents=True, exist_ok=True)
+    path = DATA / name
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# {comment}\n")
+        table = csv.writer(stream, lineterminator="\n")
+        table.writerow(header)
+        table.writerows(rows)
+    print(f"wrote {path.relative_to(ROOT)} ({len(rows)} rows)")
+
+
+def provenance(command, run, label, paths):
+    return f"{label}, {command} (run folder {run}, finished {finished(paths)}), written by doc/plots.py data"
+
+
+# data mode
+
+def s11_data(run, command):
+    folders = corner_folders(run, "s11_sweep", CORNERS)
+    logs = [folder / "post.log" for folder in folders.values()]
+    rows = []
+    for corner, folder in folders.items():
+        figures = printed(folder / "post.log")
+        for name, frequency in s11_sweep.TONES_HZ.items():
+            if name not in figures:
+                raise DataError(f"{folder / 'post.log'} has no {name}")
+            rows.append([corner, f"{frequency / 1e9:.3f}", f"{figures[name]:.3f}"])
+    label = one_label(folders)
+    write("s11_sweep.csv", provenance(command, run, label, logs), ["corner", "frequency_ghz", "s11_db"], rows)
+
+
+def conversion_data(run, command):
+    values = run / "spec" / "values.csv"
+    if not values.is_file():
+        raise DataError(f"{values} is missing")
+    gains = {}
+    with open(values, newline="") as stream:
+        for entry in csv.DictReader(stream):
+            if entry["row"] == "cg_corners":
+                gains[entry["where"]] = float(entry["value"])
+    missing = [corner for corner in CORNERS if corner not in gains]
+    if missing:
+        raise DataError(f"{values} has no cg_corners value at {', '.join(missing)}")
+    label = one_label(corner_folders(run, "conversion", CORNERS))
+    rows = [[corner, f"{gains[corner]:.3f}"] for corner in CORNERS]
+    write("conversion_corners.csv", provenance(command, run, label, [values]), ["corner", "cg_db"], rows)
+
+
+def p1db_data(run, command):
+    folders = corner_folders(run, "compression_sweep", P1DB_CORNERS)
+    logs = [folder / "post.log" for folder in folders.values()]
+    rows = []
+    for corner, folder in folders.items():
+        figures = printed(folder / "post.log")
+        points = sorted((-int(match[1]), value) for name, value in figures.items() if (match := GAIN.fullmatch(name)))
+        if len(points) < 3:
+            raise DataError(f"{folder / 'post.log'} holds {len(points)} gain points")
+        rows += [[corner, power, f"{gain:.3f}"] for power, gain in points]
+    label = one_label(folders)
+    write("p1db.csv", provenance(command, run, label, logs), ["corner", "prf_dbm", "cg_db"], rows)
+
+
+# plot mode
+
+def read_table(path):
+    """A CSV with an optional first comment line, which is returned with the rows."""
+    if not path.is_file():
+        raise DataError(f"{path} is missing; make plot-data writes it")
+    lines = path.read_text().splitlines()
+    comment = lines[0][1:].strip() if lines and lines[0].startswith("#") else ""
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    if not rows:
+        raise DataError(f"{path} holds no rows")
+    return comment, rows
+
+
+def numbers(rows, column, path):
+    try:
+        return [float(row[column]) for row in rows]
+    except (KeyError, TypeError, ValueError):
+        raise DataError(f"{path}: column {column} is missing or unreadable")
+
+
+def figure(plt):
+    drawing, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.grid(True, color="0.85", linewidth=0.6)
+    axes.set_axisbelow(True)
+    return drawing, axes
+
+
+def footnote(drawing, *comments):
+    lines = [line for comment in comments for line in textwrap.wrap(comment, 125)]
+    drawing.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="0.35", ha="left", va="bottom")
+    return len(lines)
+
+
+def save(plt, drawing, name, lines):
+    drawing.tight_layout(rect=(0, 0.025 * lines + 0.005, 1, 1))
+    path = PICTURES / name
+    drawing.savefig(path, dpi=100, metadata={"Software": "doc/plots.py"})
+    plt.close(drawing)
+    print(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)")
+
+
+def s11_plot(plt):
+    path = DATA / "s11_sweep.csv"
+    comment, rows = read_table(path)
+    drawing, axes = figure(plt)
+    axes.axvspan(5.725, 5.875, color="0.93", label="channels")
+    for corner in CORNERS:
+        mine = [row for row in rows if row["corner"] == corner]
+        if not mine:
+            raise DataError(f"{path} has no rows at {corner}")
+        axes.plot(numbers(mine, "frequency_ghz", path), numbers(mine, "s11_db", path), "o-", markersize=3,
+                  color=COLOURS[corner], label=corner)
+    axes.axhline(-10, color="black", linestyle="--", linewidth=0.8, label="limit, -10 dB")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("S11 (dB)")
+    axes.set_title("RF input reflection, LO at -4 dBm")
+    axes.legend(fontsize=8, loc="upper right")
+    save(plt, drawing, "s11_sweep.png", footnote(drawing, comment))
+
+
+def conversion_plot(plt):
+    path = DATA / "conversion_corners.csv"
+    comment, rows = read_table(path)
+    gains = dict(zip([row["corner"] for row in rows], numbers(rows, "cg_db", path)))
+    missing = [corner for corner in CORNERS if corner not in gains]
+    if missing:
+        raise DataError(f"{path} has no gain at {', '.join(missing)}")
+    drawing, axes = figure(plt)
+    bars = axes.bar(CORNERS, [gains[corner] for corner in CORNERS], color=[COLOURS[corner] for corner in CORNERS], width=0.55)
+    axes.bar_label(bars, fmt="%.2f dB", fontsize=8)
+    axes.axhline(12, color="black", linestyle="--", linewidth=0.8, label="limit at every corner, 12 dB")
+    axes.set_ylim(0, max(gains.values()) + 4)
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_title("Conversion gain, RF -30 dBm at 5.81 GHz, LO -4 dBm at 5.79 GHz")
+    axes.legend(fontsize=8, loc="lower right")
+    save(plt, drawing, "conversion_corners.png", footnote(drawing, comment))
+
+
+def p1db_plot(plt):
+    path = DATA / "p1db.csv"
+    comment, rows = read_table(path)
+    drawing, axes = figure(plt)
+    for corner in P1DB_CORNERS:
+        mine = [row for row in rows if row["corner"] == corner]
+        if not mine:
+            raise DataError(f"{path} has no rows at {corner}")
+        powers, gains = numbers(mine, "prf_dbm", path), numbers(mine, "cg_db", path)
+        if SMALL_SIGNAL_DBM not in powers:
+            raise DataError(f"{path} has no {SMALL_SIGNAL_DBM} dBm point at {corner}")
+        point = compression_point(powers, gains, gains[powers.index(SMALL_SIGNAL_DBM)])
+        axes.plot(powers, gains, "o-", markersize=4, color=COLOURS[corner], label=f"{corner}, P1dB {point:.1f} dBm")
+        axes.axvline(point, color=COLOURS[corner], linestyle=":", linewidth=0.8)
+
+    axes.axvline(-10, color="black", linestyle="--", linewidth=0.8, label="compression row, -10 dBm")
+
+    notes = [comment]
+    if MODEL_FILE.is_file():
+        model_comment, model = read_table(MODEL_FILE)
+        notes.append(model_comment or f"model, {MODEL_FILE.relative_to(ROOT)}")
+        axes.plot(numbers(model, "prf_dbm", MODEL_FILE), numbers(model, "cg_db", MODEL_FILE), "-", color="0.3", label="model")
+    else:
+        print(f"note: {MODEL_FILE.relative_to(ROOT)} does not exist, so p1db.png has no model curve")
+
+    axes.set_xlabel("RF input power (dBm)")
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_title("Conversion gain against RF input power")
+    axes.legend(fontsize=8, loc="lower left")
+    save(plt, drawing, "p1db.png", footnote(drawing, *notes))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="datasheet plots, and their data from run folders")
+    parser.add_argument("mode", nargs="?", choices=["plot", "data"], default="plot")
+    parser.add_argument("--s11", default="build/s11-sweep")
+    parser.add_argument("--s11-command", default="make s11-sweep")
+    parser.add_argument("--conversion", default="build/signoff/noomix")
+    parser.add_argument("--conversion-command", default="make check")
+    parser.add_argument("--p1db", default="build/p1db")
+    parser.add_argument("--p1db-command", default="make p1db")
+    args = parser.parse_args()
+    os.chdir(ROOT)
+
+    try:
+        if args.mode == "data":
+            s11_data(Path(args.s11), args.s11_command)
+            conversion_data(Path(args.conversion), args.conversion_command)
+            p1db_data(Path(args.p1db), args.p1db_command)
+        else:
+            import matplotlib
+            matplotlib.use("Agg")
+            import matplotlib.pyplot as plt
+            plt.rcParams.update({"font.size": 9, "savefig.facecolor": "white"})
+            s11_plot(plt)
+            conversion_plot(plt)
+            p1db_plot(plt)
+    except (DataError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

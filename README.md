@@ -77,9 +77,9 @@ The core passes DRC and LVS with 551 fF of extracted wiring (`signoff run signof
 
 ## Tools
 
-The project needs ngspice 45, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout's Python module (python3 or $PYTHON_EXE), Python 3 with numpy and pytest, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds every unmet figure and every part not yet built.
+The project needs ngspice 45, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout's Python module (python3 or $PYTHON_EXE), Python 3 with numpy, pytest and matplotlib (for the plots), and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds every unmet figure and every part not yet built.
 
-On a fresh machine these two commands set up what they use (numpy, pytest and the klayout module, when missing) and build from source:
+On a fresh machine these two commands set up what they use (numpy, pytest, matplotlib and the klayout module, when missing) and build from source:
 
 | Command | What it does |
 |---|---|
@@ -92,12 +92,15 @@ Longer runs, outside CI, whose results are recorded in doc/:
 |---|---|
 | `make layout`, `make layout-png` | draws the core in Magic to build/layout/mixer_core.gds, and redraws doc/mixer_core.png |
 | `make p1db` | conversion gain from -30 to 0 dBm and the input 1 dB compression point at tt and ss_cold |
+| `make s11-sweep` | S11 from 5.6 to 6.0 GHz in 50 MHz steps at the four corners, LO on |
+| `make plot-data`, `make plots` | writes doc/data/*.csv from the run folders of those runs, and draws the datasheet's plots from them |
 | `make crossings` | the shortest benches at the crossings of the ranges (doc/crossings.rst) |
 | `make monitor-window` | the tail monitor reading at 27 C over the corners and under mismatch |
 | `make bias-loops` | loop gain and phase margin of the bias loops |
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with pins, ratings, characteristics over the corners, test modes and plots.
 - doc/design_review.rst: faults found in the plan and the test that covers each.
 - doc/design_notes.rst: design decisions and failures met while designing.
 - doc/layout.rst: the drawn core, its floorplan, matching and results.
