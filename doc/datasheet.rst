@@ -220,6 +220,14 @@ Figures labelled extracted come from the whole macro with mixer_core taken from 
      - dBm
      -
      - extracted, p1db
+   * - Input 1 dB compression point
+     - four corners
+     - -4.8 (ss_cold)
+     - -4.0
+     - -4.0 (ss_hot)
+     - dBm
+     -
+     - model, model curve
    * - S11 at 5.725 GHz
      - LO on
      - -20.12 (tt)
@@ -268,6 +276,30 @@ Figures labelled extracted come from the whole macro with mixer_core taken from 
      - mV
      - see Test modes
      - extracted, corners
+   * - SSB noise figure, estimate from .noise with the quad frozen
+     - tt
+     -
+     - 10.55
+     -
+     - dB
+     - at most 12 at tt (stretch)
+     - schematic sub-blocks, CI run (noise)
+   * - SSB noise figure, the same estimate at each corner
+     - four corners
+     - 10.22 (ff_cold)
+     - 10.55
+     - 11.58 (ss_cold)
+     - dB
+     -
+     - model, model curve
+   * - Model conversion gain less the transistors'
+     - RF -30 dBm
+     - +0.09 (ss_hot)
+     - +0.22
+     - +0.33 (ff_cold)
+     - dB
+     - within 1 at every corner
+     - model against extracted, CI run (model)
 
 .. list-table::
    :header-rows: 1
@@ -297,8 +329,11 @@ Figures labelled extracted come from the whole macro with mixer_core taken from 
    * - core
      - ``signoff run signoff/mixer_core.toml``
      - DRC, LVS and extraction of mixer_core
+   * - model curve
+     - ``make model-curve``
+     - the model bench at the four corners, then the model alone from -40 to 0 dBm and its .noise (doc/model.rst)
 
-The noise figure and the agreement of a behavioural model are not given, because neither the noise bench nor the model is built yet. The IF DC offset under mismatch is -49.7 mV at 3 sigma about a mean of -4.7 mV (20 samples at tt, extracted, CI run), which misses the specification's stretch row of 30 mV.
+The noise figure is an estimate, because ngspice has no periodic noise analysis: the noise bench holds the quad in each of its two LO states and folds the RF band and its image to the IF (doc/noise.rst). The model carries that estimate at each corner and adds nothing to it. The IF DC offset under mismatch is -49.7 mV at 3 sigma about a mean of -4.7 mV (20 samples at tt, extracted, CI run), which misses the specification's stretch row of 30 mV.
 
 Typical performance
 -------------------
@@ -307,7 +342,7 @@ Conversion gain at the four corners (corners run). The gain varies by 0.76 dB ov
 
 .. image:: conversion_corners.png
 
-Conversion gain against RF input power at tt and ss_cold (p1db run). The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold, and the gain at -10 dBm is 0.16 dB and 0.25 dB below its small-signal value.
+Conversion gain against RF input power at tt and ss_cold, the transistors (p1db run, extracted) as points and the Verilog-A model (model curve run) as lines. The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold, and the gain at -10 dBm is 0.16 dB and 0.25 dB below its small-signal value. The model reads 0.2 dB high and keeps its gain flatter up to its knee, because its limiter is fitted to the transconductor's own compression at -10, -4 and 0 dBm. Its compression point is -4.0 dBm at tt and -4.8 dBm at ss_cold.
 
 .. image:: p1db.png
 
@@ -341,7 +376,7 @@ The sweep and the three-tone s11 bench agree within 0.12 dB at 5.8 GHz. One corn
 
 .. image:: s11_sweep.png
 
-The plots are drawn by ``make plots`` (doc/plots.py) from the CSV files under doc/data, which ``make plot-data`` writes from the run folders. The first line of each CSV names the command and run that made it and its label. A model curve is added to the compression plot once doc/data/model_compression.csv (columns prf_dbm and cg_db) exists.
+The plots are drawn by ``make plots`` (doc/plots.py) from the CSV files under doc/data, which ``make plot-data`` writes from the run folders, except doc/data/model_compression.csv, which ``make model-curve`` writes. The first line of each CSV names the command and run that made it and its label.
 
 Test modes
 ----------
@@ -410,6 +445,10 @@ In mode 01 the reading moves with the LO level and the corner (1.30 to 1.91 V at
 Layout
 ------
 
-The drawn core, mixer_core, contains the gm pair with its tail sink and level-shift diodes, the coupling capacitors, the common-centroid switch quad with its sinks, and the IF load with its followers. It measures 216.8 x 157.35 µm (34113 µm²), passes DRC with the kit's KLayout deck and LVS, and adds 551 fF of extracted wiring (core run). The coils, baluns, LO buffer, detector, bias and test-mode blocks have no layout yet.
+The drawn core, mixer_core, contains the gm pair with its tail sink and level-shift diodes, the coupling capacitors, the common-centroid switch quad with its sinks, and the IF load with its followers. It measures 216.8 x 157.35 µm (34113 µm²), passes DRC with the kit's KLayout deck and LVS, and adds 551 fF of extracted wiring (core run). The coils, baluns, LO buffer, detector, bias and test-mode switch have no layout yet.
 
 .. image:: mixer_core.png
+
+The test-mode decoder tm_decode is placed and routed on sg13g2 standard cells by the kit's stock OpenROAD flow, with no routing violation and 1.432 ns of setup and 0.160 ns of hold slack at the slow and fast corners with a 5 % derate (CI run, flow; doc/flow.rst).
+
+.. image:: tm_decode.png

@@ -226,7 +226,7 @@ def p1db_plot(plt):
         if SMALL_SIGNAL_DBM not in powers:
             raise DataError(f"{path} has no {SMALL_SIGNAL_DBM} dBm point at {corner}")
         point = compression_point(powers, gains, gains[powers.index(SMALL_SIGNAL_DBM)])
-        axes.plot(powers, gains, "o-", markersize=4, color=COLOURS[corner], label=f"{corner}, P1dB {point:.1f} dBm")
+        axes.plot(powers, gains, "o", markersize=4, color=COLOURS[corner], label=f"{corner}, extracted, P1dB {point:.1f} dBm")
         axes.axvline(point, color=COLOURS[corner], linestyle=":", linewidth=0.8)
 
     axes.axvline(-10, color="black", linestyle="--", linewidth=0.8, label="compression row, -10 dBm")
@@ -235,7 +235,12 @@ def p1db_plot(plt):
     if MODEL_FILE.is_file():
         model_comment, model = read_table(MODEL_FILE)
         notes.append(model_comment or f"model, {MODEL_FILE.relative_to(ROOT)}")
-        axes.plot(numbers(model, "prf_dbm", MODEL_FILE), numbers(model, "cg_db", MODEL_FILE), "-", color="0.3", label="model")
+        for corner in P1DB_CORNERS:
+            curve = [row for row in model if row.get("corner") == corner]
+            if not curve:
+                raise DataError(f"{MODEL_FILE} has no rows at {corner}")
+            axes.plot(numbers(curve, "prf_dbm", MODEL_FILE), numbers(curve, "cg_db", MODEL_FILE), "-", linewidth=1,
+                      color=COLOURS[corner], alpha=0.6, label=f"{corner}, model")
     else:
         print(f"note: {MODEL_FILE.relative_to(ROOT)} does not exist, so p1db.png has no model curve")
 

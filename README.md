@@ -43,8 +43,12 @@ Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V an
 | detector_step | 117.9 mV | ss_hot | at least 50 mV | detector |
 | startup | 0.99998 | ss_hot | 0.95 to 1.05 | startup |
 | logic_bench, logic_reset | 0, 0 | Icarus, RTL | 0, 0 | logic |
+| model_agreement | +0.33 dB (model 19.30 dB against 18.97 dB), +0.09 to +0.33 dB over the corners | ff_cold | within 1 dB | model |
+| flow_routing | 0 violations | routed, no corner | 0 | flow |
+| flow_setup | 1.432 ns | slow corner, 5 % derate | at least 0 ns | flow |
+| flow_hold | 0.160 ns | fast corner, 5 % derate | at least 0 ns | flow |
+| nf_ssb (stretch) | 10.55 dB, estimate from .noise with the quad frozen, schematic sub-blocks | tt | at most 12 dB | noise |
 | if_offset (stretch) | -49.7 mV at 3 sigma (mean -4.7 mV), unmet | tt, 20 samples | 3 sigma within 30 mV | offset |
-| model_agreement, flow_routing, flow_setup, flow_hold, nf_ssb (stretch) | not built | | | listed in signoff/pending |
 
 Rows of the project's own:
 
@@ -57,7 +61,7 @@ Rows of the project's own:
 | tail_monitor_moved (tail fall under that change) | 18.4 % | ss_hot | at least 10 % | tail_monitor |
 | core gm (mixer_core alone, 5.8 GHz) | 18.33 mS | ss_hot | at least 13 mS | core_gm, in the same run of signoff/mixer_core.toml |
 
-The core passes DRC and LVS with 551 fF of extracted wiring (`signoff run signoff/mixer_core.toml`, SIGNOFF PASS). The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold (`make p1db`, extracted). In TM = 10 DCMON reads 26.1 mV at tt (tail_monitor, extracted).
+The core passes DRC and LVS with 551 fF of extracted wiring (`signoff run signoff/mixer_core.toml`, SIGNOFF PASS). The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold (`make p1db`, extracted), and -4.0 to -4.8 dBm over the four corners on the model (`make model-curve`). In TM = 10 DCMON reads 26.1 mV at tt (tail_monitor, extracted). The model's noise figure, the noise bench's estimate at each corner, is 10.2 to 11.6 dB (`make model-curve`, model). Every planted fault (no_startup, balun_arm_reversed, monitor_on_ground, selects_swapped, and quad_bases_swapped in the core's own configuration) is caught in the same CI run.
 
 ## Blocks
 
@@ -71,13 +75,14 @@ The core passes DRC and LVS with 551 fF of extracted wiring (`signoff run signof
 | mixer_core | circuits/mixer_core.spice, layout/mixer_core.tcl | gm_pair, Cc, quad, Cq, quad base resistors and if_load; drawn, see doc/layout.rst |
 | lo_balun, lo_buffer, lo_detector | circuits/lo_*.spice | LO path, see doc/lo_path.rst |
 | bias | circuits/bias.spice | PTAT core, zero-TC current, levels, see doc/bias.rst |
-| tm_decode | rtl/tm_decode.sv | synthesised onto sg13g2 cells by `make rtl` |
+| tm_decode | rtl/tm_decode.sv | synthesised onto sg13g2 cells by `make rtl`, placed and routed by `make flow` (doc/flow.rst) |
 | tm_switch | circuits/tm_switch.spice | level shifters and sg13_hv transmission gates |
 | noomix | circuits/noomix.spice | top level with the off-core coils |
+| model | model/noomix.va | Verilog-A model of gain, compression and noise, compiled by `make model` (doc/model.rst) |
 
 ## Tools
 
-The project needs ngspice 45, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Magic, Netgen, KLayout's Python module (python3 or $PYTHON_EXE), Python 3 with numpy and pytest (and matplotlib for `make plots`, which installs it when missing), and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds every unmet figure and every part not yet built.
+The project needs ngspice 45, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, OpenVAF, Magic, Netgen, KLayout's Python module (python3 or $PYTHON_EXE), Python 3 with numpy and pytest (and matplotlib for `make plots`, which installs it when missing), and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds every unmet figure and every part not yet built.
 
 On a fresh machine these two commands set up what they use (numpy, pytest and the klayout module, when missing) and build from source:
 
@@ -98,6 +103,7 @@ Longer runs, outside CI, whose results are recorded in doc/:
 | `make crossings` | the shortest benches at the crossings of the ranges (doc/crossings.rst) |
 | `make monitor-window` | the tail monitor reading at 27 C over the corners and under mismatch |
 | `make bias-loops` | loop gain and phase margin of the bias loops |
+| `make model-curve` | the model bench at the four corners, then the model's gain from -40 to 0 dBm and its noise figure, into doc/data/model_compression.csv |
 | `make noise-check` | thermal noise of the kit's rppd and sg13_hv NMOS in .noise against 4kT/R, within 10 % (doc/noise.rst) |
 
 ## Documents
@@ -109,6 +115,7 @@ Longer runs, outside CI, whose results are recorded in doc/:
 - doc/flow.rst: the stock place-and-route flow of tm_decode, its constraints, corners and results.
 - doc/breakdown.rst: the breakdown bench, its base lift and its settling window.
 - doc/noise.rst: the noise bench, its frozen quad states and the SSB noise estimate.
+- doc/model.rst: the Verilog-A model, its equations, the block benches behind its parameters, and its agreement with the transistors.
 - doc/crossings.rst: the crossings of the ranges.
 - doc/cpu_time.rst: CPU time of each bench.
 - doc/bias.rst, doc/lo_path.rst: block notes.
