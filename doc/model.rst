@@ -6,7 +6,7 @@ model/noomix.va is a continuous-time behavioural model of the downconverter with
 .. code-block:: spice
 
    nmix rf lo ifp ifn noomix_model
-   .model noomix_model noomix gin=18.9m lin=6.7n gm=31.9m isat=5.1m smooth=3 alo=2.64 kq=1.01 rl=437 cl=2.9p af=1.0 rout=36 vdc=1.44 vn2=2.2e-18
+   .model noomix_model noomix gin=18.9m lin=6.7n gm=31.9m isat=5.13m smooth=10 alo=2.64 kq=1.01 rl=437 cl=2.9p af=1.0 rout=36 vdc=1.44 vn2=2.2e-18
 
 Equations
 ---------
@@ -32,7 +32,7 @@ In a transient the noise source is silent, as every ngspice device is.
 Parameters
 ----------
 
-The model bench (`python3 -m noomix.model`, bench model in signoff/noomix.toml) takes every parameter from block benches at the corner that it runs, and never from the whole-macro gain that it is compared with. The block benches assemble the core from the schematics of gm_pair, quad and if_load, and add the extracted core's wiring capacitors between the nets that they share with it, read from the netlist that signoff hands the bench (about 500 fF of the 551 fF; the rest lies on nets inside the devices' own wiring, which the schematics cannot name). The other blocks (rf_balun, lo_balun, lo_buffer, lo_detector, bias, coil) are the listed cells.
+The model bench (`python3 -m noomix.model`, bench model in signoff/noomix.toml) takes every parameter from block benches at the corner that it runs, and never from the whole-macro gain that it is compared with. The block benches assemble the core from the schematics of gm_pair, quad and if_load, and add the extracted core's wiring capacitors between the nets that they share with it, read from the netlist that signoff hands the bench (500 fF of the 551 fF; the other 51 fF lie on unlabelled nets of the layout, which the schematics cannot name). The other blocks (rf_balun, lo_balun, lo_buffer, lo_detector, bias, coil) are the listed cells.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ The figures below are from one run of `make model-curve`, whose first step is `s
      - 28.4
      - 44.6 + j9.1
 
-The model reads 0.1 to 0.3 dB high everywhere. The block benches leave out the 51 fF of extracted wiring that they cannot place, and the frozen gm path sees a slightly different emitter-node impedance than the switching quad, and both err the same way.
+The model reads 0.1 to 0.3 dB high everywhere. The block benches leave out the 51 fF of extracted wiring that they cannot place, which makes the model read high, but how much of the offset that explains was not measured.
 
 Compression and noise figure
 ----------------------------
