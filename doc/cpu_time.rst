@@ -64,3 +64,5 @@ The s11_sweep bench of `make s11-sweep` (one 70 ns transient at 5 ps with nine t
 The same conversion bench at tt on the schematic took 145 s, so the extracted core costs about 30 % more. Before the least-squares fit the conversion bench ran two 200 ns transients (about 5 CPU-minutes at tt on the schematic) and the S11 bench one of 300 ns. A 120 ns S11 transient on the extracted core took 158 s, over the budget, which set its 50 ns window.
 
 With the start-up device removed (the fault no_startup) the bias core stays off, and at ff_cold the ramp then crawls in the HBT self-heating at near-zero current: the startup bench took about 17 CPU-minutes there when it read at 3 µs, and 9.3 minutes (559 s) once it read at 2 µs. The start-up itself is complete well before 2 µs at every corner (start_ratio 0.99998 to 1 at both times). The whole .ci/run took 28.4 minutes on 8 cores with the 3 µs reading, 10.7 of them in the spec runs and 17.1 in the faults, most of that in this one run. With the 2 µs reading it took 18.8 minutes, 10.0 in the spec runs and 8.2 in the faults.
+
+With the model, noise and flow benches and the faults balun_arm_reversed and selects_swapped added, a .ci/run in a fresh clone with an empty HOME took 21.4 minutes on 8 cores (106 CPU-minutes), 11.9 of them (713 s) in the spec runs and 8.8 (529 s) in the four faults of signoff/noomix.toml.

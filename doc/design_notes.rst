@@ -139,3 +139,13 @@ IF offset under mismatch
 The offset bench gives a 3 sigma IF offset of -49.7 mV about a mean of -4.7 mV (sigma 15.0 mV, 20 samples at tt, extracted core), against the 30 mV of the stretch row. Four times the IF load area moved sigma only from 16.9 to 14.4 mV in a 3-sample run on the schematic, so the loads are not the main source. The kit draws each npn13G2 area with a 10 % sigma, about 2.6 mV of Vbe, and with 0.25 V of LO at the quad bases each quad pair's mismatch leaves roughly 2.4 mA x 417 Ω x 3.7 mV / 0.39 V, about 9 mV, at the IF. Both pairs and the followers together give about the 15 mV seen. More quad units per device or a larger LO swing would lower it, and neither is done yet.
 
 A cold-start operating point failed in 9 of 20 mismatch samples with a NaN from the HBT self-heating, and the same samples run with the HBT mismatch taken out. The offset bench therefore ramps the supplies from zero with uic and turns the LO on at 1 µs; on two samples that both forms finished, the offsets agreed within 0.002 mV.
+
+Model limiter knee
+------------------
+
+The first fit of the model's Rapp limiter at tt ran to a smoothness of 505, a hard clip. The frozen gm path loses only 0.2 dB at -10 dBm against the incident wave and 1.6 dB at -4 dBm, so the least-squares fit pushes the knee as hard as it is allowed. At that smoothness the model's power law |x/isat|^1011 overflows to infinity a little above twice isat, and the limiter then returns zero current instead of isat. The fit is now bounded to a smoothness of 0.5 to 10, and tt and ss_hot sit on the bound. The model's input 1 dB compression point is then -4.0 dBm at tt against the transistors' -4.0 dBm, and -4.8 dBm at ss_cold against -5.2 dBm (doc/model.rst).
+
+Quad conversion above 2/π
+-------------------------
+
+The quad block bench gives an IF current 0.642 times the RF current that the same injection puts through the frozen quad at tt, more than the 2/π (0.637) of ideal switching, which a plain tanh steering cannot reach. While both switches conduct, the emitter node's impedance halves and the quad takes a larger share of the injected current from the sink chokes than in either frozen state. The model therefore scales the tanh steering by kq, the measured ratio over the fundamental of tanh at the measured base drive. kq is 1.006 to 1.011 over the corners.

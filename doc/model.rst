@@ -60,7 +60,7 @@ The model bench (`python3 -m noomix.model`, bench model in signoff/noomix.toml) 
      - impedance at the quad collectors, follower gain and output impedance with 2 kΩ ‖ 1 pF, at 20 MHz
    * - vn2
      - noise
-     - the SSB noise estimate of benches/noise.sp at the same corner
+     - the SSB noise estimate of benches/noise.sp at the same corner, whose quad bases are held at ± 0.28 V at every corner
 
 The gm path bench is rf_balun, gm_pair with its coils, the coupling capacitors and the quad with its sink chokes, frozen with its bases held at vb_quad ± A through the base resistors, into if_load and the 2 kΩ ‖ 1 pF loads. A is half the LO fundamental across the bases in the quad switching bench. Zero-volt sources in series with the quad collectors read the differential RF current. The drive of the Rapp fit is the small-signal gm times the port voltage that a linear port would give, so the limiter also carries the rise of the input impedance at large signal.
 
@@ -73,7 +73,7 @@ Agreement
 
 The bench runs the small-signal half of the conversion bench (RF at -30 dBm, 20 ns settling and a 50 ns window) on the whole macro with the extracted core, and the whole conversion bench on the model, and prints cg_error_db, the model's conversion gain less the transistors'. The specification's row model_agreement holds it within 1 dB at every corner. It takes 190 to 210 CPU-seconds of ngspice per corner, two runs at a time, most of it in the whole-macro transient.
 
-The figures below are from one run of `make model-curve`, whose first step is `signoff sim signoff/noomix.toml model` at the four corners (transistors: whole macro with the extracted core; model: parameters from the block benches of the same run).
+The CI run (`make check` in a fresh clone) gave cg_error_db from +0.09 dB (ss_hot) to +0.33 dB (ff_cold), the same figures to four decimals as the table below, which is from one run of `make model-curve`, whose first step is `signoff sim signoff/noomix.toml model` at the four corners (transistors: whole macro with the extracted core; model: parameters from the block benches of the same run).
 
 .. list-table::
    :header-rows: 1
@@ -190,4 +190,4 @@ tests/test_model.py checks the fitting functions against known answers, the pars
 Fault
 -----
 
-The fault balun_arm_reversed (tests/faults/balun_arm_reversed.patch) draws the second lattice arm of rf_balun the wrong way round, a coil in series and a capacitor to ground as in the first arm. Both balun outputs then carry the same phase. In a run of the model bench at tt with the patch, the model's gm fell from 31.9 mS to 0.067 mS and its conversion gain to -40.8 dB, which the transistors followed (-41.3 dB). The fault is aimed at the row cg_typical.
+The fault balun_arm_reversed (tests/faults/balun_arm_reversed.patch) draws the second lattice arm of rf_balun the wrong way round, a coil in series and a capacitor to ground as in the first arm. Both balun outputs then carry the same phase. In a run of the model bench at tt with the patch, the model's gm fell from 31.9 mS to 0.067 mS and its conversion gain to -40.8 dB, which the transistors followed (-41.3 dB). The fault is aimed at the row cg_typical, which caught it in the CI run (-41.3 dB at tt against at least 15 dB).
