@@ -148,4 +148,4 @@ The first fit of the model's Rapp limiter at tt ran to a smoothness of 505, a ha
 Quad conversion above 2/π
 -------------------------
 
-The quad block bench gives an IF current 0.642 times the RF current that the same injection puts through the frozen quad at tt, more than the 2/π (0.637) of ideal switching, which a plain tanh steering cannot reach. While both switches conduct, the emitter node's impedance halves and the quad takes a larger share of the injected current from the sink chokes than in either frozen state. The model therefore scales the tanh steering by kq, the measured ratio over the fundamental of tanh at the measured base drive. kq is 1.006 to 1.011 over the corners.
+The quad block bench gives an IF current 0.642 times the RF current that the same injection puts through the frozen quad at tt, 0.85 % more than the 2/π (0.637) of ideal switching, which a plain tanh steering cannot reach. The split of the injected current between the quad and the sink chokes does not explain it: with ammeters in series with the chokes, their RF current was 0.174 mA frozen and 0.172 mA switching (scratch copies of the block decks at tt, not committed), which moves the quad's share by 0.2 %. The cause is not found. The model scales the tanh steering by kq, the measured ratio over the fundamental of tanh at the measured base drive, so the excess is carried into the model as measured. kq is 1.006 to 1.011 over the corners.
