@@ -64,7 +64,7 @@ The model bench (`python3 -m noomix.model`, bench model in signoff/noomix.toml) 
 
 The gm path bench is rf_balun, gm_pair with its coils, the coupling capacitors and the quad with its sink chokes, frozen with its bases held at vb_quad ± A through the base resistors, into if_load and the 2 kΩ ‖ 1 pF loads. A is half the LO fundamental across the bases in the quad switching bench. Zero-volt sources in series with the quad collectors read the differential RF current. The drive of the Rapp fit is the small-signal gm times the port voltage that a linear port would give, so the limiter also carries the rise of the input impedance at large signal.
 
-The quad benches drive the quad emitters through the coupling capacitors from two opposite 0.2 V sources with 300 Ω each, about the impedance at the gm collectors, with the LO path (lo_balun, lo_buffer with its peaking coils, lo_detector off, Cq and the base resistors) at its place. The switching run takes the IF fundamental of the collector current over 20 to 70 ns, and the frozen run, with the LO off and the bases held at ± A, the RF fundamental. Their ratio is the quad's conversion, and kq is that ratio over the fundamental of tanh at the measured base drive (2/π for hard switching). kq comes out slightly above 1 (design notes, Quad conversion above 2/π).
+The quad benches drive the quad emitters through the coupling capacitors from two opposite 0.2 V sources with 300 Ω each, near the impedance at the gm collectors (the 6 nH collector coil alone is 220 Ω at 5.8 GHz), with the LO path (lo_balun, lo_buffer with its peaking coils, lo_detector off, Cq and the base resistors) at its place. The switching run takes the IF fundamental of the collector current over 20 to 70 ns, and the frozen run, with the LO off and the bases held at ± A, the RF fundamental. Their ratio is the quad's conversion, and kq is that ratio over the fundamental of tanh at the measured base drive (2/π for hard switching). kq comes out slightly above 1 (design notes, Quad conversion above 2/π).
 
 The IF load bench runs an .ac at 20 MHz with a differential test current into the quad collectors and then into the follower outputs, with the quad biased and balanced. rl and cl are the real and imaginary parts of the admittance per side, which include the quad's collector capacitance and the followers' input. af and rout are the Thevenin equivalent of the followers, worked back from the loaded gain and the loaded output impedance.
 

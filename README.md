@@ -29,7 +29,7 @@ TM[1:0] ─[tm_decode]─[tm_switch: level shifters + sg13_hv gates]── DCMON
 
 ## Results
 
-Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V and 125 C; ss_cold, ss at 3.0 V and -40 C; ff_cold, ff at 3.6 V and -40 C), on the whole macro with the drawn core extracted, unless it says schematic. They come from one run of .ci/run (`make check`) in a fresh clone, which leaves the whole table in build/signoff/noomix/spec/table.md. signoff labels these rows "on the schematic" because the blocks outside the core have no layout; its log notes that every listed cell but mixer_core was simulated from its SPICE netlist, and mixer_core from its extraction. The schematic figure of cg_typical is from `signoff sim signoff/noomix.toml conversion --corner tt --schematic`.
+Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V and 125 C; ss_cold, ss at 3.0 V and -40 C; ff_cold, ff at 3.6 V and -40 C), on the whole macro with the drawn core extracted, unless it says schematic. They come from one run of .ci/run (`make check`) in a fresh clone, which leaves the whole table in build/signoff/noomix/spec/table.md. signoff labels these rows "on the schematic" because the blocks outside the core have no layout; its log notes that every listed cell but mixer_core was simulated from its SPICE netlist, and mixer_core from its extraction. The schematic figure of cg_typical is from `signoff sim signoff/noomix.toml conversion --corner tt --schematic`. In that run both configurations ended in SIGNOFF PASS, and signoff/pending holds only the stretch row if_offset, which is printed as unmet and gates nothing.
 
 | Row | Figure | Where | Specification's limit | Bench |
 |---|---|---|---|---|
