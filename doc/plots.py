@@ -156,6 +156,13 @@ def numbers(rows, column, path):
         raise DataError(f"{path}: column {column} is missing or unreadable")
 
 
+def rows_at(rows, corner, path):
+    mine = [row for row in rows if row.get("corner") == corner]
+    if not mine:
+        raise DataError(f"{path} has no rows at {corner}")
+    return mine
+
+
 def figure(plt):
     drawing, axes = plt.subplots(figsize=(6, 4), dpi=100)
     axes.grid(True, color="0.85", linewidth=0.6)
@@ -183,9 +190,7 @@ def s11_plot(plt):
     drawing, axes = figure(plt)
     axes.axvspan(5.725, 5.875, color="0.93", label="channels")
     for corner in CORNERS:
-        mine = [row for row in rows if row["corner"] == corner]
-        if not mine:
-            raise DataError(f"{path} has no rows at {corner}")
+        mine = rows_at(rows, corner, path)
         axes.plot(numbers(mine, "frequency_ghz", path), numbers(mine, "s11_db", path), "o-", markersize=3,
                   color=COLOURS[corner], label=corner)
     axes.axhline(-10, color="black", linestyle="--", linewidth=0.8, label="limit, -10 dB")
@@ -219,9 +224,7 @@ def p1db_plot(plt):
     comment, rows = read_table(path)
     drawing, axes = figure(plt)
     for corner in P1DB_CORNERS:
-        mine = [row for row in rows if row["corner"] == corner]
-        if not mine:
-            raise DataError(f"{path} has no rows at {corner}")
+        mine = rows_at(rows, corner, path)
         powers, gains = numbers(mine, "prf_dbm", path), numbers(mine, "cg_db", path)
         if SMALL_SIGNAL_DBM not in powers:
             raise DataError(f"{path} has no {SMALL_SIGNAL_DBM} dBm point at {corner}")
@@ -236,9 +239,7 @@ def p1db_plot(plt):
         model_comment, model = read_table(MODEL_FILE)
         notes.append(model_comment or f"model, {MODEL_FILE.relative_to(ROOT)}")
         for corner in P1DB_CORNERS:
-            curve = [row for row in model if row.get("corner") == corner]
-            if not curve:
-                raise DataError(f"{MODEL_FILE} has no rows at {corner}")
+            curve = rows_at(model, corner, MODEL_FILE)
             axes.plot(numbers(curve, "prf_dbm", MODEL_FILE), numbers(curve, "cg_db", MODEL_FILE), "-", linewidth=1,
                       color=COLOURS[corner], alpha=0.6, label=f"{corner}, model")
     else:

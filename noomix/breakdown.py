@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ngspice
+from .ngspice import includes, source_amplitude
 from .netlist import NetlistError, chain, lift_base, parse
 
 TOP = "noomix"
@@ -27,7 +28,6 @@ TABLE_ROWS = 8
 RETRY_GMIN = [1e-11, 1e-10]
 
 NUMBER = ngspice.NUMBER
-ERROR = ngspice.ERROR
 
 
 class BreakdownError(Exception):
@@ -42,11 +42,6 @@ class Device:
     collector: str
     base: str
     emitter: str
-
-
-def source_amplitude(dbm):
-    # open-circuit amplitude of a 50 ohm source delivering dbm into a matched load
-    return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
 
 
 def volts(net):
@@ -77,10 +72,6 @@ rrf rf_drive rf 50
 vlo lo_drive 0 dc 0 sin(0 {source_amplitude(lo_dbm):.6g} {LO_HZ:.6g})
 rlo lo_drive lo 50
 """
-
-
-def includes(paths):
-    return "\n".join(f'.include "{Path(path).resolve()}"' for path in paths) + "\n"
 
 
 def operating_point_deck(paths):

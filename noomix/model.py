@@ -1,20 +1,23 @@
+import json
 import math
 import os
 import re
-import json
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import conversion, ngspice
-from .spectrum import MeasureError, last, read_wrdata, tones
+from .netlist import Instance, NetlistError, parse
+from .ngspice import includes, source_amplitude
+from .spectrum import MeasureError, last, read_wrdata, report, tones
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI_FILE = ROOT / "build/model/noomix.osdi"
 CONVERSION_DECK = ROOT / "benches/conversion.sp"
 NOISE_DECK = ROOT / "benches/noise.sp"
 BLOCK_FILES = ["circuits/gm_pair.spice", "circuits/quad.spice", "circuits/if_load.spice"]
+CIRCUIT_FILES = {"noomix": ROOT / "circuits/noomix.spice", "mixer_core": ROOT / "circuits/mixer_core.spice"}
 CORE = "mixer_core"
 
 RF_HZ = conversion.RF_HZ
@@ -43,11 +46,6 @@ INSTANCES = {"xgm": "gm_pair", "xquad": "quad", "xload": "if_load"}
 
 class ModelError(Exception):
     pass
-
-
-def source_amplitude(dbm):
-    # open-circuit amplitude of a 50 ohm source delivering dbm into a matched load
-    return 2 * math.sqrt(2 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
 
 
 def thermal_voltage(celsius):
@@ -237,10 +235,6 @@ def model_card(values):
 
 # decks
 
-def includes(paths):
-    return "".join(f'.include "{Path(path).resolve()}"\n' for path in paths)
-
-
 def wiring(netlist_text):
     """Capacitors of the extracted core between nets that the block benches share, with the sub-block nets renamed."""
     body = re.search(rf"(?ims)^\.subckt\s+{CORE}\s.*?^\.ends", netlist_text)
@@ -283,64 +277,65 @@ def wire_lines(capacitors, nets, instances):
     return "\n".join(lines) + "\n"
 
 
-SUPPLY = """vcc vcc 0 {vdd}
-xbias vcc 0 vb_gm vb_quad vb_lo vb_ptat vb_ztc vg_sink bias
-"""
+def copied(cell, names, nets=None):
+    """Instance lines of a schematic, by name, with gnd as node 0 and nets renamed per instance.
 
-LO_PATH = """vlo los 0 sin(0 {alo_source} 5.79e9)
-rlo los lo 50
-xlobal lo lbp lbn 0 lo_balun
-xlobuf lbp lbn lop lon lp ln ls vcc 0 vb_lo vb_ptat lo_buffer
-xlp1 lp ls coil l=2.7n
-xlp2 ln ls coil l=2.7n
-xdet lbp lbn hold 0 vcc 0 lo_detector
-xw1 lop 0 cparasitic c=20f
-xw2 lon 0 cparasitic c=20f
-xcq1 lop bp cap_cmim w=18u l=18u
-xcq2 lon bn cap_cmim w=18u l=18u
-vhp vqp vb_quad {hold}
-vhn vqn vb_quad {-hold}
-xrq1 bp vqp 0 rppd w=2u l=4.6u
-xrq2 bn vqn 0 rppd w=2u l=4.6u
-"""
+    The block benches take their coils, capacitors and sub-block instances from the schematics, so that a value
+    changed there reaches them too.
+    """
+    path = CIRCUIT_FILES[cell]
+    try:
+        instances = {instance.name: instance for instance in parse(path.read_text())[cell].instances()}
+    except (KeyError, NetlistError) as error:
+        raise ModelError(f"{path}: no readable subcircuit {cell} ({error})")
+    lines = []
+    for name in names:
+        if name not in instances:
+            raise ModelError(f"{path} has no instance {name}")
+        instance = instances[name]
+        renamed = {"gnd": "0", **(nets or {}).get(name, {})}
+        lines.append(Instance(name, [renamed.get(net, net) for net in instance.nodes], instance.cell,
+                              instance.parameters).text())
+    return "\n".join(lines) + "\n"
 
-# zero-volt sources carry the quad's collector current into the load
-QUAD_AND_LOAD = """xquad bp bn e1 e2 opq onq s1 s2 vb_ztc 0 quad
-xlq1 s1 e1 coil l=6n
-xlq2 s2 e2 coil l=6n
-vap opq op 0
-van onq on 0
-xload op on ifp ifn vcc 0 vg_sink if_load
-xw5 ifp 0 cparasitic c=30f
-xw6 ifn 0 cparasitic c=30f
-rif1 ifp 0 2k
-cif1 ifp 0 1p
-rif2 ifn 0 2k
-cif2 ifn 0 1p
-"""
 
-COUPLING = """xcc1 cp e1 cap_cmim w=36u l=36u
-xcc2 cn e2 cap_cmim w=36u l=36u
-"""
+def supply():
+    return "vcc vcc 0 {vdd}\n" + copied("noomix", ["xbias"])
 
-GM_PAIR = """vrf rfs 0 sin(0 {rf_source} 5.81e9)
-rrf rfs rf 50
-xrfbal rf rfp rfn 0 rf_balun
-xgm rfp rfn cp cn ep en tail dp dn mon vb_gm vb_ptat 0 gm_pair
-xle1 ep tail coil l=1.4n
-xle2 en tail coil l=1.4n
-xlc1 dp vcc coil l=6n
-xlc2 dn vcc coil l=6n
-xw3 rfp 0 cparasitic c=20f
-xw4 rfn 0 cparasitic c=20f
-"""
 
-# the rf current reaches the quad through the coupling caps from a 300 ohm source, about the gm collector's own
-INJECTION = """vinp ip 0 sin(0 0.2 5.81e9)
-rinp ip cp 300
-vinn in 0 sin(0 -0.2 5.81e9)
-rinn in cn 300
-"""
+def lo_path():
+    # the detector's sink gate is low, as in tm = 00, and each quad base resistor hangs from its own hold source
+    return ("vlo los 0 sin(0 {alo_source} 5.79e9)\nrlo los lo 50\n"
+            + copied("noomix", ["xlobal", "xlobuf", "xlp1", "xlp2", "xdet", "xw1", "xw2"],
+                     {"xdet": {"hold": "detector_hold", "det_gate": "0"}})
+            + copied("mixer_core", ["xcq1", "xcq2", "xrq1", "xrq2"],
+                     {"xrq1": {"vb_quad": "vqp"}, "xrq2": {"vb_quad": "vqn"}})
+            + "vhp vqp vb_quad {hold}\nvhn vqn vb_quad {-hold}\n")
+
+
+def quad_and_load():
+    # zero-volt sources carry the quad's collector current into the load
+    return (copied("mixer_core", ["xquad"], {"xquad": {"op": "opq", "on": "onq"}})
+            + copied("noomix", ["xlq1", "xlq2"])
+            + "vap opq op 0\nvan onq on 0\n"
+            + copied("mixer_core", ["xload"])
+            + copied("noomix", ["xw5", "xw6"])
+            + "rif1 ifp 0 2k\ncif1 ifp 0 1p\nrif2 ifn 0 2k\ncif2 ifn 0 1p\n")
+
+
+def coupling():
+    return copied("mixer_core", ["xcc1", "xcc2"])
+
+
+def gm_pair():
+    return ("vrf rfs 0 sin(0 {rf_source} 5.81e9)\nrrf rfs rf 50\n"
+            + copied("noomix", ["xrfbal", "xle1", "xle2", "xlc1", "xlc2", "xw3", "xw4"])
+            + copied("mixer_core", ["xgm"]))
+
+
+def injection():
+    # the rf current reaches the quad through the coupling caps from 300 ohm, near the gm collector's own
+    return "vinp ip 0 sin(0 0.2 5.81e9)\nrinp ip cp 300\nvinn in 0 sin(0 -0.2 5.81e9)\nrinn in cn 300\n"
 
 QUAD_NETS = {"cp", "cn", "e1", "e2", "s1", "s2", "bp", "bn", "lop", "lon", "op", "on", "ifp", "ifn", "vcc",
              "vb_quad", "vb_ztc", "vg_sink"}
@@ -361,21 +356,21 @@ def control(runs):
 def block_deck(title, paths, parameters, parts, wires):
     head = f"* {title}\n" + includes(paths) + includes(ROOT / path for path in BLOCK_FILES)
     head += ".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()) + "\n"
-    return head + SUPPLY + "".join(parts) + wires
+    return head + supply() + "".join(part() for part in parts) + wires
 
 
 def quad_switching_deck(paths, wires):
     runs = [({}, "70n", ["i(vap)", "i(van)", "v(bp)", "v(bn)", "v(los)"], "quad_switching.txt",
              {"iq": "i(vap)-i(van)", "vb": "v(bp)-v(bn)", "vlo": "v(los)"})]
     parameters = {"alo_source": source_amplitude(LO_DBM), "hold": 0}
-    return block_deck("quad switching", paths, parameters, [LO_PATH, QUAD_AND_LOAD, COUPLING, INJECTION],
+    return block_deck("quad switching", paths, parameters, [lo_path, quad_and_load, coupling, injection],
                       wires(QUAD_NETS, {"xquad", "xload"})) + control(runs)
 
 
 def quad_frozen_deck(paths, wires, hold):
     runs = [({}, "20n", ["i(vap)", "i(van)"], "quad_frozen.txt", {"iq": "i(vap)-i(van)"})]
     parameters = {"alo_source": 0, "hold": hold}
-    return block_deck("quad frozen", paths, parameters, [LO_PATH, QUAD_AND_LOAD, COUPLING, INJECTION],
+    return block_deck("quad frozen", paths, parameters, [lo_path, quad_and_load, coupling, injection],
                       wires(QUAD_NETS, {"xquad", "xload"})) + control(runs)
 
 
@@ -383,7 +378,7 @@ def gm_path_deck(paths, wires, hold):
     runs = [({"rf_source": source_amplitude(dbm)}, "20n", ["i(vap)", "i(van)", "v(rf)", "v(rfs)"], f"gm_{-dbm}.txt",
              {"iq": "i(vap)-i(van)", "vport": "v(rf)", "vsrc": "v(rfs)"}) for dbm in GM_DBM]
     parameters = {"alo_source": 0, "hold": hold, "rf_source": source_amplitude(GM_DBM[0])}
-    return block_deck("gm path, quad frozen", paths, parameters, [LO_PATH, QUAD_AND_LOAD, COUPLING, GM_PAIR],
+    return block_deck("gm path, quad frozen", paths, parameters, [lo_path, quad_and_load, coupling, gm_pair],
                       wires(CORE_NETS, set(INSTANCES))) + control(runs)
 
 
@@ -411,7 +406,7 @@ print v(ifp,ifn)
 .end
 """
     parameters = {"alo_source": 0, "hold": 0}
-    return block_deck("if load and followers", paths, parameters, [LO_PATH, QUAD_AND_LOAD],
+    return block_deck("if load and followers", paths, parameters, [lo_path, quad_and_load],
                       wires(LOAD_NETS, {"xquad", "xload"})) + stimulus
 
 
@@ -520,17 +515,13 @@ def main():
         paths = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
         settings = settings_from_environment()
         result, values, cpu = measure(folder, paths, settings)
+        report(result)
     except KeyError as missing:
         print(f"error: {missing} is not set", file=sys.stderr)
         sys.exit(1)
     except (ModelError, MeasureError, ngspice.SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            sys.exit(1)
-        print(f"{name} = {value:.4f}")
     (folder / "model.json").write_text(json.dumps({"values": values, "settings": settings}, indent=1) + "\n")
     print(f"model parameters in {folder / 'model.json'}, ngspice cpu time {cpu:.0f} s")
 

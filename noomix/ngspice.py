@@ -1,6 +1,8 @@
+import math
 import os
 import re
 import subprocess
+from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
 ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -12,6 +14,15 @@ PARALLEL_RUNS = 2
 
 class SimulationError(Exception):
     pass
+
+
+def source_amplitude(dbm):
+    # open-circuit amplitude of a 50 ohm source delivering dbm into a matched load
+    return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def includes(paths):
+    return "".join(f'.include "{Path(path).resolve()}"\n' for path in paths)
 
 
 def run(folder, jobs, failed=None, where=None):

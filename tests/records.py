@@ -25,5 +25,7 @@ def write_record(path, columns):
 def run_post(module, folder):
     # a post script as signoff starts it, from the project root with only the run folder set
     root = Path(__file__).resolve().parents[1]
-    return subprocess.run([sys.executable, "-m", module], cwd=root, capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+    environment = {"PATH": "/usr/bin:/bin"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", module], cwd=root, capture_output=True, text=True, env=environment)

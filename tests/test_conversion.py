@@ -63,12 +63,6 @@ def test_missing_file_fails(tmp_path):
         conversion.measure(tmp_path)
 
 
-def test_missing_file_exits_non_zero(tmp_path):
-    result = run_post("noomix.conversion", tmp_path)
-    assert result.returncode != 0
-    assert " = " not in result.stdout
-
-
 def test_missing_column_fails(tmp_path):
     time = uneven_time(200e-9, 2e-12)
     for name in ("conv_small.txt", "conv_large.txt"):

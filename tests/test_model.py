@@ -220,3 +220,10 @@ def test_gain_deck_sets_the_power():
     deck = model_curve.gain_deck(VALUES, {"temp": 27, "vdd": 3.3, "vdd_core": 1.2}, -14)
     assert ".param prf=-14 plo=-4\n" in deck and "alterparam" not in deck
     assert deck.rstrip().endswith(".endc\n.end")
+
+
+def test_block_benches_copy_the_schematics():
+    lines = model.copied("mixer_core", ["xrq1", "xcc1"], {"xrq1": {"vb_quad": "vqp"}})
+    assert lines == "xrq1 bp vqp 0 rppd w=2u l=4.6u\nxcc1 cp e1 cap_cmim w=36u l=36u\n"
+    with pytest.raises(model.ModelError):
+        model.copied("noomix", ["xnothere"])

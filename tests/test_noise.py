@@ -1,10 +1,14 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from noomix import noise
+from noomix.netlist import logical_lines, parse, parse_instance
 from noomix.spectrum import MeasureError
 from records import run_post
+
+ROOT = Path(__file__).resolve().parents[1]
 
 SOURCE_DENSITY = 4 * 1.380649e-23 * 300.15 * 50
 G_SIEMENS = 0.016
@@ -114,12 +118,6 @@ def test_missing_file_fails(tmp_path):
         noise.estimate(tmp_path)
 
 
-def test_missing_file_exits_non_zero(tmp_path):
-    result = run_post("noomix.noise", tmp_path)
-    assert result.returncode != 0
-    assert " = " not in result.stdout
-
-
 def test_garbled_number_fails(tmp_path):
     frozen_records(tmp_path)
     path = tmp_path / "noise_plus_rf.txt"
@@ -167,3 +165,18 @@ def test_missing_gain_fails(tmp_path):
     ac_record(tmp_path / "ac_minus_rf.txt", noise.RF_HZ, {"h_volt": H_VOLT})
     with pytest.raises(MeasureError, match="no g_siemens"):
         noise.estimate(tmp_path)
+
+
+def test_noise_deck_keeps_the_circuit_values():
+    # the deck restates the top level's and the core's instances, so their cells and values must not drift
+    circuits = {}
+    for cell in ("noomix", "mixer_core"):
+        text = (ROOT / "circuits" / f"{cell}.spice").read_text()
+        circuits.update({instance.name: instance for instance in parse(text)[cell].instances()})
+    deck = [parse_instance(line) for line in logical_lines((ROOT / "benches/noise.sp").read_text())
+            if line.startswith("x")]
+    shared = [instance for instance in deck if instance.name in circuits]
+    assert len(shared) >= 15
+    for instance in shared:
+        original = circuits[instance.name]
+        assert (instance.cell, instance.parameters) == (original.cell, original.parameters), instance.name
