@@ -32,7 +32,7 @@ In a transient the noise source is silent, as every ngspice device is.
 Parameters
 ----------
 
-The model bench (`python3 -m noomix.model`, bench model in signoff/noomix.toml) takes every parameter from block benches at the corner that it runs, and never from the whole-macro gain that it is compared with. The block benches assemble the core from the schematics of gm_pair, quad and if_load, and add the extracted core's wiring capacitors between the nets that they share with it, read from the netlist that signoff hands the bench (500 fF of the 551 fF; the other 51 fF lie on unlabelled nets of the layout, which the schematics cannot name). The other blocks (rf_balun, lo_balun, lo_buffer, lo_detector, bias, coil) are the listed cells.
+The model bench (`python3 -m noomix.model`, bench model in signoff/noomix.toml) takes every parameter from block benches at the corner that it runs, and never from the whole-macro gain that it is compared with. The block benches assemble the core from the schematics of gm_pair, quad and if_load, copy their coils, capacitors and instance lines from circuits/noomix.spice and circuits/mixer_core.spice, and add the extracted core's wiring capacitors between the nets that they share with it, read from the netlist that signoff hands the bench (500 fF of the 551 fF; the other 51 fF lie on unlabelled nets of the layout, which the schematics cannot name). The other blocks (rf_balun, lo_balun, lo_buffer, lo_detector, bias, coil) are the listed cells.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 Frozen front end
 ----------------
 
-The deck includes gm_pair, quad and if_load from their schematics and instantiates rf_balun, bias and coil by name, with the values of the top level and of mixer_core: the 1.4 nH emitter coils, the 6 nH collector coils, the 2 pF coupling capacitors, the 6 nH sink chokes with the sinks' bypass capacitors, and the top level's wire loads on rfp, rfn, ifp and ifn. The core's internal RF nodes (cp, cn, e1, e2, bp, bn, op, on, ep, en) carry an estimated 20 fF each. RF comes from a 50 Ω source, the IF outputs see 2 kΩ ‖ 1 pF per side, and VCC is the corner's supply. The LO path and Cq are left out, so the quad bases see their 630 Ω base resistors alone.
+The deck includes gm_pair, quad and if_load from their schematics and instantiates rf_balun, bias and coil by name, with the values of the top level and of mixer_core: the 1.4 nH emitter coils, the 6 nH collector coils, the 2 pF coupling capacitors, the 6 nH sink chokes with the sinks' bypass capacitors, and the top level's wire loads on rfp, rfn, ifp and ifn. The core's internal RF nodes (cp, cn, e1, e2, bp, bn, op, on, ep, en) carry an estimated 20 fF each. tests/test_noise.py checks that every instance that the deck shares with circuits/noomix.spice and circuits/mixer_core.spice keeps its cell and values. RF comes from a 50 Ω source, the IF outputs see 2 kΩ ‖ 1 pF per side, and VCC is the corner's supply. The LO path and Cq are left out, so the quad bases see their 630 Ω base resistors alone.
 
 Each quad base resistor is fed from a DC source stacked on vb_quad: xrq1 from vb_quad + A and xrq2 from vb_quad - A in the first state, and the reverse in the second. A is the LO fundamental per side at the quad bases, read from the whole macro in the conversion bench at tt on the schematic (`signoff sim signoff/noomix.toml conversion --corner tt --schematic`, with v(xdut.xcore.bp) and v(xdut.xcore.bn) saved and fitted over 20 to 70 ns). It is 0.276 V on bp and 0.275 V on bn, with peaks 0.30 V from the mean, and the bench uses 0.28 V. At either value the off device carries a negligible share of the emitter current, and a run at 0.30 V moved nf_ssb_db by less than 0.001 dB.
 
