@@ -1,13 +1,21 @@
 * gm_pair
 .subckt gm_pair inp inn outp outn ep en tail dp dn mon vb_gm vb_ptat gnd
-xq1a outp inp ep gnd npn13G2 Nx=1 ; 3 ma per side, 0.75 ma per emitter
+xq1a outp inp ep gnd npn13G2 Nx=1 ; 3 ma per side on eight units, 0.375 ma per emitter, halves rb noise
 xq1b outp inp ep gnd npn13G2 Nx=1
 xq1c outp inp ep gnd npn13G2 Nx=1
 xq1d outp inp ep gnd npn13G2 Nx=1
-xq2a outn inn en gnd npn13G2 Nx=1
+xq1e outp inp ep gnd npn13G2 Nx=1
+xq1f outp inp ep gnd npn13G2 Nx=1
+xq1g outp inp ep gnd npn13G2 Nx=1
+xq1h outp inp ep gnd npn13G2 Nx=1
+xq2a outn inn en gnd npn13G2 Nx=1 ; as xq1a
 xq2b outn inn en gnd npn13G2 Nx=1
 xq2c outn inn en gnd npn13G2 Nx=1
 xq2d outn inn en gnd npn13G2 Nx=1
+xq2e outn inn en gnd npn13G2 Nx=1
+xq2f outn inn en gnd npn13G2 Nx=1
+xq2g outn inn en gnd npn13G2 Nx=1
+xq2h outn inn en gnd npn13G2 Nx=1
 xcbe1 inp ep cap_cmim w=20u l=20u ; 0.6 pf lowers the effective ft
 xcbe2 inn en cap_cmim w=20u l=20u
 xrb1 inp vb_gm gnd rppd w=2u l=4.6u ; 630 ohm, below 700 ohm for breakdown
