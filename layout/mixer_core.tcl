@@ -1,373 +1,540 @@
 set out [lindex $argv end]
+source [file join [file dirname [info script]] draw.tcl]
 
-proc r {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+# device counts and sizes, as in circuits/*.spice
+set gm_units 8
+set tail_units 8
+set shift_units 4
+set quad_units 8
+set sink_units 4
+set follower_units 3
+set rb_size {2 4.6}
+set re_tail_size {12 1.7}
+set rs_size {10 5}
+set re_sink_size {13.3 1.9}
+set rl_size {6 9.4}
+set cc_size 36
+set cq_size 18
+set cbe_size 20
+set cs_size 30
+set cl_size 36
+set sink_mos {5 1 8}
 
-proc h {layer y x1 x2 {w 0.4}} { r $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}] }
-proc v {layer x y1 y2 {w 0.4}} { r $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
+# largest branch currents at 125 c over tt, ss and ff at 3.0 and 3.6 v (mA)
+set i_tail 8.65
+set i_side 4.35
+set i_quad 2.65
+set i_follower 2.4
+set i_sink 1.5
+set i_vcc [expr {2 * $i_quad + 2 * $i_follower}]
+set i_return [expr {2 * $i_quad + 2 * $i_sink}]
 
-proc via {n x y {size 0.3} {pad 0.5}} {
-    set m [expr {$n + 1}]
-    set p [expr {$pad / 2}]
-    set s [expr {$size / 2}]
-    r metal$n [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    r metal$m [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    r via$n [expr {$x - $s}] [expr {$y - $s}] [expr {$x + $s}] [expr {$y + $s}]
-}
+# base routes of devices that can see 1.5 v vce
+set base_width 2.0
 
-proc stack {low high x y {size 0.3} {pad 0.5}} {
-    for {set n $low} {$n < $high} {incr n} { via $n $x $y $size $pad }
-}
-
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name FreeSans 0.3um 0 0 0 c $layer
-    port make
-}
-
-# mirror helpers, sign -1 is the p side on the left
-proc mx {s x} { expr {$s * $x} }
-
-# device cells
-gds readonly true
-gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
-set rb_cell [magic::gencell_makecell sg13g2::rppd w 2 l 4.6 bar 0]
-set re_tail_cell [magic::gencell_makecell sg13g2::rppd w 12 l 1.7 bar 0]
-set re_sink_cell [magic::gencell_makecell sg13g2::rppd w 13.3 l 1.9 bar 0]
-set rl_cell [magic::gencell_makecell sg13g2::rppd w 2 l 3 bar 0]
-# the generator's rsil guard ring sits 0.2 um from its EXTBlock (EXTB.c wants 0.31), so the ring is left off
-set rs_cell [magic::gencell_makecell sg13g2::rsil w 10 l 5 bar 0 guard 0]
-set c36_cell [magic::gencell_makecell sg13g2::cap_cmim w 36 l 36]
-set c30_cell [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30]
-set c20_cell [magic::gencell_makecell sg13g2::cap_cmim w 20 l 20]
-set c18_cell [magic::gencell_makecell sg13g2::cap_cmim w 18 l 18]
-set mos_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 5 l 1 nf 8 viagate 0 botc 0]
+read_kit_cells
+set rb_cell [rppd_cell {*}$rb_size]
+set re_tail_cell [rppd_cell {*}$re_tail_size]
+set re_sink_cell [rppd_cell {*}$re_sink_size]
+set rl_cell [rppd_cell {*}$rl_size]
+set rs_cell [rsil_cell {*}$rs_size]
+set cc_cell [cmim_cell $cc_size $cc_size]
+set cq_cell [cmim_cell $cq_size $cq_size]
+set cbe_cell [cmim_cell $cbe_size $cbe_size]
+set cs_cell [cmim_cell $cs_size $cs_size]
+set cl_cell [cmim_cell $cl_size $cl_size]
+set mos_cell [nmos_hv_cell {*}$sink_mos]
 
 load mixer_core
 
-# npn13G2 rows
-# every unit is the kit's single-emitter cell: collector metal1 strip on top,
-# base metal1 strip below, emitter metal2 over the centre
-proc unit {x y flip} {
-    if {$flip} {
-        getcell npn13G2 child 0 0 parent ${x}um ${y}um v
+# unit slots and the substrate ladder around every row
+set pitch 7.2
+proc slot {k} { expr {($k - 4.5) * $::pitch} }
+set column_half [expr {[slot 9] + $npn(half_width)}]
+set bar 1.0
+set ring_inner [expr {$column_half + 0.65}]
+set ring_outer [expr {$ring_inner + $bar}]
+set bars {}
+
+# abba abba over count units
+proc interleave {a b count} {
+    set units {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend units [expr {($k % 4 == 0 || $k % 4 == 3) ? $a : $b}]
+    }
+    return $units
+}
+proc in_slots {nets {first 1}} {
+    set units {}
+    set k $first
+    foreach net $nets { lappend units [list [slot $k] {*}$net]; incr k }
+    return $units
+}
+proc with_dummies {units} {
+    concat [list [list [slot 0] dummy]] $units [list [list [slot 9] dummy]]
+}
+
+# metal3 risers outside the ladder, p nets on the left and n nets on the right
+set riser_spec [list \
+    ep en [width_for metal3 $i_side] \
+    rfp rfn $base_width \
+    cp cn [width_for metal3 [expr {$i_side / 2}]] \
+    bp bn $base_width \
+    op on [width_for metal3 $i_quad] \
+    ifp ifn [width_for metal3 $i_follower] \
+    vccp vccn [width_for metal3 $i_follower]]
+set x_riser [expr {$ring_outer + 0.8}]
+foreach {p n w} $riser_spec {
+    set x [expr {$x_riser + $w / 2}]
+    set riser($p) [list [expr {-$x}] $w]
+    set riser($n) [list $x $w]
+    set taps($p) {}
+    set taps($n) {}
+    set x_riser [expr {$x_riser + $w + 0.6}]
+}
+set x_span [expr {$x_riser - 0.6}]
+
+proc tap_riser {net y layer width} { lappend ::taps($net) [list $y $layer $width] }
+
+# a track of a net with a riser runs out to it, any other across the ladder
+proc track_ends {net} {
+    global riser ring_outer
+    if {![info exists riser($net)]} { return [list -$ring_outer $ring_outer] }
+    lassign $riser($net) x w
+    if {$x < 0} { return [list [expr {$x - $w / 2}] $ring_outer] }
+    return [list -$ring_outer [expr {$x + $w / 2}]]
+}
+
+# outer end of a net's track on side s, where a spur to a capacitor starts
+proc track_out {net s} {
+    lassign [track_ends $net] x1 x2
+    expr {$s < 0 ? $x1 + 0.1 : $x2 - 0.1}
+}
+
+proc tracks {layer spec} {
+    dict for {net track} $spec {
+        lassign $track y width
+        lassign [track_ends $net] x1 x2
+        hwire metal$layer $y $x1 $x2 $width
+        if {[info exists ::riser($net)]} { tap_riser $net $y $layer $width }
+    }
+}
+
+# a band of one npn row between bars: base tracks under the row, collector tracks over it,
+# and metal4 emitter tracks on either side; sets ::y to the next bar
+proc npn_band {name below above {m4below {}} {m4above {}}} {
+    global y bar npn band
+    lappend ::bars $y
+    set floor [expr {$y + $bar}]
+    set need_below [expr {-$npn(bottom) + 0.65}]
+    foreach spec [list $below $m4below] {
+        set height -0.4
+        foreach {net width} $spec { set height [expr {$height + $width + 0.4}] }
+        set need [expr {$height + 1.05 + 0.3}]
+        if {$need > $need_below} { set need_below $need }
+    }
+    set row [expr {$floor + $need_below}]
+    set band($name,y) $row
+    set band($name,bases) [stack_tracks [expr {$row - 1.05}] -1 $below edge]
+    set band($name,m4below) [stack_tracks [expr {$row - 1.05}] -1 $m4below edge]
+    set band($name,collectors) [stack_tracks [expr {$row + 1.0}] 1 $above top_c]
+    set band($name,m4above) [stack_tracks [expr {$row + 1.0}] 1 $m4above top_e]
+    set ceiling [expr {max($row + $npn(top) + 0.65, $top_c + 0.3, $top_e + 0.3)}]
+    set band($name,tap) $floor
+    set y $ceiling
+    tracks 2 $band($name,bases)
+    tracks 2 $band($name,collectors)
+    tracks 4 $band($name,m4below)
+    tracks 4 $band($name,m4above)
+}
+
+proc track_y {name kind net} { lindex [dict get $::band($name,$kind) $net] 0 }
+
+set y 0.0
+lappend bars [expr {$y - 1.6}]
+
+# gnd star under the tail monitor sense resistor
+lassign $rs_size rs_w rs_l
+set rs_head [expr {$rs_l / 2.0 + 0.2}]
+set rs_edge [expr {$rs_w / 2.0 - 0.07}]
+set y_rs [expr {$y + 5.0 + $rs_l / 2.0 + 1.2}]
+place $rs_cell 0 $y_rs
+rect metal3 -8.0 $y 8.0 [expr {$y + 5.0}]
+rect metal2 -$rs_edge [expr {$y_rs - $rs_head + 0.145}] $rs_edge [expr {$y + 3.0}]
+via 2 0 [expr {$y + 1.8}] [expr {2 * $rs_edge}] 2.4 $i_tail
+stack 3 5 0 [expr {$y + 2.5}] 4.0 4.0 $i_return
+topvia 0 [expr {$y + 2.5}] 5.0 4.4 $i_return
+set y_gnd_spine [expr {$y + 0.5}]
+pin gnd metal3 0 [expr {$y + 1.8}]
+
+# mon plate from the rsil's upper head to the lower heads of the tail emitter resistors
+lassign $re_tail_size re_w re_l
+set y_re [expr {$y_rs + $rs_l / 2.0 + 0.35 + 6.0 + [cell_half_height $re_l]}]
+set x_re [expr {[cell_half_width $re_w] + 0.26}]
+set x_re_dummy [expr {3 * $x_re}]
+set rs_top [expr {$y_rs + $rs_head + 0.145}]
+rect metal2 -$rs_edge [expr {$y_rs + $rs_head - 0.145}] $rs_edge [expr {$rs_top + 2.0}]
+via 2 0 [expr {$rs_top + 1.0}] [expr {2 * $rs_edge}] 2.0 $i_tail
+set re_low [expr {$y_re - [head_y $re_l]}]
+foreach s {-1 1} {
+    head_pad [expr {$s * $x_re}] $re_low $re_w -3.2
+    via 2 [expr {$s * $x_re}] [expr {$re_low - 2.1}] [expr {$re_w - 0.2}] 2.0 [expr {$i_tail / 2}]
+}
+rect metal3 [expr {-$x_re - $re_w / 2.0}] $rs_top [expr {$x_re + $re_w / 2.0}] [expr {$re_low - 1.1}]
+
+# kelvin sense on its own metal1 from the end of the rsil's upper head, clear of the current path
+set sense_y [expr {$y_rs + $rs_head}]
+set sense_x [expr {$rs_edge + 0.05}]
+hwire metal1 $sense_y [expr {$sense_x - 0.3}] [expr {$sense_x + 1.6}] 0.29
+via 1 [expr {$sense_x + 1.3}] $sense_y 0.81 0.81
+hwire metal2 $sense_y [expr {$sense_x + 1.0}] [expr {$sense_x + 6.0}] 0.6
+pin mon metal2 [expr {$sense_x + 5.5}] $sense_y
+
+# tail emitter resistors, shorted dummies at the ends, te plate over the upper heads
+foreach s {-1 1} {
+    place $re_tail_cell [expr {$s * $x_re}] $y_re
+    rppd_dummy $re_tail_cell [expr {$s * $x_re_dummy}] $y_re $re_w $re_l
+}
+tie_rings [list [expr {-$x_re_dummy}] [expr {-$x_re}] $x_re $x_re_dummy] $re_w $y_re $ring_inner
+set re_high [expr {$y_re + [head_y $re_l]}]
+set te_bottom [expr {$re_high + 1.0}]
+set te_top [expr {$te_bottom + 3.0}]
+foreach s {-1 1} {
+    head_pad [expr {$s * $x_re}] $re_high $re_w [expr {$te_top - $re_high}]
+    via 2 [expr {$s * $x_re}] [expr {($te_bottom + $te_top) / 2}] [expr {$re_w - 0.2}] [expr {$te_top - $te_bottom}] [expr {$i_tail / 2}]
+}
+rect metal3 [expr {[slot 0]}] $te_bottom [expr {[slot 9]}] $te_top
+node te metal3 0 [expr {($te_bottom + $te_top) / 2}]
+set y [expr {$te_top + 0.8}]
+
+# tail sink
+set unit_tail [expr {$i_tail / $tail_units}]
+npn_band tail [list vb_ptat 1.0] [list tail [width_for metal2 $i_tail]]
+npn_row $band(tail,y) [in_slots [lrepeat $tail_units [list tail vb_ptat te $unit_tail]]] \
+    $band(tail,collectors) $band(tail,bases) [dict create te [list 3 [expr {$te_top - 0.6}] 0]] $band(tail,tap)
+pin tail metal2 0 [track_y tail collectors tail]
+pin vb_ptat metal2 0 [track_y tail bases vb_ptat]
+
+# gm pair in two rows, abba abba over baab baab
+set unit_gm [expr {$i_side / $gm_units}]
+set row_gm [expr {$unit_gm * $gm_units / 2}]
+set gm_a [list cp rfp ep $unit_gm]
+set gm_b [list cn rfn en $unit_gm]
+foreach name {gm1 gm2} first [list $gm_a $gm_b] second [list $gm_b $gm_a] {
+    npn_band $name [list rfp $base_width rfn $base_width] \
+        [list cp [width_for metal2 $row_gm] cn [width_for metal2 $row_gm]] \
+        [list ep [width_for metal4 $row_gm] en [width_for metal4 $row_gm]]
+    set emitters [dict create]
+    foreach net {ep en} { dict set emitters $net [list 4 {*}[dict get $band($name,m4below) $net]] }
+    npn_row $band($name,y) [with_dummies [in_slots [interleave $first $second $gm_units]]] \
+        $band($name,collectors) $band($name,bases) $emitters $band($name,tap)
+}
+
+# level-shift diodes, emitters down onto the upper gm row's collector tracks
+set unit_shift [expr {$i_side / $shift_units}]
+npn_band shift {} [list dp [width_for metal2 $i_side] dn [width_for metal2 $i_side]]
+set emitters [dict create]
+foreach net {cp cn} { dict set emitters $net [list 2 {*}[dict get $band(gm2,collectors) $net]] }
+npn_row $band(shift,y) [in_slots [interleave [list dp dp cp $unit_shift] [list dn dn cn $unit_shift] [expr {2 * $shift_units}]]] \
+    $band(shift,collectors) {} $emitters $band(shift,tap)
+pin dp metal2 0 [track_y shift collectors dp]
+pin dn metal2 0 [track_y shift collectors dn]
+
+# base resistors of the gm pair and the quad in one row with end dummies
+lassign $rb_size rb_w rb_l
+set rb_land 3.0
+set rb_pitch [expr {2 * [cell_half_width $rb_w] + 1.0}]
+lappend bars $y
+set rb_below [stack_tracks [expr {$y + $bar + 0.5}] 1 [list vb_gm $base_width vb_quad $base_width] edge]
+set y_rb [expr {$edge + 2.4 + [cell_half_height $rb_l]}]
+set rb_above [stack_tracks [expr {$y_rb + [cell_half_height $rb_l] + 2.4}] 1 [list rfp $base_width bp $base_width bn $base_width rfn $base_width] edge]
+tracks 2 $rb_below
+tracks 2 $rb_above
+set rb_nets {dummy {rfp vb_gm} {bp vb_quad} {bn vb_quad} {rfn vb_gm} dummy}
+set rb_xs {}
+for {set k 0} {$k < 6} {incr k} {
+    set x [expr {($k - 2.5) * $rb_pitch}]
+    lappend rb_xs $x
+    set nets [lindex $rb_nets $k]
+    if {$nets eq "dummy"} {
+        rppd_dummy $rb_cell $x $y_rb $rb_w $rb_l
+        continue
+    }
+    place $rb_cell $x $y_rb
+    foreach net $nets dir {1 -1} tracks [list $rb_above $rb_below] {
+        set yc [expr {$y_rb + $dir * [head_y $rb_l]}]
+        set yv [expr {$y_rb + $dir * ([cell_half_height $rb_l] + 0.5)}]
+        lassign [dict get $tracks $net] ty tw
+        head_pad $x $yc $rb_w [expr {$yv - $yc}]
+        via 2 $x $yv $rb_land $rb_land
+        vwire metal3 $x $yv $ty $rb_land
+        via 2 $x $ty $rb_land $tw
+    }
+}
+tie_rings $rb_xs $rb_w $y_rb $ring_inner
+pin vb_gm metal2 0 [lindex [dict get $rb_below vb_gm] 0]
+pin vb_quad metal2 0 [lindex [dict get $rb_below vb_quad] 0]
+set y [expr {$edge + 0.3}]
+
+# quad, four rows; each pair is a 4 x 4 common centroid and pair 2 mirrors pair 1
+set unit_quad [expr {$i_quad / (2 * $quad_units)}]
+set qa1 [list op bp e1 $unit_quad]
+set qa2 [list on bn e1 $unit_quad]
+set qb1 [list op bn e2 $unit_quad]
+set qb2 [list on bp e2 $unit_quad]
+set quad_rows [expr {$quad_units / 2}]
+set e_riser [expr {-([slot 2] + [slot 3]) / 2}]
+set e_width [width_for metal3 $i_quad]
+set quad_names {}
+for {set r 0} {$r < $quad_rows} {incr r} {
+    set name quad$r
+    lappend quad_names $name
+    npn_band $name [list bp $base_width bn $base_width] [list op 1.2 on 1.2]
+    if {$r % 2 == 0} {
+        set nets [list $qa1 $qa2 $qa2 $qa1 $qb1 $qb2 $qb2 $qb1]
     } else {
-        getcell npn13G2 child 0 0 parent ${x}um ${y}um
+        set nets [list $qa2 $qa1 $qa1 $qa2 $qb2 $qb1 $qb1 $qb2]
+    }
+    set yq $band($name,y)
+    npn_row $yq [with_dummies [in_slots $nets]] $band($name,collectors) $band($name,bases) {} $band($name,tap)
+    foreach s {-1 1} {
+        hwire metal2 [expr {$yq - 0.0075}] [expr {$s * ([slot 5] - 0.925)}] [expr {$s * ([slot 8] + 0.925)}] 1.2
+        via 2 [expr {$s * $e_riser}] [expr {$yq - 0.0075}] $e_width 1.2 [expr {$i_quad / $quad_rows}]
     }
 }
-
-# nets is a list of {collector base emitter}; tracks map a net to its track y
-proc row {y flip xs nets ctracks btracks etracks {bshift 0}} {
-    set d [expr {$flip ? -1 : 1}]
-    set yc [expr {$y + $d * 1.13}]
-    set yb [expr {$y - $d * 1.14}]
-    foreach x $xs n $nets {
-        lassign $n c b e
-        unit $x $y $flip
-        set ty [dict get $ctracks $c]
-        v metal1 $x $yc $ty
-        via 1 $x $ty
-        if {$c eq $b} {
-            # diode: base strip tied to the collector strip beside the emitter
-            r metal1 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x - 0.645}] [expr {$y + 1.26}]
-        } else {
-            set xb [expr {$x + $bshift}]
-            set ty [dict get $btracks $b]
-            v metal1 $xb $yb $ty
-            via 1 $xb $ty
-        }
-        if {[dict exists $etracks $e]} {
-            lassign [dict get $etracks $e] layer ty
-            via 2 $x $y
-            v metal3 $x $y $ty
-            if {$layer == 4} { via 3 $x $ty } else { via 2 $x $ty }
-        }
-    }
+set y_quad_low $band(quad0,y)
+set y_quad_high $band([lindex $quad_names end],y)
+foreach s {-1 1} net {e1 e2} {
+    vwire metal3 [expr {$s * $e_riser}] [expr {$y_quad_low - 0.6}] [expr {$y_quad_high + 0.6}] $e_width
+    pin $net metal3 [expr {$s * $e_riser}] $y_quad_high
 }
 
-proc tracks {layer dict x1 x2} {
-    dict for {net ty} $dict {
-        if {[llength $ty] == 2} { set ty [lindex $ty 1] }
-        h metal$layer $ty $x1 $x2
-    }
+# quad sinks, emitters up to metal4 tracks that reach the sink emitter resistors
+set unit_sink [expr {$i_quad / $sink_units}]
+npn_band sink [list vb_ztc 1.0] \
+    [list s1 [width_for metal2 $i_quad] s2 [width_for metal2 $i_quad]] {} \
+    [list r1 [width_for metal4 $i_quad] r2 [width_for metal4 $i_quad]]
+set emitters [dict create]
+foreach net {r1 r2} { dict set emitters $net [list 4 {*}[dict get $band(sink,m4above) $net]] }
+npn_row $band(sink,y) [in_slots [interleave [list s1 vb_ztc r1 $unit_sink] [list s2 vb_ztc r2 $unit_sink] [expr {2 * $sink_units}]]] \
+    $band(sink,collectors) $band(sink,bases) $emitters $band(sink,tap)
+pin vb_ztc metal2 0 [track_y sink bases vb_ztc]
+pin s1 metal2 -1.8 [track_y sink collectors s1]
+pin s2 metal2 1.8 [track_y sink collectors s2]
+
+# quad sink emitter resistors: lower heads down to the r tracks between the sink units, upper heads to gnd
+lassign $re_sink_size rq_w rq_l
+set bar_sink $y
+lappend bars $y
+set y_rq [expr {$y + $bar + 1.0 + [cell_half_height $rq_l]}]
+set x_rq [expr {[cell_half_width $rq_w] + 0.3}]
+set x_rq_dummy [expr {3 * $x_rq + 0.3}]
+foreach s {-1 1} net {r1 r2} {
+    set x [expr {$s * $x_rq}]
+    place $re_sink_cell $x $y_rq
+    rppd_dummy $re_sink_cell [expr {$s * $x_rq_dummy}] $y_rq $rq_w $rq_l
+    set yc [expr {$y_rq - [head_y $rq_l]}]
+    set xl [expr {$s * ([slot 4] + [slot 3]) / -2.0}]
+    head_pad $x $yc $rq_w -2.6
+    lassign [dict get $band(sink,m4above) $net] ty tw
+    via 2 $xl [expr {$yc - 1.5}] 4.0 2.2 $i_quad
+    vwire metal3 $xl [expr {$yc - 1.5}] $ty 4.0
+    via 3 $xl $ty 4.0 $tw $i_quad
+    set yc [expr {$y_rq + [head_y $rq_l]}]
+    head_pad $x $yc $rq_w 3.9
+    via 2 $x [expr {$yc + 2.4}] [expr {$rq_w - 0.2}] 3.0 $i_quad
 }
+tie_rings [list [expr {-$x_rq_dummy}] [expr {-$x_rq}] $x_rq $x_rq_dummy] $rq_w $y_rq $ring_inner
+set y_gnd_sink [expr {$y_rq + [head_y $rq_l] + 2.4}]
+rect metal3 [expr {-$x_rq - $rq_w / 2.0}] [expr {$y_gnd_sink - 1.5}] [expr {$x_rq + $rq_w / 2.0}] [expr {$y_gnd_sink + 1.5}]
+stack 3 5 0 $y_gnd_sink 6.0 3.0 [expr {2 * $i_quad}]
+topvia 0 $y_gnd_sink 6.0 3.0 [expr {2 * $i_quad}]
+set y [expr {$y_gnd_sink + 2.0}]
 
-set x8 {-25.2 -18 -10.8 -3.6 3.6 10.8 18 25.2}
-set A {cp rfp ep}
-set B {cn rfn en}
+# followers with their collector diodes at the row ends
+set unit_follower [expr {$i_follower / $follower_units}]
+set f1 [list cf1 op ifp $unit_follower]
+set f2 [list cf2 on ifn $unit_follower]
+npn_band follower [list op $base_width on $base_width] \
+    [list vcc [width_for metal2 $i_follower] cf1 [width_for metal2 $i_follower] cf2 [width_for metal2 $i_follower]] \
+    [list ifp [width_for metal4 $i_follower] ifn [width_for metal4 $i_follower]]
+lassign $riser(vccp) x_vccp w_vccp
+hwire metal2 [track_y follower collectors vcc] [expr {$x_vccp - $w_vccp / 2}] [expr {-$x_vccp + $w_vccp / 2}] [width_for metal2 $i_follower]
+foreach net {vccp vccn} { tap_riser $net [track_y follower collectors vcc] 2 [width_for metal2 $i_follower] }
+set emitters [dict create]
+foreach net {ifp ifn} { dict set emitters $net [list 4 {*}[dict get $band(follower,m4below) $net]] }
+foreach net {cf1 cf2} { dict set emitters $net [list 2 {*}[dict get $band(follower,collectors) $net]] }
+set follower_nets [concat [list [list vcc vcc cf1 $i_follower]] [list $f1 $f2 $f2 $f1 $f1 $f2] [list [list vcc vcc cf2 $i_follower]]]
+npn_row $band(follower,y) [in_slots $follower_nets] $band(follower,collectors) $band(follower,bases) $emitters $band(follower,tap)
 
-# tail sink, Y = -22
-row -22 0 $x8 [lrepeat 8 {tail vb_ptat te}] {tail -17.0} {vb_ptat -26.6} {}
-tracks 2 {tail -17.0 vb_ptat -26.6} -27.5 27.5
-h metal2 -22 -25.2 25.2 0.6
-
-# gm pair ABBA ABBA, Y = -6
-row -6 0 $x8 [list $A $B $B $A $A $B $B $A] {cp -1.4 cn -0.6} {rfp -10.0 rfn -10.8} {ep {4 -12.0} en {4 -12.8}}
-h metal2 -10.0 -75.0 27.0
-h metal2 -10.8 -27.0 75.0
-h metal4 -12.0 -75.9 27.0
-h metal4 -12.8 -27.0 75.9
-h metal2 -1.4 -31.7 27.0
-h metal2 -0.6 -27.0 31.7
-
-# collector level shift diodes, emitters down onto the gm collector tracks, Y = 6
-set DA {dp dp cp}
-set DB {dn dn cn}
-row 6 0 $x8 [list $DA $DB $DB $DA $DA $DB $DB $DA] {dp 10.6 dn 11.4} {} {cp {2 -1.4} cn {2 -0.6}}
-tracks 2 {dp 10.6 dn 11.4} -27.5 27.5
-
-# quad, 2 x 2 common centroid per pair, bottom row mirrored so both rows face the base tracks
-set x4 {-10.8 -3.6 3.6 10.8}
-set QA1 {op bp e1}
-set QA2 {on bn e1}
-set QB1 {op bn e2}
-set QB2 {on bp e2}
-row 20 1 $x4 [list $QA2 $QA1 $QB1 $QB2] {op 15.4 on 14.6} {bp 25.6 bn 26.4} {} 0.55
-row 32 0 $x4 [list $QA1 $QA2 $QB2 $QB1] {op 36.6 on 37.4} {bp 25.6 bn 26.4} {} -0.55
-h metal2 15.4 -16.3 12.0
-h metal2 14.6 -12.0 16.3
-h metal2 36.6 -16.3 12.0
-h metal2 37.4 -12.0 16.3
-h metal2 25.6 -75.9 12.0
-h metal2 26.4 -12.0 75.9
+# if loads: lower heads straight down onto the op and on tracks, upper heads up to the vcc bus
+lassign $rl_size rl_w rl_l
+lappend bars $y
+set load_track [stack_tracks [expr {$y + $bar + 0.5}] 1 [list op [width_for metal2 $i_quad]] edge]
+lassign [dict get $load_track op] y_load_track load_width
+set y_rl [expr {$edge + 1.0 + [cell_half_height $rl_l]}]
+set x_rl [expr {[cell_half_width $rl_w] + 0.26}]
+set x_rl_dummy [expr {3 * $x_rl}]
+foreach s {-1 1} net {op on} {
+    set x [expr {$s * $x_rl}]
+    place $rl_cell $x $y_rl
+    rppd_dummy $rl_cell [expr {$s * $x_rl_dummy}] $y_rl $rl_w $rl_l
+    set yc [expr {$y_rl - [head_y $rl_l]}]
+    head_pad $x $yc $rl_w [expr {$y_load_track - $yc}]
+    lassign [track_ends $net] x1 x2
+    if {$s < 0} { set x2 -0.3 } else { set x1 0.3 }
+    hwire metal2 $y_load_track $x1 $x2 $load_width
+    tap_riser $net $y_load_track 2 $load_width
+}
+tie_rings [list [expr {-$x_rl_dummy}] [expr {-$x_rl}] $x_rl $x_rl_dummy] $rl_w $y_rl $ring_inner
+set vcc_width [width_for metal2 [expr {$i_vcc / 2}]]
+set y_vcc [expr {$y_rl + [cell_half_height $rl_l] + 1.0 + $vcc_width / 2}]
 foreach s {-1 1} {
-    foreach y {20 32} { h metal2 $y [mx $s 10.8] [mx $s 3.6] 0.6 }
-    v metal3 [mx $s 7.2] 20 32
-    via 2 [mx $s 7.2] 20
-    via 2 [mx $s 7.2] 32
+    set yc [expr {$y_rl + [head_y $rl_l]}]
+    head_pad [expr {$s * $x_rl}] $yc $rl_w [expr {$y_vcc - $yc}]
 }
+lassign $riser(vccp) x_vccp w_vccp
+hwire metal2 $y_vcc [expr {$x_vccp - $w_vccp / 2}] [expr {-$x_vccp + $w_vccp / 2}] $vcc_width
+foreach net {vccp vccn} { tap_riser $net $y_vcc 2 $vcc_width }
+pin vcc metal2 0 $y_vcc
+set y [expr {$y_vcc + $vcc_width / 2 + 0.4}]
 
-# quad tail sinks, Y = 44
-set SA {s1 vb_ztc r1}
-set SB {s2 vb_ztc r2}
-row 44 0 $x8 [list $SA $SB $SB $SA $SA $SB $SB $SA] {s1 48.6 s2 49.4} {vb_ztc 39.4} {r1 {4 50.4} r2 {4 51.2}}
-h metal2 39.4 -27.5 27.5
-h metal2 48.6 -74.9 27.0
-h metal2 49.4 -27.0 74.9
-h metal4 50.4 -25.5 25.5
-h metal4 51.2 -25.5 25.5
-
-# followers, common centroid with the collector diodes at the ends, Y = 66
-set x6 {-18 -10.8 -3.6 3.6 10.8 18}
-set F1 {cf1 op ifp}
-set F2 {cf2 on ifn}
-row 66 0 $x6 [list {vcc vcc cf1} $F1 $F2 $F2 $F1 {vcc vcc cf2}] {cf1 70.6 cf2 71.4 vcc 72.2} {op 61.6 on 60.8} {ifp {4 59.8} ifn {4 59.0} cf1 {2 70.6} cf2 {2 71.4}}
-tracks 2 {cf1 70.6 cf2 71.4} -20.0 20.0
-h metal2 72.2 -31.7 31.7
-h metal2 61.6 -32.7 11.2
-h metal2 60.8 -11.2 32.7
-h metal4 59.8 -22.1 11.2
-h metal4 59.0 -11.2 22.1
-
-# rppd rows with shorted dummies at both ends
-# pads: top end (R1) at y + l/2 + 0.24, bottom end (R2) mirrored; ring metal1 at w/2 + 0.48 .. 0.64
-proc res {cell x y w l} {
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
-proc dummy {cell x y w l} {
-    res $cell $x $y $w $l
-    set xr [expr {$x + $w/2.0 + 0.56}]
-    set yp [expr {$l/2.0 + 0.24}]
-    foreach yy [list [expr {$y + $yp}] [expr {$y - $yp}]] {
-        h metal2 $yy $x [expr {$xr + 0.25}] 0.37
-        via 1 $xr $yy
-    }
-}
-
-# tail emitter resistors, Y = -44
-foreach s {-1 1} {
-    dummy $re_tail_cell [mx $s 22.5] -44 12 1.7
-    res $re_tail_cell [mx $s 7.5] -44 12 1.7
-    # te from the emitter strap
-    v metal3 [mx $s 7.2] -42.91 -22 0.6
-    via 2 [mx $s 7.2] -22
-    via 2 [mx $s 7.2] -42.91
-}
-h metal2 -45.09 -13.43 13.43 0.37
-
-# tail monitor sense resistor, Y = -54
-res $rs_cell 0 -54 10 5
-v metal3 0 -51.3 -45.09 0.6
-via 2 0 -45.09
-via 2 0 -51.3
-
-# gnd star at the bottom edge
-r metal2 -3 -61.5 3 -59.5
-# kelvin return: the sense resistor's ground end has its own wire to the gnd pin, shared with
-# neither the tail emitter resistors nor the sinks, so no other return current drops in the reading
-v metal2 0 -60 -56.7 1.0
-foreach s {-1 1} {
-    via 1 [mx $s 22.5] -45.84
-    v metal2 [mx $s 22.5] -60.5 -45.84 1.0
-    h metal2 -60.5 [mx $s 29.2] [mx $s 3] 1.0
-}
-
-# gnd spines up both sides, to the quad sink resistors and the output sinks
-foreach s {-1 1} {
-    v metal3 [mx $s 29.2] -60.5 88.2 0.8
-    via 2 [mx $s 29.2] -60.5
-    via 2 [mx $s 29.2] 57.19
-    via 2 [mx $s 29.2] 88.2
-    h metal2 88.2 [mx $s 29.2] [mx $s 14.6]
-}
-
-# base resistors of the gm pair and the quad, Y = -34
-foreach s {-1 1} {
-    dummy $rb_cell [mx $s 17.5] -34 2 4.6
-    res $rb_cell [mx $s 10.5] -34 2 4.6
-    res $rb_cell [mx $s 3.5] -34 2 4.6
-}
-# vb_gm joins the gm base resistors, vb_quad the quad's
-h metal2 -36.54 -3.5 3.5 0.37
-foreach s {-1 1} { stack 2 4 [mx $s 10.5] -36.54 }
-h metal4 -36.54 -10.5 10.5
-foreach s {-1 1} ytrack {-10.0 -10.8} {
-    # gm base resistor up to its base track
-    stack 2 3 [mx $s 3.5] -31.46
-    v metal3 [mx $s 3.5] -31.46 -28.5
-    via 3 [mx $s 3.5] -28.5
-    h metal4 -28.5 [mx $s 3.5] [mx $s 14.4]
-    via 3 [mx $s 14.4] -28.5
-    v metal3 [mx $s 14.4] -28.5 $ytrack
-    via 2 [mx $s 14.4] $ytrack
-}
-foreach s {-1 1} ytrack {25.6 26.4} {
-    # quad base resistor up to its base track
-    stack 2 4 [mx $s 10.5] -31.46
-    h metal4 -31.46 [mx $s 10.5] [mx $s 21.6]
-    via 3 [mx $s 21.6] -31.46
-    v metal3 [mx $s 21.6] -31.46 $ytrack
-    via 2 [mx $s 21.6] $ytrack
-}
-
-# quad sink emitter resistors, top ends to gnd, Y = 56
-foreach s {-1 1} ytrack {50.4 51.2} {
-    dummy $re_sink_cell [mx $s 24] 56 13.3 1.9
-    res $re_sink_cell [mx $s 8] 56 13.3 1.9
-    via 3 [mx $s 7.2] $ytrack
-    v metal3 [mx $s 7.2] $ytrack 54.81
-    via 2 [mx $s 7.2] 54.81
-}
-h metal2 57.19 -31.5 31.5 0.37
-
-# if load resistors, Y = 80
-foreach s {-1 1} {
-    dummy $rl_cell [mx $s 10.5] 80 2 3
-    res $rl_cell [mx $s 3.5] 80 2 3
-}
-h metal2 81.74 -3.5 3.5 0.37
-v metal3 0 72.2 81.74
-via 2 0 72.2
-via 2 0 81.74
-
-# quad collectors, follower bases and load resistors
-foreach s {-1 1} ys {{15.4 36.6 61.6} {14.6 37.4 60.8}} {
-    v metal3 [mx $s 16] [lindex $ys 0] 78.26
-    foreach y $ys { via 2 [mx $s 16] $y }
-    via 3 [mx $s 16] 78.26
-    h metal4 78.26 [mx $s 16] [mx $s 3.5]
-    stack 2 4 [mx $s 3.5] 78.26
-}
-
-# output sinks, Y = 92
-foreach s {-1 1} yf {59.8 59.0} {
-    set x [mx $s 9]
-    getcell $mos_cell child 0 0 parent ${x}um 92um
-    h metal1 94.625 [expr {$x - 5.31}] [expr {$x + 5.31}] 0.16
-    for {set k 0} {$k <= 8} {incr k} {
-        set xf [expr {$x - 5.52 + 1.38 * $k}]
+# output sinks: drains up to the if tracks, sources down to the gnd track, gates joined on metal1
+lassign $sink_mos mos_w mos_l mos_nf
+lappend bars $y
+set gnd_width [width_for metal2 $i_sink 2.0]
+set y_source [expr {$y + $bar + 0.5 + $gnd_width / 2}]
+set y_mos [expr {$y_source + $gnd_width / 2 + 3.2}]
+set if_width [width_for metal2 $i_follower]
+set y_drain [expr {$y_mos + 3.6 + $if_width / 2}]
+set x_mos 9.0
+set mos_pitch 1.38
+hwire metal2 $y_source [expr {-$x_mos - 6.0}] [expr {$x_mos + 6.0}] $gnd_width
+foreach s {-1 1} net {ifp ifn} {
+    set x [expr {$s * $x_mos}]
+    place $mos_cell $x $y_mos
+    hwire metal1 [expr {$y_mos + 2.625}] [expr {$x - 5.31}] [expr {$x + 5.31}] 0.16
+    for {set k 0} {$k <= $mos_nf} {incr k} {
+        set xf [expr {$x + ($k - $mos_nf / 2.0) * $mos_pitch}]
         if {$k % 2 == 0} {
-            v metal2 $xf 94.3 95.8 0.2
+            vwire metal2 $xf [expr {$y_mos - 2.5}] $y_drain 0.8
         } else {
-            v metal2 $xf 88.0 89.5 0.2
+            vwire metal2 $xf $y_source [expr {$y_mos + 2.3}] 0.8
         }
     }
-    h metal2 95.6 [expr {$x - 5.62}] [expr {$x + 5.62}]
-    h metal2 88.2 [expr {$x - 5.62}] [expr {$x + 5.62}]
-    # sources to the load row's dummy ring
-    v metal2 [mx $s 10.5] 82.49 88.2 0.5
-    via 1 [mx $s 10.5] 82.49
-    # follower emitter up to the sink drains
-    h metal2 95.6 [mx $s 21.6] [mx $s 14.6]
-    via 3 [mx $s 21.6] $yf
-    v metal3 [mx $s 21.6] $yf 95.6
-    via 2 [mx $s 21.6] 95.6
+    lassign [track_ends $net] x1 x2
+    if {$s < 0} { set x2 -2.0 } else { set x1 2.0 }
+    hwire metal2 $y_drain $x1 $x2 $if_width
+    tap_riser $net $y_drain 2 $if_width
 }
-h metal1 94.625 -3.7 3.7 0.16
+hwire metal1 [expr {$y_mos + 2.625}] [expr {-$x_mos + 5.3}] [expr {$x_mos - 5.3}] 0.16
+pin vg_sink metal1 0 [expr {$y_mos + 2.625}]
+stack 2 5 0 $y_source 4.0 $gnd_width [expr {2 * $i_sink}]
+topvia 0 $y_source 4.0 [expr {$gnd_width + 1.0}] [expr {2 * $i_sink}]
+set y_gnd_top $y_source
+set y [expr {$y_drain + $if_width / 2 + 0.5}]
+lappend bars $y
 
-# capacitors: each plate leaves by a tab on the east or west edge and drops to a landing;
-# top and bottom are {direction y lowest-metal}, or empty
-proc cap {cell w cx cy top bottom} {
-    getcell $cell child 0 0 parent ${cx}um ${cy}um
-    set a [expr {$w / 2.0}]
-    set b [expr {$a + 0.6}]
-    set t [expr {$a - 0.2}]
-    if {$top ne ""} {
-        lassign $top dir y low
-        set d [expr {$dir eq "e" ? 1 : -1}]
-        set x [expr {$cx + $d * ($b + 3.0)}]
-        h metal6 $y [expr {$cx + $d * ($t - 1.0)}] [expr {$cx + $d * ($b + 4.4)}] 2.8
-        r metal5 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-        r via5 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
-        stack $low 5 $x $y 1.0 1.4
+# gnd returns on topmetal1 down the axis to the star under the sense resistor
+vwire metal6 0 $y_gnd_spine [expr {$y_source + 1.0}] [width_for metal6 $i_return 2.0]
+
+# substrate ladder, tied to the gnd star through the lowest bar
+foreach yb $bars { tap -$ring_outer $yb $ring_outer [expr {$yb + $bar}] }
+tap -$ring_outer [lindex $bars 0] -$ring_inner [expr {[lindex $bars end] + $bar}]
+tap $ring_inner [lindex $bars 0] $ring_outer [expr {[lindex $bars end] + $bar}]
+foreach s {-1 1} {
+    stack 1 3 [expr {$s * 7.0}] [expr {[lindex $bars 0] + $bar / 2}] 1.2 1.2
+    vwire metal3 [expr {$s * 7.0}] [lindex $bars 0] 0.5 1.0
+}
+
+# risers
+foreach net [array names riser] {
+    if {[llength $taps($net)] == 0} { continue }
+    set ys {}
+    foreach t $taps($net) { lappend ys [lindex $t 0] }
+    set ys [lsort -real $ys]
+    lassign $riser($net) x w
+    vwire metal3 $x [expr {[lindex $ys 0] - 1.5}] [expr {[lindex $ys end] + 1.5}] $w
+    foreach t $taps($net) {
+        lassign $t ty layer tw
+        via [expr {$layer == 4 ? 3 : 2}] $x $ty $w $tw
     }
-    if {$bottom ne ""} {
-        lassign $bottom dir y low
-        set d [expr {$dir eq "e" ? 1 : -1}]
-        set x [expr {$cx + $d * ($b + 2.0)}]
-        h metal5 $y [expr {$cx + $d * ($b - 1.0)}] [expr {$cx + $d * ($b + 3.0)}] 2.0
-        stack $low 5 $x $y 1.0 1.4
+}
+foreach net {ep en rfp rfn ifp ifn} {
+    lassign $riser($net) x w
+    set ys {}
+    foreach t $taps($net) { lappend ys [lindex $t 0] }
+    pin $net metal3 $x [lindex [lsort -real $ys] 0]
+}
+
+# capacitors in one column on each side, p side on the left; each tab is placed on its net's
+# track, or on a spur of its own, and the plates are mirrored about the axis
+set e_spur $band(shift,y)
+foreach s {-1 1} net {e1 e2} {
+    set x [expr {$s * $e_riser}]
+    vwire metal3 $x [expr {$e_spur - 1.5}] [expr {$y_quad_low - 0.6}] $e_width
+    via 3 $x $e_spur $e_width 3.0
+}
+set gnd_spur [expr {$band(sink,tap) - $bar / 2}]
+set caps [list \
+    cbe 1 [list rfp rfn] [list gm1 bases] 2 [list ep en] [list gm2 m4below] 4 \
+    cc 0 [list cp cn] [list gm2 collectors] 2 [list e1 e2] spur 4 \
+    cq 0 [list lop lon] pin 3 [list bp bn] [list quad1 bases] 2 \
+    cs 0 [list s1 s2] [list sink collectors] 2 [list gnd gnd] bar 2 \
+    cl 0 [list vcc vcc] bus 2 [list op on] load 2]
+set cap_gap 2.0
+set cap_floor(0) -1.6
+set cap_floor(1) -1.6
+set cap_column(0) [expr {$x_span + 2.0 + 2.2}]
+set cap_column(1) [expr {$cap_column(0) + 2 * ($cc_size / 2.0 + 0.6) + 2.0 + 2.2}]
+foreach {name column top_nets top_from top_low bottom_nets bottom_from bottom_low} $caps {
+    set w [set ${name}_size]
+    set edge [expr {$w / 2.0 + 0.6}]
+    foreach s {-1 1} side {0 1} {
+        set ends {}
+        foreach nets [list $top_nets $bottom_nets] from [list $top_from $bottom_from] {
+            set net [lindex $nets $side]
+            switch -- [lindex $from 0] {
+                spur { set ty $e_spur }
+                bar { set ty $gnd_spur }
+                bus { set ty $y_vcc }
+                load { set ty $y_load_track }
+                pin { set ty "" }
+                default { set ty [track_y {*}$from $net] }
+            }
+            lappend ends $ty
+        }
+        lassign $ends ytop ybottom
+        if {$ytop eq ""} { set ytop [expr {$ybottom + $w / 2.0}] }
+        set cy [expr {max(($ytop + $ybottom) / 2.0, $cap_floor($column) + $edge)}]
+        if {abs($ytop - $cy) > $w / 2.0 - 1.8 || abs($ybottom - $cy) > $edge - 1.2} {
+            error "cap $name: tabs at $ytop and $ybottom do not fit a plate at $cy"
+        }
+        set cx [expr {$s * ($cap_column($column) + $edge)}]
+        set land [cmim [set ${name}_cell] $w $cx $cy [expr {-$s}] $ytop $ybottom $top_low $bottom_low]
+        set top_net [lindex $top_nets $side]
+        set bottom_net [lindex $bottom_nets $side]
+        if {[lindex $top_from 0] eq "pin"} {
+            pin $top_net metal3 $land $ytop
+        } else {
+            hwire metal2 $ytop [track_out $top_net $s] $land 2.0
+        }
+        switch -- [lindex $bottom_from 0] {
+            spur { hwire metal4 $ybottom [expr {$s * $e_riser}] $land 3.0 }
+            bar {
+                hwire metal2 $ybottom [expr {$s * $ring_inner}] $land $bar
+                via 1 [expr {$s * ($ring_inner + $bar / 2)}] $ybottom $bar $bar
+            }
+            default {
+                set layer [expr {[lindex $bottom_from 1] eq "m4below" ? 4 : 2}]
+                hwire metal$layer $ybottom [track_out $bottom_net $s] $land 2.0
+            }
+        }
     }
+    set cap_floor($column) [expr {$cy + $edge + $cap_gap}]
 }
 
-foreach s {-1 1} k {0 1} {
-    set d [expr {$s < 0 ? "e" : "w"}]
-    set o [expr {$s < 0 ? "w" : "e"}]
-    # coupling into the quad: cp/cn on top, e1/e2 below
-    cap $c36_cell 36 [mx $s 52.6] 6 [list $d [lindex {-1.4 -0.6} $k] 2] [list $d 20 2]
-    h metal2 20 [mx $s 32] [mx $s 3.6] 0.6
-    # if load capacitors: vcc on top, op/on below
-    cap $c36_cell 36 [mx $s 52.6] 62 [list $d 72.2 2] [list $d [lindex {61.6 60.8} $k] 2]
-    # gm base-emitter capacitors, base on top
-    cap $c20_cell 20 [mx $s 87.8] -10 [list $d -8.5 2] [list $d [lindex {-12.0 -12.8} $k] 4]
-    v metal2 [mx $s 74.2] -8.5 [lindex {-10.0 -10.8} $k] 1.0
-    # lo coupling: lop/lon on the outer edge, quad bases inside
-    cap $c18_cell 18 [mx $s 86.8] 24 [list $o 24 3] [list $d [lindex {25.6 26.4} $k] 2]
-    # quad sink decoupling: s1/s2 on top, gnd below
-    cap $c30_cell 30 [mx $s 92.8] 56 [list $d [lindex {48.6 49.4} $k] 2] [list $d 57.19 4]
-    h metal4 57.19 [mx $s 75.2] [mx $s 31.0]
-    stack 2 4 [mx $s 31.0] 57.19
-}
-
-# ports
-pin gnd metal2 0 -60.5
-pin mon metal2 0 -45.09
-pin vb_gm metal2 0 -36.54
-pin vb_quad metal4 -9 -36.54
-pin vb_ptat metal2 -27 -26.6
-pin tail metal2 -27 -17.0
-pin rfp metal2 -40 -10.0
-pin rfn metal2 40 -10.8
-pin ep metal4 -40 -12.0
-pin en metal4 40 -12.8
-pin dp metal2 -27 10.6
-pin dn metal2 27 11.4
-pin e1 metal2 -25 20
-pin e2 metal2 25 20
-pin lop metal3 -99.4 24
-pin lon metal3 99.4 24
-pin vb_ztc metal2 0 39.4
-pin s1 metal2 -40 48.6
-pin s2 metal2 40 49.4
-pin vcc metal2 0 72.2
-pin ifp metal3 -21.6 80
-pin ifn metal3 21.6 80
-pin vg_sink metal1 0 94.625
-
+foreach name [lsort [array names band *,y]] { puts "band $name $band($name)" }
 save mixer_core
 gds write $out
 quit -noprompt

@@ -1,20 +1,24 @@
 PYTHON_EXE ?= python3
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS := mixer_core
 
 .PHONY: layout layout-png
 
-layout: build/layout/mixer_core.gds
+layout: $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).gds)
 
-# magic brings back an old .mag on load, so the cell is drawn in a fresh folder
-build/layout/mixer_core.gds: layout/mixer_core.tcl layout/extblock.py
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mixer_core.tcl mixer_core.gds > magic.log 2>&1 \
+# magic brings back an old .mag on load, so each block is drawn in a fresh folder of its own
+define draw_block
+build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/draw.tcl layout/extblock.py
+	rm -rf build/layout/$(1) && mkdir -p build/layout/$(1)
+	cd build/layout/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$(1).tcl $(1).gds > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
-	test -s build/layout/mixer_core.gds
-	$(PYTHON_EXE) layout/extblock.py $@
+	test -s $$@
+	$(PYTHON_EXE) layout/extblock.py $$@
+endef
+$(foreach block,$(BLOCKS),$(eval $(call draw_block,$(block))))
 
 layout-png: doc/mixer_core.png
 
-doc/mixer_core.png: build/layout/mixer_core.gds layout/plot.py
+doc/mixer_core.png: build/layout/mixer_core/mixer_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@

@@ -1,0 +1,306 @@
+# drawn limits at 125 c, half of the kit's figures for 11 years at 105 c
+# (SG13G2 Process Specification, section 2.15), in mA per um of width or per cut
+array set limit {
+    metal1 0.5 metal2 1.0 metal3 1.0 metal4 1.0 metal5 1.0 metal6 7.5
+    contact 0.15 via1 0.2 via2 0.2 via3 0.2 via4 0.2 via5 0.7 rppd 0.6
+}
+
+# highest sheet and cut resistance of the kit, ohm per square and per cut
+array set worst_ohm {
+    metal1 0.135 metal2 0.103 metal3 0.103 metal4 0.103 metal5 0.103 metal6 0.021
+    contact 22 via1 20 via2 20 via3 20 via4 20 via5 4
+}
+
+# least width of a wire, um
+array set min_width {metal1 0.3 metal2 0.4 metal3 0.4 metal4 0.4 metal5 0.4 metal6 1.64}
+
+# magic fills a via box with cuts on a fixed grid; a box with both sides over
+# 1.42 um takes the wider array pitch of the kit's 4 x 4 rule
+set cut_size 0.19
+set cut_pitch 0.41
+set cut_pitch_large 0.48
+set cut_margin 0.1
+
+# kit npn13G2 cell, relative to its origin
+set npn(collector) {-0.925 1.01 0.925 1.25}
+set npn(base) {-0.975 -1.26 0.975 -1.02}
+set npn(emitter) {-0.925 -0.785 0.925 0.77}
+set npn(bottom) -3.33
+set npn(top) 3.78
+set npn(half_width) 3.35
+
+proc ceil_to {value step} {
+    expr {ceil($value / $step - 1e-9) * $step}
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# width of a wire that carries current (mA) within the drawn limit
+proc width_for {layer current {least 0}} {
+    global limit min_width
+    set width [ceil_to [expr {$current / $limit($layer)}] 0.1]
+    foreach floor [list $min_width($layer) $least] {
+        if {$width < $floor} { set width $floor }
+    }
+    return $width
+}
+
+# cuts that a via box of metal w x h is sure to hold, whatever the grid offset
+proc cuts_in {w h} {
+    global cut_size cut_pitch cut_pitch_large cut_margin
+    set cw [expr {$w - 2 * $cut_margin}]
+    set ch [expr {$h - 2 * $cut_margin}]
+    set pitch [expr {($cw > 1.42 && $ch > 1.42) ? $cut_pitch_large : $cut_pitch}]
+    set nx [expr {int(floor(($cw - $cut_size - 0.01) / $pitch + 1e-6))}]
+    set ny [expr {int(floor(($ch - $cut_size - 0.01) / $pitch + 1e-6))}]
+    expr {max($nx, 0) * max($ny, 0)}
+}
+
+proc cuts_for {current {layer via1}} {
+    global limit
+    expr {max(2, int(ceil($current / $limit($layer) - 1e-9)))}
+}
+
+# via array between metal n and n + 1 over the metal box w x h centred at x y
+proc via {n x y w h {current 0}} {
+    global cut_margin
+    set m [expr {$n + 1}]
+    set x1 [expr {$x - $w / 2.0}]
+    set x2 [expr {$x + $w / 2.0}]
+    set y1 [expr {$y - $h / 2.0}]
+    set y2 [expr {$y + $h / 2.0}]
+    rect metal$n $x1 $y1 $x2 $y2
+    rect metal$m $x1 $y1 $x2 $y2
+    rect via$n [expr {$x1 + $cut_margin}] [expr {$y1 + $cut_margin}] [expr {$x2 - $cut_margin}] [expr {$y2 - $cut_margin}]
+    set cuts [cuts_in $w $h]
+    if {$current > 0 && $cuts < [cuts_for $current via$n]} {
+        error "via$n at $x $y: $cuts cuts for $current mA"
+    }
+    return $cuts
+}
+
+# topvia1 cuts 0.42 um at 0.84 um pitch, 0.1 um inside the box, under topmetal1 0.42 um larger
+proc topvia {x y w h {current 0}} {
+    global limit
+    set x1 [expr {$x - $w / 2.0}]
+    set x2 [expr {$x + $w / 2.0}]
+    set y1 [expr {$y - $h / 2.0}]
+    set y2 [expr {$y + $h / 2.0}]
+    rect metal5 $x1 $y1 $x2 $y2
+    rect via5 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal6 [expr {$x1 - 0.32}] [expr {$y1 - 0.32}] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
+    set cuts [expr {int(floor(($w - 0.4 - 0.43) / 0.84)) * int(floor(($h - 0.4 - 0.43) / 0.84))}]
+    if {$current > 0 && $cuts * $limit(via5) < $current} {
+        error "topvia at $x $y: $cuts cuts for $current mA"
+    }
+    return $cuts
+}
+
+proc stack {low high x y w h {current 0}} {
+    for {set n $low} {$n < $high} {incr n} { via $n $x $y $w $h $current }
+}
+
+# p+ substrate tap bar with contacts under metal1, tied to gnd through the metal1
+proc tap {x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    rect ptap $x1 $y1 $x2 $y2
+    rect ptapc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+proc ring {x1 y1 x2 y2 {bar 0.6}} {
+    tap $x1 $y1 $x2 [expr {$y1 + $bar}]
+    tap $x1 [expr {$y2 - $bar}] $x2 $y2
+    tap $x1 $y1 [expr {$x1 + $bar}] $y2
+    tap [expr {$x2 - $bar}] $y1 $x2 $y2
+}
+
+# a net label that is no port: magic's rc extraction joins every npn13G2 terminal of the net
+# at its labelled point, so the label goes where the units' currents meet
+proc node {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name FreeSans 0.3um 0 0 0 c $layer
+}
+
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name FreeSans 0.3um 0 0 0 c $layer
+    port make
+}
+
+# a generated or kit cell with its origin at x y
+proc place {cell x y {orient ""}} {
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell child 0 0 parent ${x}um ${y}um $orient
+    }
+}
+
+proc read_kit_cells {} {
+    gds readonly true
+    gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+}
+
+# the default bar 1 puts contact bars on the heads, which CntB.h1 refuses
+proc rppd_cell {w l} { magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 }
+
+# the generator puts the rsil guard ring 0.2 um from its EXTBlock where EXTB.c wants 0.31, so it is left off
+proc rsil_cell {w l} { magic::gencell_makecell sg13g2::rsil w $w l $l bar 0 guard 0 }
+
+proc cmim_cell {w l} { magic::gencell_makecell sg13g2::cap_cmim w $w l $l }
+
+proc nmos_hv_cell {w l nf} { magic::gencell_makecell sg13g2::sg13_hv_nmos w $w l $l nf $nf viagate 0 botc 0 }
+
+# generated resistor heads: metal2 pads and the guard ring's metal1, relative to the cell origin
+proc head_y {l} { expr {$l / 2.0 + 0.24} }
+proc ring_half_width {w} { expr {$w / 2.0 + 0.64} }
+proc ring_half_height {l} { expr {$l / 2.0 + 1.07} }
+proc cell_half_height {l} { expr {$l / 2.0 + 1.17} }
+proc cell_half_width {w} { expr {$w / 2.0 + 0.74} }
+
+proc npn {x y} { getcell npn13G2 child 0 0 parent ${x}um ${y}um }
+
+# base tied to the collector on metal1 beside the emitter
+proc npn_diode {x y} {
+    rect metal1 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x - 0.645}] [expr {$y + 1.26}]
+}
+
+# every terminal shorted, and the base strip down to the tap at tap_y
+proc npn_dummy {x y tap_y} {
+    npn $x $y
+    npn_diode $x $y
+    rect metal1 [expr {$x - 0.645}] [expr {$y - 0.2}] [expr {$x - 0.35}] [expr {$y + 0.2}]
+    rect metal1 [expr {$x - 0.6}] [expr {$tap_y - 0.1}] [expr {$x + 0.6}] [expr {$y - 1.02}]
+}
+
+# tracks stacked away from an edge at start, dir +1 upwards or -1 downwards; spec is a flat
+# list of net and width; the result maps each net to {y width}, and endvar gets the far edge
+proc stack_tracks {start dir spec endvar {gap 0.4}} {
+    upvar $endvar end
+    set tracks [dict create]
+    set edge $start
+    set end $start
+    foreach {net width} $spec {
+        dict set tracks $net [list [expr {$edge + $dir * $width / 2.0}] $width]
+        set end [expr {$edge + $dir * $width}]
+        set edge [expr {$end + $dir * $gap}]
+    }
+    return $tracks
+}
+
+proc draw_tracks {layer tracks x1 x2} {
+    dict for {net track} $tracks {
+        lassign $track y width
+        hwire $layer $y $x1 $x2 $width
+    }
+}
+
+# npn13G2 row at y. units: {x collector base emitter current}, or {x dummy}, current being the
+# unit's collector current (mA). collectors and bases map nets to metal2 tracks {y width};
+# emitters map nets to {layer y width}: layer 2 or 4 is a track reached by a metal3 riser from the
+# pad, layer 3 a riser that ends on the caller's own metal3, and a net left out is strapped by the caller
+proc npn_row {y units collectors bases emitters tap_y} {
+    foreach entry $units {
+        lassign $entry x c b e current
+        if {$c eq "dummy"} {
+            npn_dummy $x $y $tap_y
+            continue
+        }
+        npn $x $y
+
+        set stub [width_for metal1 $current 1.6]
+        lassign [dict get $collectors $c] ty tw
+        rect metal1 [expr {$x - $stub / 2}] [expr {$y + 1.01}] [expr {$x + $stub / 2}] [expr {$ty + $tw / 2}]
+        via 1 $x $ty $stub $tw $current
+        if {$c eq $b} {
+            npn_diode $x $y
+        } else {
+            lassign [dict get $bases $b] ty tw
+            rect metal1 [expr {$x - 0.8}] [expr {$ty - $tw / 2}] [expr {$x + 0.8}] [expr {$y - 1.02}]
+            via 1 $x $ty 1.6 $tw
+        }
+
+        if {![dict exists $emitters $e]} { continue }
+        set pad 1.85
+        while {[cuts_in $pad 1.55] < [cuts_for $current via2]} { set pad [expr {$pad + 0.41}] }
+        set yp [expr {$y - 0.0075}]
+        via 2 $x $yp $pad 1.55 $current
+        lassign [dict get $emitters $e] layer ty tw
+        set riser [width_for metal3 $current 1.2]
+        if {$layer != 3} {
+            while {[cuts_in $riser $tw] < [cuts_for $current via2]} { set riser [expr {$riser + 0.41}] }
+        }
+        if {$layer == 3} {
+            vwire metal3 $x $yp $ty $riser
+        } else {
+            vwire metal3 $x $yp [expr {$ty + ($ty > $y ? 1 : -1) * $tw / 2}] $riser
+            if {$layer == 4} { via 3 $x $ty $riser $tw $current } else { via 2 $x $ty $riser $tw $current }
+        }
+    }
+}
+
+# metal2 over a generated resistor head pad centred at yc, run out by length (negative: downwards)
+proc head_pad {x yc w length} {
+    set edge [expr {$w / 2.0 - 0.07}]
+    set back [expr {$length > 0 ? -0.185 : 0.185}]
+    rect metal2 [expr {$x - $edge}] [expr {$yc + $back}] [expr {$x + $edge}] [expr {$yc + $length}]
+}
+
+# shorted dummy resistor: both heads onto its own guard ring
+proc rppd_dummy {cell x y w l} {
+    place $cell $x $y
+    set ring [expr {$x + $w / 2.0 + 0.56}]
+    foreach yc [list [expr {$y + [head_y $l]}] [expr {$y - [head_y $l]}]] {
+        hwire metal2 $yc $x [expr {$ring + 0.25}] 0.37
+        via 1 $ring $yc 0.5 0.5
+    }
+}
+
+# metal1 links between the guard rings of a resistor row, and from its ends to the ladder at ±edge
+proc tie_rings {xs w y edge} {
+    set half [ring_half_width $w]
+    set xs [lsort -real $xs]
+    hwire metal1 $y -$edge [expr {[lindex $xs 0] - $half + 0.1}] 0.6
+    hwire metal1 $y [expr {[lindex $xs end] + $half - 0.1}] $edge 0.6
+    for {set k 1} {$k < [llength $xs]} {incr k} {
+        hwire metal1 $y [expr {[lindex $xs [expr {$k - 1}]] + $half - 0.1}] [expr {[lindex $xs $k] - $half + 0.1}] 0.6
+    }
+}
+
+# cap_cmim at cx cy; each plate leaves by a tab on the edge towards dir (+1 east, -1 west) at
+# ytop or ybottom and drops at a landing beyond the bottom plate to metal lowtop or lowbottom
+proc cmim {cell w cx cy dir ytop ybottom lowtop lowbottom} {
+    place $cell $cx $cy
+    set plate [expr {$w / 2.0}]
+    set edge [expr {$plate + 0.6}]
+    set land [expr {$cx + $dir * ($edge + 2.2)}]
+    if {$ytop ne ""} {
+        set x1 [expr {$cx + $dir * ($plate - 1.2)}]
+        hwire metal6 $ytop $x1 [expr {$land + $dir * 1.4}] 2.8
+        rect metal5 [expr {$land - 1.0}] [expr {$ytop - 1.0}] [expr {$land + 1.0}] [expr {$ytop + 1.0}]
+        rect via5 [expr {$land - 0.9}] [expr {$ytop - 0.9}] [expr {$land + 0.9}] [expr {$ytop + 0.9}]
+        stack $lowtop 5 $land $ytop 1.6 1.6
+    }
+    if {$ybottom ne ""} {
+        hwire metal5 $ybottom [expr {$cx + $dir * ($edge - 1.0)}] [expr {$land + $dir * 0.8}] 2.0
+        stack $lowbottom 5 $land $ybottom 1.6 1.6
+    }
+    return $land
+}

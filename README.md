@@ -95,7 +95,7 @@ Longer runs, outside CI, whose results are recorded in doc/:
 
 | Command | What it does |
 |---|---|
-| `make layout`, `make layout-png` | draws the core in Magic to build/layout/mixer_core.gds, and redraws doc/mixer_core.png |
+| `make layout`, `make layout-png` | draws the core in Magic to build/layout/mixer_core/mixer_core.gds, and redraws doc/mixer_core.png |
 | `make flow`, `make flow-png` | places and routes tm_decode with the stock ORFS flow in build/flow, prints its routing violations and slack, and redraws doc/tm_decode.png; the flow bench runs `make flow` in CI |
 | `make p1db` | conversion gain from -30 to 0 dBm and the input 1 dB compression point at tt and ss_cold |
 | `make s11-sweep` | S11 from 5.6 to 6.0 GHz in 50 MHz steps at the four corners, LO on |
