@@ -6,6 +6,15 @@ vcc vcc 0 {vdd}
 xbias vcc 0 vb_gm vb_quad vb_lo vb_ptat vb_ztc vg_sink bias
 xcore rfp rfn lop lon ifp ifn ep en tail dp dn e1 e2 s1 s2 mon vcc 0 vb_gm vb_ptat vb_quad vb_ztc vg_sink mixer_core
 
+* schematic gm pair on a bias copy of its own, the reference for the extracted core's tail
+.include $ROOT/circuits/gm_pair.spice
+xbias_ref vcc 0 vb_gm_ref vb_quad_ref vb_lo_ref vb_ptat_ref vb_ztc_ref vg_sink_ref bias
+xgm_ref rfp_ref rfn_ref cp_ref cn_ref ep_ref en_ref tail_ref dp_ref dn_ref mon_ref vb_gm_ref vb_ptat_ref 0 gm_pair
+xle1_ref ep_ref tail_ref coil l=1.4n
+xle2_ref en_ref tail_ref coil l=1.4n
+xlc1_ref dp_ref vcc coil l=6n
+xlc2_ref dn_ref vcc coil l=6n
+
 * off-core coils as in the macro
 xle1 ep tail coil l=1.4n
 xle2 en tail coil l=1.4n
@@ -38,7 +47,9 @@ cif2 ifn 0 1p
 .control
 op
 let tail_ma = 1000*(i(l.xle1.l1)+i(l.xle2.l1))
-print tail_ma
+let tail_ref_ma = 1000*(i(l.xle1_ref.l1)+i(l.xle2_ref.l1))
+let tail_loss_pct = 100*(1-tail_ma/tail_ref_ma)
+print tail_ma tail_ref_ma tail_loss_pct
 ac lin 1 5.8e9 5.8e9
 let vd = v(rfp)-v(rfn)
 let id = i(ve1)-i(ve2)

@@ -191,13 +191,18 @@ proc npn_dummy {x y tap_y} {
 }
 
 # tracks stacked away from an edge at start, dir +1 upwards or -1 downwards; spec is a flat
-# list of net and width; the result maps each net to {y width}, and endvar gets the far edge
+# list of net and width, where the net - leaves a gap of that width; the result maps each net
+# to {y width}, and endvar gets the far edge
 proc stack_tracks {start dir spec endvar {gap 0.4}} {
     upvar $endvar end
     set tracks [dict create]
     set edge $start
     set end $start
     foreach {net width} $spec {
+        if {$net eq "-"} {
+            set edge [expr {$edge + $dir * $width}]
+            continue
+        }
         dict set tracks $net [list [expr {$edge + $dir * $width / 2.0}] $width]
         set end [expr {$edge + $dir * $width}]
         set edge [expr {$end + $dir * $gap}]
@@ -261,6 +266,20 @@ proc head_pad {x yc w length} {
     set edge [expr {$w / 2.0 - 0.07}]
     set back [expr {$length > 0 ? -0.185 : 0.185}]
     rect metal2 [expr {$x - $edge}] [expr {$yc + $back}] [expr {$x + $edge}] [expr {$yc + $length}]
+}
+
+# the rsil generator gives each head one row of contacts and vias; the head's poly is run out
+# by length past its edge at y_edge (dir +1 up, -1 down) to carry more rows of both, and trim
+# leaves that much of the head's end free for a sense tap
+proc poly_head {x y_edge w dir length {trim 0}} {
+    set x1 [expr {$x - $w / 2.0}]
+    set x2 [expr {$x + $w / 2.0}]
+    set far [expr {$y_edge + $dir * $length}]
+    rect poly $x1 [expr {$y_edge - $dir * 0.15}] $x2 $far
+    rect pc [expr {$x1 + 0.15}] [expr {$y_edge + $dir * 0.15}] [expr {$x2 - 0.15 - $trim}] [expr {$far - $dir * 0.15}]
+    rect metal1 [expr {$x1 + 0.02}] [expr {$y_edge - $dir * 0.25}] [expr {$x2 - 0.02 - $trim}] $far
+    set mid [expr {$y_edge + $dir * ($length + 0.1) / 2}]
+    via 1 [expr {($x1 + $x2 - $trim) / 2}] $mid [expr {$w - 0.04 - $trim}] [expr {$length - 0.1}]
 }
 
 # shorted dummy resistor: both heads onto its own guard ring

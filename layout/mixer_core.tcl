@@ -94,6 +94,8 @@ foreach {p n w} $riser_spec {
 }
 set x_span [expr {$x_riser - 0.6}]
 
+proc riser_x {net} { lindex $::riser($net) 0 }
+
 proc tap_riser {net y layer width} { lappend ::taps($net) [list $y $layer $width] }
 
 # a track of a net with a riser runs out to it, any other across the ladder
@@ -161,26 +163,28 @@ set y_rs [expr {$y + 5.0 + $rs_l / 2.0 + 1.2}]
 place $rs_cell 0 $y_rs
 rect metal3 -8.0 $y 8.0 [expr {$y + 5.0}]
 rect metal2 -$rs_edge [expr {$y_rs - $rs_head + 0.145}] $rs_edge [expr {$y + 3.0}]
-via 2 0 [expr {$y + 1.8}] [expr {2 * $rs_edge}] 2.4 $i_tail
-stack 3 5 0 [expr {$y + 2.5}] 4.0 4.0 $i_return
-topvia 0 [expr {$y + 2.5}] 5.0 4.4 $i_return
+poly_head 0 [expr {$y_rs - $rs_l / 2.0 - 0.35}] $rs_w -1 1.6
+via 2 0 [expr {$y + 2.0}] [expr {2 * $rs_edge}] 3.0 $i_tail
+stack 3 5 0 [expr {$y + 2.5}] 14.0 4.4 $i_return
+topvia 0 [expr {$y + 2.5}] 14.0 4.4 $i_return
 set y_gnd_spine [expr {$y + 0.5}]
 pin gnd metal3 0 [expr {$y + 1.8}]
 
 # mon plate from the rsil's upper head to the lower heads of the tail emitter resistors
 lassign $re_tail_size re_w re_l
-set y_re [expr {$y_rs + $rs_l / 2.0 + 0.35 + 6.0 + [cell_half_height $re_l]}]
+set y_re [expr {$y_rs + $rs_l / 2.0 + 0.35 + 7.0 + [cell_half_height $re_l]}]
 set x_re [expr {[cell_half_width $re_w] + 0.26}]
 set x_re_dummy [expr {3 * $x_re}]
 set rs_top [expr {$y_rs + $rs_head + 0.145}]
-rect metal2 -$rs_edge [expr {$y_rs + $rs_head - 0.145}] $rs_edge [expr {$rs_top + 2.0}]
-via 2 0 [expr {$rs_top + 1.0}] [expr {2 * $rs_edge}] 2.0 $i_tail
+rect metal2 -$rs_edge [expr {$y_rs + $rs_head - 0.145}] $rs_edge [expr {$rs_top + 3.0}]
+via 2 0 [expr {$rs_top + 1.5}] [expr {2 * $rs_edge}] 3.0 $i_tail
+poly_head 0 [expr {$y_rs + $rs_l / 2.0 + 0.35}] $rs_w 1 1.6 0.8
 set re_low [expr {$y_re - [head_y $re_l]}]
 foreach s {-1 1} {
     head_pad [expr {$s * $x_re}] $re_low $re_w -3.2
     via 2 [expr {$s * $x_re}] [expr {$re_low - 2.1}] [expr {$re_w - 0.2}] 2.0 [expr {$i_tail / 2}]
 }
-rect metal3 [expr {-$x_re - $re_w / 2.0}] $rs_top [expr {$x_re + $re_w / 2.0}] [expr {$re_low - 1.1}]
+via 3 0 [expr {($rs_top + $re_low - 1.1) / 2}] [expr {2 * $x_re + $re_w}] [expr {$re_low - 1.1 - $rs_top}]
 
 # kelvin sense on its own metal1 from the end of the rsil's upper head, clear of the current path
 set sense_y [expr {$y_rs + $rs_head}]
@@ -198,12 +202,12 @@ foreach s {-1 1} {
 tie_rings [list [expr {-$x_re_dummy}] [expr {-$x_re}] $x_re $x_re_dummy] $re_w $y_re $ring_inner
 set re_high [expr {$y_re + [head_y $re_l]}]
 set te_bottom [expr {$re_high + 1.0}]
-set te_top [expr {$te_bottom + 3.0}]
+set te_top [expr {$te_bottom + 4.0}]
 foreach s {-1 1} {
     head_pad [expr {$s * $x_re}] $re_high $re_w [expr {$te_top - $re_high}]
     via 2 [expr {$s * $x_re}] [expr {($te_bottom + $te_top) / 2}] [expr {$re_w - 0.2}] [expr {$te_top - $te_bottom}] [expr {$i_tail / 2}]
 }
-rect metal3 [expr {[slot 0]}] $te_bottom [expr {[slot 9]}] $te_top
+via 3 0 [expr {($te_bottom + $te_top) / 2}] [expr {2 * [slot 9]}] [expr {$te_top - $te_bottom}]
 node te metal3 0 [expr {($te_bottom + $te_top) / 2}]
 set y [expr {$te_top + 0.8}]
 
@@ -220,10 +224,13 @@ set unit_gm [expr {$i_side / $gm_units}]
 set row_gm [expr {$unit_gm * $gm_units / 2}]
 set gm_a [list cp rfp ep $unit_gm]
 set gm_b [list cn rfn en $unit_gm]
+# the emitter tracks keep clear of the base tracks, and each differential pair is spaced
+# apart, because capacitance on ep and en raises the degeneration at 5.8 ghz
+set pair_gap 2.0
 foreach name {gm1 gm2} first [list $gm_a $gm_b] second [list $gm_b $gm_a] {
     npn_band $name [list rfp $base_width rfn $base_width] \
-        [list cp [width_for metal2 $row_gm] cn [width_for metal2 $row_gm]] \
-        [list ep [width_for metal4 $row_gm] en [width_for metal4 $row_gm]]
+        [list cp [width_for metal2 $row_gm] - $pair_gap cn [width_for metal2 $row_gm]] \
+        [list - [expr {2 * $base_width + 1.0}] ep [width_for metal4 $row_gm] - $pair_gap en [width_for metal4 $row_gm]]
     set emitters [dict create]
     foreach net {ep en} { dict set emitters $net [list 4 {*}[dict get $band($name,m4below) $net]] }
     npn_row $band($name,y) [with_dummies [in_slots [interleave $first $second $gm_units]]] \
@@ -232,7 +239,7 @@ foreach name {gm1 gm2} first [list $gm_a $gm_b] second [list $gm_b $gm_a] {
 
 # level-shift diodes, emitters down onto the upper gm row's collector tracks
 set unit_shift [expr {$i_side / $shift_units}]
-npn_band shift {} [list dp [width_for metal2 $i_side] dn [width_for metal2 $i_side]]
+npn_band shift {} [list dp [width_for metal2 $i_side] - $pair_gap dn [width_for metal2 $i_side]]
 set emitters [dict create]
 foreach net {cp cn} { dict set emitters $net [list 2 {*}[dict get $band(gm2,collectors) $net]] }
 npn_row $band(shift,y) [in_slots [interleave [list dp dp cp $unit_shift] [list dn dn cn $unit_shift] [expr {2 * $shift_units}]]] \
@@ -244,6 +251,7 @@ pin dn metal2 0 [track_y shift collectors dn]
 lassign $rb_size rb_w rb_l
 set rb_land 3.0
 set rb_pitch [expr {2 * [cell_half_width $rb_w] + 1.0}]
+set bar_rb $y
 lappend bars $y
 set rb_below [stack_tracks [expr {$y + $bar + 0.5}] 1 [list vb_gm $base_width vb_quad $base_width] edge]
 set y_rb [expr {$edge + 2.4 + [cell_half_height $rb_l]}]
@@ -306,7 +314,6 @@ set y_quad_low $band(quad0,y)
 set y_quad_high $band([lindex $quad_names end],y)
 foreach s {-1 1} net {e1 e2} {
     vwire metal3 [expr {$s * $e_riser}] [expr {$y_quad_low - 0.6}] [expr {$y_quad_high + 0.6}] $e_width
-    pin $net metal3 [expr {$s * $e_riser}] $y_quad_high
 }
 
 # quad sinks, emitters up to metal4 tracks that reach the sink emitter resistors
@@ -345,11 +352,11 @@ foreach s {-1 1} net {r1 r2} {
     via 2 $x [expr {$yc + 2.4}] [expr {$rq_w - 0.2}] 3.0 $i_quad
 }
 tie_rings [list [expr {-$x_rq_dummy}] [expr {-$x_rq}] $x_rq $x_rq_dummy] $rq_w $y_rq $ring_inner
-set y_gnd_sink [expr {$y_rq + [head_y $rq_l] + 2.4}]
-rect metal3 [expr {-$x_rq - $rq_w / 2.0}] [expr {$y_gnd_sink - 1.5}] [expr {$x_rq + $rq_w / 2.0}] [expr {$y_gnd_sink + 1.5}]
-stack 3 5 0 $y_gnd_sink 6.0 3.0 [expr {2 * $i_quad}]
-topvia 0 $y_gnd_sink 6.0 3.0 [expr {2 * $i_quad}]
-set y [expr {$y_gnd_sink + 2.0}]
+set y_gnd_sink [expr {$y_rq + [head_y $rq_l] + 2.9}]
+rect metal3 [expr {-$x_rq - $rq_w / 2.0}] [expr {$y_gnd_sink - 2.0}] [expr {$x_rq + $rq_w / 2.0}] [expr {$y_gnd_sink + 2.0}]
+stack 3 5 0 $y_gnd_sink 12.0 4.0 [expr {2 * $i_quad}]
+topvia 0 $y_gnd_sink 12.0 4.0 [expr {2 * $i_quad}]
+set y [expr {$y_gnd_sink + 2.6}]
 
 # followers with their collector diodes at the row ends
 set unit_follower [expr {$i_follower / $follower_units}]
@@ -429,14 +436,16 @@ foreach s {-1 1} net {ifp ifn} {
 }
 hwire metal1 [expr {$y_mos + 2.625}] [expr {-$x_mos + 5.3}] [expr {$x_mos - 5.3}] 0.16
 pin vg_sink metal1 0 [expr {$y_mos + 2.625}]
-stack 2 5 0 $y_source 4.0 $gnd_width [expr {2 * $i_sink}]
-topvia 0 $y_source 4.0 [expr {$gnd_width + 1.0}] [expr {2 * $i_sink}]
+stack 2 5 0 $y_source 8.0 $gnd_width [expr {2 * $i_sink}]
+topvia 0 $y_source 8.0 [expr {$gnd_width + 1.0}] [expr {2 * $i_sink}]
 set y_gnd_top $y_source
 set y [expr {$y_drain + $if_width / 2 + 0.5}]
 lappend bars $y
 
-# gnd returns on topmetal1 down the axis to the star under the sense resistor
-vwire metal6 0 $y_gnd_spine [expr {$y_source + 1.0}] [width_for metal6 $i_return 2.0]
+# gnd returns on topmetal1 down the axis to the star under the sense resistor; the width
+# holds the drop in the quad sink return well under 1 % of its 41 ohm emitter resistor
+set spine_width 12.0
+vwire metal6 0 $y_gnd_spine [expr {$y_source + 1.0}] $spine_width
 
 # substrate ladder, tied to the gnd star through the lowest bar
 foreach yb $bars { tap -$ring_outer $yb $ring_outer [expr {$yb + $bar}] }
@@ -469,15 +478,16 @@ foreach net {ep en rfp rfn ifp ifn} {
 
 # capacitors in one column on each side, p side on the left; each tab is placed on its net's
 # track, or on a spur of its own, and the plates are mirrored about the axis
-set e_spur $band(shift,y)
+set e_spur [expr {$bar_rb + $bar / 2}]
 foreach s {-1 1} net {e1 e2} {
     set x [expr {$s * $e_riser}]
     vwire metal3 $x [expr {$e_spur - 1.5}] [expr {$y_quad_low - 0.6}] $e_width
     via 3 $x $e_spur $e_width 3.0
+    pin $net metal3 $x $e_spur
 }
 set gnd_spur [expr {$band(sink,tap) - $bar / 2}]
 set caps [list \
-    cbe 1 [list rfp rfn] [list gm1 bases] 2 [list ep en] [list gm2 m4below] 4 \
+    cbe 0 [list rfp rfn] [list gm1 bases] 2 [list ep en] [list gm1 m4below] 4 \
     cc 0 [list cp cn] [list gm2 collectors] 2 [list e1 e2] spur 4 \
     cq 0 [list lop lon] pin 3 [list bp bn] [list quad1 bases] 2 \
     cs 0 [list s1 s2] [list sink collectors] 2 [list gnd gnd] bar 2 \
@@ -533,6 +543,14 @@ foreach {name column top_nets top_from top_low bottom_nets bottom_from bottom_lo
     }
     set cap_floor($column) [expr {$cy + $edge + $cap_gap}]
 }
+
+# net labels where the npn13G2 currents of a net without a port meet
+foreach p {cp cn} {
+    node $p metal2 [riser_x $p] [track_y gm2 collectors $p]
+}
+foreach p {op on} { node $p metal2 [riser_x $p] [track_y [lindex $quad_names end] collectors $p] }
+foreach p {bp bn} { node $p metal2 [riser_x $p] [track_y quad0 bases $p] }
+foreach s {-1 1} p {r1 r2} { node $p metal4 [expr {$s * 7.2}] [track_y sink m4above $p] }
 
 foreach name [lsort [array names band *,y]] { puts "band $name $band($name)" }
 save mixer_core
