@@ -162,7 +162,7 @@ set rs_edge [expr {$rs_w / 2.0 - 0.07}]
 set y_rs [expr {$y + 5.0 + $rs_l / 2.0 + 1.2}]
 place $rs_cell 0 $y_rs
 rect metal3 -8.0 $y 8.0 [expr {$y + 5.0}]
-rect metal2 -$rs_edge [expr {$y_rs - $rs_head + 0.145}] $rs_edge [expr {$y + 3.0}]
+rect metal2 -$rs_edge [expr {$y_rs - $rs_head + 0.145}] $rs_edge [expr {$y + 0.5}]
 poly_head 0 [expr {$y_rs - $rs_l / 2.0 - 0.35}] $rs_w -1 1.6
 via 2 0 [expr {$y + 2.0}] [expr {2 * $rs_edge}] 3.0 $i_tail
 stack 3 5 0 [expr {$y + 2.5}] 14.0 4.4 $i_return
