@@ -320,7 +320,7 @@ foreach s {-1 1} net {e1 e2} {
 set unit_sink [expr {$i_quad / $sink_units}]
 npn_band sink [list vb_ztc 1.0] \
     [list s1 [width_for metal2 $i_quad] s2 [width_for metal2 $i_quad]] {} \
-    [list r1 [width_for metal4 $i_quad] r2 [width_for metal4 $i_quad]]
+    [list r1 3.6 r2 3.6]
 set emitters [dict create]
 foreach net {r1 r2} { dict set emitters $net [list 4 {*}[dict get $band(sink,m4above) $net]] }
 npn_row $band(sink,y) [in_slots [interleave [list s1 vb_ztc r1 $unit_sink] [list s2 vb_ztc r2 $unit_sink] [expr {2 * $sink_units}]]] \
@@ -333,7 +333,7 @@ pin s2 metal2 1.8 [track_y sink collectors s2]
 lassign $re_sink_size rq_w rq_l
 set bar_sink $y
 lappend bars $y
-set y_rq [expr {$y + $bar + 1.0 + [cell_half_height $rq_l]}]
+set y_rq [expr {$y + $bar + 2.0 + [cell_half_height $rq_l]}]
 set x_rq [expr {[cell_half_width $rq_w] + 0.3}]
 set x_rq_dummy [expr {3 * $x_rq + 0.3}]
 foreach s {-1 1} net {r1 r2} {
@@ -342,11 +342,11 @@ foreach s {-1 1} net {r1 r2} {
     rppd_dummy $re_sink_cell [expr {$s * $x_rq_dummy}] $y_rq $rq_w $rq_l
     set yc [expr {$y_rq - [head_y $rq_l]}]
     set xl [expr {$s * ([slot 4] + [slot 3]) / -2.0}]
-    head_pad $x $yc $rq_w -2.6
+    head_pad $x $yc $rq_w -3.6
     lassign [dict get $band(sink,m4above) $net] ty tw
-    via 2 $xl [expr {$yc - 1.5}] 4.0 2.2 $i_quad
-    vwire metal3 $xl [expr {$yc - 1.5}] $ty 4.0
-    via 3 $xl $ty 4.0 $tw $i_quad
+    via 2 $xl [expr {$yc - 2.0}] 5.0 3.2 $i_quad
+    vwire metal3 $xl [expr {$yc - 2.0}] $ty 5.0
+    via 3 $xl $ty 5.0 $tw $i_quad
     set yc [expr {$y_rq + [head_y $rq_l]}]
     head_pad $x $yc $rq_w 3.9
     via 2 $x [expr {$yc + 2.4}] [expr {$rq_w - 0.2}] 3.0 $i_quad
@@ -354,8 +354,8 @@ foreach s {-1 1} net {r1 r2} {
 tie_rings [list [expr {-$x_rq_dummy}] [expr {-$x_rq}] $x_rq $x_rq_dummy] $rq_w $y_rq $ring_inner
 set y_gnd_sink [expr {$y_rq + [head_y $rq_l] + 2.9}]
 rect metal3 [expr {-$x_rq - $rq_w / 2.0}] [expr {$y_gnd_sink - 2.0}] [expr {$x_rq + $rq_w / 2.0}] [expr {$y_gnd_sink + 2.0}]
-stack 3 5 0 $y_gnd_sink 12.0 4.0 [expr {2 * $i_quad}]
-topvia 0 $y_gnd_sink 12.0 4.0 [expr {2 * $i_quad}]
+stack 3 5 0 $y_gnd_sink 20.0 4.0 [expr {2 * $i_quad}]
+topvia 0 $y_gnd_sink 20.0 4.0 [expr {2 * $i_quad}]
 set y [expr {$y_gnd_sink + 2.6}]
 
 # followers with their collector diodes at the row ends
@@ -444,7 +444,7 @@ lappend bars $y
 
 # gnd returns on topmetal1 down the axis to the star under the sense resistor; the width
 # holds the drop in the quad sink return well under 1 % of its 41 ohm emitter resistor
-set spine_width 12.0
+set spine_width 20.0
 vwire metal6 0 $y_gnd_spine [expr {$y_source + 1.0}] $spine_width
 
 # substrate ladder, tied to the gnd star through the lowest bar
