@@ -238,8 +238,8 @@ proc npn_row {y units collectors bases emitters tap_y} {
             npn_diode $x $y
         } else {
             lassign [dict get $bases $b] ty tw
-            rect metal1 [expr {$x - 0.8}] [expr {$ty - $tw / 2}] [expr {$x + 0.8}] [expr {$y - 1.02}]
-            via 1 $x $ty 1.6 $tw
+            rect metal1 [expr {$x - 1.0}] [expr {$ty - $tw / 2}] [expr {$x + 1.0}] [expr {$y - 1.02}]
+            via 1 $x $ty 2.0 $tw
         }
 
         if {![dict exists $emitters $e]} { continue }

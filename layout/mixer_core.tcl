@@ -29,8 +29,9 @@ set i_sink 1.5
 set i_vcc [expr {2 * $i_quad + 2 * $i_follower}]
 set i_return [expr {2 * $i_quad + 2 * $i_sink}]
 
-# base routes of devices that can see 1.5 v vce
+# base routes of devices that can see 1.5 v vce, drawn for well under 30 ohm of wire
 set base_width 2.0
+set base_riser 3.0
 
 read_kit_cells
 set rb_cell [rppd_cell {*}$rb_size]
@@ -77,9 +78,9 @@ proc with_dummies {units} {
 # metal3 risers outside the ladder, p nets on the left and n nets on the right
 set riser_spec [list \
     ep en [width_for metal3 $i_side] \
-    rfp rfn $base_width \
+    rfp rfn $base_riser \
     cp cn [width_for metal3 [expr {$i_side / 2}]] \
-    bp bn $base_width \
+    bp bn $base_riser \
     op on [width_for metal3 $i_quad] \
     ifp ifn [width_for metal3 $i_follower] \
     vccp vccn [width_for metal3 $i_follower]]
