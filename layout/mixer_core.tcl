@@ -8,6 +8,7 @@ set shift_units 4
 set quad_units 8
 set sink_units 4
 set follower_units 3
+set follower_diodes 1
 set rb_size {2 4.6}
 set re_tail_size {12 1.7}
 set rs_size {10 5}
@@ -372,8 +373,11 @@ foreach net {vccp vccn} { tap_riser $net [track_y follower collectors vcc] 2 [wi
 set emitters [dict create]
 foreach net {ifp ifn} { dict set emitters $net [list 4 {*}[dict get $band(follower,m4below) $net]] }
 foreach net {cf1 cf2} { dict set emitters $net [list 2 {*}[dict get $band(follower,collectors) $net]] }
-set follower_nets [concat [list [list vcc vcc cf1 $i_follower]] [list $f1 $f2 $f2 $f1 $f1 $f2] [list [list vcc vcc cf2 $i_follower]]]
-npn_row $band(follower,y) [in_slots $follower_nets] $band(follower,collectors) $band(follower,bases) $emitters $band(follower,tap)
+set unit_diode [expr {$i_follower / $follower_diodes}]
+set follower_nets [concat [lrepeat $follower_diodes [list vcc vcc cf1 $unit_diode]] \
+    [interleave $f1 $f2 [expr {2 * $follower_units}]] [lrepeat $follower_diodes [list vcc vcc cf2 $unit_diode]]]
+npn_row $band(follower,y) [in_slots $follower_nets [expr {(10 - [llength $follower_nets]) / 2}]] \
+    $band(follower,collectors) $band(follower,bases) $emitters $band(follower,tap)
 
 # if loads: lower heads straight down onto the op and on tracks, upper heads up to the vcc bus
 lassign $rl_size rl_w rl_l
