@@ -1,31 +1,56 @@
 Core layout
 ===========
 
-The drawn core is the cell ``mixer_core``: the gm pair with its tail sink and level-shift diodes, the coupling capacitors, the switching quad with its sinks, and the IF load with its followers and output sinks. Coils stay off the core. The layout is drawn by ``layout/mixer_core.tcl``, a Magic script that places the kit's devices and draws every wire by coordinate. ``make layout`` runs it in a fresh ``build/layout`` folder and then ``layout/extblock.py``, which adds the EXTBlock (111/0) box that Magic leaves out of every rppd. ``make layout-png`` draws the metal and MIM layers to ``doc/mixer_core.png``.
+The drawn core is the cell ``mixer_core``: the gm pair with its tail sink, tail emitter resistors, sense resistor and level-shift diodes, the coupling capacitors, the switching quad with its sinks, and the IF load with its followers and output sinks. Coils stay off the core. ``layout/mixer_core.tcl`` places the kit's devices and wires them with the procedures of ``layout/draw.tcl``, which every drawn block shares. ``make layout`` draws each block in a folder of its own (``build/layout/mixer_core/``) and then runs ``layout/extblock.py``, which adds the EXTBlock (111/0) box that Magic leaves out of every rppd. ``make layout-png`` draws the metal and MIM layers to ``doc/mixer_core.png``.
 
 .. image:: mixer_core.png
+
+Drawing procedures
+------------------
+
+``layout/draw.tcl`` holds the drawn limits, the kit's highest sheet and cut resistances and the procedures below. Every wire that carries current takes its width from ``width_for`` and every via array its size from the current it is given, and ``via`` stops the build when an array would hold fewer cuts than its current needs. Cut counts are those that a box is sure to hold whatever Magic's cut grid does, so the drawn arrays can have one row more.
+
+===================  ================================================================
+Procedure            Draws
+===================  ================================================================
+``width_for``        the width of a wire for a current, at least the layer's minimum
+``via``, ``stack``   a via array filling a metal box, checked against its current
+``topvia``           a TopVia1 array under a TopMetal1 pad
+``tap``, ``ring``    a contacted p+ substrate bar or ring on Metal1
+``stack_tracks``     named horizontal tracks stacked from an edge, with gaps
+``npn_row``          a row of kit npn13G2 cells with their stubs, vias and emitter risers
+``npn_dummy``        an npn13G2 with every terminal tied to the substrate bar below it
+``rppd_dummy``       an rppd with both heads tied to its own guard ring
+``poly_head``        an rsil head run out on poly with more contact and Via1 rows
+``cmim``             a cap_cmim with its plate tabs and landings
+``node``, ``pin``    a net label, and a port
+===================  ================================================================
+
+Device counts and sizes are named variables at the top of ``layout/mixer_core.tcl`` and follow the schematics of ``gm_pair``, ``quad``, ``if_load`` and ``mixer_core``. Rows are generated from the counts, so a count or a size is a one-line change. The branch currents below are named there as well.
 
 Floorplan
 ---------
 
-The core is mirrored about a vertical axis, with the p side on the left. The transistors and resistors sit in a central column of rows, from bottom to top:
+The devices stand in one column of ten unit slots at a 7.2 µm pitch, p side on the left. Each row sits in a band of a substrate ladder: p+ tap bars with contacts on Metal1 between the bands and along both sides, tied to the gnd star. From bottom to top:
 
-#. gnd pin, tail-monitor sense resistor (rsil) and its Kelvin return
-#. tail emitter resistors (two rppd strips with a dummy at each end)
-#. gm and quad base resistors (one rppd row with end dummies)
-#. tail sink (8 units)
-#. gm pair (8 units)
-#. level-shift diodes (8 units)
-#. quad, two rows of 4 units
-#. quad sinks (8 units)
-#. quad sink emitter resistors (end dummies)
-#. followers and their collector diodes (6 units)
-#. IF load resistors (end dummies)
+#. gnd star (Metal3 plate with stacks to TopMetal1) under the rsil sense resistor
+#. tail emitter resistors (two rppd 12 x 1.7 µm strips, a shorted dummy at each end), with the mon plate below and the te plate above
+#. tail sink, 8 units
+#. gm pair, two rows of 8 units with an npn13G2 dummy at each end
+#. level-shift diodes, 8 units
+#. gm and quad base resistors in one rppd row with end dummies
+#. quad, four rows of 8 units with end dummies
+#. quad sinks, 8 units
+#. quad sink emitter resistors with end dummies
+#. followers, 6 units, with their collector diodes at the row ends
+#. IF load resistors (rppd 6 x 9.4 µm) with end dummies, and the vcc bus
 #. output sink NMOS devices
 
-The cap_cmim devices stand in two columns on each side. The inner column holds the 2 pF coupling capacitors and the IF load capacitors, the outer one the gm base-emitter, LO coupling and quad sink capacitors. Each plate leaves by a tab on its edge (TopMetal1 for the top plate, Metal5 for the bottom plate) and drops to Metal2 at a landing, so wires on Metal2 to Metal4 pass freely under the plates.
+In every npn13G2 row the base tracks lie under the row and the collector tracks over it, on Metal2. Collector and base strips of the kit cell reach their tracks on Metal1 stubs with a Via1 array at the track. Emitters leave on a Via2 array over the cell's emitter pad and a Metal3 riser, to Metal4 tracks (gm pair, quad sinks, followers), to a Metal2 track (level-shift diodes and follower diodes) or to a Metal3 plate (tail sink). The quad emitters of each pair are strapped on Metal2 along the row and joined by one Metal3 riser per pair. Nets that join rows run on Metal3 risers outside the ladder, p nets on the left and n nets on the right, and tracks cross the risers freely. The gm emitter tracks keep clear of the base tracks, and cp and cn, dp and dn, ep and en are 2 µm apart, because capacitance on these nodes costs gm at 5.8 GHz (see Extraction).
 
-Every npn13G2 is the kit's single-emitter cell from ``sg13g2_pr``. Bases are reached on Metal1 stubs from below, collectors from above, and both land on horizontal Metal2 tracks beside the row. Emitters that differ from unit to unit drop on Metal3 to Metal4 tracks; emitters that are shared are strapped on Metal2. Vertical runs between blocks use Metal3 and long horizontal ones Metal4. Two Metal3 gnd spines run up the sides of the central column.
+The gnd returns of the quad sink resistors and the output sinks reach the star on a 20 µm TopMetal1 spine down the axis. The sense resistor's lower head lands on the star itself, so no other current flows in its return. The tail monitor reads the rsil through a Kelvin wire (port mon) that leaves the end of its upper head on Metal1, apart from the Metal2 plate that carries the tail current into that head.
+
+The cap_cmim devices stand in one column on each side, from bottom to top: gm base-emitter (20 µm), coupling into the quad (36 µm), LO coupling (18 µm), quad sink decoupling (30 µm) and IF load (36 µm). Each plate leaves by a tab on its inner edge (TopMetal1 for the top plate, Metal5 for the bottom plate) and drops at a landing onto its net's track run out to it, or onto a Metal4 spur (quad emitters). The sink decoupling capacitors return to the ladder.
 
 Matching
 --------
@@ -33,67 +58,155 @@ Matching
 =====================  ==============================================================
 Group                  Arrangement
 =====================  ==============================================================
-gm pair                ABBA ABBA in one row of unit devices
-level-shift diodes     ABBA ABBA, each unit above the gm unit of its own side
-quad                   two rows of four, A B over B A within each pair, pair 1 on the
-                       left, pair 2 on the right, so that each device's two units share
-                       the pair's centroid and the cross-coupled collectors mirror
+gm pair                ABBA ABBA over BAAB BAAB in two rows, npn13G2 dummies at the ends
+level-shift diodes     ABBA ABBA
+quad                   pair 1 in slots 1 to 4, pair 2 in slots 5 to 8 of four rows; each
+                       pair is a 4 x 4 common centroid (ABBA over BAAB, twice), so each
+                       device's 8 units share the pair's centroid, and pair 2 mirrors
+                       pair 1 with its collectors, so the pairs are cross-coupled;
+                       npn13G2 dummies at the ends of every row
 quad sinks             ABBA ABBA
-followers              diode, A, B, B, A, diode
-rppd strips            one row per group with a shorted dummy at each end
+followers              diode, A B B A A B, diode
+rppd rows              a shorted dummy at each end
 capacitors             mirrored about the core's axis
 =====================  ==============================================================
 
-The bottom quad row is mirrored vertically, so both rows face the base tracks between them. The upper row's base stubs are offset 0.55 um to the left of the unit centre and the lower row's to the right, so the two never overlap.
+Every npn13G2 dummy has its collector, base and emitter tied to the substrate bar, and LVS drops the 12 of them as shorted devices. The three followers of a side cannot share one centroid in one row; A B B A A B puts their centroids 0.17 slots apart. The p and n tracks of a band lie at different heights, so the wiring, unlike the devices, is no exact mirror. The rsil is drawn without the generator's guard ring, because the generator places that ring 0.2 µm from the resistor's EXTBlock where the rule EXTB.c asks for 0.31 µm; the ladder takes its place.
 
-The sense resistor's ground end is taken to the gnd pin by its own wire. The quad sink, output sink and dummy returns reach the pin by other wires, so their current never adds to the monitor reading.
+Current paths
+-------------
 
-Some of the matching is simpler than it could be. No npn13G2 dummies are placed. The gm and quad base resistors share one rppd row. The p and n tracks of a row lie 0.8 um apart, so the wiring, unlike the devices, is not an exact mirror. The rsil is drawn without its guard ring, because the generator places that ring 0.2 um from the resistor's EXTBlock where the rule EXTB.c asks for 0.31 um.
+Every DC path is drawn for its current at 125 C, the largest of operating points of the core_gm circuit (schematic) at tt, ss and ff, 3.0 and 3.6 V. The ff corner at 3.6 V gave the largest: tail 8.64 mA, 4.32 mA per gm side, 2.64 mA per quad sink, 2.37 mA per follower side and 1.46 mA per output sink. The script rounds these up to 8.65, 4.35, 2.65, 2.4 and 1.5 mA. The drawn limits are half the kit's 105 C figures (SG13G2 Process Specification, section 2.15). The limit column gives what the drawn width or cut count carries, and the margin is that limit over the current.
 
-Schematic for LVS
------------------
+=======================================  ==========  ======================  ==============  ==============  ==========
+Path                                     Current     Layer                   Width or cuts   Limit (mA)      Margin
+=======================================  ==========  ======================  ==============  ==============  ==========
+tail track to the tail sink collectors   8.65        Metal2                  8.7 µm          8.7             1.01
+each tail sink collector                 1.08        Metal1, Via1            2.2 µm, 51      1.1, 10.2       1.02
+each tail sink emitter                   1.08        Via2, Metal3            6, 1.2 µm       1.2, 1.2        1.11
+te plate, each side of its label         4.33        Metal3 and Metal4       4.0 µm each     8.0             1.85
+te plate onto each emitter resistor      4.33        Via2                    161             32              7.4
+emitter resistor heads (generator)       4.33        Via1, contact           29, 35          5.8, 5.25       1.34, 1.21
+emitter resistor body                    4.33        rppd                    12 µm           7.2             1.66
+lower heads onto the mon plate           4.33        Via2                    69              13.8            3.2
+mon plate onto the rsil                  8.65        Via2                    95              19              2.2
+rsil upper head, run out                 8.65        Via1, contact           90, 133         18, 20          2.1, 2.3
+rsil lower head, run out                 8.65        Via1, contact           96, 145         19, 22          2.2, 2.5
+rsil onto the gnd star                   8.65        Via2                    95              19              2.2
+each gm emitter                          0.54        Via2, Metal3, Via3      6, 1.2 µm, 4    1.2, 1.2, 0.8   1.48
+ep and en tracks, per row                2.18        Metal4                  2.2 µm          2.2             1.01
+ep and en risers                         4.35        Metal3                  4.4 µm          4.4             1.01
+each gm collector                        0.54        Metal1, Via1            1.6 µm, 8       0.8, 1.6        1.48
+cp and cn tracks and risers              2.18        Metal2, Metal3          2.2 µm          2.2             1.01
+each level-shift diode, collector        1.09        Metal1, Via1            2.2 µm, 24      1.1, 4.8        1.01
+each level-shift diode, emitter          1.09        Via2, Metal3, Via2      6, 1.61 µm, 8   1.2, 1.6, 1.6   1.10
+dp and dn tracks                         4.35        Metal2                  4.4 µm          4.4             1.01
+quad emitter risers (e1, e2)             2.65        Metal3                  2.7 µm          2.7             1.02
+quad emitter strap onto the riser        0.66        Metal2, Via2            1.2 µm, 5       1.2, 1.0        1.51
+each quad collector                      0.17        Metal1, Via1            1.6 µm, 2       0.8, 0.4        2.4
+op and on tracks per row, risers         0.66, 2.65  Metal2, Metal3          1.2 µm, 2.7 µm  1.2, 2.7        1.02
+s1 and s2 tracks                         2.65        Metal2                  2.7 µm          2.7             1.02
+each quad sink, collector                0.66        Metal1, Via1            1.6 µm, 10      0.8, 2.0        1.21
+each quad sink, emitter                  0.66        Via2, Metal3, Via3      6, 1.2 µm, 7    1.2, 1.2, 1.4   1.82
+r1 and r2 tracks                         2.65        Metal4                  3.6 µm          3.6             1.36
+r tracks onto the sink resistors         2.65        Via3, Via2              54, 45          10.8, 9.0       3.4
+sink resistor heads (generator)          2.65        Via1, contact           32, 39          6.4, 5.85       2.2
+sink resistor body                       2.65        rppd                    13.3 µm         8.0             3.0
+sink resistors onto the gnd plate        2.65        Via2                    130             26              9.8
+gnd plate to the spine                   5.3         Via3, Via4, TopVia1     280, 280, 66    56, 56, 46      8.7
+IF load heads (generator)                2.65        Via1, contact           14, 17          2.8, 2.55       1.06, 0.96
+IF load body                             2.65        rppd                    6 µm            3.6             1.36
+op and on load tracks                    2.65        Metal2                  2.7 µm          2.7             1.02
+vcc bus, each half                       5.05        Metal2                  5.1 µm          5.1             1.01
+follower diode, collector                2.4         Metal1, Via1            4.8 µm, 36      2.4, 7.2        1.00
+follower diode, emitter                  2.4         Via2, Metal3, Via2      12, 2.4 µm, 16  2.4, 2.4, 3.2   1.00
+follower diode, kit cell's emitter Via1  2.4         Via1                    8               1.6             0.67
+vcc risers, cf tracks                    2.4         Metal3, Metal2          2.4 µm          2.4             1.00
+each follower                            0.8         Metal1, Via1, Via2      1.6 µm, 8, 6    0.8, 1.6, 1.2   1.00
+each follower, emitter riser             0.8         Metal3, Via3            1.2 µm, 4       1.2, 0.8        1.00
+ifp and ifn tracks, risers, drains       2.4         Metal4, Metal3, Metal2  2.4 µm          2.4             1.00
+output sink drain and source stripes     0.37        Metal2                  0.8 µm          0.8             2.2
+output sink source track                 1.5         Metal2                  2.0 µm          2.0             1.33
+source track to the spine                3.0         Via2 to Via4, TopVia1   45 each, 16     9.0, 11.2       3.0
+gnd return spine                         8.3         TopMetal1               20 µm           150             18
+spine onto the gnd star                  8.3         Via3, Via4, TopVia1     224, 224, 60    44.8, 44.8, 42  5.1
+=======================================  ==========  ======================  ==============  ==============  ==========
 
-Every multi-emitter npn13G2 in ``gm_pair``, ``quad`` and ``if_load`` is written as single-emitter instances (``xq1a`` to ``xq1d`` and so on), which the kit cell matches one to one. The estimated wire loads of ``mixer_core`` are gone, because the drawn core brings its own extracted capacitance.
+Two paths are over the drawn limit, both inside device cells whose size the schematic sets. The IF load rppd (w = 6 µm) has one row of 17 contacts per head, 0.155 mA each against 0.15 mA. The follower collector diode is one npn13G2 whose cell has 8 Via1 cuts on its emitter, 0.30 mA each against 0.2 mA. A load of w = 7 µm at the same value, and two diode units per side, would clear them; each is a one-line change in the script. The kit cell's wires to its own strips are taken as drawn.
+
+The rsil sense resistor has a single row of 29 contacts on each generated head, half of what 8.65 mA needs, so ``poly_head`` runs each head's poly out by 1.6 µm with three more contact rows and more Via1 under Metal1 (133 and 145 contacts). DRC and LVS accept the longer heads, since the resistor body is unchanged.
+
+Base routes
+-----------
+
+The gm pair and the quad can pass 1.5 V Vce (doc/breakdown.rst), so their base routes are part of the 1 kΩ base-resistance budget, with at most 30 Ω of wire from the base to its resistor and bias port at the kit's highest values (0.103 Ω/sq on Metal2 and Metal3, 20 Ω per Via1 or Via2 cut, SG13G2 Process Specification, section 2.14). The routes are 2 µm tracks and 3 µm risers with arrays of at least 9 cuts. The figures below are worked from the drawn geometry for the unit farthest from its riser. The heads of the base resistors themselves (5 Via1 cuts each, 4 Ω) are counted as wire.
+
+==============================================  =========  =========
+Part                                            Quad (bp)  gm (rfp)
+==============================================  =========  =========
+base stub onto its track, Via1 (9 cuts)         2.2 Ω      2.2 Ω
+track in the row, to the riser (2 µm)           3.9 Ω      3.6 Ω
+two riser taps, Via2 (15 cuts each)             2.7 Ω      2.7 Ω
+riser down or up to the resistor row (3 µm)     1.5 Ω      2.4 Ω
+track in the resistor row (2 µm)                2.5 Ω      2.0 Ω
+landing to the head, Via2 (15 and 25 cuts)      2.1 Ω      2.1 Ω
+head Via1 of the base resistor                  4.0 Ω      4.0 Ω
+other head to the bias port                     6.4 Ω      6.7 Ω
+total                                           25.3 Ω     25.7 Ω
+==============================================  =========  =========
+
+Magic extracts no resistance in the wires to an npn13G2, so the extracted netlist sees only the part from the net's label to the resistor. The follower bases share the op and on tracks and risers, which are as wide.
+
+Extraction
+----------
+
+``signoff/mixer_core.toml`` extracts the core with wire resistance (parasitics = "rc"). Magic joins every npn13G2 terminal of a net at one point of that net. A net with a port is joined at its port, and ``node`` labels each other npn13G2 net (te, cp, cn, op, on, bp, bn, r1, r2) where its units' currents meet, so the resistance between that point and the rest of the net is what the wiring really adds. Without the te label the tail sink emitters were joined at one unit's emitter, and the extraction put the whole tail current through that unit's Via2 array (2.8 Ω). The quad emitter ports e1 and e2 sit where the coupling capacitors' spurs meet the quad's risers, so the RF current reaches them as it reaches the quad.
+
+With "rc" the kit's rppd and rsil are simulated with postsim=1, which drops the model's own head resistance because the extraction supplies it. The tail path's wire resistance was found by zeroing the extracted resistors of one net at a time (ff_cold, before the rsil heads were run out): the mon net cost 4.4 % of the tail, gnd 2.6 % and te 2.0 %, most of it in the generated heads' single contact rows.
+
+The core's row is the one of the core alone (``benches/core_gm.sp``). The testbench supplies the bias block, the off-core coils, a differential drive through 100 pF and an AC ground on each quad emitter node. Beside the extracted core it holds a schematic ``gm_pair`` on a bias copy of its own, and prints both tail currents and the loss ``tail_loss_pct``. The row tail_loss bounds that loss within 5 %. The loss reads plainly as the cost of the wires, independent of the corner's own tail current, and gm_pair is not a listed cell, so it stays schematic in the same deck. The row gm is kept, at 15.4 mS, 95 % of the least rc figure, above the specification's 13 mS. Capacitance alone hides the loss, as the c column shows.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/mixer_core.toml`` (DRC, LVS, extraction and the core's own row) and from ``signoff sim signoff/noomix.toml conversion --corner tt``.
+From ``signoff run signoff/mixer_core.toml -j 2`` (run folder /tmp/h1/core, SIGNOFF PASS, rc extraction):
 
-=================================  ===================  ==========================
-Figure                             Value                Run
-=================================  ===================  ==========================
-size                               216.8 x 157.35 um    mixer_core signoff run
-area (``mixer_core.area_um2``)     34113 um2            mixer_core signoff run
-DRC (kit KLayout deck)             0 errors             mixer_core signoff run
-LVS                                match                mixer_core signoff run
-wiring (``mixer_core.wiring_fF``)  551 fF               mixer_core signoff run
-=================================  ===================  ==========================
+=================================  ===========================
+Figure                             Value
+=================================  ===========================
+size                               206.6 x 259.8 µm
+area (``mixer_core.area_um2``)     53673 µm²
+DRC (kit KLayout deck)             0 errors
+LVS                                match, 12 npn13G2 and 8 rppd shorted dummies dropped
+wiring (``mixer_core.wiring_fF``)  1443 fF
+=================================  ===========================
 
-The core's row is the transconductance from the differential gm base voltage to the differential RF current into the quad emitter nodes at 5.8 GHz (``benches/core_gm.sp``). The testbench supplies the bias block, the off-core coils, a differential drive through 100 pF and an AC ground on each quad emitter node. It must be at least 13 mS.
+The core's row at every corner, extracted rc (the run above) and extracted c (``signoff sim`` of the same configuration with parasitics = "c", core_gm at the four corners). The reference tail is the schematic gm pair in the same deck, and the schematic gm comes from ``signoff sim signoff/mixer_core.toml core_gm --schematic``.
 
-=========  =====================  ==================
-Corner     gm, extracted (mS)     tail current (mA)
-=========  =====================  ==================
-tt         18.68                  5.88
-ss_hot     18.33                  6.40
-ss_cold    18.42                  4.15
-ff_cold    18.90                  5.25
-=========  =====================  ==================
+=========  =========  ========  =========  ========  ==========  ==========  ==========
+Corner     Reference  Tail rc   Loss rc    Loss c    gm rc (mS)  gm c (mS)   gm
+           tail (mA)  (mA)      (%)        (%)                               schematic
+=========  =========  ========  =========  ========  ==========  ==========  ==========
+tt         5.924      5.808     1.95       0.00      16.68       17.54       20.47
+ss_hot     6.429      6.361     1.06       0.00      16.20       17.34       20.16
+ss_cold    4.171      4.079     2.21       0.00      16.34       17.44       20.27
+ff_cold    5.288      5.139     2.82       0.00      16.99       17.64       20.70
+=========  =========  ========  =========  ========  ==========  ==========  ==========
 
-The conversion bench at tt gives the figures below, once with the core's schematic (``--schematic``, single-emitter instances and no wire loads) and once with the extracted core. The extracted wiring costs 0.44 dB of gain.
+The drawn core loses about 15 % of its schematic gm to wiring capacitance, most of it on ep and en. On an earlier revision of the drawing, removing the extracted capacitors of those two nets alone raised the c figure at tt from 17.7 to 19.7 mS. Capacitance on the emitter node raises the impedance of the off-core 1.4 nH degeneration at 5.8 GHz. The quad sink current is 4.7 % lower with rc than on the schematic at tt (2.228 against 2.339 mA, op deck on the core_gm circuit), mostly in the sink resistors' generated heads and the gnd return.
 
-================  ===========  ============
-Figure            Schematic    Extracted
-================  ===========  ============
-conversion gain   19.19 dB     18.75 dB
-compression       -0.169 dB    -0.158 dB
-supply current    19.09 mA     19.09 mA
-================  ===========  ============
+With "rc" the Kelvin wire reads the sense resistor as 3.95 Ω at tt against the schematic rsil's 4.40 Ω (mon 22.96 mV at 5.808 mA), because postsim=1 drops the model's head resistance and the run-out heads add little back. With "c" it reads 4.40 Ω exactly. The tail_monitor row of the macro compares DCMON with a schematic rsil, so it holds with "c" and would read about 10 % low with "rc".
 
-The extracted figures at the other corners, and the other rows of the macro, come from the full ``signoff run signoff/noomix.toml``, which was not run with the drawn core here.
+Planted faults
+--------------
 
-Planted fault
--------------
+Both are ``[[fault]]`` entries of ``signoff/mixer_core.toml`` built with ``make layout``, and both are caught in the run above.
 
-``tests/faults/quad_bases_swapped.patch`` takes the upper quad row's base tracks in the wrong order, so each of its units is driven by the other LO phase. It is a ``[[fault]]`` of ``signoff/mixer_core.toml`` built with ``make layout``, and LVS catches it.
+=============================  ==================================================  ====================================
+Patch                          Slip                                                Caught by
+=============================  ==================================================  ====================================
+``quad_bases_swapped.patch``   the quad's upper row takes its base tracks in the   LVS
+                               wrong order, so its units see the other LO phase
+``tail_single_cut.patch``      the rsil's return to the gnd star is one Via2 cut   tail_loss, 18.8 to 25.1 % over the
+                                                                                   four corners
+=============================  ==================================================  ====================================
