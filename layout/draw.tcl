@@ -304,22 +304,24 @@ proc tie_rings {xs w y edge} {
 }
 
 # cap_cmim at cx cy; each plate leaves by a tab on the edge towards dir (+1 east, -1 west) at
-# ytop or ybottom and drops at a landing beyond the bottom plate to metal lowtop or lowbottom
+# ytop or ybottom and drops at a landing beyond the bottom plate to metal lowtop or lowbottom;
+# the landings are wide because the rf current of the capacitor crosses them
+set cap_land 3.2
 proc cmim {cell w cx cy dir ytop ybottom lowtop lowbottom} {
+    global cap_land
     place $cell $cx $cy
     set plate [expr {$w / 2.0}]
     set edge [expr {$plate + 0.6}]
-    set land [expr {$cx + $dir * ($edge + 2.2)}]
+    set land [expr {$cx + $dir * ($edge + 0.8 + $cap_land / 2)}]
     if {$ytop ne ""} {
         set x1 [expr {$cx + $dir * ($plate - 1.2)}]
-        hwire metal6 $ytop $x1 [expr {$land + $dir * 1.4}] 2.8
-        rect metal5 [expr {$land - 1.0}] [expr {$ytop - 1.0}] [expr {$land + 1.0}] [expr {$ytop + 1.0}]
-        rect via5 [expr {$land - 0.9}] [expr {$ytop - 0.9}] [expr {$land + 0.9}] [expr {$ytop + 0.9}]
-        stack $lowtop 5 $land $ytop 1.6 1.6
+        hwire metal6 $ytop $x1 $land [expr {$cap_land + 0.64}]
+        topvia $land $ytop $cap_land $cap_land
+        stack $lowtop 5 $land $ytop $cap_land $cap_land
     }
     if {$ybottom ne ""} {
-        hwire metal5 $ybottom [expr {$cx + $dir * ($edge - 1.0)}] [expr {$land + $dir * 0.8}] 2.0
-        stack $lowbottom 5 $land $ybottom 1.6 1.6
+        hwire metal5 $ybottom [expr {$cx + $dir * ($edge - 1.0)}] $land $cap_land
+        stack $lowbottom 5 $land $ybottom $cap_land $cap_land
     }
     return $land
 }

@@ -101,12 +101,36 @@ proc riser_x {net} { lindex $::riser($net) 0 }
 proc tap_riser {net y layer width} { lappend ::taps($net) [list $y $layer $width] }
 
 # a track of a net with a riser runs out to it, any other across the ladder
+# a track of the gm pair ends just past its last unit, since every um on ep, en, cp and cn costs gm
 proc track_ends {net} {
-    global riser ring_outer
-    if {![info exists riser($net)]} { return [list -$ring_outer $ring_outer] }
+    global riser ring_outer reach
+    lassign [list -$ring_outer $ring_outer] x1 x2
+    if {[info exists reach($net)]} { lassign $reach($net) x1 x2 }
+    if {![info exists riser($net)]} { return [list $x1 $x2] }
     lassign $riser($net) x w
-    if {$x < 0} { return [list [expr {$x - $w / 2}] $ring_outer] }
-    return [list -$ring_outer [expr {$x + $w / 2}]]
+    if {$x < 0} { return [list [expr {$x - $w / 2}] $x2] }
+    return [list $x1 [expr {$x + $w / 2}]]
+}
+
+# extent of each net over lists of units, for track_ends
+proc set_reach {args} {
+    global reach
+    array unset reach
+    foreach units $args {
+        foreach unit $units {
+            lassign $unit x c b e
+            foreach net [list $c $b $e] {
+                set lo [expr {$x - 1.5}]
+                set hi [expr {$x + 1.5}]
+                if {[info exists reach($net)]} {
+                    lassign $reach($net) l h
+                    set lo [expr {min($lo, $l)}]
+                    set hi [expr {max($hi, $h)}]
+                }
+                set reach($net) [list $lo $hi]
+            }
+        }
+    }
 }
 
 # outer end of a net's track on side s, where a spur to a capacitor starts
@@ -223,29 +247,31 @@ pin vb_ptat metal2 0 [track_y tail bases vb_ptat]
 
 # gm pair in two rows, abba abba over baab baab
 set unit_gm [expr {$i_side / $gm_units}]
+set unit_shift [expr {$i_side / $shift_units}]
 set row_gm [expr {$unit_gm * $gm_units / 2}]
 set gm_a [list cp rfp ep $unit_gm]
 set gm_b [list cn rfn en $unit_gm]
 # the emitter tracks keep clear of the base tracks, and each differential pair is spaced
 # apart, because capacitance on ep and en raises the degeneration at 5.8 ghz
 set pair_gap 2.0
+set shift_units_list [in_slots [interleave [list dp dp cp $unit_shift] [list dn dn cn $unit_shift] [expr {2 * $shift_units}]]]
 foreach name {gm1 gm2} first [list $gm_a $gm_b] second [list $gm_b $gm_a] {
+    set units [with_dummies [in_slots [interleave $first $second $gm_units]]]
+    if {$name eq "gm2"} { set_reach $units $shift_units_list } else { set_reach $units }
     npn_band $name [list rfp $base_width rfn $base_width] \
         [list cp [width_for metal2 $row_gm] - $pair_gap cn [width_for metal2 $row_gm]] \
         [list - [expr {2 * $base_width + 1.0}] ep [width_for metal4 $row_gm] - $pair_gap en [width_for metal4 $row_gm]]
     set emitters [dict create]
     foreach net {ep en} { dict set emitters $net [list 4 {*}[dict get $band($name,m4below) $net]] }
-    npn_row $band($name,y) [with_dummies [in_slots [interleave $first $second $gm_units]]] \
-        $band($name,collectors) $band($name,bases) $emitters $band($name,tap)
+    npn_row $band($name,y) $units $band($name,collectors) $band($name,bases) $emitters $band($name,tap)
 }
+array unset reach
 
 # level-shift diodes, emitters down onto the upper gm row's collector tracks
-set unit_shift [expr {$i_side / $shift_units}]
 npn_band shift {} [list dp [width_for metal2 $i_side] - $pair_gap dn [width_for metal2 $i_side]]
 set emitters [dict create]
 foreach net {cp cn} { dict set emitters $net [list 2 {*}[dict get $band(gm2,collectors) $net]] }
-npn_row $band(shift,y) [in_slots [interleave [list dp dp cp $unit_shift] [list dn dn cn $unit_shift] [expr {2 * $shift_units}]]] \
-    $band(shift,collectors) {} $emitters $band(shift,tap)
+npn_row $band(shift,y) $shift_units_list $band(shift,collectors) {} $emitters $band(shift,tap)
 pin dp metal2 0 [track_y shift collectors dp]
 pin dn metal2 0 [track_y shift collectors dn]
 
@@ -492,17 +518,15 @@ foreach s {-1 1} net {e1 e2} {
 }
 set gnd_spur [expr {$band(sink,tap) - $bar / 2}]
 set caps [list \
-    cbe 0 [list rfp rfn] [list gm1 bases] 2 [list ep en] [list gm1 m4below] 4 \
-    cc 0 [list cp cn] [list gm2 collectors] 2 [list e1 e2] spur 4 \
-    cq 0 [list lop lon] pin 3 [list bp bn] [list quad1 bases] 2 \
-    cs 0 [list s1 s2] [list sink collectors] 2 [list gnd gnd] bar 2 \
-    cl 0 [list vcc vcc] bus 2 [list op on] load 2]
+    cbe [list rfp rfn] [list gm1 bases] 2 [list ep en] [list gm1 m4below] 4 \
+    cc [list cp cn] [list gm2 collectors] 2 [list e1 e2] spur 4 \
+    cq [list lop lon] pin 3 [list bp bn] [list quad1 bases] 2 \
+    cs [list s1 s2] [list sink collectors] 2 [list gnd gnd] bar 2 \
+    cl [list vcc vcc] bus 2 [list op on] load 2]
 set cap_gap 2.0
-set cap_floor(0) -1.6
-set cap_floor(1) -1.6
-set cap_column(0) [expr {$x_span + 2.0 + 2.2}]
-set cap_column(1) [expr {$cap_column(0) + 2 * ($cc_size / 2.0 + 0.6) + 2.0 + 2.2}]
-foreach {name column top_nets top_from top_low bottom_nets bottom_from bottom_low} $caps {
+set cap_floor -1.6
+set cap_column [expr {$x_span + 0.6 + 0.8 + $cap_land}]
+foreach {name top_nets top_from top_low bottom_nets bottom_from bottom_low} $caps {
     set w [set ${name}_size]
     set edge [expr {$w / 2.0 + 0.6}]
     foreach s {-1 1} side {0 1} {
@@ -521,11 +545,11 @@ foreach {name column top_nets top_from top_low bottom_nets bottom_from bottom_lo
         }
         lassign $ends ytop ybottom
         if {$ytop eq ""} { set ytop [expr {$ybottom + $w / 2.0}] }
-        set cy [expr {max(($ytop + $ybottom) / 2.0, $cap_floor($column) + $edge)}]
-        if {abs($ytop - $cy) > $w / 2.0 - 1.8 || abs($ybottom - $cy) > $edge - 1.2} {
+        set cy [expr {max(($ytop + $ybottom) / 2.0, $cap_floor + $edge)}]
+        if {abs($ytop - $cy) > $w / 2.0 - 2.2 || abs($ybottom - $cy) > $edge - 1.8 || abs($ytop - $ybottom) < $cap_land + 0.6} {
             error "cap $name: tabs at $ytop and $ybottom do not fit a plate at $cy"
         }
-        set cx [expr {$s * ($cap_column($column) + $edge)}]
+        set cx [expr {$s * ($cap_column + $edge)}]
         set land [cmim [set ${name}_cell] $w $cx $cy [expr {-$s}] $ytop $ybottom $top_low $bottom_low]
         set top_net [lindex $top_nets $side]
         set bottom_net [lindex $bottom_nets $side]
@@ -546,7 +570,7 @@ foreach {name column top_nets top_from top_low bottom_nets bottom_from bottom_lo
             }
         }
     }
-    set cap_floor($column) [expr {$cy + $edge + $cap_gap}]
+    set cap_floor [expr {$cy + $edge + $cap_gap}]
 }
 
 # net labels where the npn13G2 currents of a net without a port meet
