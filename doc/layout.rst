@@ -164,7 +164,7 @@ Extraction
 
 With "rc" the kit's rppd and rsil are simulated with postsim=1, which drops the model's own head resistance because the extraction supplies it. The tail path's wire resistance was found by zeroing the extracted resistors of one net at a time (ff_cold, before the rsil heads were run out): the mon net cost 4.4 % of the tail, gnd 2.6 % and te 2.0 %, most of it in the generated heads' single contact rows.
 
-The core's row is the one of the core alone (``benches/core_gm.sp``). The testbench supplies the bias block, the off-core coils, a differential drive through 100 pF and an AC ground on each quad emitter node. Beside the extracted core it holds a schematic ``gm_pair`` on a bias copy of its own, and prints both tail currents and the loss ``tail_loss_pct``. The row tail_loss bounds that loss within 5 %. The loss reads plainly as the cost of the wires, independent of the corner's own tail current, and gm_pair is not a listed cell, so it stays schematic in the same deck. The row gm is kept, at 15.4 mS, 95 % of the least rc figure, above the specification's 13 mS. Capacitance alone hides the loss, as the c column shows.
+The core's row is the one of the core alone (``benches/core_gm.sp``). The testbench supplies the bias block, the off-core coils, a differential drive through 100 pF and an AC ground on each quad emitter node. Beside the extracted core it holds a schematic ``gm_pair`` on a bias copy of its own, and prints both tail currents and the loss ``tail_loss_pct``. The row tail_loss bounds that loss within 5 %. The loss reads plainly as the cost of the wires, independent of the corner's own tail current, and gm_pair is not a listed cell, so it stays schematic in the same deck. The row gm is kept at 16.2 mS, about 95 % of the least rc figure (16.99 mS at ss_hot), above the specification's 13 mS. Capacitance alone hides the loss, as the c column shows.
 
 Results
 -------
@@ -174,11 +174,11 @@ From ``signoff run signoff/mixer_core.toml -j 2`` (run folder /tmp/h1/core, SIGN
 =================================  ===========================
 Figure                             Value
 =================================  ===========================
-size                               206.6 x 259.8 µm
-area (``mixer_core.area_um2``)     53673 µm²
+size                               207.4 x 259.8 µm
+area (``mixer_core.area_um2``)     53880 µm²
 DRC (kit KLayout deck)             0 errors
 LVS                                match, 12 npn13G2 and 8 rppd shorted dummies dropped
-wiring (``mixer_core.wiring_fF``)  1443 fF
+wiring (``mixer_core.wiring_fF``)  1432 fF
 =================================  ===========================
 
 The core's row at every corner, extracted rc (the run above) and extracted c (``signoff sim`` of the same configuration with parasitics = "c", core_gm at the four corners). The reference tail is the schematic gm pair in the same deck, and the schematic gm comes from ``signoff sim signoff/mixer_core.toml core_gm --schematic``.

@@ -100,8 +100,8 @@ proc riser_x {net} { lindex $::riser($net) 0 }
 
 proc tap_riser {net y layer width} { lappend ::taps($net) [list $y $layer $width] }
 
-# a track of a net with a riser runs out to it, any other across the ladder
-# a track of the gm pair ends just past its last unit, since every um on ep, en, cp and cn costs gm
+# a track runs out to its net's riser and across the ladder, or only just past its last unit
+# where a reach is set: in the gm pair every um of ep, en, cp and cn costs gm
 proc track_ends {net} {
     global riser ring_outer reach
     lassign [list -$ring_outer $ring_outer] x1 x2
@@ -251,6 +251,7 @@ set unit_shift [expr {$i_side / $shift_units}]
 set row_gm [expr {$unit_gm * $gm_units / 2}]
 set gm_a [list cp rfp ep $unit_gm]
 set gm_b [list cn rfn en $unit_gm]
+
 # the emitter tracks keep clear of the base tracks, and each differential pair is spaced
 # apart, because capacitance on ep and en raises the degeneration at 5.8 ghz
 set pair_gap 2.0
@@ -469,7 +470,6 @@ hwire metal1 [expr {$y_mos + 2.625}] [expr {-$x_mos + 5.3}] [expr {$x_mos - 5.3}
 pin vg_sink metal1 0 [expr {$y_mos + 2.625}]
 stack 2 5 0 $y_source 8.0 $gnd_width [expr {2 * $i_sink}]
 topvia 0 $y_source 8.0 [expr {$gnd_width + 1.0}] [expr {2 * $i_sink}]
-set y_gnd_top $y_source
 set y [expr {$y_drain + $if_width / 2 + 0.5}]
 lappend bars $y
 
@@ -581,7 +581,6 @@ foreach p {op on} { node $p metal2 [riser_x $p] [track_y [lindex $quad_names end
 foreach p {bp bn} { node $p metal2 [riser_x $p] [track_y quad0 bases $p] }
 foreach s {-1 1} p {r1 r2} { node $p metal4 [expr {$s * 7.2}] [track_y sink m4above $p] }
 
-foreach name [lsort [array names band *,y]] { puts "band $name $band($name)" }
 save mixer_core
 gds write $out
 quit -noprompt
