@@ -139,7 +139,7 @@ The rsil sense resistor has a single row of 29 contacts on each generated head, 
 Base routes
 -----------
 
-The gm pair and the quad can pass 1.5 V Vce (doc/breakdown.rst), so their base routes are part of the 1 kΩ base-resistance budget, with at most 30 Ω of wire from the base to its resistor and bias port at the kit's highest values (0.103 Ω/sq on Metal2 and Metal3, 20 Ω per Via1 or Via2 cut, SG13G2 Process Specification, section 2.14). The routes are 2 µm tracks and 3 µm risers with arrays of at least 9 cuts. The figures below are worked from the drawn geometry for the unit farthest from its riser. The heads of the base resistors themselves (5 Via1 cuts each, 4 Ω) are counted as wire.
+The breakdown command's listing (``signoff sim signoff/noomix.toml breakdown --corner tt --schematic --at vdd=3.6 --at temp=125``) puts every quad unit at 2.12 V peak Vce and every gm unit at 1.52 V, while the followers, sinks and diodes stay under 1.5 V. The gm pair and the quad therefore have base routes that are part of the 1 kΩ base-resistance budget, with at most 30 Ω of wire from the base to its resistor and bias port at the kit's highest values (0.103 Ω/sq on Metal2 and Metal3, 20 Ω per Via1 or Via2 cut, SG13G2 Process Specification, section 2.14). The routes are 2 µm tracks and 3 µm risers with arrays of at least 9 cuts. The figures below are worked from the drawn geometry for the unit farthest from its riser. The heads of the base resistors themselves (5 Via1 cuts each, 4 Ω) are counted as wire.
 
 ==============================================  =========  =========
 Part                                            Quad (bp)  gm (rfp)
@@ -155,7 +155,7 @@ other head to the bias port                     6.4 Ω      6.7 Ω
 total                                           25.3 Ω     25.7 Ω
 ==============================================  =========  =========
 
-Magic extracts no resistance in the wires to an npn13G2, so the extracted netlist sees only the part from the net's label to the resistor. The follower bases share the op and on tracks and risers, which are as wide.
+The same run measured 768.7 Ω at the quad bases and 746.8 Ω at the gm bases on the schematic, so about 26 Ω of wire keeps both under the 0.9 kΩ of the budget. Magic extracts no resistance in the wires to an npn13G2, so the extracted netlist sees only the part from the net's label to the resistor. The follower bases share the op and on tracks and risers, which are as wide.
 
 Extraction
 ----------
@@ -187,10 +187,10 @@ The core's row at every corner, extracted rc (the run above) and extracted c (``
 Corner     Reference  Tail rc   Loss rc    Loss c    gm rc (mS)  gm c (mS)   gm
            tail (mA)  (mA)      (%)        (%)                               schematic
 =========  =========  ========  =========  ========  ==========  ==========  ==========
-tt         5.924      5.808     1.95       0.00      16.68       17.54       20.47
-ss_hot     6.429      6.361     1.06       0.00      16.20       17.34       20.16
-ss_cold    4.171      4.079     2.21       0.00      16.34       17.44       20.27
-ff_cold    5.288      5.139     2.82       0.00      16.99       17.64       20.70
+tt         5.924      5.808     1.95       0.00      17.35       17.82       20.47
+ss_hot     6.429      6.361     1.06       0.00      16.99       17.61       20.16
+ss_cold    4.171      4.079     2.21       0.00      17.11       17.71       20.27
+ff_cold    5.288      5.139     2.82       0.00      17.57       17.92       20.70
 =========  =========  ========  =========  ========  ==========  ==========  ==========
 
 The drawn core loses about 15 % of its schematic gm to wiring capacitance, most of it on ep and en. On an earlier revision of the drawing, removing the extracted capacitors of those two nets alone raised the c figure at tt from 17.7 to 19.7 mS. Capacitance on the emitter node raises the impedance of the off-core 1.4 nH degeneration at 5.8 GHz. The quad sink current is 4.7 % lower with rc than on the schematic at tt (2.228 against 2.339 mA, op deck on the core_gm circuit), mostly in the sink resistors' generated heads and the gnd return.
