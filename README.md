@@ -59,9 +59,10 @@ Rows of the project's own:
 | tail_monitor (DCMON against tail current x sense resistor) | 0.43 % | ss_hot | within 5 % | tail_monitor |
 | tail_monitor_changed (the same, every rppd at 400 Ω/sq) | 0.41 % | ss_hot | within 5 % | tail_monitor |
 | tail_monitor_moved (tail fall under that change) | 18.4 % | ss_hot | at least 10 % | tail_monitor |
-| core gm (mixer_core alone, 5.8 GHz) | 18.33 mS | ss_hot | at least 13 mS | core_gm, in the same run of signoff/mixer_core.toml |
+| core tail_loss (mixer_core alone, extracted rc, against a schematic gm pair) | 2.82 % | ff_cold | within 5 % | core_gm, in `signoff run signoff/mixer_core.toml` |
+| core gm (mixer_core alone, 5.8 GHz, extracted rc) | 16.99 mS | ss_hot | at least 16.2 mS (the specification's 13 mS below it) | core_gm, in the same run |
 
-The core passes DRC and LVS with 551 fF of extracted wiring (`signoff run signoff/mixer_core.toml`, SIGNOFF PASS). The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold (`make p1db`, extracted), and -4.0 to -4.8 dBm over the four corners on the model (`make model-curve`). In TM = 10 DCMON reads 26.1 mV at tt (tail_monitor, extracted). The model's noise figure, the noise bench's estimate at each corner, is 10.2 to 11.6 dB (`make model-curve`, model). Every planted fault (no_startup, balun_arm_reversed, monitor_on_ground, selects_swapped, and quad_bases_swapped in the core's own configuration) is caught in the same CI run.
+The core passes DRC and LVS with 1432 fF of extracted wiring and its rows on the rc extraction (`signoff run signoff/mixer_core.toml`, SIGNOFF PASS); the figures of the whole macro above were taken with the earlier core. The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold (`make p1db`, extracted), and -4.0 to -4.8 dBm over the four corners on the model (`make model-curve`). In TM = 10 DCMON reads 26.1 mV at tt (tail_monitor, extracted). The model's noise figure, the noise bench's estimate at each corner, is 10.2 to 11.6 dB (`make model-curve`, model). Every planted fault (no_startup, balun_arm_reversed, monitor_on_ground, selects_swapped, and quad_bases_swapped and tail_single_cut in the core's own configuration) is caught in the same CI run.
 
 ## Blocks
 
@@ -72,7 +73,7 @@ The core passes DRC and LVS with 551 fF of extracted wiring (`signoff run signof
 | gm_pair | circuits/gm_pair.spice | degenerated npn pair, PTAT tail sink with its rsil monitor resistor, collector level-shift diodes |
 | quad | circuits/quad.spice | switch quad and its two zero-TC sinks behind RF chokes |
 | if_load | circuits/if_load.spice | 417 Ω ‖ 1.9 pF loads and emitter followers |
-| mixer_core | circuits/mixer_core.spice, layout/mixer_core.tcl | gm_pair, Cc, quad, Cq, quad base resistors and if_load; drawn, see doc/layout.rst |
+| mixer_core | circuits/mixer_core.spice, layout/mixer_core.tcl, layout/draw.tcl | gm_pair, Cc, quad, Cq, quad base resistors and if_load; drawn, see doc/layout.rst |
 | lo_balun, lo_buffer, lo_detector | circuits/lo_*.spice | LO path, see doc/lo_path.rst |
 | bias | circuits/bias.spice | PTAT core, zero-TC current, levels, see doc/bias.rst |
 | tm_decode | rtl/tm_decode.sv | synthesised onto sg13g2 cells by `make rtl`, placed and routed by `make flow` (doc/flow.rst) |
