@@ -197,6 +197,22 @@ The drawn core loses about 15 % of its schematic gm to wiring capacitance, most 
 
 With "rc" the Kelvin wire reads the sense resistor as 3.95 Ω at tt against the schematic rsil's 4.40 Ω (mon 22.96 mV at 5.808 mA), because postsim=1 drops the model's head resistance and the run-out heads add little back. With "c" it reads 4.40 Ω exactly. The tail_monitor row of the macro compares DCMON with a schematic rsil, so it holds with "c" and would read about 10 % low with "rc".
 
+Whole macro
+-----------
+
+One conversion run at tt each, with the core extracted rc and c (``signoff sim`` of a scratch copy of ``signoff/noomix.toml`` with the core's parasitics switched, ``conversion --corner tt -j 1``). Both runs took the bias block as revised for the new device counts, with the option rshunt=1e12; with the bias block of this revision the c run finds no operating point (the HBT temperature limiter receives NaN), while the rc run converges.
+
+=================  ==========  ==========
+Figure             rc          c
+=================  ==========  ==========
+conversion gain    18.77 dB    18.85 dB
+compression        -0.176 dB   -0.162 dB
+supply current     19.25 mA    19.60 mA
+CPU time           357 s       138 s
+=================  ==========  ==========
+
+The rc netlist holds 2000 resistors, and it makes the transient 2.6 times slower.
+
 Planted faults
 --------------
 
