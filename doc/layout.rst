@@ -42,7 +42,7 @@ The devices stand in one column of ten unit slots at a 7.2 µm pitch, p side on 
 #. quad, four rows of 8 units with end dummies
 #. quad sinks, 8 units
 #. quad sink emitter resistors with end dummies
-#. followers, 6 units, with their collector diodes at the row ends
+#. followers, 6 units, with their collector diodes (two per side) at the row ends
 #. IF load resistors (rppd 6 x 9.4 µm) with end dummies, and the vcc bus
 #. output sink NMOS devices
 
@@ -66,7 +66,7 @@ quad                   pair 1 in slots 1 to 4, pair 2 in slots 5 to 8 of four ro
                        pair 1 with its collectors, so the pairs are cross-coupled;
                        npn13G2 dummies at the ends of every row
 quad sinks             ABBA ABBA
-followers              diode, A B B A A B, diode
+followers              two diodes, A B B A A B, two diodes
 rppd rows              a shorted dummy at each end
 capacitors             mirrored about the core's axis
 =====================  ==============================================================
@@ -76,65 +76,65 @@ Every npn13G2 dummy has its collector, base and emitter tied to the substrate ba
 Current paths
 -------------
 
-Every DC path is drawn for its current at 125 C, the largest of operating points of the core_gm circuit (schematic) at tt, ss and ff, 3.0 and 3.6 V. The ff corner at 3.6 V gave the largest: tail 8.64 mA, 4.32 mA per gm side, 2.64 mA per quad sink, 2.37 mA per follower side and 1.46 mA per output sink. The script rounds these up to 8.65, 4.35, 2.65, 2.4 and 1.5 mA. The drawn limits are half the kit's 105 C figures (SG13G2 Process Specification, section 2.15). The limit column gives what the drawn width or cut count carries, and the margin is that limit over the current.
+Every DC path is drawn for its current at 125 C, the largest of operating points of the core_gm circuit (schematic) at tt, ss and ff, 3.0 and 3.6 V, with the bias block as revised for the new device counts, which gives more current at 125 C than the one of this revision. The ff corner at 3.6 V gave the largest: tail 8.88 mA, 4.44 mA per gm side, 2.71 mA per quad sink, 2.39 mA per follower side (1.19 mA per collector diode) and 1.49 mA per output sink. The script rounds these up to 8.9, 4.45, 2.75, 2.4 and 1.5 mA. The drawn limits are half the kit's 105 C figures (SG13G2 Process Specification, section 2.15). The limit column gives what the drawn width or cut count carries, and the margin is the least of that limit over the current.
 
-=======================================  ==========  ======================  ==============  ==============  ==========
-Path                                     Current     Layer                   Width or cuts   Limit (mA)      Margin
-=======================================  ==========  ======================  ==============  ==============  ==========
-tail track to the tail sink collectors   8.65        Metal2                  8.7 µm          8.7             1.01
-each tail sink collector                 1.08        Metal1, Via1            2.2 µm, 51      1.1, 10.2       1.02
-each tail sink emitter                   1.08        Via2, Metal3            6, 1.2 µm       1.2, 1.2        1.11
-te plate, each side of its label         4.33        Metal3 and Metal4       4.0 µm each     8.0             1.85
-te plate onto each emitter resistor      4.33        Via2                    161             32              7.4
-emitter resistor heads (generator)       4.33        Via1, contact           29, 35          5.8, 5.25       1.34, 1.21
-emitter resistor body                    4.33        rppd                    12 µm           7.2             1.66
-lower heads onto the mon plate           4.33        Via2                    69              13.8            3.2
-mon plate onto the rsil                  8.65        Via2                    95              19              2.2
-rsil upper head, run out                 8.65        Via1, contact           90, 133         18, 20          2.1, 2.3
-rsil lower head, run out                 8.65        Via1, contact           96, 145         19, 22          2.2, 2.5
-rsil onto the gnd star                   8.65        Via2                    95              19              2.2
-each gm emitter                          0.54        Via2, Metal3, Via3      6, 1.2 µm, 4    1.2, 1.2, 0.8   1.48
-ep and en tracks, per row                2.18        Metal4                  2.2 µm          2.2             1.01
-ep and en risers                         4.35        Metal3                  4.4 µm          4.4             1.01
-each gm collector                        0.54        Metal1, Via1            1.6 µm, 8       0.8, 1.6        1.48
-cp and cn tracks and risers              2.18        Metal2, Metal3          2.2 µm          2.2             1.01
-each level-shift diode, collector        1.09        Metal1, Via1            2.2 µm, 24      1.1, 4.8        1.01
-each level-shift diode, emitter          1.09        Via2, Metal3, Via2      6, 1.61 µm, 8   1.2, 1.6, 1.6   1.10
-dp and dn tracks                         4.35        Metal2                  4.4 µm          4.4             1.01
-quad emitter risers (e1, e2)             2.65        Metal3                  2.7 µm          2.7             1.02
-quad emitter strap onto the riser        0.66        Metal2, Via2            1.2 µm, 5       1.2, 1.0        1.51
-each quad collector                      0.17        Metal1, Via1            1.6 µm, 2       0.8, 0.4        2.4
-op and on tracks per row, risers         0.66, 2.65  Metal2, Metal3          1.2 µm, 2.7 µm  1.2, 2.7        1.02
-s1 and s2 tracks                         2.65        Metal2                  2.7 µm          2.7             1.02
-each quad sink, collector                0.66        Metal1, Via1            1.6 µm, 10      0.8, 2.0        1.21
-each quad sink, emitter                  0.66        Via2, Metal3, Via3      6, 1.2 µm, 7    1.2, 1.2, 1.4   1.82
-r1 and r2 tracks                         2.65        Metal4                  3.6 µm          3.6             1.36
-r tracks onto the sink resistors         2.65        Via3, Via2              54, 45          10.8, 9.0       3.4
-sink resistor heads (generator)          2.65        Via1, contact           32, 39          6.4, 5.85       2.2
-sink resistor body                       2.65        rppd                    13.3 µm         8.0             3.0
-sink resistors onto the gnd plate        2.65        Via2                    130             26              9.8
-gnd plate to the spine                   5.3         Via3, Via4, TopVia1     280, 280, 66    56, 56, 46      8.7
-IF load heads (generator)                2.65        Via1, contact           14, 17          2.8, 2.55       1.06, 0.96
-IF load body                             2.65        rppd                    6 µm            3.6             1.36
-op and on load tracks                    2.65        Metal2                  2.7 µm          2.7             1.02
-vcc bus, each half                       5.05        Metal2                  5.1 µm          5.1             1.01
-follower diode, collector                2.4         Metal1, Via1            4.8 µm, 36      2.4, 7.2        1.00
-follower diode, emitter                  2.4         Via2, Metal3, Via2      12, 2.4 µm, 16  2.4, 2.4, 3.2   1.00
-follower diode, kit cell's emitter Via1  2.4         Via1                    8               1.6             0.67
-vcc risers, cf tracks                    2.4         Metal3, Metal2          2.4 µm          2.4             1.00
-each follower                            0.8         Metal1, Via1, Via2      1.6 µm, 8, 6    0.8, 1.6, 1.2   1.00
-each follower, emitter riser             0.8         Metal3, Via3            1.2 µm, 4       1.2, 0.8        1.00
-ifp and ifn tracks, risers, drains       2.4         Metal4, Metal3, Metal2  2.4 µm          2.4             1.00
-output sink drain and source stripes     0.37        Metal2                  0.8 µm          0.8             2.2
-output sink source track                 1.5         Metal2                  2.0 µm          2.0             1.33
-source track to the spine                3.0         Via2 to Via4, TopVia1   45 each, 16     9.0, 11.2       3.0
-gnd return spine                         8.3         TopMetal1               20 µm           150             18
-spine onto the gnd star                  8.3         Via3, Via4, TopVia1     224, 224, 60    44.8, 44.8, 42  5.1
-=======================================  ==========  ======================  ==============  ==============  ==========
+======================================  ==========  ======================  ==============  ==============  ==========
+Path                                    Current     Layer                   Width or cuts   Limit (mA)      Margin
+======================================  ==========  ======================  ==============  ==============  ==========
+tail track to the tail sink collectors  8.9         Metal2                  8.9 µm          8.9             1.00
+each tail sink collector                1.11        Metal1, Via1            2.3 µm, 51      1.15, 10.2      1.03
+each tail sink emitter                  1.11        Via2, Metal3            6, 1.2 µm       1.2, 1.2        1.08
+te plate, each side of its label        4.45        Metal3 and Metal4       4.0 µm each     8.0             1.80
+te plate onto each emitter resistor     4.45        Via2                    161             32              7.2
+emitter resistor heads (generator)      4.45        Via1, contact           29, 35          5.8, 5.25       1.30, 1.18
+emitter resistor body                   4.45        rppd                    12 µm           7.2             1.62
+lower heads onto the mon plate          4.45        Via2                    69              13.8            3.1
+mon plate onto the rsil                 8.9         Via2                    95              19              2.13
+rsil upper head, run out                8.9         Via1, contact           90, 133         18, 20          2.02
+rsil lower head, run out                8.9         Via1, contact           96, 145         19, 22          2.16
+rsil onto the gnd star                  8.9         Via2                    95              19              2.13
+each gm emitter                         0.56        Via2, Metal3, Via3      6, 1.2 µm, 4    1.2, 1.2, 0.8   1.44
+ep and en tracks, per row               2.23        Metal4                  2.3 µm          2.3             1.03
+ep and en risers                        4.45        Metal3                  4.5 µm          4.5             1.01
+each gm collector                       0.56        Metal1, Via1            1.6 µm, 8       0.8, 1.6        1.44
+cp and cn tracks and risers             2.23        Metal2, Metal3          2.3 µm          2.3             1.03
+each level-shift diode, collector       1.11        Metal1, Via1            2.3 µm, 24      1.15, 4.8       1.03
+each level-shift diode, emitter         1.11        Via2, Metal3, Via2      6, 1.61 µm, 8   1.2, 1.61, 1.6  1.08
+dp and dn tracks                        4.45        Metal2                  4.5 µm          4.5             1.01
+quad emitter risers (e1, e2)            2.75        Metal3                  2.8 µm          2.8             1.02
+quad emitter strap onto the riser       0.69        Metal2, Via2            1.2 µm, 5       1.2, 1.0        1.45
+each quad collector                     0.17        Metal1, Via1            1.6 µm, 2       0.8, 0.4        2.3
+op and on tracks per row, risers        0.69, 2.75  Metal2, Metal3          1.2 µm, 2.8 µm  1.2, 2.8        1.02
+s1 and s2 tracks                        2.75        Metal2                  2.8 µm          2.8             1.02
+each quad sink, collector               0.69        Metal1, Via1            1.6 µm, 10      0.8, 2.0        1.16
+each quad sink, emitter                 0.69        Via2, Metal3, Via3      6, 1.2 µm, 7    1.2, 1.2, 1.4   1.75
+r1 and r2 tracks                        2.75        Metal4                  3.6 µm          3.6             1.31
+r tracks onto the sink resistors        2.75        Via3, Via2              54, 45          10.8, 9.0       3.3
+sink resistor heads (generator)         2.75        Via1, contact           32, 39          6.4, 5.85       2.1
+sink resistor body                      2.75        rppd                    13.3 µm         8.0             2.9
+sink resistors onto the gnd plate       2.75        Via2                    130             26              9.5
+gnd plate to the spine                  5.5         Via3, Via4, TopVia1     280, 280, 66    56, 56, 46      8.4
+IF load heads (generator)               2.75        Via1, contact           14, 17          2.8, 2.55       1.02, 0.93
+IF load body                            2.75        rppd                    6 µm            3.6             1.31
+op and on load tracks                   2.75        Metal2                  2.8 µm          2.8             1.02
+vcc bus, each half                      5.15        Metal2                  5.2 µm          5.2             1.01
+each follower diode, collector          1.2         Metal1, Via1            2.4 µm, 16      1.2, 3.2        1.00
+each follower diode, emitter            1.2         Via2, Metal3, Via2      6, 1.61 µm, 8   1.2, 1.61, 1.6  1.00
+each follower diode, kit cell's Via1    1.2         Via1                    8               1.6             1.33
+vcc risers, cf tracks                   2.4         Metal3, Metal2          2.4 µm          2.4             1.00
+each follower                           0.8         Metal1, Via1, Via2      1.6 µm, 8, 6    0.8, 1.6, 1.2   1.00
+each follower, emitter riser            0.8         Metal3, Via3            1.2 µm, 4       1.2, 0.8        1.00
+ifp and ifn tracks, risers, drains      2.4         Metal4, Metal3, Metal2  2.4 µm          2.4             1.00
+output sink drain and source stripes    0.37        Metal2                  0.8 µm          0.8             2.2
+output sink source track                1.5         Metal2                  2.0 µm          2.0             1.33
+source track to the spine               3.0         Via2 to Via4, TopVia1   45 each, 16     9.0, 11.2       3.0
+gnd return spine                        8.5         TopMetal1               20 µm           150             17.6
+spine onto the gnd star                 8.5         Via3, Via4, TopVia1     224, 224, 60    44.8, 44.8, 42  4.9
+======================================  ==========  ======================  ==============  ==============  ==========
 
-Two paths are over the drawn limit, both inside device cells whose size the schematic sets. The IF load rppd (w = 6 µm) has one row of 17 contacts per head, 0.155 mA each against 0.15 mA. The follower collector diode is one npn13G2 whose cell has 8 Via1 cuts on its emitter, 0.30 mA each against 0.2 mA. A load of w = 7 µm at the same value, and two diode units per side, would clear them; each is a one-line change in the script. The kit cell's wires to its own strips are taken as drawn.
+One path is over the drawn limit, inside a device cell whose size the schematic sets: the IF load rppd (w = 6 µm) has one row of 17 contacts per head, 0.16 mA each against 0.15 mA. A load of w = 7 µm at the same value would clear it, a one-line change in the script. The kit cell's wires to its own strips are taken as drawn.
 
-The rsil sense resistor has a single row of 29 contacts on each generated head, half of what 8.65 mA needs, so ``poly_head`` runs each head's poly out by 1.6 µm with three more contact rows and more Via1 under Metal1 (133 and 145 contacts). DRC and LVS accept the longer heads, since the resistor body is unchanged.
+The rsil sense resistor has a single row of 29 contacts on each generated head, half of what 8.9 mA needs, so ``poly_head`` runs each head's poly out by 1.6 µm with three more contact rows and more Via1 under Metal1 (133 and 145 contacts). DRC and LVS accept the longer heads, since the resistor body is unchanged.
 
 Base routes
 -----------
@@ -164,7 +164,7 @@ Extraction
 
 With "rc" the kit's rppd and rsil are simulated with postsim=1, which drops the model's own head resistance because the extraction supplies it. The tail path's wire resistance was found by zeroing the extracted resistors of one net at a time (ff_cold, before the rsil heads were run out): the mon net cost 4.4 % of the tail, gnd 2.6 % and te 2.0 %, most of it in the generated heads' single contact rows.
 
-The core's row is the one of the core alone (``benches/core_gm.sp``). The testbench supplies the bias block, the off-core coils, a differential drive through 100 pF and an AC ground on each quad emitter node. Beside the extracted core it holds a schematic ``gm_pair`` on a bias copy of its own, and prints both tail currents and the loss ``tail_loss_pct``. The row tail_loss bounds that loss within 5 %. The loss reads plainly as the cost of the wires, independent of the corner's own tail current, and gm_pair is not a listed cell, so it stays schematic in the same deck. The row gm is kept at 16.2 mS, about 95 % of the least rc figure (16.99 mS at ss_hot), above the specification's 13 mS. Capacitance alone hides the loss, as the c column shows.
+The core's row is the one of the core alone (``benches/core_gm.sp``). The testbench supplies the bias block, the off-core coils, a differential drive through 100 pF and an AC ground on each quad emitter node. Beside the extracted core it holds a schematic ``gm_pair`` on a bias copy of its own, and prints both tail currents and the loss ``tail_loss_pct``. The row tail_loss bounds that loss within 5 %. The loss reads plainly as the cost of the wires, independent of the corner's own tail current, and gm_pair is not a listed cell, so it stays schematic in the same deck. The row gm is kept at 16.2 mS, about 95 % of the least rc figure (16.96 mS at ss_hot), above the specification's 13 mS. Capacitance alone hides the loss, as the c column shows.
 
 Results
 -------
@@ -174,11 +174,11 @@ From ``signoff run signoff/mixer_core.toml -j 2`` (run folder /tmp/h1/core, SIGN
 =================================  ===========================
 Figure                             Value
 =================================  ===========================
-size                               207.4 x 259.8 µm
-area (``mixer_core.area_um2``)     53880 µm²
+size                               208.0 x 261.2 µm
+area (``mixer_core.area_um2``)     54328 µm²
 DRC (kit KLayout deck)             0 errors
 LVS                                match, 12 npn13G2 and 8 rppd shorted dummies dropped
-wiring (``mixer_core.wiring_fF``)  1432 fF
+wiring (``mixer_core.wiring_fF``)  1444 fF
 =================================  ===========================
 
 The core's row at every corner, extracted rc (the run above) and extracted c (``signoff sim`` of the same configuration with parasitics = "c", core_gm at the four corners). The reference tail is the schematic gm pair in the same deck, and the schematic gm comes from ``signoff sim signoff/mixer_core.toml core_gm --schematic``.
@@ -187,10 +187,10 @@ The core's row at every corner, extracted rc (the run above) and extracted c (``
 Corner     Reference  Tail rc   Loss rc    Loss c    gm rc (mS)  gm c (mS)   gm
            tail (mA)  (mA)      (%)        (%)                               schematic
 =========  =========  ========  =========  ========  ==========  ==========  ==========
-tt         5.924      5.808     1.95       0.00      17.35       17.82       20.47
-ss_hot     6.429      6.361     1.06       0.00      16.99       17.61       20.16
-ss_cold    4.171      4.079     2.21       0.00      17.11       17.71       20.27
-ff_cold    5.288      5.139     2.82       0.00      17.57       17.92       20.70
+tt         5.924      5.808     1.95       0.00      17.32       17.78       20.47
+ss_hot     6.429      6.361     1.06       0.00      16.96       17.58       20.16
+ss_cold    4.171      4.079     2.21       0.00      17.07       17.68       20.28
+ff_cold    5.288      5.139     2.82       0.00      17.54       17.88       20.70
 =========  =========  ========  =========  ========  ==========  ==========  ==========
 
 The drawn core loses about 15 % of its schematic gm to wiring capacitance, most of it on ep and en. On an earlier revision of the drawing, removing the extracted capacitors of those two nets alone raised the c figure at tt from 17.7 to 19.7 mS. Capacitance on the emitter node raises the impedance of the off-core 1.4 nH degeneration at 5.8 GHz. The quad sink current is 4.7 % lower with rc than on the schematic at tt (2.228 against 2.339 mA, op deck on the core_gm circuit), mostly in the sink resistors' generated heads and the gnd return.

@@ -8,7 +8,7 @@ set shift_units 4
 set quad_units 8
 set sink_units 4
 set follower_units 3
-set follower_diodes 1
+set follower_diodes 2
 set rb_size {2 4.6}
 set re_tail_size {12 1.7}
 set rs_size {10 5}
@@ -22,9 +22,9 @@ set cl_size 36
 set sink_mos {5 1 8}
 
 # largest branch currents at 125 c over tt, ss and ff at 3.0 and 3.6 v (mA)
-set i_tail 8.65
-set i_side 4.35
-set i_quad 2.65
+set i_tail 8.9
+set i_side 4.45
+set i_quad 2.75
 set i_follower 2.4
 set i_sink 1.5
 set i_vcc [expr {2 * $i_quad + 2 * $i_follower}]

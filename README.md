@@ -60,9 +60,9 @@ Rows of the project's own:
 | tail_monitor_changed (the same, every rppd at 400 Ω/sq) | 0.41 % | ss_hot | within 5 % | tail_monitor |
 | tail_monitor_moved (tail fall under that change) | 18.4 % | ss_hot | at least 10 % | tail_monitor |
 | core tail_loss (mixer_core alone, extracted rc, against a schematic gm pair) | 2.82 % | ff_cold | within 5 % | core_gm, in `signoff run signoff/mixer_core.toml` |
-| core gm (mixer_core alone, 5.8 GHz, extracted rc) | 16.99 mS | ss_hot | at least 16.2 mS (the specification's 13 mS below it) | core_gm, in the same run |
+| core gm (mixer_core alone, 5.8 GHz, extracted rc) | 16.96 mS | ss_hot | at least 16.2 mS (the specification's 13 mS below it) | core_gm, in the same run |
 
-The core passes DRC and LVS with 1432 fF of extracted wiring and its rows on the rc extraction (`signoff run signoff/mixer_core.toml`, SIGNOFF PASS); the figures of the whole macro above were taken with the earlier core. The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold (`make p1db`, extracted), and -4.0 to -4.8 dBm over the four corners on the model (`make model-curve`). In TM = 10 DCMON reads 26.1 mV at tt (tail_monitor, extracted). The model's noise figure, the noise bench's estimate at each corner, is 10.2 to 11.6 dB (`make model-curve`, model). Every planted fault (no_startup, balun_arm_reversed, monitor_on_ground, selects_swapped, and quad_bases_swapped in the core's own configuration) is caught in the same CI run. The redrawn core's second layout fault, tail_single_cut, is caught by the tail_loss row in `signoff run signoff/mixer_core.toml`.
+The core passes DRC and LVS with 1444 fF of extracted wiring and its rows on the rc extraction (`signoff run signoff/mixer_core.toml`, SIGNOFF PASS); the figures of the whole macro above were taken with the earlier core. The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold (`make p1db`, extracted), and -4.0 to -4.8 dBm over the four corners on the model (`make model-curve`). In TM = 10 DCMON reads 26.1 mV at tt (tail_monitor, extracted). The model's noise figure, the noise bench's estimate at each corner, is 10.2 to 11.6 dB (`make model-curve`, model). Every planted fault (no_startup, balun_arm_reversed, monitor_on_ground, selects_swapped, and quad_bases_swapped in the core's own configuration) is caught in the same CI run. The redrawn core's second layout fault, tail_single_cut, is caught by the tail_loss row in `signoff run signoff/mixer_core.toml`.
 
 ## Blocks
 
