@@ -21,7 +21,7 @@ Procedure            Draws
 ``npn_row``          a row of kit npn13G2 cells with their stubs, vias and emitter risers
 ``npn_dummy``        an npn13G2 with every terminal tied to the substrate bar below it
 ``rppd_dummy``       an rppd with both heads tied to its own guard ring
-``poly_head``        an rsil head run out on poly with more contact and Via1 rows
+``poly_head``        a resistor head run out on poly with more contact and Via1 rows
 ``cmim``             a cap_cmim with its plate tabs and landings
 ``node``, ``pin``    a net label, and a port
 ===================  ================================================================
@@ -43,7 +43,7 @@ The devices stand in one column of ten unit slots at a 7.2 µm pitch, p side on 
 #. quad sinks, 8 units
 #. quad sink emitter resistors with end dummies
 #. followers, 6 units, with their collector diodes (two per side) at the row ends
-#. IF load resistors (rppd 6 x 9.4 µm) with end dummies, and the vcc bus
+#. IF load resistors (rppd 6 x 9.4 µm, heads run out) with end dummies, and the vcc bus
 #. output sink NMOS devices
 
 In every npn13G2 row the base tracks lie under the row and the collector tracks over it, on Metal2. Collector and base strips of the kit cell reach their tracks on Metal1 stubs with a Via1 array at the track. Emitters leave on a Via2 array over the cell's emitter pad and a Metal3 riser, to Metal4 tracks (gm pair, quad sinks, followers), to a Metal2 track (level-shift diodes and follower diodes) or to a Metal3 plate (tail sink). The quad emitters of each pair are strapped on Metal2 along the row and joined by one Metal3 riser per pair. Nets that join rows run on Metal3 risers outside the ladder, p nets on the left and n nets on the right, and tracks cross the risers freely. The gm emitter tracks keep clear of the base tracks, and cp and cn, dp and dn, ep and en are 2 µm apart, because capacitance on these nodes costs gm at 5.8 GHz (see Extraction).
@@ -114,7 +114,7 @@ sink resistor heads (generator)         2.75        Via1, contact           32, 
 sink resistor body                      2.75        rppd                    13.3 µm         8.0             2.9
 sink resistors onto the gnd plate       2.75        Via2                    130             26              9.5
 gnd plate to the spine                  5.5         Via3, Via4, TopVia1     280, 280, 66    56, 56, 46      8.4
-IF load heads (generator)               2.75        Via1, contact           14, 17          2.8, 2.55       1.02, 0.93
+IF load heads, run out                  2.75        Via1, contact           42, 68          8.4, 10.2       3.1
 IF load body                            2.75        rppd                    6 µm            3.6             1.31
 op and on load tracks                   2.75        Metal2                  2.8 µm          2.8             1.02
 vcc bus, each half                      5.15        Metal2                  5.2 µm          5.2             1.01
@@ -132,9 +132,9 @@ gnd return spine                        8.5         TopMetal1               20 �
 spine onto the gnd star                 8.5         Via3, Via4, TopVia1     224, 224, 60    44.8, 44.8, 42  4.9
 ======================================  ==========  ======================  ==============  ==============  ==========
 
-One path is over the drawn limit, inside a device cell whose size the schematic sets: the IF load rppd (w = 6 µm) has one row of 17 contacts per head, 0.16 mA each against 0.15 mA. A load of w = 7 µm at the same value would clear it, a one-line change in the script. The kit cell's wires to its own strips are taken as drawn.
+Every path keeps to the drawn limits. The kit cell's wires to its own strips are taken as drawn.
 
-The rsil sense resistor has a single row of 29 contacts on each generated head, half of what 8.9 mA needs, so ``poly_head`` runs each head's poly out by 1.6 µm with three more contact rows and more Via1 under Metal1 (133 and 145 contacts). DRC and LVS accept the longer heads, since the resistor body is unchanged.
+The generated heads of two resistors have too few contacts for their current: the rsil sense resistor has one row of 29 on each head, half of what 8.9 mA needs, and the IF load rppd (w = 6 µm) one row of 17, 0.16 mA each at 2.75 mA. ``poly_head`` runs each of their heads' poly out with more contact rows and more Via1 under Metal1: by 1.6 µm on the rsil (133 and 145 contacts) and by 1.2 µm on the loads (68 contacts). The loads and their dummies are drawn without the generator's guard ring to make room for this, and the ladder around their row takes its place. DRC and LVS accept the longer heads, since the resistor bodies are unchanged.
 
 Base routes
 -----------
@@ -174,8 +174,8 @@ From ``signoff run signoff/mixer_core.toml -j 2`` (run folder /tmp/h1/core, SIGN
 =================================  ===========================
 Figure                             Value
 =================================  ===========================
-size                               208.0 x 261.2 µm
-area (``mixer_core.area_um2``)     54328 µm²
+size                               208.0 x 261.7 µm
+area (``mixer_core.area_um2``)     54427 µm²
 DRC (kit KLayout deck)             0 errors
 LVS                                match, 12 npn13G2 and 8 rppd shorted dummies dropped
 wiring (``mixer_core.wiring_fF``)  1444 fF

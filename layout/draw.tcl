@@ -159,7 +159,7 @@ proc read_kit_cells {} {
 }
 
 # the default bar 1 puts contact bars on the heads, which CntB.h1 refuses
-proc rppd_cell {w l} { magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 }
+proc rppd_cell {w l {guard 1}} { magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard $guard }
 
 # the generator puts the rsil guard ring 0.2 um from its EXTBlock where EXTB.c wants 0.31, so it is left off
 proc rsil_cell {w l} { magic::gencell_makecell sg13g2::rsil w $w l $l bar 0 guard 0 }
@@ -268,7 +268,7 @@ proc head_pad {x yc w length} {
     rect metal2 [expr {$x - $edge}] [expr {$yc + $back}] [expr {$x + $edge}] [expr {$yc + $length}]
 }
 
-# the rsil generator gives each head one row of contacts and vias; the head's poly is run out
+# the generators give each resistor head one row of contacts and vias; the head's poly is run out
 # by length past its edge at y_edge (dir +1 up, -1 down) to carry more rows of both, and trim
 # leaves that much of the head's end free for a sense tap
 proc poly_head {x y_edge w dir length {trim 0}} {

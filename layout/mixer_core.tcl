@@ -38,7 +38,7 @@ read_kit_cells
 set rb_cell [rppd_cell {*}$rb_size]
 set re_tail_cell [rppd_cell {*}$re_tail_size]
 set re_sink_cell [rppd_cell {*}$re_sink_size]
-set rl_cell [rppd_cell {*}$rl_size]
+set rl_cell [rppd_cell {*}$rl_size 0]
 set rs_cell [rsil_cell {*}$rs_size]
 set cc_cell [cmim_cell $cc_size $cc_size]
 set cq_cell [cmim_cell $cq_size $cq_size]
@@ -406,28 +406,44 @@ set follower_nets [concat [lrepeat $follower_diodes [list vcc vcc cf1 $unit_diod
 npn_row $band(follower,y) [in_slots $follower_nets [expr {(10 - [llength $follower_nets]) / 2}]] \
     $band(follower,collectors) $band(follower,bases) $emitters $band(follower,tap)
 
-# if loads: lower heads straight down onto the op and on tracks, upper heads up to the vcc bus
+# if loads without guard rings, so that each head can be run out with more contact rows; the
+# ladder ties their substrate, and the dummies' heads are tied to it on metal1
 lassign $rl_size rl_w rl_l
 lappend bars $y
 set load_track [stack_tracks [expr {$y + $bar + 0.5}] 1 [list op [width_for metal2 $i_quad]] edge]
 lassign [dict get $load_track op] y_load_track load_width
-set y_rl [expr {$edge + 1.0 + [cell_half_height $rl_l]}]
-set x_rl [expr {[cell_half_width $rl_w] + 0.26}]
+set rl_half [expr {$rl_l / 2.0 + 1.81}]
+set rl_run 1.2
+set y_rl [expr {$edge + 0.6 + $rl_half}]
+set x_rl [expr {$rl_w / 2.0 + 0.2 + 0.6}]
 set x_rl_dummy [expr {3 * $x_rl}]
 foreach s {-1 1} net {op on} {
     set x [expr {$s * $x_rl}]
-    place $rl_cell $x $y_rl
-    rppd_dummy $rl_cell [expr {$s * $x_rl_dummy}] $y_rl $rl_w $rl_l
+    set xd [expr {$s * $x_rl_dummy}]
+    foreach xr [list $x $xd] {
+        place $rl_cell $xr $y_rl
+        foreach dir {1 -1} { poly_head $xr [expr {$y_rl + $dir * ($rl_l / 2.0 + 0.43)}] $rl_w $dir $rl_run }
+    }
     set yc [expr {$y_rl - [head_y $rl_l]}]
     head_pad $x $yc $rl_w [expr {$y_load_track - $yc}]
     lassign [track_ends $net] x1 x2
     if {$s < 0} { set x2 -0.3 } else { set x1 0.3 }
     hwire metal2 $y_load_track $x1 $x2 $load_width
     tap_riser $net $y_load_track 2 $load_width
+
+    # shorted dummy: both heads on metal2 to a strap outside its end of the row, and on to the ladder
+    set xs [expr {$xd + $s * ($rl_w / 2.0 + 1.0)}]
+    foreach dir {1 -1} {
+        set yc [expr {$y_rl + $dir * [head_y $rl_l]}]
+        head_pad $xd $yc $rl_w [expr {$dir * ($rl_run + 0.2)}]
+        hwire metal2 [expr {$yc + $dir * 0.6}] $xd $xs 1.2
+    }
+    vwire metal2 $xs [expr {$y_rl - [head_y $rl_l] - 1.2}] [expr {$y_rl + [head_y $rl_l] + 1.2}] 1.0
+    via 1 $xs $y_rl 1.0 1.0
+    hwire metal1 $y_rl $xs [expr {$s * $ring_inner}] 1.0
 }
-tie_rings [list [expr {-$x_rl_dummy}] [expr {-$x_rl}] $x_rl $x_rl_dummy] $rl_w $y_rl $ring_inner
 set vcc_width [width_for metal2 [expr {$i_vcc / 2}]]
-set y_vcc [expr {$y_rl + [cell_half_height $rl_l] + 1.0 + $vcc_width / 2}]
+set y_vcc [expr {$y_rl + $rl_half + 0.6 + $vcc_width / 2}]
 foreach s {-1 1} {
     set yc [expr {$y_rl + [head_y $rl_l]}]
     head_pad [expr {$s * $x_rl}] $yc $rl_w [expr {$y_vcc - $yc}]
