@@ -171,7 +171,6 @@ proc nmos_hv_cell {w l nf} { magic::gencell_makecell sg13g2::sg13_hv_nmos w $w l
 # generated resistor heads: metal2 pads and the guard ring's metal1, relative to the cell origin
 proc head_y {l} { expr {$l / 2.0 + 0.24} }
 proc ring_half_width {w} { expr {$w / 2.0 + 0.64} }
-proc ring_half_height {l} { expr {$l / 2.0 + 1.07} }
 proc cell_half_height {l} { expr {$l / 2.0 + 1.17} }
 proc cell_half_width {w} { expr {$w / 2.0 + 0.74} }
 
@@ -208,13 +207,6 @@ proc stack_tracks {start dir spec endvar {gap 0.4}} {
         set edge [expr {$end + $dir * $gap}]
     }
     return $tracks
-}
-
-proc draw_tracks {layer tracks x1 x2} {
-    dict for {net track} $tracks {
-        lassign $track y width
-        hwire $layer $y $x1 $x2 $width
-    }
 }
 
 # npn13G2 row at y. units: {x collector base emitter current}, or {x dummy}, current being the

@@ -495,9 +495,8 @@ set spine_width 20.0
 vwire metal6 0 $y_gnd_spine [expr {$y_source + 1.0}] $spine_width
 
 # substrate ladder, tied to the gnd star through the lowest bar
-foreach yb $bars { tap -$ring_outer $yb $ring_outer [expr {$yb + $bar}] }
-tap -$ring_outer [lindex $bars 0] -$ring_inner [expr {[lindex $bars end] + $bar}]
-tap $ring_inner [lindex $bars 0] $ring_outer [expr {[lindex $bars end] + $bar}]
+ring -$ring_outer [lindex $bars 0] $ring_outer [expr {[lindex $bars end] + $bar}] $bar
+foreach yb [lrange $bars 1 end-1] { tap -$ring_inner $yb $ring_inner [expr {$yb + $bar}] }
 foreach s {-1 1} {
     stack 1 3 [expr {$s * 7.0}] [expr {[lindex $bars 0] + $bar / 2}] 1.2 1.2
     vwire metal3 [expr {$s * 7.0}] [lindex $bars 0] 0.5 1.0
