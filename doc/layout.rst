@@ -200,18 +200,18 @@ With "rc" the Kelvin wire reads the sense resistor as 3.95 Ω at tt against the 
 Whole macro
 -----------
 
-One conversion run at tt each, with the core extracted rc and c (``signoff sim`` of a scratch copy of ``signoff/noomix.toml`` with the core's parasitics switched, ``conversion --corner tt -j 1``). Both runs took the bias block as revised for the new device counts, with the option rshunt=1e12; with the bias block of this revision the c run finds no operating point (the HBT temperature limiter receives NaN), while the rc run converges.
+One conversion run at tt each, with the core extracted rc and c (``signoff sim`` of a scratch copy of ``signoff/noomix.toml`` with the core's parasitics switched, ``conversion --corner tt -j 1``). Both runs took the bias block as revised for the new device counts. With the bias block of this revision and one follower diode per side, the c run found no operating point (the HBT temperature limiter received NaN), while the rc run converged.
 
 =================  ==========  ==========
 Figure             rc          c
 =================  ==========  ==========
-conversion gain    18.77 dB    18.85 dB
-compression        -0.176 dB   -0.162 dB
-supply current     19.25 mA    19.60 mA
-CPU time           357 s       138 s
+conversion gain    18.70 dB    18.84 dB
+compression        -0.176 dB   -0.164 dB
+supply current     19.26 mA    19.60 mA
+CPU time           413 s       145 s
 =================  ==========  ==========
 
-The rc netlist holds 2000 resistors, and it makes the transient 2.6 times slower.
+The rc netlist holds 2000 resistors, and the transient takes 2.8 times as long.
 
 Planted faults
 --------------
