@@ -211,7 +211,7 @@ supply current     19.26 mA    19.60 mA
 CPU time           413 s       145 s
 =================  ==========  ==========
 
-The rc netlist holds 2000 resistors, and the transient takes 2.8 times as long.
+The rc netlist of the core holds 2073 resistors, and the transient takes 2.8 times as long.
 
 Planted faults
 --------------
