@@ -8,7 +8,7 @@ The drawn core is the cell ``mixer_core``: the gm pair with its tail sink, tail 
 Drawing procedures
 ------------------
 
-``layout/draw.tcl`` holds the drawn limits, the kit's highest sheet and cut resistances and the procedures below. Every wire that carries current takes its width from ``width_for`` and every via array its size from the current it is given, and ``via`` stops the build when an array would hold fewer cuts than its current needs. Cut counts are those that a box is sure to hold whatever Magic's cut grid does, so the drawn arrays can have one row more.
+``layout/draw.tcl`` holds the drawn limits and the procedures below. Every wire that carries current takes its width from ``width_for`` and every via array its size from the current it is given, and ``via`` stops the build when an array would hold fewer cuts than its current needs. Cut counts are those that a box is sure to hold whatever Magic's cut grid does, so the drawn arrays can have one row more.
 
 ===================  ================================================================
 Procedure            Draws

@@ -5,12 +5,6 @@ array set limit {
     contact 0.15 via1 0.2 via2 0.2 via3 0.2 via4 0.2 via5 0.7 rppd 0.6
 }
 
-# highest sheet and cut resistance of the kit, ohm per square and per cut
-array set worst_ohm {
-    metal1 0.135 metal2 0.103 metal3 0.103 metal4 0.103 metal5 0.103 metal6 0.021
-    contact 22 via1 20 via2 20 via3 20 via4 20 via5 4
-}
-
 # least width of a wire, um
 array set min_width {metal1 0.3 metal2 0.4 metal3 0.4 metal4 0.4 metal5 0.4 metal6 1.64}
 
@@ -22,9 +16,6 @@ set cut_pitch_large 0.48
 set cut_margin 0.1
 
 # kit npn13G2 cell, relative to its origin
-set npn(collector) {-0.925 1.01 0.925 1.25}
-set npn(base) {-0.975 -1.26 0.975 -1.02}
-set npn(emitter) {-0.925 -0.785 0.925 0.77}
 set npn(bottom) -3.33
 set npn(top) 3.78
 set npn(half_width) 3.35
