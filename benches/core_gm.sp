@@ -39,6 +39,10 @@ ve1 e1g 0 0
 ce2 e2 e2g 1u
 ve2 e2g 0 0
 
+* copy of the sense resistor, read at 1 ma
+isense 0 rsense 1m
+xsense rsense 0 0 rsil w=10u l=5u
+
 rif1 ifp 0 2k
 cif1 ifp 0 1p
 rif2 ifn 0 2k
@@ -50,6 +54,8 @@ let tail_ma = 1000*(i(l.xle1.l1)+i(l.xle2.l1))
 let tail_ref_ma = 1000*(i(l.xle1_ref.l1)+i(l.xle2_ref.l1))
 let tail_loss_pct = 100*(1-tail_ma/tail_ref_ma)
 print tail_ma tail_ref_ma tail_loss_pct
+let kelvin_error_pct = 100*(v(mon)/(1e-3*tail_ma*v(rsense)/1m) - 1)
+print kelvin_error_pct
 ac lin 1 5.8e9 5.8e9
 let vd = v(rfp)-v(rfn)
 let id = i(ve1)-i(ve2)
