@@ -1,6 +1,6 @@
 CONFIG := signoff/noomix.toml
 
-.PHONY: all setup sim test check signoff pending crossings p1db s11-sweep monitor-window bias-loops plot-data plots clean
+.PHONY: all setup sim test check signoff pending crossings p1db ratings s11-sweep monitor-window bias-loops plot-data plots datasheet-data clean
 all: rtl layout model
 
 -include mk/logic.mk
@@ -35,6 +35,12 @@ crossings: setup rtl layout
 p1db: setup rtl layout
 	signoff sim sweeps/noomix.toml compression_sweep --corner tt,ss_cold --out build/p1db
 
+# outside ci: breakdown at the rated rf and lo levels, 3.6 v and both temperature ends (RATINGS_FLAGS=--schematic
+# runs the core from its schematic). Each breakdown command runs two ngspice itself, so one command at a time.
+RATINGS_FLAGS ?=
+ratings: setup rtl layout
+	signoff sim sweeps/noomix.toml ratings -j 1 $(RATINGS_FLAGS) --out build/ratings
+
 # outside ci: s11 from 5.6 to 6.0 ghz at the four locked corners
 s11-sweep: setup rtl layout
 	signoff sim sweeps/noomix.toml s11_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/s11-sweep
@@ -53,6 +59,12 @@ CONVERSION_RUN ?= build/signoff/noomix
 CONVERSION_COMMAND ?= make check
 plot-data: setup
 	python3 doc/plots.py data --conversion $(CONVERSION_RUN) --conversion-command '$(CONVERSION_COMMAND)'
+
+# the datasheet's characteristics: min and max over the ci run and the crossings run, typical from the ci run
+CROSSINGS_RUN ?= build/crossings
+datasheet-data: setup
+	python3 doc/plots.py table --conversion $(CONVERSION_RUN) --conversion-command '$(CONVERSION_COMMAND)' \
+	  --crossings $(CROSSINGS_RUN)
 
 # matplotlib only draws the plots, so ci does without it
 plots: setup

@@ -25,13 +25,20 @@ The command runs ngspice in four steps, never more than two at a time.
    in a flat extracted subcircuit. The per-instance ``.model`` lines of the
    listing are counted as well, and a device missing from either list stops
    the command.
-2. Two transients with RF at -10 dBm, one with LO at -4 dBm and one at
-   -10 dBm. Each device's peak Vce is the larger of the two maxima of
-   v(c) - v(e) over the window.
+2. One transient for each pair of RF and LO levels, by default RF at
+   -10 dBm with LO at -4 dBm and at -10 dBm. Each device's peak Vce is the
+   largest of the maxima of v(c) - v(e) over the window of every run.
 3. One run for each device whose peak Vce exceeds 1.5 V, with its base
    lifted. The subcircuits on the device's path are copied with the base taken
    out to a new top-level port, which is held at the base net's voltage.
 4. The resistance is read from that run.
+
+The levels are options of the command, ``--rf-dbm`` and ``--lo-dbm``, each a
+list with commas between its levels. A negative level must be joined to its
+option by ``=`` (``--lo-dbm=-4,-10``). The bench breakdown of
+signoff/noomix.toml runs the default, RF at -10 dBm as the specification
+sets it, and the bench ratings of sweeps/noomix.toml runs RF at -4 dBm with
+LO at -4 and -10 dBm (Ratings below).
 
 Base lift
 ---------
@@ -104,6 +111,57 @@ A 50 ns window taken after 100 ns differs from the reference by 1.28 mV as
 well, so this spread comes from the time step, not the settling. The two
 200 ns transients took 262 CPU seconds together.
 
+Ratings
+-------
+
+The datasheet's absolute maximum ratings come from `make ratings`, which
+runs the bench ratings of sweeps/noomix.toml (RF at -4 dBm, the level of the
+input 1 dB compression point at tt, and LO at -4 and -10 dBm) at tt, ss_cold
+and ff_cold, each at 3.6 V and at -40 and 125 C. ``RATINGS_FLAGS=--schematic``
+runs the core from its schematic. Its rows ratings_vce_peak and
+ratings_base_resistance hold the run to 2.2 V and 1 kohm, the specification's
+limits at -10 dBm, so that a rating above them is seen as unmet.
+
+One run of ``make ratings RATINGS_FLAGS=--schematic`` (``signoff sim
+sweeps/noomix.toml ratings -j 1 --schematic``), on the schematic of the core
+with eight gm units per side, eight instances per quad device and three
+followers per side, gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest peak Vce at -40 C
+     - Largest Rb at -40 C
+     - Largest peak Vce at 125 C
+     - Largest Rb at 125 C
+   * - tt
+     - 2.225 V (quad xqa2)
+     - 747 ohm (gm xq2)
+     - 2.456 V (quad xqb1)
+     - 769 ohm (quad xqa1)
+   * - ss_cold
+     - 2.235 V (quad xqb1)
+     - 813 ohm (quad xqa1)
+     - no figure, the operating point failed
+     - no figure
+   * - ff_cold
+     - 2.218 V (quad xqa2)
+     - 675 ohm (gm xq1)
+     - 2.432 V (quad xqb1)
+     - 692 ohm (quad xqa2)
+
+At RF -4 dBm every corner puts the quad above 2.2 V, by 18 to 35 mV at -40 C
+and by up to 256 mV at 125 C. RF -4 dBm is therefore not a safe rating for
+this core, and the datasheet rates RF at -10 dBm, the level at which the
+specification's rows hold. At ss_cold, 3.6 V and 125 C the first operating
+point of the command (``op``, before any transient) fails in the HBT
+self-heating of xbias.xq1, with gmin and source stepping and then the
+transient operating point (timestep too small). The same operating point with
+gmin at 1e-11 S failed as well. Because that step does not depend on the RF
+or LO level, the breakdown bench of signoff/noomix.toml meets the same failure
+there with this core's schematic.
+
 Results
 -------
 
@@ -151,4 +209,12 @@ RF pins and their collectors on VCC. Their peak Vce is then 3.6 V plus the
 open-circuit source amplitude (0.399 V and 0.200 V), and their base
 resistances are 500 ohm and 2 kohm, the larger one on the device with the
 lower Vce. A third device under 1.5 V has 100 kohm at its base and must not
-be lifted.
+be lifted. The same circuit run with RF at -10 and -4 dBm must give the RF
+device 3.6 V plus 0.399 V.
+
+tests/cases/breakdown_lo_low.spice is an LO detector: an npn13G2 whose base
+is biased at 0.48 V through 1.6 kohm, with the LO coupled in through 2 pF,
+and whose collector hangs from VCC through 10 kohm. At LO -10 dBm it barely
+conducts and its peak Vce is 3.598 V. At -4 dBm its rectified current pulls
+the collector to about 2.5 V. The test expects 3.6 V within 5 mV, so a
+command that kept only the first LO level fails it.

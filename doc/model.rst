@@ -11,21 +11,27 @@ model/noomix.va is a continuous-time behavioural model of the downconverter with
 Equations
 ---------
 
-The RF port is a shunt conductance with a capacitance or an inductance, which gives the input impedance of the front end at 5.81 GHz. The port voltage, plus an input noise voltage, drives the transconductor, whose differential RF current is limited by a Rapp characteristic:
+The RF port is a shunt conductance with a capacitance or an inductance, which gives the input impedance of the front end at 5.81 GHz. The port voltage, plus an input noise voltage, drives the transconductor, whose differential RF current passes a soft knee and then a Rapp limiter:
 
     x = gm (v_rf + v_n)
 
-    i_rf = x / (1 + |x / isat|^(2 smooth))^(1 / (2 smooth))
+    u = x / sqrt(1 + (x / isoft)²)
+
+    i_rf = u / (1 + |u / isat|^(2 smooth))^(1 / (2 smooth))
+
+The soft knee gives the early compression of the gm path, 0.1 to 0.2 dB at -10 dBm, which a Rapp limiter with a hard knee cannot give together with the steep fall above -4 dBm. An isoft far above isat leaves the Rapp limiter alone.
 
 The quad steers that current with the LO, as a bipolar pair steers its tail, where alo is the voltage gain from the LO port to the differential LO at the quad bases and kq the quad's conversion against that ideal pair:
 
     i_if = kq i_rf tanh(alo v_lo / (2 V_T))
 
-The LO port is a 50 Ω resistor. i_if flows differentially into rl ‖ cl per side, and each pin is driven from its side through a follower of open gain af and output resistance rout about the DC level vdc. The bench's 2 kΩ ‖ 1 pF therefore loads the follower, not rl (design review R1).
+The LO port is a 50 Ω resistor. i_if flows differentially into rl ‖ cl per side, and each pin is driven from its side through a follower of open gain af and output resistance rout about the DC level vdc. The bench's 2 kΩ ‖ 1 pF therefore loads the follower, not rl (design review R1), and vdc is the followers' level without that load.
 
-v_n is white, with the density vn2 that makes the model's noise factor, its own output noise over the 50 Ω source's, equal to the SSB noise factor of the noise bench:
+v_n is white, with the density vn2 that makes the model's noise factor, its own output noise over that of a 290 K source of 50 Ω, equal to the SSB noise factor F of the noise bench, which is referred to 290 K as well (doc/noise.rst):
 
-    vn2 = (F - 1) 4kT 50 Ω |Z_in / (Z_in + 50 Ω)|²
+    vn2 = (F - 1) 4k (290 K) 50 Ω |Z_in / (Z_in + 50 Ω)|²
+
+vn2 does not follow the temperature. The model's own .noise gives the source resistor's noise at the run's temperature T, so its noise figure is formed as 1 + (N_model / N_source) T / 290 K, which returns F at every temperature.
 
 In a transient the noise source is silent, as every ngspice device is.
 
@@ -46,27 +52,30 @@ The model bench (`python3 -m noomix.model`, bench model in signoff/noomix.toml) 
    * - gm
      - gm path
      - differential RF current at the quad collectors over the port voltage, -30 dBm
-   * - isat, smooth
+   * - isat, smooth, isoft
      - gm path
-     - the same current at -10, -4 and 0 dBm, fitted by least squares in dB
+     - the same current at -30, -10, -4 and 0 dBm, fitted by least squares in dB
    * - alo
      - quad, switching
      - LO fundamental across the quad bases over the model's LO port voltage, LO at -4 dBm
    * - kq
      - quad, switching and frozen
      - IF current over the frozen RF current, over tanh's own fundamental at the measured base drive
-   * - rl, cl, af, rout, vdc
+   * - rl, cl, af, rout
      - IF load
      - impedance at the quad collectors, follower gain and output impedance with 2 kΩ ‖ 1 pF, at 20 MHz
+   * - vdc
+     - IF load
+     - DC level of IFP and IFN with the 2 kΩ loads taken off
    * - vn2
      - noise
      - the SSB noise estimate of benches/noise.sp at the same corner, whose quad bases are held at ± 0.28 V at every corner
 
-The gm path bench is rf_balun, gm_pair with its coils, the coupling capacitors and the quad with its sink chokes, frozen with its bases held at vb_quad ± A through the base resistors, into if_load and the 2 kΩ ‖ 1 pF loads. A is half the LO fundamental across the bases in the quad switching bench. Zero-volt sources in series with the quad collectors read the differential RF current. The drive of the Rapp fit is the small-signal gm times the port voltage that a linear port would give, so the limiter also carries the rise of the input impedance at large signal.
+The gm path bench is rf_balun, gm_pair with its coils, the coupling capacitors and the quad with its sink chokes, frozen with its bases held at vb_quad ± A through the base resistors, into if_load and the 2 kΩ ‖ 1 pF loads. A is half the LO fundamental across the bases in the quad switching bench. Zero-volt sources in series with the quad collectors read the differential RF current. The drive of the limiter fit is the small-signal gm times the port voltage that a linear port would give, so the limiter also carries the rise of the input impedance at large signal. The fit starts from a grid of the three parameters and refines them by coordinate steps in log space, and the bench prints limiter_error_db, the largest difference between the fitted limiter and any of the four gm-path points.
 
 The quad benches drive the quad emitters through the coupling capacitors from two opposite 0.2 V sources with 300 Ω each, near the impedance at the gm collectors (the 6 nH collector coil alone is 220 Ω at 5.8 GHz), with the LO path (lo_balun, lo_buffer with its peaking coils, lo_detector off, Cq and the base resistors) at its place. The switching run takes the IF fundamental of the collector current over 20 to 70 ns, and the frozen run, with the LO off and the bases held at ± A, the RF fundamental. Their ratio is the quad's conversion, and kq is that ratio over the fundamental of tanh at the measured base drive (2/π for hard switching). kq comes out slightly above 1 (design notes, Quad conversion above 2/π).
 
-The IF load bench runs an .ac at 20 MHz with a differential test current into the quad collectors and then into the follower outputs, with the quad biased and balanced. rl and cl are the real and imaginary parts of the admittance per side, which include the quad's collector capacitance and the followers' input. af and rout are the Thevenin equivalent of the followers, worked back from the loaded gain and the loaded output impedance.
+The IF load bench runs an .ac at 20 MHz with a differential test current into the quad collectors and then into the follower outputs, with the quad biased and balanced. rl and cl are the real and imaginary parts of the admittance per side, which include the quad's collector capacitance and the followers' input. af and rout are the Thevenin equivalent of the followers, worked back from the loaded gain and the loaded output impedance. A last operating point with the 2 kΩ loads set to 1 TΩ gives vdc. The model's pins, loaded by 2 kΩ behind rout, then stand at the loaded level of the same bench, which the bench prints as vdc_loaded_v beside vdc_open_v.
 
 Agreement
 ---------

@@ -1,7 +1,7 @@
 Noise figure
 ============
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient, so the SSB noise figure of the switching mixer is an estimate from .noise with the quad frozen at its LO extremes. The noise bench (benches/noise.sp, post script noomix/noise.py) assembles the front end from the core's sub-blocks and holds the quad in each of its two states in turn. The stretch row nf_ssb reads its nf_ssb_db at tt.
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the SSB noise figure of the switching mixer is an estimate from .noise with the quad frozen at its LO extremes. The noise bench (benches/noise.sp, post script noomix/noise.py) assembles the front end from the core's sub-blocks and holds the quad in each of its two states in turn. Every figure is referred to a 290 K source. The stretch row nf_ssb reads its nf_ssb_db at tt, which keeps every noise generator that ngspice sums.
 
 Frozen front end
 ----------------
@@ -28,6 +28,20 @@ Hard switching moves the RF band and the image to the IF with (2/π)² each. The
     F_ssb = F_rf(5.81) + F_rf(5.77) G(5.77)² / G(5.81)² + S_i,IF / ((2/π)² G(5.81)² S_R)
 
 where S_R is the source's own noise density, taken from its contribution at the output over the RF voltage gain. It comes out at 8.288e-19 V²/Hz, which is 4kT × 50 Ω at 27 C. With the image equal to the RF band this is the formula 2 F_rf + S_i,IF / ((2/π)² G² 4kT 50). nf_no_image_db drops the image term and shows the figure that an image filter ahead of the mixer would give.
+
+Reference temperature
+---------------------
+
+.noise gives the source resistor's noise at the run's temperature T, while a noise figure is defined with the source at 290 K. The devices' own noise does not depend on the source, so the post script scales the noise that the devices add by T / 290 K and counts the source's own noise, at the RF and at the image, as that of a 290 K source:
+
+    F = 1 + G(5.77)² / G(5.81)² + (F_sim - 1 - G(5.77)² / G(5.81)²) T / 290 K
+
+where F_sim is the factor formed at the run's temperature. Without the image term this is the usual F = 1 + (F_sim - 1) T / 290 K. Scaling the image's source noise as well would read 0.09 dB higher at 125 C, because that noise belongs to the source and not to the mixer. The post script reads T from SIGNOFF_TEMP and checks it against the source resistor's own noise, 4kT × 50 Ω within 1 %, so a run told the wrong temperature fails. nf_run_temperature_db prints the factor at the run's temperature for comparison. At tt the two differ by 0.11 dB. At 125 C the referred figure is about 1.3 dB above the run's, and at -40 C about 1 dB below it.
+
+Misplaced _rbp noise
+--------------------
+
+ngspice's VBIC code evaluates the thermal noise of RBP, the base resistance of the parasitic substrate transistor, across the emitter resistance nodes, so every npn13G2 prints an _rbp generator of exactly RE/RBP = 1.287 times its _re generator, which the device does not make there. The post script therefore forms the estimate twice, once as ngspice sums it (nf_ssb_db) and once with every _rbp generator taken out of the device totals, at the RF, the image and the IF (nf_ssb_no_rbp_db). The row nf_ssb reads nf_ssb_db, the higher of the two, so that no hand correction of the simulator enters the row.
 
 The estimate leaves out the noise folded from the LO harmonics, the noise of the quad while it switches, and the noise of the LO buffer, so it reads low. For a front end whose noise were as large at the odd LO harmonics as at the LO, the folded noise would add π²/8 - 1, about 23 %, to the front end's part.
 

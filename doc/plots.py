@@ -23,6 +23,26 @@ MODEL_FILE = DATA / "model_compression.csv"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 GAIN = re.compile(r"gain_at_m(\d+)_dbm")
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
+TYPICAL = "tt"
+
+# electrical characteristics: a row of values.csv, or a figure that a bench prints at every corner of the run
+CHARACTERISTICS = [
+    ("Conversion gain", "", ("row", "cg_corners"), "conversion", "dB", "at least 12 at every corner"),
+    ("Compression (gain at -10 dBm less gain at -30 dBm)", "RF -10 dBm", ("row", "compression"), "conversion", "dB",
+     "within 1"),
+    ("S11 at 5.725 GHz", "LO on", ("row", "s11_5725"), "s11", "dB", "at most -10"),
+    ("S11 at 5.8 GHz", "LO on", ("row", "s11_5800"), "s11", "dB", "at most -10"),
+    ("S11 at 5.875 GHz", "LO on", ("row", "s11_5875"), "s11", "dB", "at most -10"),
+    ("Supply current", "TM = 00", ("row", "supply_current"), "conversion", "mA", "at most 21 at tt"),
+    ("Detector step (DCMON, LO -4 dBm against -10 dBm)", "TM = 01", ("row", "detector_step"), "detector", "mV",
+     "at least 50"),
+    ("Tail monitor reading (DCMON)", "TM = 10, LO off", ("figure", "dcmon_mv"), "tail_monitor", "mV",
+     "see Test modes"),
+    ("SSB noise figure, estimate from .noise with the quad frozen, 290 K source", "", ("row", "nf_ssb"), "noise", "dB",
+     "at most 12 at tt (stretch)"),
+    ("Model conversion gain less the transistors'", "RF -30 dBm", ("row", "model_agreement"), "model", "dB",
+     "within 1 at every corner"),
+]
 
 
 class DataError(Exception):
@@ -133,6 +153,85 @@ def p1db_data(run, command):
         rows += [[corner, power, f"{gain:.3f}"] for power, gain in points]
     label = one_label(folders)
     write("p1db.csv", provenance(command, run, label, logs), ["corner", "prf_dbm", "cg_db"], rows)
+
+
+# table mode
+
+def row_values(run):
+    """{row: [(where, value)]} from a run's spec/values.csv."""
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    found = {}
+    with open(path, newline="") as stream:
+        table = csv.DictReader(stream)
+        if not {"row", "where", "value"} <= set(table.fieldnames or []):
+            raise DataError(f"{path} has no row, where and value columns")
+        for entry in table:
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise DataError(f"{path}: unreadable value of {entry['row']} at {entry['where']}")
+            found.setdefault(entry["row"], []).append((entry["where"], value))
+    return found, path
+
+
+def figure_values(run, bench, name):
+    """[(corner, value)] of a figure that the bench printed in every corner folder of the run."""
+    folder = run / "spec" / bench
+    found = []
+    for place in sorted(folder.glob("*/run.log")) if folder.is_dir() else []:
+        figures = printed(place)
+        if name not in figures:
+            raise DataError(f"{place} has no {name}")
+        found.append((place.parent.name, figures[name]))
+    return found
+
+
+def characteristic(source, bench, runs):
+    """Every (value, corner, run name, label) of one characteristic over the runs."""
+    entries = []
+    for run_name, (run, rows) in runs.items():
+        kind, name = source
+        pairs = rows.get(name, []) if kind == "row" else figure_values(run, bench, name)
+        for where, value in pairs:
+            folder = run / "spec" / bench / where
+            if not folder.is_dir():
+                raise DataError(f"no run folder {folder} for {name} at {where}")
+            entries.append((value, where, run_name, netlist(folder)))
+    return entries
+
+
+def place(entry):
+    value, where, run_name, label = entry
+    return f"{value:.2f} ({where}, {run_name})"
+
+
+def table_data(runs, commands):
+    """doc/data/characteristics.csv and doc/data/characteristic_runs.csv from the runs' values and logs."""
+    read = {run_name: (run, row_values(run)[0]) for run_name, run in runs.items()}
+    lines = []
+    for parameter, conditions, source, bench, unit, limit in CHARACTERISTICS:
+        entries = characteristic(source, bench, read)
+        if not entries:
+            raise DataError(f"no run holds {source[1]}")
+        low, high = min(entries, key=lambda entry: entry[0]), max(entries, key=lambda entry: entry[0])
+        typical = [entry for entry in entries if entry[1] == TYPICAL and entry[2] == next(iter(runs))]
+        labels = sorted({entry[3] for entry in entries})
+        lines.append([parameter, conditions, place(low), f"{typical[0][0]:.2f}" if typical else "", place(high), unit,
+                      limit, ", ".join(labels)])
+    DATA.mkdir(parents=True, exist_ok=True)
+    with open(DATA / "characteristics.csv", "w", newline="") as stream:
+        table = csv.writer(stream, lineterminator="\n")
+        table.writerow(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Specification's limit", "Label"])
+        table.writerows(lines)
+    with open(DATA / "characteristic_runs.csv", "w", newline="") as stream:
+        table = csv.writer(stream, lineterminator="\n")
+        table.writerow(["Run", "Command", "Run folder", "Finished"])
+        for run_name, run in runs.items():
+            table.writerow([run_name, commands[run_name], str(run), finished([run / "spec" / "values.csv"])])
+    print(f"wrote {(DATA / 'characteristics.csv').relative_to(ROOT)} ({len(lines)} rows) and "
+          f"{(DATA / 'characteristic_runs.csv').relative_to(ROOT)} ({len(runs)} runs)")
 
 
 # plot mode
@@ -254,18 +353,26 @@ def p1db_plot(plt):
 
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots, and their data from run folders")
-    parser.add_argument("mode", nargs="?", choices=["plot", "data"], default="plot")
+    parser.add_argument("mode", nargs="?", choices=["plot", "data", "table"], default="plot")
     parser.add_argument("--s11", default="build/s11-sweep")
     parser.add_argument("--s11-command", default="make s11-sweep")
     parser.add_argument("--conversion", default="build/signoff/noomix")
     parser.add_argument("--conversion-command", default="make check")
     parser.add_argument("--p1db", default="build/p1db")
     parser.add_argument("--p1db-command", default="make p1db")
+    parser.add_argument("--ci-name", default="CI run")
+    parser.add_argument("--crossings", default="build/crossings")
+    parser.add_argument("--crossings-command", default="make crossings")
+    parser.add_argument("--crossings-name", default="crossings")
     args = parser.parse_args()
     os.chdir(ROOT)
 
     try:
-        if args.mode == "data":
+        if args.mode == "table":
+            # the first run gives the typical figures, and min and max are taken over both
+            runs = {args.ci_name: Path(args.conversion), args.crossings_name: Path(args.crossings)}
+            table_data(runs, {args.ci_name: args.conversion_command, args.crossings_name: args.crossings_command})
+        elif args.mode == "data":
             s11_data(Path(args.s11), args.s11_command)
             conversion_data(Path(args.conversion), args.conversion_command)
             p1db_data(Path(args.p1db), args.p1db_command)

@@ -11,10 +11,11 @@ module noomix(rf, lo, ifp, ifn);
     parameter real cin = 0 from [0:inf);
     parameter real lin = 0 from [0:inf);
 
-    // gm path, rapp limiter
+    // gm path, soft knee ahead of a rapp limiter
     parameter real gm = 50m from (0:inf);
     parameter real isat = 3m from (0:inf);
     parameter real smooth = 2 from (0:inf);
+    parameter real isoft = 1 from (0:inf);
 
     // quad, steered by the lo at its bases
     parameter real rlo = 50 from (0:inf);
@@ -31,7 +32,7 @@ module noomix(rf, lo, ifp, ifn);
     // input-referred noise, V^2/Hz at the port
     parameter real vn2 = 0 from [0:inf);
 
-    real drive, irf, iif;
+    real drive, soft, irf, iif;
 
     analog begin
         I(rf) <+ gin * V(rf) + cin * ddt(V(rf));
@@ -48,7 +49,8 @@ module noomix(rf, lo, ifp, ifn);
         I(vn) <+ V(vn) + white_noise(vn2, "input");
 
         drive = gm * (V(rf) + V(vn));
-        irf = drive / pow(1 + pow(abs(drive) / isat, 2 * smooth), 1 / (2 * smooth));
+        soft = drive / sqrt(1 + pow(drive / isoft, 2));
+        irf = soft / pow(1 + pow(abs(soft) / isat, 2 * smooth), 1 / (2 * smooth));
         iif = kq * irf * tanh(alo * V(lo) / (2 * $vt));
 
         I(p) <+ V(p) / rl + cl * ddt(V(p)) - iif / 2;

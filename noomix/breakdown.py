@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -15,8 +16,8 @@ DUT = "xdut"
 DEVICE_MODEL = "npn13g2_nx_vbic"
 RF_HZ = 5.81e9
 LO_HZ = 5.79e9
-RF_DBM = -10
-LO_DBM = {"lo_high": -4, "lo_low": -10}
+RF_DBM = [-10]
+LO_DBM = [-4, -10]
 SETTLE_S = 20e-9
 WINDOW_S = 50e-9
 MAX_STEP_S = 4e-12
@@ -66,26 +67,35 @@ cmon dcmon 0 10p
 """
 
 
-def drives(lo_dbm):
-    return f"""vrf rf_drive 0 dc 0 sin(0 {source_amplitude(RF_DBM):.6g} {RF_HZ:.6g})
+def drives(rf_dbm, lo_dbm):
+    return f"""vrf rf_drive 0 dc 0 sin(0 {source_amplitude(rf_dbm):.6g} {RF_HZ:.6g})
 rrf rf_drive rf 50
 vlo lo_drive 0 dc 0 sin(0 {source_amplitude(lo_dbm):.6g} {LO_HZ:.6g})
 rlo lo_drive lo 50
 """
 
 
+def run_name(rf_dbm, lo_dbm):
+    return f"rf_{level_name(rf_dbm)}_lo_{level_name(lo_dbm)}"
+
+
+def level_name(dbm):
+    return f"{'m' if dbm < 0 else 'p'}{abs(dbm):g}".replace(".", "p")
+
+
 def operating_point_deck(paths):
-    lines = ["* breakdown, npn13g2 list and operating point", includes(paths), bench(TOP), drives(LO_DBM["lo_high"]),
+    # the sources' dc is zero, so the rf and lo levels do not change the operating point
+    lines = ["* breakdown, npn13g2 list and operating point", includes(paths), bench(TOP), drives(RF_DBM[0], LO_DBM[0]),
              ".control", "set num_threads=1", "listing expand", "op", "set filetype=ascii", "write op.raw", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def transient_deck(paths, devices, lo_dbm, settle=SETTLE_S, windows=None):
+def transient_deck(paths, devices, rf_dbm, lo_dbm, settle=SETTLE_S, windows=None):
     windows = windows or {"": (settle, settle + WINDOW_S)}
     stop = max(end for _, end in windows.values())
     start = min(begin for begin, _ in windows.values())
     nets = sorted({net for device in devices for net in (device.collector, device.emitter)} - {"0"})
-    lines = [f"* breakdown, rf {RF_DBM} dbm, lo {lo_dbm} dbm", includes(paths), bench(TOP), drives(lo_dbm),
+    lines = [f"* breakdown, rf {rf_dbm:g} dbm, lo {lo_dbm:g} dbm", includes(paths), bench(TOP), drives(rf_dbm, lo_dbm),
              ".control", "set num_threads=1", "save " + " ".join(volts(net) for net in nets),
              f"tran {MAX_STEP_S:.3g} {stop:.4g} {start:.4g} {MAX_STEP_S:.3g}"]
     for index, device in enumerate(devices):
@@ -102,7 +112,7 @@ def resistance_deck(paths, copies_path, device, nodeset, gmin=None):
     # because at 125 C gmin and source stepping fail now and then on this same circuit.
     seeds = {**nodeset, "lift_base": nodeset.get(device.base, 0.0)} if nodeset else {}
     lines = [f"* base resistance of {device.path}", includes([*paths, copies_path]), bench(TOP + "_lift", ["lift_base"]),
-             drives(LO_DBM["lo_high"]), f"llift lift_base {device.base} {LIFT_HENRY:g}", f"clift lift_base 0 {LIFT_FARAD:g}",
+             drives(RF_DBM[0], LO_DBM[0]), f"llift lift_base {device.base} {LIFT_HENRY:g}", f"clift lift_base 0 {LIFT_FARAD:g}",
              f"itest 0 {device.base} dc 0 ac 1", *(f".nodeset v({net})={value:.10g}" for net, value in sorted(seeds.items())),
              # a larger gmin (10 to 100 gohm on each junction) gets a retry past the self-heating stall
              *([f".option gmin={gmin:g}"] if gmin else []),
@@ -185,9 +195,15 @@ def worst(rows, key):
     return sorted(rows, key=lambda row: -row[key])
 
 
-def measure(folder, paths):
-    """Peak Vce of every npn13G2, and base resistance of those above VCE_LIMIT_V. paths[0] is the model header."""
+def measure(folder, paths, rf_levels=RF_DBM, lo_levels=LO_DBM):
+    """Peak Vce of every npn13G2 over every rf and lo level, and base resistance of those above VCE_LIMIT_V.
+
+    paths[0] is the model header.
+    """
     folder = Path(folder)
+    levels = {run_name(rf, lo): (rf, lo) for rf in rf_levels for lo in lo_levels}
+    if not levels:
+        raise BreakdownError("no rf or lo level to run")
     subckts = {}
     for path in paths[1:]:
         for name, subckt in parse(Path(path).read_text(), Path(path).parent).items():
@@ -203,10 +219,10 @@ def measure(folder, paths):
     if unknown:
         raise BreakdownError(f"no operating-point voltage for base net {unknown[0]}")
 
-    # peak vce at both lo levels
-    logs, seconds = run(folder, {name: transient_deck(paths, devices, dbm) for name, dbm in LO_DBM.items()})
+    # peak vce at every pair of levels
+    logs, seconds = run(folder, {name: transient_deck(paths, devices, *pair) for name, pair in levels.items()})
     cpu += seconds
-    peaks = [max(pair) for pair in zip(*(values(logs[name], "vce_peak", len(devices), name) for name in LO_DBM))]
+    peaks = [max(group) for group in zip(*(values(logs[name], "vce_peak", len(devices), name) for name in levels))]
     rows = [{"path": device.path, "vce": peak, "rb": None, "device": device} for device, peak in zip(devices, peaks)]
 
     # base lifted onto its operating-point voltage
@@ -265,7 +281,7 @@ def table(rows):
     return lines
 
 
-def report(rows, cpu):
+def report(rows, cpu, rf_levels=RF_DBM, lo_levels=LO_DBM):
     lines = [f"vce_peak_v = {worst(rows, 'vce')[0]['vce']:.4f}"]
     exposed = [row for row in rows if row["rb"] is not None]
     if exposed:
@@ -276,15 +292,35 @@ def report(rows, cpu):
         # nothing lifted means nothing measured, so the row is left without a figure
         lines.append(f"no npn13G2 exceeds {VCE_LIMIT_V} V, so no base was lifted and rb_max_ohm is not given")
     lines += table(rows)
+    lines.append(f"rf at {', '.join(f'{level:g}' for level in rf_levels)} dBm, lo at {', '.join(f'{level:g}' for level in lo_levels)} dBm")
     lines.append(f"ngspice cpu time: {cpu:.0f} s")
     return lines
 
 
-def main():
+def levels(text):
+    try:
+        found = [float(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"unreadable levels '{text}'")
+    if not all(math.isfinite(level) for level in found):
+        raise argparse.ArgumentTypeError(f"levels '{text}' are not finite")
+    return found
+
+
+def options(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m noomix.breakdown",
+                                     description="peak Vce and base resistance of every npn13G2 in the macro")
+    parser.add_argument("--rf-dbm", type=levels, default=RF_DBM, help="RF source levels, with commas between them")
+    parser.add_argument("--lo-dbm", type=levels, default=LO_DBM, help="LO source levels, with commas between them")
+    return parser.parse_args(arguments)
+
+
+def main(arguments=None):
+    chosen = options(sys.argv[1:] if arguments is None else arguments)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         paths = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], TOP_FILE]
-        rows, cpu = measure(folder, paths)
+        rows, cpu = measure(folder, paths, chosen.rf_dbm, chosen.lo_dbm)
     except KeyError as missing:
         print(f"error: {missing} is not set", file=sys.stderr)
         sys.exit(1)
@@ -296,7 +332,7 @@ def main():
     except (NetlistError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-    for line in report(rows, cpu):
+    for line in report(rows, cpu, chosen.rf_dbm, chosen.lo_dbm):
         print(line)
 
 

@@ -10,6 +10,7 @@ import numpy as np
 from . import conversion, ngspice
 from .netlist import Instance, NetlistError, parse
 from .ngspice import includes, source_amplitude
+from .noise import REFERENCE_KELVIN
 from .spectrum import MeasureError, last, read_wrdata, report, tones
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,11 +38,15 @@ IF_SETTLE_S = 20e-9
 
 # a harder knee than this overflows the limiter's power law in the model at a few times isat
 SMOOTH_RANGE = (0.5, 10)
+# a soft knee this far above the largest output leaves the limiter to the rapp knee alone
+SOFT_OFF = 1e4
 
 # the core's nets that the block benches name alike, and the instance names of its sub-blocks
 CORE_NETS = {"rfp", "rfn", "cp", "cn", "ep", "en", "tail", "dp", "dn", "mon", "e1", "e2", "s1", "s2", "bp", "bn",
              "lop", "lon", "op", "on", "ifp", "ifn", "vcc", "gnd", "vb_gm", "vb_ptat", "vb_quad", "vb_ztc", "vg_sink"}
 INSTANCES = {"xgm": "gm_pair", "xquad": "quad", "xload": "if_load"}
+CONVERSION_LEVELS = ".param prf=-30 plo=-4\n"
+LARGE_DBM = -10
 
 
 class ModelError(Exception):
@@ -62,46 +67,62 @@ def switching_gain(x):
     return float(np.mean(np.tanh(x * np.sin(phase)) * np.sin(phase)))
 
 
-def rapp_fundamental(amplitude, isat, smooth):
-    """Fundamental of x / (1 + |x/isat|^2p)^(1/2p) for x = amplitude sin(wt)."""
+def limiter(x, isat, smooth, isoft=math.inf):
+    """A soft knee, x / sqrt(1 + (x/isoft)^2), ahead of a Rapp limiter of knee isat and smoothness smooth."""
+    soft = x / np.sqrt(1 + (x / isoft) ** 2)
+    return soft / (1 + np.abs(soft / isat) ** (2 * smooth)) ** (1 / (2 * smooth))
+
+
+def limiter_fundamental(amplitude, isat, smooth, isoft=math.inf):
+    """Fundamental of the limiter's output for x = amplitude sin(wt)."""
     phase = (np.arange(2048) + 0.5) * 2 * np.pi / 2048
-    x = amplitude * np.sin(phase)
-    y = x / (1 + np.abs(x / isat) ** (2 * smooth)) ** (1 / (2 * smooth))
-    return float(2 * np.mean(y * np.sin(phase)))
+    return float(2 * np.mean(limiter(amplitude * np.sin(phase), isat, smooth, isoft) * np.sin(phase)))
 
 
-def fit_rapp(drives, outputs):
-    """Knee and smoothness that best give the measured output amplitudes for the linear drive amplitudes."""
+def limiter_errors(drives, outputs, isat, smooth, isoft):
+    """Fitted over measured output of each point, in dB."""
+    return [20 * math.log10(limiter_fundamental(drive, isat, smooth, isoft) / output)
+            for drive, output in zip(drives, outputs)]
+
+
+def fit_limiter(drives, outputs):
+    """Knees and smoothness that best give the measured output amplitudes for the linear drive amplitudes."""
     drives, outputs = np.asarray(drives, float), np.asarray(outputs, float)
-    if len(drives) < 2 or not np.all(drives > 0) or not np.all(outputs > 0):
-        raise ModelError("the compression fit needs two or more positive points")
+    if len(drives) < 3 or not np.all(drives > 0) or not np.all(outputs > 0):
+        raise ModelError("the compression fit needs three or more positive points")
     if not np.any(outputs < 0.98 * drives):
         raise ModelError("no point is compressed, so the knee cannot be placed")
+    scale = float(np.max(outputs))
+    bounds = {"isat": (0.05 * scale, 20 * scale), "smooth": SMOOTH_RANGE, "isoft": (0.3 * scale, SOFT_OFF * scale)}
 
-    def error(isat, smooth):
-        fitted = np.array([rapp_fundamental(drive, isat, smooth) for drive in drives])
-        return float(np.sum(np.log(fitted / outputs) ** 2))
+    def error(isat, smooth, isoft):
+        return float(np.sum(np.square(limiter_errors(drives, outputs, isat, smooth, isoft))))
 
     best = None
-    for smooth in np.geomspace(*SMOOTH_RANGE, 25):
-        for isat in np.geomspace(0.3, 3, 25) * np.max(outputs):
-            value = error(isat, smooth)
-            if best is None or value < best[0]:
-                best = (value, isat, smooth)
-    _, isat, smooth = best
-    step = 1.1
-    while step > 1.0005:
+    for smooth in np.geomspace(*SMOOTH_RANGE, 10):
+        for isat in np.geomspace(0.3, 3, 13) * scale:
+            for isoft in [*np.geomspace(1, 100, 11) * scale, SOFT_OFF * scale]:
+                value = error(isat, smooth, isoft)
+                if best is None or value < best[0]:
+                    best = (value, isat, smooth, isoft)
+
+    # coordinate steps in log space, each step halved in log when none helps
+    point = list(best[1:])
+    step = 1.2
+    while step > 1.0002:
         moved = False
-        for candidate in ((isat * step, smooth), (isat / step, smooth), (isat, smooth * step), (isat, smooth / step)):
-            if not SMOOTH_RANGE[0] <= candidate[1] <= SMOOTH_RANGE[1]:
-                continue
-            value = error(*candidate)
-            if value < best[0]:
-                best, moved = (value, *candidate), True
-                isat, smooth = candidate
+        for index, name in enumerate(bounds):
+            for factor in (step, 1 / step):
+                candidate = list(point)
+                candidate[index] *= factor
+                if not bounds[name][0] <= candidate[index] <= bounds[name][1]:
+                    continue
+                value = error(*candidate)
+                if value < best[0]:
+                    best, point, moved = (value, *candidate), candidate, True
         if not moved:
             step = math.sqrt(step)
-    return isat, smooth
+    return tuple(point)
 
 
 def input_network(impedance, frequency):
@@ -128,14 +149,18 @@ def follower(side, loaded_gain, loaded_output, load):
     return {"rl": 1 / admittance.real, "cl": admittance.imag / omega, "af": abs(open_gain), "rout": abs(source)}
 
 
-def noise_density(noise_factor, gin, cin, lin, celsius):
-    """Input noise voltage density that, added to the port voltage, raises the source's own noise by the factor."""
+def noise_density(noise_factor, gin, cin, lin):
+    """Input noise voltage density that, added to the port voltage, raises a 290 K source's own noise by the factor.
+
+    The density does not follow the temperature, so the model's noise factor is the same at every temperature once
+    it is referred to 290 K.
+    """
     if not noise_factor >= 1:
         raise ModelError(f"noise factor {noise_factor} is below 1")
     omega = 2 * math.pi * RF_HZ
     admittance = gin + 1j * omega * cin + (1 / (1j * omega * lin) if lin > 0 else 0)
     share = abs((1 / admittance) / (1 / admittance + SOURCE_OHM)) ** 2
-    return (noise_factor - 1) * 4 * BOLTZMANN * (celsius + 273.15) * SOURCE_OHM * share
+    return (noise_factor - 1) * 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM * share
 
 
 # records
@@ -200,32 +225,42 @@ def if_load(log):
     output, back = printed(log, "v(ifp,ifn)", 2)
     load = 1 / (1 / LOAD_OHM + 2j * math.pi * IF_HZ * LOAD_FARAD)
     values = follower(side, output / side, back, load)
-    values["vdc"] = (printed_real(log, "v(ifp)") + printed_real(log, "v(ifn)")) / 2
+
+    # the model's pins are thevenin sources behind rout, so its level is the one without the 2 kohm loads
+    values["vdc"] = (printed_real(log, "open_ifp") + printed_real(log, "open_ifn")) / 2
+    values["vdc_loaded"] = (printed_real(log, "v(ifp)") + printed_real(log, "v(ifn)")) / 2
     values["transimpedance"] = abs(output)
     return values
 
 
 # parameters
 
+def limiter_points(gm_points):
+    """Drive and output amplitudes of the limiter at each gm-path point, the first one taken as small signal.
+
+    The limiter sees the port voltage that a linear port would give, so its knees also carry the port's own change.
+    """
+    small = gm_points[0]
+    gm = abs(small["current"] / small["port"])
+    port_gain = abs(small["port"]) / small["incident"]
+    return [gm * port_gain * point["incident"] for point in gm_points], [abs(point["current"]) for point in gm_points]
+
+
 def parameters(gm_points, switching, frozen_current, load, noise_factor, celsius):
     small = gm_points[0]
     gm = abs(small["current"] / small["port"])
     gin, cin, lin = input_network(small["impedance"], RF_HZ)
-
-    # the limiter sees the port voltage that a linear port would give, so its knee also carries the port's own change
-    port_gain = abs(small["port"]) / small["incident"]
-    drives = [gm * port_gain * point["incident"] for point in gm_points]
-    isat, smooth = fit_rapp(drives[1:], [abs(point["current"]) for point in gm_points[1:]])
+    isat, smooth, isoft = fit_limiter(*limiter_points(gm_points))
 
     thermal = thermal_voltage(celsius)
     lo_port = switching["lo_source"] * SOURCE_OHM / (2 * SOURCE_OHM)
     alo = switching["base_drive"] / lo_port
     kq = switching["if_current"] / frozen_current / switching_gain(switching["base_drive"] / (2 * thermal))
 
-    values = {"gin": gin, "cin": cin, "lin": lin, "gm": gm, "isat": isat, "smooth": smooth, "rlo": SOURCE_OHM,
-              "alo": alo, "kq": kq, "rl": load["rl"], "cl": load["cl"], "af": load["af"], "rout": load["rout"],
-              "vdc": load["vdc"]}
-    values["vn2"] = noise_density(noise_factor, gin, cin, lin, celsius)
+    values = {"gin": gin, "cin": cin, "lin": lin, "gm": gm, "isat": isat, "smooth": smooth, "isoft": isoft,
+              "rlo": SOURCE_OHM, "alo": alo, "kq": kq, "rl": load["rl"], "cl": load["cl"], "af": load["af"],
+              "rout": load["rout"], "vdc": load["vdc"]}
+    values["vn2"] = noise_density(noise_factor, gin, cin, lin)
     return values
 
 
@@ -402,6 +437,13 @@ alter iotn acmag=0.5
 alter @iotn[acphase]=180
 ac lin 1 20e6 20e6
 print v(ifp,ifn)
+alter rif1 = 1e12
+alter rif2 = 1e12
+op
+let open_ifp = v(ifp)
+let open_ifn = v(ifn)
+print open_ifp
+print open_ifn
 .endc
 .end
 """
@@ -417,11 +459,14 @@ def conversion_text():
     return text
 
 
-def macro_deck(paths):
-    # the small-signal half of the conversion bench, on the whole macro
+def macro_deck(paths, dbm=-30):
+    # the first transient of the conversion bench, on the whole macro, at one rf level
     title, body = conversion_text().split("\n", 1)
+    if CONVERSION_LEVELS not in body:
+        raise ModelError(f"{CONVERSION_DECK} no longer sets {CONVERSION_LEVELS.strip()}")
+    body = body.replace(CONVERSION_LEVELS, f".param prf={dbm:g} plo=-4\n")
     body = body.replace("$ROOT", str(ROOT)).split("\n* -10 dbm\n")[0]
-    return f"{title}, small signal\n" + includes(paths) + body + "\n.endc\n.end\n"
+    return f"{title}, rf {dbm:g} dbm\n" + includes(paths) + body + "\n.endc\n.end\n"
 
 
 def model_deck(values, settings, osdi=None):
@@ -462,13 +507,14 @@ def measure(folder, paths, settings):
     def wires(nets, instances):
         return wire_lines(capacitors, nets, instances)
 
-    # the long whole-macro run goes beside the block runs, in a folder of its own
+    # the long whole-macro runs go beside the block runs, each in a folder of its own
     macro = subfolder(folder, "macro")
+    macro_large = subfolder(folder, "macro_large")
     blocks = subfolder(folder, "blocks")
     top = [*paths, ROOT / "circuits/noomix.spice"]
-    logs, cpu = ngspice.run(blocks, {"macro": macro_deck(top), "quad_switching": quad_switching_deck(paths, wires),
-                                     "if_load": if_load_deck(paths, wires), "noise": noise_deck(paths)},
-                            where={"macro": macro})
+    jobs = {"macro": macro_deck(top), "quad_switching": quad_switching_deck(paths, wires),
+            "if_load": if_load_deck(paths, wires), "noise": noise_deck(paths), "macro_large": macro_deck(top, LARGE_DBM)}
+    logs, cpu = ngspice.run(blocks, jobs, where={"macro": macro, "macro_large": macro_large})
 
     switching = quad_switching(blocks)
     hold = switching["base_drive"] / 2
@@ -476,10 +522,14 @@ def measure(folder, paths, settings):
                                          "gm_path": gm_path_deck(paths, wires, hold)})
     cpu += seconds
 
-    estimate = noise.estimate(blocks)
+    estimate = noise.estimate(blocks, settings["temp"])
     points = gm_path(blocks)
-    values = parameters(points, switching, quad_frozen(blocks), if_load(logs["if_load"]),
-                        10 ** (estimate["nf_ssb_db"] / 10), settings["temp"])
+    load = if_load(logs["if_load"])
+    values = parameters(points, switching, quad_frozen(blocks), load, 10 ** (estimate["nf_ssb_db"] / 10),
+                        settings["temp"])
+    drives, outputs = limiter_points(points)
+    errors = limiter_errors(drives, outputs, values["isat"], values["smooth"], values["isoft"])
+    large = GM_DBM.index(LARGE_DBM)
 
     model = subfolder(folder, "model")
     if not OSDI_FILE.is_file():
@@ -488,12 +538,17 @@ def measure(folder, paths, settings):
     cpu += seconds
 
     transistors = conversion.gain_db(macro / conversion.SMALL_FILE)
+    transistors_large = conversion.gain_db(macro_large / conversion.SMALL_FILE)
     figures = conversion.measure(model)
     result = {"cg_error_db": figures["cg_db"] - transistors, "cg_model_db": figures["cg_db"], "cg_macro_db": transistors,
-              "model_compression_db": figures["compression_db"], "nf_ssb_db": estimate["nf_ssb_db"],
+              "model_compression_db": figures["compression_db"], "macro_compression_db": transistors_large - transistors,
+              "gm_compression_db": 20 * math.log10(outputs[large] / drives[large]),
+              "limiter_error_db": max(abs(error) for error in errors), "nf_ssb_db": estimate["nf_ssb_db"],
               "gm_ms": values["gm"] * 1e3, "isat_ma": values["isat"] * 1e3, "smooth": values["smooth"],
+              "isoft_ma": values["isoft"] * 1e3,
               "kq": values["kq"], "alo": values["alo"], "rl_ohm": values["rl"], "cl_pf": values["cl"] * 1e12,
-              "af": values["af"], "rout_ohm": values["rout"], "zin_real_ohm": points[0]["impedance"].real,
+              "af": values["af"], "rout_ohm": values["rout"], "vdc_open_v": values["vdc"], "vdc_loaded_v": load["vdc_loaded"],
+              "zin_real_ohm": points[0]["impedance"].real,
               "zin_imag_ohm": points[0]["impedance"].imag, "wiring_kept_ff": kept * 1e15,
               "wiring_dropped_ff": dropped * 1e15}
     return result, values, cpu

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import conversion, ngspice
 from .model import OSDI_FILE, ModelError, model_card, model_deck
+from .noise import REFERENCE_KELVIN, kelvin
 from .spectrum import MeasureError
 from .sweep import compression_point
 
@@ -55,8 +56,9 @@ def noise_deck(values, settings):
     return head + NOISE_CONTROL.format(card=model_card(values), osdi=OSDI_FILE)
 
 
-def noise_figure(log):
-    """Noise factor from the model's own output noise over the source resistor's, at the rf frequency.
+def noise_figure(log, celsius):
+    """Noise figure from the model's own output noise over the source resistor's at the rf frequency, referred to
+    a 290 K source.
 
     The bench's 2 kohm loads are left out, as in the transistor noise bench.
     """
@@ -68,7 +70,8 @@ def noise_figure(log):
         found[name] = float(values[0])
     if not found["onoise_rrf"] > 0:
         raise ModelError("the source resistor gives no output noise")
-    return 10 * math.log10(1 + (found["onoise_nmix"] / found["onoise_rrf"]) ** 2)
+    ratio = (found["onoise_nmix"] / found["onoise_rrf"]) ** 2
+    return 10 * math.log10(1 + ratio * kelvin(celsius) / REFERENCE_KELVIN)
 
 
 def corner_curve(folder, work):
@@ -86,7 +89,7 @@ def corner_curve(folder, work):
     gains = [conversion.gain_db(places[f"prf_m{-dbm}"] / conversion.SMALL_FILE) for dbm in POWERS_DBM]
     reference = gains[POWERS_DBM.index(SMALL_SIGNAL_DBM)]
     return {"gains": gains, "p1db_dbm": compression_point(POWERS_DBM, gains, reference),
-            "nf_db": noise_figure(logs["noise"])}
+            "nf_db": noise_figure(logs["noise"], settings["temp"])}
 
 
 def main(arguments):

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from pathlib import Path
 
@@ -8,6 +9,9 @@ RF_HZ = 5.81e9
 IMAGE_HZ = 5.77e9
 IF_HZ = 20e6
 STATES = ("plus", "minus")
+REFERENCE_KELVIN = 290
+BOLTZMANN = 1.380649e-23
+SOURCE_OHM = 50
 
 # hard switching moves each sideband to the if with the square wave's fundamental, 2/pi in amplitude
 SWITCHING = (2 / math.pi) ** 2
@@ -59,7 +63,9 @@ def noise_powers(path, frequency):
     """Output noise power densities (V^2/Hz): the total, the source resistor's, the if load's and the quad sinks'.
 
     Each device prints its total and then its generators under its own name plus a suffix, so a name that
-    extends another one by '_...' is a generator and is not counted again.
+    extends another one by '_...' is a generator and is not counted again. The hbts' _rbp generators are summed
+    apart as well, over every device and over the if load's, because ngspice places them across the emitter
+    resistance, where the device makes no such noise.
     """
     values = read_printed(path)
     at_frequency(values, path, frequency)
@@ -87,7 +93,13 @@ def noise_powers(path, frequency):
         raise MeasureError(f"{path}: no noise from the if load")
     if not sinks:
         raise MeasureError(f"{path}: no noise from the quad sinks")
-    return {"total": total, "source": power[SOURCE], "load": sum(load), "sinks": sum(sinks)}
+
+    rbp = {name: single(values, name + "_rbp", path) ** 2 for name in devices if name + "_rbp" in values}
+    for name, value in rbp.items():
+        if value > power[name] * (1 + 1e-6):
+            raise MeasureError(f"{path}: the _rbp noise of {name} is larger than its total")
+    return {"total": total, "source": power[SOURCE], "load": sum(load), "sinks": sum(sinks),
+            "rbp": sum(rbp.values()), "load_rbp": sum(value for name, value in rbp.items() if LOAD.match(name))}
 
 
 def ac_values(path, frequency, names):
@@ -100,13 +112,17 @@ def ac_values(path, frequency, names):
     return found
 
 
-def state(folder, side):
+def state(folder, side, keep_rbp=True):
     rf = noise_powers(folder / f"noise_{side}_rf.txt", RF_HZ)
     image = noise_powers(folder / f"noise_{side}_image.txt", IMAGE_HZ)
     intermediate = noise_powers(folder / f"noise_{side}_if.txt", IF_HZ)
     g_rf, h_rf = ac_values(folder / f"ac_{side}_rf.txt", RF_HZ, ["g_siemens", "h_volt"])
     g_image, _ = ac_values(folder / f"ac_{side}_image.txt", IMAGE_HZ, ["g_siemens", "h_volt"])
     (z_t,) = ac_values(folder / f"ac_{side}_if.txt", IF_HZ, ["z_t_ohm"])
+    if not keep_rbp:
+        for powers in (rf, image, intermediate):
+            powers["total"] -= powers["rbp"]
+            powers["load"] -= powers["load_rbp"]
 
     # the if load's own noise at rf stays at rf, so it is taken out before the factor is formed
     f_rf = (rf["total"] - rf["load"]) / rf["source"]
@@ -133,10 +149,46 @@ def mean(values):
     return sum(values) / len(values)
 
 
-def estimate(folder):
-    """SSB noise factor from the two frozen quad states, with the if load's noise referred to the quad output."""
+def kelvin(celsius):
+    return celsius + 273.15
+
+
+def referred(factor, source_part, celsius):
+    """Noise factor with a 290 K source, from one whose source was at the run's temperature.
+
+    The devices' noise stays as it is, while source_part, the source's own share (1, plus the image's when it is
+    counted), is that of a source at the reference temperature either way.
+    """
+    return source_part + (factor - source_part) * kelvin(celsius) / REFERENCE_KELVIN
+
+
+def estimate(folder, celsius):
+    """SSB noise factor from the two frozen quad states, with the if load's noise referred to the quad output.
+
+    The figures are referred to a 290 K source. nf_ssb_db keeps every generator that ngspice sums, and
+    nf_ssb_no_rbp_db leaves out the hbts' _rbp generators.
+    """
     folder = Path(folder)
     states = {side: state(folder, side) for side in STATES}
+    result = factors(states, celsius)
+    without = factors({side: state(folder, side, keep_rbp=False) for side in STATES}, celsius)
+    result["nf_ssb_no_rbp_db"] = without["nf_ssb_db"]
+    result["f_ssb_no_rbp"] = without["f_ssb"]
+    return result
+
+
+def source_check(states, celsius):
+    # the source resistor's noise tells the run's temperature, so a post script told another one is refused
+    expected = 4 * BOLTZMANN * kelvin(celsius) * SOURCE_OHM
+    for side, one in states.items():
+        if not math.isclose(one["source_density"], expected, rel_tol=0.01):
+            found = one["source_density"] / (4 * BOLTZMANN * SOURCE_OHM)
+            raise MeasureError(f"{side}: the source resistor's noise is that of {found:.1f} K, "
+                               f"the run is at {kelvin(celsius):.2f} K")
+
+
+def factors(states, celsius):
+    source_check(states, celsius)
 
     # each state holds for half the lo period, so output noise powers and gains are averaged over the states
     gain_squared = mean(one["g_rf"] ** 2 for one in states.values())
@@ -145,19 +197,22 @@ def estimate(folder):
     image_part = mean(one["f_image"] * one["g_image"] ** 2 for one in states.values()) / gain_squared
     if_part = mean(one["if_current"] for one in states.values()) / (SWITCHING * gain_squared * source_density)
 
-    f_ssb = rf_part + image_part + if_part
+    image_share = mean(one["g_image"] ** 2 for one in states.values()) / gain_squared
+    f_run = rf_part + image_part + if_part
+    f_ssb = referred(f_run, 1 + image_share, celsius)
     g = math.sqrt(gain_squared)
     z_t = mean(one["z_t"] for one in states.values())
     return {
         "nf_ssb_db": 10 * math.log10(f_ssb),
-        "nf_no_image_db": 10 * math.log10(rf_part + if_part),
+        "nf_run_temperature_db": 10 * math.log10(f_run),
+        "nf_no_image_db": 10 * math.log10(referred(rf_part + if_part, 1, celsius)),
         "f_ssb": f_ssb,
         "f_rf": {side: one["f_rf"] for side, one in states.items()},
         "f_image": {side: one["f_image"] for side, one in states.items()},
         "g_siemens": g,
         "z_t_ohm": z_t,
         "source_density": source_density,
-        "if_noise_pct": 100 * if_part / f_ssb,
+        "if_noise_pct": 100 * if_part / f_run,
         "sink_noise_pct": 100 * mean(one["sink_share"] for one in states.values()),
         # referred to the incident wave, half the source voltage, as the conversion bench's gain is
         "frozen_gain_db": db(2 * math.sqrt(SWITCHING) * g * z_t),
@@ -165,10 +220,25 @@ def estimate(folder):
     }
 
 
+def temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("SIGNOFF_TEMP is not set, so the noise figure cannot be referred to 290 K")
+    try:
+        celsius = float(text)
+    except ValueError:
+        raise MeasureError(f"unreadable SIGNOFF_TEMP '{text}'")
+    if not math.isfinite(celsius) or kelvin(celsius) <= 0:
+        raise MeasureError(f"SIGNOFF_TEMP '{text}' is not a temperature")
+    return celsius
+
+
 def measure(folder):
-    result = estimate(folder)
+    result = estimate(folder, temperature())
     return {
         "nf_ssb_db": result["nf_ssb_db"],
+        "nf_ssb_no_rbp_db": result["nf_ssb_no_rbp_db"],
+        "nf_run_temperature_db": result["nf_run_temperature_db"],
         "nf_no_image_db": result["nf_no_image_db"],
         "frozen_gain_db": result["frozen_gain_db"],
         "rf_gain_db": result["rf_gain_db"],

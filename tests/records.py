@@ -22,10 +22,10 @@ def write_record(path, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def run_post(module, folder):
-    # a post script as signoff starts it, from the project root with only the run folder set
+def run_post(module, folder, settings=None):
+    # a post script as signoff starts it, from the project root with the run folder and any corner settings
     root = Path(__file__).resolve().parents[1]
-    environment = {"PATH": "/usr/bin:/bin"}
+    environment = {"PATH": "/usr/bin:/bin", **(settings or {})}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run([sys.executable, "-m", module], cwd=root, capture_output=True, text=True, env=environment)

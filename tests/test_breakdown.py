@@ -169,6 +169,36 @@ def test_known_circuit(tmp_path):
 
 
 @needs_ngspice
+def test_peak_at_the_low_lo_level(tmp_path):
+    # the detector conducts hard at -4 dbm and pulls its collector to about 2.5 v, and barely at -10 dbm
+    rows, _ = breakdown.measure(tmp_path, [header(tmp_path), CASES / "breakdown_lo_low.spice"])
+    assert [row["path"] for row in rows] == ["xdut.xq"]
+    assert rows[0]["vce"] == pytest.approx(3.6, abs=5e-3)
+    assert rows[0]["rb"] == pytest.approx(1600, rel=1e-3)
+
+
+@needs_ngspice
+def test_every_rf_level_is_run(tmp_path):
+    rows, cpu = breakdown.measure(tmp_path, [header(tmp_path), CASES / "breakdown_known.spice"], rf_levels=[-10, -4])
+    found = {row["path"]: row["vce"] for row in rows}
+    assert found["xdut.xlow.xq"] == pytest.approx(3.6 + breakdown.source_amplitude(-4), abs=5e-3)
+    assert found["xdut.xhigh.xq"] == pytest.approx(3.6 + breakdown.source_amplitude(-4), abs=5e-3)
+    assert "rf at -10, -4 dBm, lo at -4, -10 dBm" in breakdown.report(rows, cpu, [-10, -4], [-4, -10])
+
+
+def test_levels_from_the_command_line():
+    chosen = breakdown.options(["--rf-dbm=-4", "--lo-dbm=-4,-10"])
+    assert (chosen.rf_dbm, chosen.lo_dbm) == ([-4.0], [-4.0, -10.0])
+    chosen = breakdown.options([])
+    assert (chosen.rf_dbm, chosen.lo_dbm) == ([-10], [-4, -10])
+    assert breakdown.run_name(-4, -10) != breakdown.run_name(-10, -4)
+    assert breakdown.run_name(-4.5, 2) == "rf_m4p5_lo_p2"
+    for garbled in (["--rf-dbm=-4,x"], ["--lo-dbm=nan"], ["--rf-dbm=-4,"]):
+        with pytest.raises(SystemExit):
+            breakdown.options(garbled)
+
+
+@needs_ngspice
 def test_failed_lift_names_the_device(tmp_path, monkeypatch):
     def broken(paths, copies_path, device, nodeset, gmin=None):
         return f"* broken lift of {device.path}\nxq a b c 0 no_such_cell\n.end\n"

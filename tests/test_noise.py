@@ -10,28 +10,36 @@ from records import run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 
-SOURCE_DENSITY = 4 * 1.380649e-23 * 300.15 * 50
+# most records are made at 290 K, where the run's figure and the referred one are the same
+ROOM = 16.85
+SOURCE_DENSITY = 4 * 1.380649e-23 * 290 * 50
 G_SIEMENS = 0.016
 H_VOLT = 0.25
 Z_T_OHM = 400.0
 
 
-def noise_record(path, frequency, powers, spectrum=None):
+def density(celsius):
+    return 4 * 1.380649e-23 * (celsius + 273.15) * 50
+
+
+def noise_record(path, frequency, powers, spectrum=None, rbp=None):
     """A noise plot as ngspice prints it: each device's total, then its generators under longer names."""
     lines = [f"frequency = {frequency:.10e}", "inoise_spectrum = 2.1e-09"]
     for name, power in powers.items():
-        density = math.sqrt(power)
-        lines.append(f"{name} = {density:.10e}")
-        lines.append(f"{name}_thermal = {0.9 * density:.10e}")
+        amplitude = math.sqrt(power)
+        lines.append(f"{name} = {amplitude:.10e}")
+        lines.append(f"{name}_thermal = {0.9 * amplitude:.10e}")
         lines.append(f"{name}_flicker = 0.0000000000e+00")
-        lines.append(f"{name}_flicker = {0.1 * density:.10e}")
+        lines.append(f"{name}_flicker = {0.1 * amplitude:.10e}")
+        if name in (rbp or {}):
+            lines.append(f"{name}_rbp = {math.sqrt(rbp[name]):.10e}")
     total = sum(powers.values()) if spectrum is None else spectrum
     lines.append(f"onoise_spectrum = {math.sqrt(total):.10e}")
     path.write_text("\n".join(lines) + "\n")
 
 
-def rf_powers(factor, sink_share, h_volt=H_VOLT):
-    source = SOURCE_DENSITY * h_volt ** 2
+def rf_powers(factor, sink_share, h_volt=H_VOLT, celsius=ROOM):
+    source = density(celsius) * h_volt ** 2
     sinks = sink_share * factor * source
     return {
         "onoise_rrf": source,
@@ -45,8 +53,8 @@ def rf_powers(factor, sink_share, h_volt=H_VOLT):
     }
 
 
-def if_powers(if_factor, gain=G_SIEMENS):
-    load = if_factor * noise.SWITCHING * gain ** 2 * SOURCE_DENSITY * Z_T_OHM ** 2
+def if_powers(if_factor, gain=G_SIEMENS, celsius=ROOM):
+    load = if_factor * noise.SWITCHING * gain ** 2 * density(celsius) * Z_T_OHM ** 2
     return {
         "onoise_rrf": 1e-6 * load,
         "onoise_n.xload.xrl1.nr1": 0.4 * load,
@@ -62,12 +70,23 @@ def ac_record(path, frequency, values):
     path.write_text("\n".join(lines) + "\n")
 
 
-def frozen_records(folder, f_rf=None, f_image=4.0, image_gain=G_SIEMENS, if_factor=1.0, sink_share=0.05):
+GM_DEVICE = "onoise_q.xgm.xq1a.qnpn13g2"
+FOLLOWER = "onoise_q.xload.xqf1a.qnpn13g2"
+
+
+def frozen_records(folder, f_rf=None, f_image=4.0, image_gain=G_SIEMENS, if_factor=1.0, sink_share=0.05,
+                   celsius=ROOM, rbp_share=0.0):
+    """Records of both states. With rbp_share, the gm device's _rbp generator carries that many times the source's
+    noise at rf and at the image, and the follower's carries that share of the if load's noise."""
     f_rf = f_rf or {"plus": 4.0, "minus": 4.0}
     for side in noise.STATES:
-        noise_record(folder / f"noise_{side}_rf.txt", noise.RF_HZ, rf_powers(f_rf[side], sink_share))
-        noise_record(folder / f"noise_{side}_image.txt", noise.IMAGE_HZ, rf_powers(f_image, sink_share))
-        noise_record(folder / f"noise_{side}_if.txt", noise.IF_HZ, if_powers(if_factor))
+        for name, frequency, factor in (("rf", noise.RF_HZ, f_rf[side]), ("image", noise.IMAGE_HZ, f_image)):
+            powers = rf_powers(factor, sink_share, celsius=celsius)
+            rbp = {GM_DEVICE: rbp_share * powers["onoise_rrf"]}
+            noise_record(folder / f"noise_{side}_{name}.txt", frequency, powers, rbp=rbp)
+        powers = if_powers(if_factor, celsius=celsius)
+        load = sum(value for name, value in powers.items() if ".xload." in name)
+        noise_record(folder / f"noise_{side}_if.txt", noise.IF_HZ, powers, rbp={FOLLOWER: rbp_share * load})
         ac_record(folder / f"ac_{side}_rf.txt", noise.RF_HZ, {"g_siemens": G_SIEMENS, "h_volt": H_VOLT})
         ac_record(folder / f"ac_{side}_image.txt", noise.IMAGE_HZ, {"g_siemens": image_gain, "h_volt": H_VOLT})
         ac_record(folder / f"ac_{side}_if.txt", noise.IF_HZ, {"z_t_ohm": Z_T_OHM})
@@ -77,7 +96,7 @@ def test_known_noise_figure(tmp_path):
     # 4 at rf, 4 at the image and 1 from the if load make 9, so a lost image, a lost (2/pi)^2
     # or the load counted at rf too would each move the figure by 0.3 dB or more
     frozen_records(tmp_path)
-    result = noise.estimate(tmp_path)
+    result = noise.estimate(tmp_path, ROOM)
     assert result["nf_ssb_db"] == pytest.approx(10 * math.log10(9), abs=0.005)
     assert result["nf_no_image_db"] == pytest.approx(10 * math.log10(5), abs=0.005)
     assert result["f_rf"] == pytest.approx({"plus": 4.0, "minus": 4.0}, rel=1e-6)
@@ -92,30 +111,80 @@ def test_known_noise_figure(tmp_path):
 
 def test_states_are_averaged(tmp_path):
     frozen_records(tmp_path, f_rf={"plus": 3.0, "minus": 5.0})
-    result = noise.estimate(tmp_path)
+    result = noise.estimate(tmp_path, ROOM)
     assert result["f_rf"] == pytest.approx({"plus": 3.0, "minus": 5.0}, rel=1e-6)
     assert result["nf_ssb_db"] == pytest.approx(10 * math.log10(9), abs=0.005)
 
 
 def test_image_counts_with_its_own_gain(tmp_path):
     frozen_records(tmp_path, image_gain=1.1 * G_SIEMENS)
-    assert noise.estimate(tmp_path)["nf_ssb_db"] == pytest.approx(10 * math.log10(4 + 4 * 1.21 + 1), abs=0.005)
+    assert noise.estimate(tmp_path, ROOM)["nf_ssb_db"] == pytest.approx(10 * math.log10(4 + 4 * 1.21 + 1), abs=0.005)
 
 
 def test_command_prints_the_figures(tmp_path):
     frozen_records(tmp_path)
-    result = run_post("noomix.noise", tmp_path)
+    result = run_post("noomix.noise", tmp_path, {"SIGNOFF_TEMP": "16.85"})
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(figures["nf_ssb_db"]) == pytest.approx(9.5424, abs=0.001)
+    assert float(figures["nf_ssb_no_rbp_db"]) == pytest.approx(9.5424, abs=0.001)
     assert {"frozen_gain_db", "sink_noise_pct", "f_rf_plus", "f_rf_minus", "g_ms"} <= set(figures)
+
+
+def test_command_needs_the_run_temperature(tmp_path):
+    frozen_records(tmp_path)
+    result = run_post("noomix.noise", tmp_path)
+    assert result.returncode != 0 and "SIGNOFF_TEMP" in result.stderr
+    assert " = " not in result.stdout
+
+    # records of a 290 K run told that the run was at 125 C
+    result = run_post("noomix.noise", tmp_path, {"SIGNOFF_TEMP": "125"})
+    assert result.returncode != 0 and "290.0 K" in result.stderr
+
+
+def test_hot_run_is_referred_to_290_kelvin(tmp_path):
+    # at 125 C the source resistor makes 1.37 times the noise of a 290 K source, and the devices' excess over the
+    # rf and image source noise is carried at that ratio, while the image's own source noise counts once
+    frozen_records(tmp_path, celsius=125)
+    result = noise.estimate(tmp_path, 125)
+    ratio = 398.15 / 290
+    assert result["nf_run_temperature_db"] == pytest.approx(10 * math.log10(9), abs=0.005)
+    assert result["f_ssb"] == pytest.approx(2 + 7 * ratio, rel=1e-4)
+    assert result["nf_no_image_db"] == pytest.approx(10 * math.log10(1 + 4 * ratio), abs=0.005)
+    assert result["nf_ssb_db"] > result["nf_run_temperature_db"] + 1.0
+
+
+def test_cold_run_is_referred_to_290_kelvin(tmp_path):
+    frozen_records(tmp_path, celsius=-40)
+    assert noise.estimate(tmp_path, -40)["f_ssb"] == pytest.approx(2 + 7 * 233.15 / 290, rel=1e-4)
+
+
+def test_rbp_generators_are_left_out_apart(tmp_path):
+    # 0.2 of the source's noise at rf and at the image, and a quarter of the if load's noise, are _rbp noise
+    frozen_records(tmp_path, rbp_share=0.2)
+    for side in noise.STATES:
+        powers = if_powers(1.0)
+        load = sum(value for name, value in powers.items() if ".xload." in name)
+        noise_record(tmp_path / f"noise_{side}_if.txt", noise.IF_HZ, powers, rbp={FOLLOWER: 0.25 * load})
+    result = noise.estimate(tmp_path, ROOM)
+    assert result["nf_ssb_db"] == pytest.approx(10 * math.log10(9), abs=0.005)
+    assert result["f_ssb_no_rbp"] == pytest.approx(noise.referred(3.8 + 3.8 + 0.75, 2, ROOM), rel=1e-4)
+    assert result["nf_ssb_no_rbp_db"] < result["nf_ssb_db"] - 0.3
+
+
+def test_rbp_larger_than_its_device_fails(tmp_path):
+    frozen_records(tmp_path)
+    powers = rf_powers(4.0, 0.05)
+    noise_record(tmp_path / "noise_minus_rf.txt", noise.RF_HZ, powers, rbp={GM_DEVICE: 2 * powers[GM_DEVICE]})
+    with pytest.raises(MeasureError, match="_rbp noise of onoise_q.xgm.xq1a"):
+        noise.estimate(tmp_path, ROOM)
 
 
 def test_missing_file_fails(tmp_path):
     frozen_records(tmp_path)
     (tmp_path / "noise_minus_image.txt").unlink()
     with pytest.raises(MeasureError, match="missing"):
-        noise.estimate(tmp_path)
+        noise.estimate(tmp_path, ROOM)
 
 
 def test_garbled_number_fails(tmp_path):
@@ -123,7 +192,7 @@ def test_garbled_number_fails(tmp_path):
     path = tmp_path / "noise_plus_rf.txt"
     path.write_text(path.read_text().replace("e-", "x-", 1))
     with pytest.raises(MeasureError, match="unreadable"):
-        noise.estimate(tmp_path)
+        noise.estimate(tmp_path, ROOM)
 
 
 def test_truncated_noise_plot_fails(tmp_path):
@@ -131,7 +200,7 @@ def test_truncated_noise_plot_fails(tmp_path):
     powers = rf_powers(4.0, 0.05)
     noise_record(tmp_path / "noise_plus_rf.txt", noise.RF_HZ, powers, spectrum=1.5 * sum(powers.values()))
     with pytest.raises(MeasureError, match="adds up"):
-        noise.estimate(tmp_path)
+        noise.estimate(tmp_path, ROOM)
 
 
 def test_nan_noise_fails(tmp_path):
@@ -141,7 +210,7 @@ def test_nan_noise_fails(tmp_path):
     lines[2] = lines[2].split(" = ")[0] + " = nan"
     path.write_text("\n".join(lines))
     with pytest.raises(MeasureError, match="non-finite"):
-        noise.estimate(tmp_path)
+        noise.estimate(tmp_path, ROOM)
 
 
 def test_missing_source_fails(tmp_path):
@@ -150,21 +219,21 @@ def test_missing_source_fails(tmp_path):
     powers["onoise_rsource"] = powers.pop("onoise_rrf")
     noise_record(tmp_path / "noise_plus_rf.txt", noise.RF_HZ, powers)
     with pytest.raises(MeasureError, match="source resistor"):
-        noise.estimate(tmp_path)
+        noise.estimate(tmp_path, ROOM)
 
 
 def test_wrong_frequency_fails(tmp_path):
     frozen_records(tmp_path)
     noise_record(tmp_path / "noise_plus_image.txt", noise.RF_HZ, rf_powers(4.0, 0.05))
     with pytest.raises(MeasureError, match="expected 5.77e"):
-        noise.estimate(tmp_path)
+        noise.estimate(tmp_path, ROOM)
 
 
 def test_missing_gain_fails(tmp_path):
     frozen_records(tmp_path)
     ac_record(tmp_path / "ac_minus_rf.txt", noise.RF_HZ, {"h_volt": H_VOLT})
     with pytest.raises(MeasureError, match="no g_siemens"):
-        noise.estimate(tmp_path)
+        noise.estimate(tmp_path, ROOM)
 
 
 def test_noise_deck_keeps_the_circuit_values():
