@@ -32,7 +32,7 @@ module noomix(rf, lo, ifp, ifn);
     // input-referred noise, V^2/Hz at the port
     parameter real vn2 = 0 from [0:inf);
 
-    real drive, soft, irf, iif;
+    real drive, soft, ratio, irf, iif;
 
     analog begin
         I(rf) <+ gin * V(rf) + cin * ddt(V(rf));
@@ -50,7 +50,13 @@ module noomix(rf, lo, ifp, ifn);
 
         drive = gm * (V(rf) + V(vn));
         soft = drive / sqrt(1 + pow(drive / isoft, 2));
-        irf = soft / pow(1 + pow(abs(soft) / isat, 2 * smooth), 1 / (2 * smooth));
+
+        // above the knee the power law is taken of isat / |soft|, so that a hard knee cannot overflow
+        ratio = abs(soft) / isat;
+        if (ratio <= 1)
+            irf = soft / pow(1 + pow(ratio, 2 * smooth), 1 / (2 * smooth));
+        else
+            irf = soft / ratio / pow(1 + pow(ratio, -2 * smooth), 1 / (2 * smooth));
         iif = kq * irf * tanh(alo * V(lo) / (2 * $vt));
 
         I(p) <+ V(p) / rl + cl * ddt(V(p)) - iif / 2;

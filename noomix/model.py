@@ -36,8 +36,7 @@ FROZEN_SETTLE_S = 10e-9
 IF_WINDOW_S = 50e-9
 IF_SETTLE_S = 20e-9
 
-# a harder knee than this overflows the limiter's power law in the model at a few times isat
-SMOOTH_RANGE = (0.5, 10)
+SMOOTH_RANGE = (0.5, 1000)
 # a soft knee this far above the largest output leaves the limiter to the rapp knee alone
 SOFT_OFF = 1e4
 
@@ -67,62 +66,70 @@ def switching_gain(x):
     return float(np.mean(np.tanh(x * np.sin(phase)) * np.sin(phase)))
 
 
+def rapp(x, knee, power):
+    """x / (1 + |x/knee|^(2 power))^(1 / (2 power)), written above the knee so that a hard knee cannot overflow."""
+    x = np.asarray(x, float)
+    ratio = np.abs(x) / knee
+    with np.errstate(divide="ignore", over="ignore"):
+        below = x / (1 + np.minimum(ratio, 1) ** (2 * power)) ** (1 / (2 * power))
+        above = np.sign(x) * knee / (1 + np.maximum(ratio, 1) ** (-2 * power)) ** (1 / (2 * power))
+    return np.where(ratio <= 1, below, above)
+
+
 def limiter(x, isat, smooth, isoft=math.inf):
     """A soft knee, x / sqrt(1 + (x/isoft)^2), ahead of a Rapp limiter of knee isat and smoothness smooth."""
-    soft = x / np.sqrt(1 + (x / isoft) ** 2)
-    return soft / (1 + np.abs(soft / isat) ** (2 * smooth)) ** (1 / (2 * smooth))
+    return rapp(rapp(x, isoft, 1), isat, smooth)
 
 
-def limiter_fundamental(amplitude, isat, smooth, isoft=math.inf):
+def limiter_fundamental(amplitude, *knees):
     """Fundamental of the limiter's output for x = amplitude sin(wt)."""
     phase = (np.arange(2048) + 0.5) * 2 * np.pi / 2048
-    return float(2 * np.mean(limiter(amplitude * np.sin(phase), isat, smooth, isoft) * np.sin(phase)))
+    return float(2 * np.mean(limiter(amplitude * np.sin(phase), *knees) * np.sin(phase)))
 
 
-def limiter_errors(drives, outputs, isat, smooth, isoft):
+def limiter_errors(drives, outputs, *knees):
     """Fitted over measured output of each point, in dB."""
-    return [20 * math.log10(limiter_fundamental(drive, isat, smooth, isoft) / output)
-            for drive, output in zip(drives, outputs)]
+    return [20 * math.log10(limiter_fundamental(drive, *knees) / output) for drive, output in zip(drives, outputs)]
 
 
 def fit_limiter(drives, outputs):
-    """Knees and smoothness that best give the measured output amplitudes for the linear drive amplitudes."""
+    """isat, smooth and isoft that best give the measured output amplitudes for the linear drive amplitudes."""
     drives, outputs = np.asarray(drives, float), np.asarray(outputs, float)
     if len(drives) < 3 or not np.all(drives > 0) or not np.all(outputs > 0):
         raise ModelError("the compression fit needs three or more positive points")
     if not np.any(outputs < 0.98 * drives):
         raise ModelError("no point is compressed, so the knee cannot be placed")
     scale = float(np.max(outputs))
-    bounds = {"isat": (0.05 * scale, 20 * scale), "smooth": SMOOTH_RANGE, "isoft": (0.3 * scale, SOFT_OFF * scale)}
+    bounds = [(0.05 * scale, 20 * scale), SMOOTH_RANGE, (0.3 * scale, SOFT_OFF * scale)]
 
-    def error(isat, smooth, isoft):
-        return float(np.sum(np.square(limiter_errors(drives, outputs, isat, smooth, isoft))))
+    def error(point):
+        return float(np.sum(np.square(limiter_errors(drives, outputs, *point))))
 
     best = None
-    for smooth in np.geomspace(*SMOOTH_RANGE, 10):
+    for smooth in np.geomspace(1, 300, 9):
         for isat in np.geomspace(0.3, 3, 13) * scale:
             for isoft in [*np.geomspace(1, 100, 11) * scale, SOFT_OFF * scale]:
-                value = error(isat, smooth, isoft)
+                value = error((isat, smooth, isoft))
                 if best is None or value < best[0]:
-                    best = (value, isat, smooth, isoft)
+                    best = (value, [isat, smooth, isoft])
 
-    # coordinate steps in log space, each step halved in log when none helps
-    point = list(best[1:])
-    step = 1.2
-    while step > 1.0002:
+    # coordinate steps in log space, each step shrunk when none helps
+    value, point = best
+    step = 1.5
+    while step > 1.0001:
         moved = False
-        for index, name in enumerate(bounds):
+        for index, (low, high) in enumerate(bounds):
             for factor in (step, 1 / step):
                 candidate = list(point)
                 candidate[index] *= factor
-                if not bounds[name][0] <= candidate[index] <= bounds[name][1]:
+                if not low <= candidate[index] <= high:
                     continue
-                value = error(*candidate)
-                if value < best[0]:
-                    best, point, moved = (value, *candidate), candidate, True
+                trial = error(candidate)
+                if trial < value:
+                    value, point, moved = trial, candidate, True
         if not moved:
             step = math.sqrt(step)
-    return tuple(point)
+    return tuple(float(number) for number in point)
 
 
 def input_network(impedance, frequency):

@@ -218,6 +218,21 @@ def test_model_gain_follows_its_equations(compiled):
     assert model_gain(compiled, VALUES) == pytest.approx(20 * math.log10(expected), abs=0.05)
 
 
+def test_model_limiter_follows_its_equations(compiled):
+    # a hard knee as the fits give it, smoothness 1000, with the soft knee ahead of it
+    values = dict(VALUES, isat=5e-3, smooth=1000, isoft=16e-3)
+    small = model_gain(compiled, values)
+    for dbm in (-10, -4):
+        deck = model_curve.gain_deck(values, {"temp": 27, "vdd": 3.3, "vdd_core": 1.2}, dbm)
+        (compiled / "large.sp").write_text(deck.replace(str(model.OSDI_FILE), str(compiled / "noomix.osdi")))
+        done = subprocess.run(["ngspice", "-b", "large.sp"], cwd=compiled, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout[-2000:]
+        drive = values["gm"] * model.source_amplitude(dbm) / 2
+        expected = 20 * math.log10(model.limiter_fundamental(drive, 5e-3, 1000, 16e-3) / drive)
+        found = conversion.gain_db(compiled / conversion.SMALL_FILE) - small
+        assert found == pytest.approx(expected, abs=0.02), dbm
+
+
 def test_model_pins_carry_the_follower_resistance(compiled):
     loaded = model_gain(compiled, VALUES)
     unloaded = model_gain(compiled, VALUES, loaded=False)
