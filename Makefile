@@ -63,8 +63,8 @@ plot-data: setup
 # the datasheet's characteristics: min and max over the ci run and the crossings run, typical from the ci run
 CROSSINGS_RUN ?= build/crossings
 datasheet-data: setup
-	python3 doc/plots.py table --conversion $(CONVERSION_RUN) --conversion-command '$(CONVERSION_COMMAND)' \
-	  --crossings $(CROSSINGS_RUN)
+	python3 doc/plots.py table --run 'CI run' $(CONVERSION_RUN) '$(CONVERSION_COMMAND)' \
+	  --run crossings $(CROSSINGS_RUN) 'make crossings'
 
 # matplotlib only draws the plots, so ci does without it
 plots: setup

@@ -174,7 +174,19 @@ The benches drive RF and LO from 50 Ω sources with RF at 5.81 GHz and LO at 5.7
 Electrical characteristics
 --------------------------
 
-Figures labelled extracted come from the whole macro with mixer_core taken from its extraction and every other cell from its SPICE netlist (signoff names such rows "on the schematic", because the cells outside the core have no layout). Typical is the tt corner, and minimum and maximum are taken over the four corners, with the corner in parentheses. TM = 00 and RF is at -30 dBm unless a condition says otherwise. The runs are listed below the table.
+Typical is the tt corner of the first run below. Minimum and maximum are taken over every run inside the operating conditions, the four locked corners and the crossings of the ranges (ff_hot_low, ss_passives_bcs and ff_passives_wcs, doc/crossings.rst), each with its corner and run in parentheses. ss_cold is both a locked corner and a crossing. TM = 00 and RF is at -30 dBm unless a condition says otherwise. The label says whether mixer_core was simulated from its extraction or from its schematic. Every other cell is always simulated from its SPICE netlist, which is why signoff names every row "on the schematic". `make datasheet-data` writes the table to doc/data/characteristics.csv from the values.csv and the run folders of the runs listed after it, in doc/data/characteristic_runs.csv.
+
+.. csv-table::
+   :file: data/characteristics.csv
+   :header-rows: 1
+   :widths: 22 12 16 8 16 6 12 8
+
+.. csv-table::
+   :file: data/characteristic_runs.csv
+   :header-rows: 1
+   :widths: 14 50 22 14
+
+The figures below come from runs that have no values.csv of their own, or are not taken over the corners.
 
 .. list-table::
    :header-rows: 1
@@ -189,14 +201,6 @@ Figures labelled extracted come from the whole macro with mixer_core taken from 
      - Specification's limit
      - Label, run
    * - Conversion gain
-     -
-     - 18.21 (ss_hot)
-     - 18.73
-     - 18.97 (ff_cold)
-     - dB
-     - at least 12 at every corner
-     - extracted, corners
-   * - Conversion gain
      - tt
      -
      - 19.17
@@ -204,14 +208,6 @@ Figures labelled extracted come from the whole macro with mixer_core taken from 
      - dB
      - at least 15 at tt
      - schematic, cg schematic
-   * - Compression (gain at -10 dBm less gain at -30 dBm)
-     - RF -10 dBm
-     - -0.25 (ss_cold)
-     - -0.16
-     - -0.16 (tt)
-     - dB
-     - within 1
-     - extracted, corners
    * - Input 1 dB compression point
      - tt and ss_cold only
      - -5.2 (ss_cold)
@@ -228,78 +224,6 @@ Figures labelled extracted come from the whole macro with mixer_core taken from 
      - dBm
      -
      - model, model curve
-   * - S11 at 5.725 GHz
-     - LO on
-     - -20.12 (tt)
-     - -20.12
-     - -19.53 (ss_hot)
-     - dB
-     - at most -10
-     - extracted, corners
-   * - S11 at 5.8 GHz
-     - LO on
-     - -19.60 (tt)
-     - -19.60
-     - -19.21 (ss_hot)
-     - dB
-     - at most -10
-     - extracted, corners
-   * - S11 at 5.875 GHz
-     - LO on
-     - -19.17 (tt)
-     - -19.17
-     - -18.87 (ff_cold)
-     - dB
-     - at most -10
-     - extracted, corners
-   * - Supply current
-     - TM = 00
-     - 14.44 (ss_cold)
-     - 19.03
-     - 19.53 (ss_hot)
-     - mA
-     - at most 21 at tt
-     - extracted, corners
-   * - Detector step (DCMON, LO -4 dBm against -10 dBm)
-     - TM = 01
-     - 117.9 (ss_hot)
-     - 119.9
-     - 129.3 (ss_cold)
-     - mV
-     - at least 50
-     - extracted, corners
-   * - Tail monitor reading (DCMON)
-     - TM = 10, LO off
-     - 16.17 (ss_cold)
-     - 26.03
-     - 41.08 (ss_hot)
-     - mV
-     - see Test modes
-     - extracted, corners
-   * - SSB noise figure, estimate from .noise with the quad frozen
-     - tt
-     -
-     - 10.55
-     -
-     - dB
-     - at most 12 at tt (stretch)
-     - schematic sub-blocks, CI run (noise)
-   * - SSB noise figure, the same estimate at each corner
-     - four corners
-     - 10.22 (ff_cold)
-     - 10.55
-     - 11.58 (ss_cold)
-     - dB
-     -
-     - model, model curve
-   * - Model conversion gain less the transistors'
-     - RF -30 dBm
-     - +0.09 (ss_hot)
-     - +0.22
-     - +0.33 (ff_cold)
-     - dB
-     - within 1 at every corner
-     - model against extracted, CI run (model)
 
 .. list-table::
    :header-rows: 1
@@ -308,9 +232,6 @@ Figures labelled extracted come from the whole macro with mixer_core taken from 
    * - Run
      - Command
      - Notes
-   * - corners
-     - ``signoff sim signoff/noomix.toml conversion s11 detector tail_monitor --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/corners``
-     - the CI benches at the four corners, whose worst figures agree with the CI run's in the README
    * - cg schematic
      - ``signoff sim signoff/noomix.toml conversion --corner tt --schematic``
      - the core from its schematic, as quoted in the README
@@ -323,6 +244,9 @@ Figures labelled extracted come from the whole macro with mixer_core taken from 
    * - CI run
      - ``bash .ci/run`` (``make check``)
      - the README's results, including the breakdown rows
+   * - ratings
+     - ``make ratings``
+     - the breakdown command at RF -4 dBm, 3.6 V, -40 and 125 C (Absolute maximum ratings)
    * - monitor window
      - ``make monitor-window``
      - tail monitor at 27 C over five process and resistor corners, and 20 mismatch samples at tt

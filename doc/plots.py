@@ -207,8 +207,11 @@ def place(entry):
     return f"{value:.2f} ({where}, {run_name})"
 
 
-def table_data(runs, commands):
-    """doc/data/characteristics.csv and doc/data/characteristic_runs.csv from the runs' values and logs."""
+def table_data(runs, commands, folder=DATA):
+    """doc/data/characteristics.csv and doc/data/characteristic_runs.csv from the runs' values and logs.
+
+    The first run gives the typical figures, and minimum and maximum are taken over every run.
+    """
     read = {run_name: (run, row_values(run)[0]) for run_name, run in runs.items()}
     lines = []
     for parameter, conditions, source, bench, unit, limit in CHARACTERISTICS:
@@ -220,18 +223,18 @@ def table_data(runs, commands):
         labels = sorted({entry[3] for entry in entries})
         lines.append([parameter, conditions, place(low), f"{typical[0][0]:.2f}" if typical else "", place(high), unit,
                       limit, ", ".join(labels)])
-    DATA.mkdir(parents=True, exist_ok=True)
-    with open(DATA / "characteristics.csv", "w", newline="") as stream:
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "characteristics.csv", "w", newline="") as stream:
         table = csv.writer(stream, lineterminator="\n")
         table.writerow(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Specification's limit", "Label"])
         table.writerows(lines)
-    with open(DATA / "characteristic_runs.csv", "w", newline="") as stream:
+    with open(folder / "characteristic_runs.csv", "w", newline="") as stream:
         table = csv.writer(stream, lineterminator="\n")
         table.writerow(["Run", "Command", "Run folder", "Finished"])
         for run_name, run in runs.items():
             table.writerow([run_name, commands[run_name], str(run), finished([run / "spec" / "values.csv"])])
-    print(f"wrote {(DATA / 'characteristics.csv').relative_to(ROOT)} ({len(lines)} rows) and "
-          f"{(DATA / 'characteristic_runs.csv').relative_to(ROOT)} ({len(runs)} runs)")
+    print(f"wrote {folder / 'characteristics.csv'} ({len(lines)} rows) and {folder / 'characteristic_runs.csv'} "
+          f"({len(runs)} runs)")
 
 
 # plot mode
@@ -360,18 +363,16 @@ def main():
     parser.add_argument("--conversion-command", default="make check")
     parser.add_argument("--p1db", default="build/p1db")
     parser.add_argument("--p1db-command", default="make p1db")
-    parser.add_argument("--ci-name", default="CI run")
-    parser.add_argument("--crossings", default="build/crossings")
-    parser.add_argument("--crossings-command", default="make crossings")
-    parser.add_argument("--crossings-name", default="crossings")
+    parser.add_argument("--run", nargs=3, action="append", metavar=("NAME", "FOLDER", "COMMAND"),
+                        help="a run for the table mode, the first one giving the typical figures")
     args = parser.parse_args()
     os.chdir(ROOT)
 
     try:
         if args.mode == "table":
-            # the first run gives the typical figures, and min and max are taken over both
-            runs = {args.ci_name: Path(args.conversion), args.crossings_name: Path(args.crossings)}
-            table_data(runs, {args.ci_name: args.conversion_command, args.crossings_name: args.crossings_command})
+            chosen = args.run or [("CI run", "build/signoff/noomix", "make check"),
+                                  ("crossings", "build/crossings", "make crossings")]
+            table_data({name: Path(folder) for name, folder, _ in chosen}, {name: command for name, _, command in chosen})
         elif args.mode == "data":
             s11_data(Path(args.s11), args.s11_command)
             conversion_data(Path(args.conversion), args.conversion_command)

@@ -195,6 +195,22 @@ def worst(rows, key):
     return sorted(rows, key=lambda row: -row[key])
 
 
+def steps_to(subckts, device):
+    prefix = f"{DUT}."
+    if not device.path.startswith(prefix):
+        raise BreakdownError(f"npn13G2 {device.path} is not under {DUT}")
+    return chain(subckts, TOP, device.path[len(prefix):])
+
+
+def twin(device, steps):
+    """The same for units in parallel: their nets, and the cells and parameters of every instance on their paths.
+
+    Lifting either of two such units leaves the same circuit, so one lift gives the resistance of both.
+    """
+    return (device.collector, device.base, device.emitter,
+            tuple((instance.cell, tuple(instance.parameters)) for _, instance in steps))
+
+
 def measure(folder, paths, rf_levels=RF_DBM, lo_levels=LO_DBM):
     """Peak Vce of every npn13G2 over every rf and lo level, and base resistance of those above VCE_LIMIT_V.
 
@@ -225,15 +241,16 @@ def measure(folder, paths, rf_levels=RF_DBM, lo_levels=LO_DBM):
     peaks = [max(group) for group in zip(*(values(logs[name], "vce_peak", len(devices), name) for name in levels))]
     rows = [{"path": device.path, "vce": peak, "rb": None, "device": device} for device, peak in zip(devices, peaks)]
 
-    # base lifted onto its operating-point voltage
-    exposed = [row for row in rows if row["vce"] > VCE_LIMIT_V]
+    # base lifted onto its operating-point voltage, once for each group of units in parallel
+    groups = {}
+    for row in rows:
+        if row["vce"] > VCE_LIMIT_V:
+            row["steps"] = steps_to(subckts, row["device"])
+            groups.setdefault(twin(row["device"], row["steps"]), []).append(row)
+    exposed = [members[0] for members in groups.values()]
     jobs = {}
     for index, row in enumerate(exposed):
-        device = row["device"]
-        prefix = f"{DUT}."
-        if not device.path.startswith(prefix):
-            raise BreakdownError(f"npn13G2 {device.path} is not under {DUT}")
-        steps = chain(subckts, TOP, device.path[len(prefix):])
+        device, steps = row["device"], row["steps"]
         copies = folder / f"lift_{index}.spice"
         copies.write_text("\n\n".join(copy.text() for copy in lift_base(subckts, steps)) + "\n")
         jobs[f"lift_{index}"] = resistance_deck(paths, copies, device, nodes)
@@ -265,6 +282,9 @@ def measure(folder, paths, rf_levels=RF_DBM, lo_levels=LO_DBM):
             failures.append(f"base lift of {row['path']} (lift_{index}) gave {real:.4g} {imaginary:+.4g}j ohm")
     if failures:
         raise BreakdownError("\n".join(failures), rows)
+    for members in groups.values():
+        for row in members[1:]:
+            row["rb"] = members[0]["rb"]
     return rows, cpu
 
 

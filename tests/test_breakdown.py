@@ -186,6 +186,18 @@ def test_every_rf_level_is_run(tmp_path):
     assert "rf at -10, -4 dBm, lo at -4, -10 dBm" in breakdown.report(rows, cpu, [-10, -4], [-4, -10])
 
 
+@needs_ngspice
+def test_units_in_parallel_are_lifted_once(tmp_path):
+    # xa and xb share their nets and model card, so one lift stands for both, while xc has a card of its own
+    rows, _ = breakdown.measure(tmp_path, [header(tmp_path), CASES / "breakdown_parallel.spice"])
+    assert sorted(path.name for path in tmp_path.glob("lift_*.spice")) == ["lift_0.spice", "lift_1.spice"]
+    found = {row["path"]: row for row in rows}
+    assert set(found) == {"xdut.xa", "xdut.xb", "xdut.xc"}
+    for row in rows:
+        assert row["vce"] == pytest.approx(3.6 + breakdown.source_amplitude(-4), abs=5e-3)
+        assert row["rb"] == pytest.approx(500, rel=1e-3)
+
+
 def test_levels_from_the_command_line():
     chosen = breakdown.options(["--rf-dbm=-4", "--lo-dbm=-4,-10"])
     assert (chosen.rf_dbm, chosen.lo_dbm) == ([-4.0], [-4.0, -10.0])

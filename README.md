@@ -98,8 +98,10 @@ Longer runs, outside CI, whose results are recorded in doc/:
 | `make layout`, `make layout-png` | draws the core in Magic to build/layout/mixer_core.gds, and redraws doc/mixer_core.png |
 | `make flow`, `make flow-png` | places and routes tm_decode with the stock ORFS flow in build/flow, prints its routing violations and slack, and redraws doc/tm_decode.png; the flow bench runs `make flow` in CI |
 | `make p1db` | conversion gain from -30 to 0 dBm and the input 1 dB compression point at tt and ss_cold |
+| `make ratings` | the breakdown command at RF -4 dBm and LO -4 and -10 dBm, 3.6 V, -40 and 125 C, at tt, ss_cold and ff_cold, for the absolute maximum ratings (doc/breakdown.rst) |
 | `make s11-sweep` | S11 from 5.6 to 6.0 GHz in 50 MHz steps at the four corners, LO on |
 | `make plot-data`, `make plots` | writes doc/data/*.csv from the run folders of those runs, and draws the datasheet's plots from them |
+| `make datasheet-data` | writes the datasheet's characteristics, doc/data/characteristics.csv, from the values.csv of the CI run and of the crossings run |
 | `make crossings` | the shortest benches at the crossings of the ranges (doc/crossings.rst) |
 | `make monitor-window` | the tail monitor reading at 27 C over the corners and under mismatch |
 | `make bias-loops` | loop gain and phase margin of the bias loops |
