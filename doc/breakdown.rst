@@ -31,6 +31,11 @@ The command runs ngspice in four steps, never more than two at a time.
 3. One run for each device whose peak Vce exceeds 1.5 V, with its base
    lifted. The subcircuits on the device's path are copied with the base taken
    out to a new top-level port, which is held at the base net's voltage.
+   Units in parallel, whose collector, base and emitter nets are the same and
+   whose instances on the path have the same cells and parameters, leave the
+   same circuit whichever of them is lifted, so the first of each group is
+   lifted and its resistance is given to every unit of the group. The eight
+   units of each quad device are one group.
 4. The resistance is read from that run.
 
 The levels are options of the command, ``--rf-dbm`` and ``--lo-dbm``, each a
@@ -218,3 +223,8 @@ and whose collector hangs from VCC through 10 kohm. At LO -10 dBm it barely
 conducts and its peak Vce is 3.598 V. At -4 dBm its rectified current pulls
 the collector to about 2.5 V. The test expects 3.6 V within 5 mV, so a
 command that kept only the first LO level fails it.
+
+tests/cases/breakdown_parallel.spice holds two units in parallel and a
+device of twice their size on the same nets. The command must lift twice,
+once for the pair and once for the larger device, and give every device the
+500 ohm of the shared base resistor.

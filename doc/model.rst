@@ -189,12 +189,12 @@ Compression and noise figure
 Limits of the model
 -------------------
 
-The model is fitted at 5.81 GHz RF and 5.79 GHz LO. Its input network and its gm are exact at that frequency only, and the IF load is fitted at 20 MHz. Its compression comes from the gm path alone, so it leaves out any limit on the IF side. Its LO dependence is that of an ideal bipolar pair behind the measured base drive, so it follows the LO power only roughly. The noise figure is the noise bench's estimate carried into the model, and is no more than that estimate.
+The model is fitted at 5.81 GHz RF and 5.79 GHz LO. Its input network and its gm are exact at that frequency only, and the IF load is fitted at 20 MHz. Its compression comes from the gm path alone, so it leaves out any limit on the IF side, which the bench shows as the difference between model_compression_db and macro_compression_db. The limiter is memoryless and monotonic, while the gm path flattens from -4 to 0 dBm faster than even a hard clip does, because the port's own large-signal change is folded into the drive. The fit therefore misses the -4 and 0 dBm points by about 0.1 dB, which limiter_error_db prints. Its LO dependence is that of an ideal bipolar pair behind the measured base drive, so it follows the LO power only roughly. The noise figure is the noise bench's estimate carried into the model, and is no more than that estimate.
 
 Tests
 -----
 
-tests/test_model.py checks the fitting functions against known answers, the parsing of the benches' records and logs, and, with OpenVAF and ngspice, that the compiled model's gain is the one its equations give, that removing the 2 kΩ ‖ 1 pF loads raises the gain by exactly the follower's output-resistance share (design review R1), and that the model's .noise returns the noise figure that vn2 was set for.
+tests/test_model.py checks the fitting functions against known answers, among them a limiter fit that must return the knees a record was made with and follow every point of a tanh within 0.02 dB. Known-answer records check the readers of the block benches: the gm path's port voltage, incident wave, impedance and current at every power, the quad switching bench's IF current, base drive and LO source, and the parameters formed from them, alo included, which must be the base drive over half the LO source amplitude. The if load test requires the level without the loads. With OpenVAF and ngspice the tests check that the compiled model's gain is the one its equations give, that its limiter compresses as the Python limiter does at -10 and -4 dBm with a hard knee, that removing the 2 kΩ ‖ 1 pF loads raises the gain by exactly the follower's output-resistance share (design review R1), and that the model's .noise returns the noise figure that vn2 was set for at 290 K and at 125 C.
 
 Fault
 -----

@@ -280,11 +280,11 @@ def measure(folder, paths, rf_levels=RF_DBM, lo_levels=LO_DBM):
             row["rb"] = abs(real)
         else:
             failures.append(f"base lift of {row['path']} (lift_{index}) gave {real:.4g} {imaginary:+.4g}j ohm")
-    if failures:
-        raise BreakdownError("\n".join(failures), rows)
     for members in groups.values():
         for row in members[1:]:
             row["rb"] = members[0]["rb"]
+    if failures:
+        raise BreakdownError("\n".join(failures), rows)
     return rows, cpu
 
 
