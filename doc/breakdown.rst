@@ -130,7 +130,9 @@ limits at -10 dBm, so that a rating above them is seen as unmet.
 One run of ``make ratings RATINGS_FLAGS=--schematic`` (``signoff sim
 sweeps/noomix.toml ratings -j 1 --schematic``), on the schematic of the core
 with eight gm units per side, eight instances per quad device and three
-followers per side, gave these figures.
+followers per side, and with the bias of the redrawn core's device list
+(wider PMOS line, cascodes and helper diodes, vb_quad 2.17 V below VCC), gave
+these figures. It took 15 minutes on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -141,31 +143,40 @@ followers per side, gave these figures.
      - Largest peak Vce at 125 C
      - Largest Rb at 125 C
    * - tt
-     - 2.225 V (quad xqa2)
-     - 747 ohm (gm xq2)
-     - 2.456 V (quad xqb1)
-     - 769 ohm (quad xqa1)
+     - 1.983 V (quad xqa2)
+     - 746 ohm (gm xq2)
+     - 2.130 V (quad xqb1), from the error table
+     - no figure: the lift of xbias.xqvf (1.606 V) gave -6.54 Mohm +6.8 kohm j
    * - ss_cold
-     - 2.235 V (quad xqb1)
-     - 813 ohm (quad xqa1)
-     - no figure, the operating point failed
+     - 1.998 V (quad xqb1)
+     - 815 ohm (gm xq2)
+     - no figure: the operating point failed
      - no figure
    * - ff_cold
-     - 2.218 V (quad xqa2)
-     - 675 ohm (gm xq1)
-     - 2.432 V (quad xqb1)
-     - 692 ohm (quad xqa2)
+     - 1.966 V (quad xqa2)
+     - 674 ohm (gm xq1)
+     - 2.102 V (quad xqb2)
+     - 4.47 Mohm (xbias.xqvf, 1.637 V)
 
-At RF -4 dBm every corner puts the quad above 2.2 V, by 18 to 35 mV at -40 C
-and by up to 256 mV at 125 C. RF -4 dBm is therefore not a safe rating for
-this core, and the datasheet rates RF at -10 dBm, the level at which the
-specification's rows hold. At ss_cold, 3.6 V and 125 C the first operating
-point of the command (``op``, before any transient) fails in the HBT
-self-heating of xbias.xq1, with gmin and source stepping and then the
-transient operating point (timestep too small). The same operating point with
-gmin at 1e-11 S failed as well. Because that step does not depend on the RF
-or LO level, the breakdown bench of signoff/noomix.toml meets the same failure
-there with this core's schematic.
+Every figure that was read holds 2.2 V with RF at -4 dBm. Two faults of the
+bias stop the run short of a rating at 125 C, and neither depends on the RF
+or LO level, so the breakdown bench of signoff/noomix.toml meets them as
+well with this schematic.
+
+- At 125 C the bias helper xqvf stands 1.61 to 1.64 V from collector to
+  emitter, above the 1.5 V at which the specification asks for a base
+  resistance, and its base is held by a loop whose lift reads megohms
+  (4.47 Mohm at ff_cold, and -6.54 Mohm with a reactive part at tt, which
+  the command refuses).
+- At ss_cold, 3.6 V and 125 C the command's first operating point (``op``,
+  before any transient) fails in the HBT self-heating of xbias.xq1, through
+  gmin and source stepping and then the transient operating point (timestep
+  too small). With the previous bias the same operating point failed with
+  gmin at 1e-11 S as well.
+
+An earlier run of the same target, with the bias of the previous device
+list, put the quad at 2.22 to 2.24 V at -40 C and 2.43 to 2.46 V at 125 C,
+over 2.2 V at every corner, and failed at ss_cold and 125 C in the same way.
 
 Results
 -------

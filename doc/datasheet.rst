@@ -66,7 +66,7 @@ Pins
 Absolute maximum ratings
 ------------------------
 
-No bench was run beyond these values, so they bound what the simulations have shown and are not destruction limits.
+The ratings bound what the breakdown runs have shown at the highest supply and at both ends of the temperature range, and are not destruction limits. The RF and LO ratings are the levels of the ratings run (`make ratings`, doc/breakdown.rst), RF at -4 dBm, the level of the input 1 dB compression point at tt, with LO at -4 and -10 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -80,23 +80,32 @@ No bench was run beyond these values, so they bound what the simulations have sh
    * - VDD
      - 1.32 V
      - highest VDD of every bench (ff_cold)
-   * - npn13G2 peak Vce, RF at -10 dBm, 3.6 V, -40 C
-     - 2.2 V
-     - the specification's limit, met with 1.854 V at ss_cold (breakdown, extracted, CI run)
-   * - DC resistance from base to bias node of an npn13G2 above 1.5 V Vce
-     - 1 kΩ
-     - the specification's limit, met with 847 Ω at ss_cold, 3.6 V, 125 C (breakdown, extracted, CI run)
    * - RF input power
-     - -10 dBm
-     - breakdown bench at 3.6 V, -40 and 125 C
+     - -4 dBm
+     - ratings run at 3.6 V, -40 and 125 C, tt, ss_cold and ff_cold
    * - LO input power
      - -4 dBm
-     - breakdown bench, which also runs the LO at -10 dBm
+     - ratings run, which also runs the LO at -10 dBm
    * - Temperature
      - -40 to 125 C
      - device temperature of the corners
 
-The open-base breakdown of the npn13G2 is about 1.6 V. The quad collectors may stand above it only because every base is held by a low resistance, as the two npn13G2 rows require. The compression sweep drives RF up to 0 dBm at tt and ss_cold, but no Vce was read in those runs.
+The rows of the specification hold every npn13G2 to a peak Vce of 2.2 V with RF at -10 dBm, at 3.6 V and -40 C, and to at most 1 kΩ from base to bias node wherever Vce exceeds 1.5 V. At the rated levels the ratings run gave these figures (schematic of the core, ratings run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Largest peak Vce
+     - Largest base resistance above 1.5 V
+   * - RF and LO at -4 dBm, 3.6 V, -40 C
+     - 1.998 V (ss_cold, quad)
+     - 815 Ω (ss_cold, gm pair)
+   * - RF and LO at -4 dBm, 3.6 V, 125 C
+     - 2.130 V (tt, quad)
+     - not rated: 4.47 MΩ on the bias helper xqvf at ff_cold, and no figure at tt and ss_cold
+
+The rating at 125 C is therefore incomplete. The bias helper xqvf stands 1.6 V from collector to emitter at 125 C behind a base held by a loop of megohms, and at ss_cold, 3.6 V and 125 C the operating point of the whole macro was not found, so the peak Vce there is unknown. Neither case depends on the RF level. The open-base breakdown of the npn13G2 is about 1.6 V. The quad collectors may stand above it only because every base is held by a low resistance, as the two npn13G2 rows require. The compression sweep drives RF up to 0 dBm at tt and ss_cold, above the rating, at 3.3 and 3.0 V, and no Vce was read in those runs.
 
 Operating conditions
 --------------------

@@ -6,7 +6,7 @@ model/noomix.va is a continuous-time behavioural model of the downconverter with
 .. code-block:: spice
 
    nmix rf lo ifp ifn noomix_model
-   .model noomix_model noomix gin=18.9m lin=6.7n gm=31.9m isat=5.13m smooth=10 alo=2.64 kq=1.01 rl=437 cl=2.9p af=1.0 rout=36 vdc=1.44 vn2=2.2e-18
+   .model noomix_model noomix gin=22.2m lin=6.9n gm=41.6m isat=5.28m smooth=1000 isoft=16.5m alo=2.53 kq=1.03 rl=424 cl=2.4p af=1.0 rout=29.4 vdc=1.475 vn2=1.2e-18
 
 Equations
 ---------
@@ -38,7 +38,7 @@ In a transient the noise source is silent, as every ngspice device is.
 Parameters
 ----------
 
-The model bench (`python3 -m noomix.model`, bench model in signoff/noomix.toml) takes every parameter from block benches at the corner that it runs, and never from the whole-macro gain that it is compared with. The block benches assemble the core from the schematics of gm_pair, quad and if_load, copy their coils, capacitors and instance lines from circuits/noomix.spice and circuits/mixer_core.spice, and add the extracted core's wiring capacitors between the nets that they share with it, read from the netlist that signoff hands the bench (500 fF of the 551 fF; the other 51 fF lie on unlabelled nets of the layout, which the schematics cannot name). The other blocks (rf_balun, lo_balun, lo_buffer, lo_detector, bias, coil) are the listed cells.
+The model bench (`python3 -m noomix.model`, bench model in signoff/noomix.toml) takes every parameter from block benches at the corner that it runs, and never from the whole-macro gain that it is compared with. The block benches assemble the core from the schematics of gm_pair, quad and if_load, copy their coils, capacitors and instance lines from circuits/noomix.spice and circuits/mixer_core.spice, and add the extracted core's wiring capacitors between the nets that they share with it, read from the netlist that signoff hands the bench (on the first drawn core 500 fF of the 551 fF; the other 51 fF lay on unlabelled nets of the layout, which the schematics cannot name). The other blocks (rf_balun, lo_balun, lo_buffer, lo_detector, bias, coil) are the listed cells.
 
 .. list-table::
    :header-rows: 1
@@ -80,9 +80,9 @@ The IF load bench runs an .ac at 20 MHz with a differential test current into th
 Agreement
 ---------
 
-The bench runs the small-signal half of the conversion bench (RF at -30 dBm, 20 ns settling and a 50 ns window) on the whole macro with the extracted core, and the whole conversion bench on the model, and prints cg_error_db, the model's conversion gain less the transistors'. The specification's row model_agreement holds it within 1 dB at every corner. It takes 190 to 210 CPU-seconds of ngspice per corner, two runs at a time, most of it in the whole-macro transient.
+The bench runs the conversion bench's first transient (20 ns settling and a 50 ns window) twice on the whole macro, with RF at -30 and at -10 dBm, and the whole conversion bench on the model. It prints cg_error_db, the model's conversion gain less the transistors', which the specification's row model_agreement holds within 1 dB at every corner. Beside it stand the compression at -10 dBm of the model (model_compression_db), of the whole macro (macro_compression_db) and of the gm path block bench that the limiter is fitted to (gm_compression_db). It takes 280 to 320 CPU-seconds of ngspice per corner, two runs at a time, most of it in the two whole-macro transients.
 
-The CI run (`make check` in a fresh clone) gave cg_error_db from +0.09 dB (ss_hot) to +0.33 dB (ff_cold), the same figures to four decimals as the table below, which is from one run of `make model-curve`, whose first step is `signoff sim signoff/noomix.toml model` at the four corners (transistors: whole macro with the extracted core; model: parameters from the block benches of the same run).
+The table is from one run of `signoff sim signoff/noomix.toml model --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 1`, on the schematic of the core with eight gm units per side, eight instances per quad device and three followers per side, and with the bias of the redrawn core's device list. The core has no layout of that list yet, so the block benches found no extracted wiring (wiring_kept_ff = 0), and transistors and model are both from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -99,92 +99,138 @@ The CI run (`make check` in a fresh clone) gave cg_error_db from +0.09 dB (ss_ho
      - rout (Ω)
      - Z_in (Ω)
    * - tt
-     - 18.73
-     - 18.95
-     - +0.22
-     - 31.9
-     - 1.010
-     - 2.64
-     - 437
-     - 2.90
-     - 36.0
-     - 50.5 + j10.8
+     - 20.44
+     - 20.49
+     - +0.06
+     - 41.6
+     - 1.027
+     - 2.53
+     - 424
+     - 2.43
+     - 29.4
+     - 43.6 + j7.8
    * - ss_hot
-     - 18.21
-     - 18.30
-     - +0.09
-     - 26.2
-     - 1.011
-     - 3.05
-     - 473
-     - 2.81
-     - 46.1
-     - 57.6 + j9.2
+     - 20.27
+     - 20.29
+     - +0.02
+     - 35.0
+     - 1.028
+     - 2.98
+     - 470
+     - 2.49
+     - 37.8
+     - 48.7 + j8.8
    * - ss_cold
-     - 18.45
-     - 18.63
-     - +0.18
-     - 27.4
-     - 1.006
-     - 1.89
-     - 475
-     - 2.96
-     - 41.7
-     - 56.5 + j9.7
+     - 20.41
+     - 20.44
+     - +0.03
+     - 36.7
+     - 1.025
+     - 1.74
+     - 461
+     - 2.60
+     - 33.3
+     - 47.5 + j9.2
    * - ff_cold
-     - 18.97
-     - 19.30
-     - +0.33
-     - 38.3
-     - 1.009
-     - 2.19
-     - 403
-     - 3.13
-     - 28.4
-     - 44.6 + j9.1
+     - 20.44
+     - 20.54
+     - +0.10
+     - 49.1
+     - 1.026
+     - 2.15
+     - 382
+     - 2.47
+     - 23.0
+     - 39.5 + j4.5
 
-The model reads 0.1 to 0.3 dB high everywhere. The block benches leave out the 51 fF of extracted wiring that they cannot place, which makes the model read high, but how much of the offset that explains was not measured.
+The same run gave these figures of compression at -10 dBm, of the limiter and of the IF level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (dB)
+     - Whole macro (dB)
+     - gm path (dB)
+     - limiter_error_db
+     - isat (mA)
+     - isoft (mA)
+     - vdc_open_v
+     - vdc_loaded_v
+   * - tt
+     - -0.17
+     - -0.22
+     - -0.22
+     - 0.13
+     - 5.28
+     - 16.5
+     - 1.475
+     - 1.453
+   * - ss_hot
+     - -0.15
+     - -0.21
+     - -0.18
+     - 0.08
+     - 4.73
+     - 15.5
+     - 1.236
+     - 1.213
+   * - ss_cold
+     - -0.32
+     - -0.36
+     - -0.36
+     - 0.06
+     - 4.84
+     - 11.0
+     - 1.156
+     - 1.136
+   * - ff_cold
+     - -0.26
+     - -0.27
+     - -0.28
+     - 0.02
+     - 6.12
+     - 14.8
+     - 1.723
+     - 1.703
+
+The fit puts smooth on its bound of 1000 at every corner, a hard knee, and leaves the early compression to the soft knee. The model's compression at -10 dBm is 0.01 to 0.06 dB short of the whole macro's. Before the soft knee, a Rapp limiter alone bounded at a smoothness of 10 read -0.0007 dB at tt where the gm path lost 0.146 dB.
 
 Compression and noise figure
 ----------------------------
 
-`make model-curve` runs the model bench at the four corners, then the model alone in the conversion bench from -40 to 0 dBm in 2 dB steps, and a .noise of the model at 5.81 GHz with the LO held at one extreme. It writes doc/data/model_compression.csv, from which doc/plots.py draws the compression curve beside the extracted points of `make p1db`. The run above gave these figures (model).
+`make model-curve` runs the model bench at the four corners, then the model alone in the conversion bench from -40 to 0 dBm in 2 dB steps, and a .noise of the model at 5.81 GHz with the LO held at one extreme. It writes doc/data/model_compression.csv, from which doc/plots.py draws the compression curve beside the extracted points of `make p1db`. Its second step, ``python3 -m noomix.model_curve doc/data/model_compression.csv`` on the four run folders of the model bench run above, gave these figures (model).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Small-signal gain (dB)
+     - Gain at -4 dBm (dB)
      - Input P1dB (dBm)
-     - SSB noise figure (dB)
-     - isat (mA)
-     - smooth
+     - SSB noise figure, 290 K (dB)
    * - tt
-     - 18.95
-     - -4.0
-     - 10.55
-     - 5.13
-     - 10.0
+     - 20.49
+     - 18.48
+     - -5.50
+     - 8.94
    * - ss_hot
-     - 18.30
-     - -4.0
-     - 11.49
-     - 4.45
-     - 10.0
+     - 20.29
+     - 18.34
+     - -5.44
+     - 10.61
    * - ss_cold
-     - 18.63
-     - -4.8
-     - 11.58
-     - 4.65
-     - 3.2
+     - 20.44
+     - 18.33
+     - -5.76
+     - 8.82
    * - ff_cold
-     - 19.30
-     - -4.3
-     - 10.22
-     - 6.07
-     - 3.3
+     - 20.54
+     - 18.76
+     - -5.35
+     - 8.06
 
-`make p1db` on the transistors (extracted) gave -4.0 dBm at tt and -5.2 dBm at ss_cold. The fit stops at smooth = 10, a knee close to a hard limit, because a harder knee overflows the limiter's power law in the model a few times above isat. The noise figures are those of the noise bench at each corner, returned by the model's own .noise.
+The noise figures are those of the noise bench at each corner, returned by the model's own .noise at the corner's temperature. `make p1db` was last run on the core with two gm units per side (extracted), which gave -4.0 dBm at tt and -5.2 dBm at ss_cold, so doc/p1db.png compares two different cores until it is run again.
 
 Limits of the model
 -------------------

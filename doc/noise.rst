@@ -36,7 +36,7 @@ Reference temperature
 
     F = 1 + G(5.77)² / G(5.81)² + (F_sim - 1 - G(5.77)² / G(5.81)²) T / 290 K
 
-where F_sim is the factor formed at the run's temperature. Without the image term this is the usual F = 1 + (F_sim - 1) T / 290 K. Scaling the image's source noise as well would read 0.09 dB higher at 125 C, because that noise belongs to the source and not to the mixer. The post script reads T from SIGNOFF_TEMP and checks it against the source resistor's own noise, 4kT × 50 Ω within 1 %, so a run told the wrong temperature fails. nf_run_temperature_db prints the factor at the run's temperature for comparison. At tt the two differ by 0.11 dB. At 125 C the referred figure is about 1.3 dB above the run's, and at -40 C about 1 dB below it.
+where F_sim is the factor formed at the run's temperature. Without the image term this is the usual F = 1 + (F_sim - 1) T / 290 K. Scaling the image's source noise as well would read 0.14 dB higher at ss_hot (125 C), because that noise belongs to the source and not to the mixer. The post script reads T from SIGNOFF_TEMP and checks it against the source resistor's own noise, 4kT × 50 Ω within 1 %, so a run told the wrong temperature fails. nf_run_temperature_db prints the factor at the run's temperature for comparison (Results below).
 
 Misplaced _rbp noise
 --------------------
@@ -71,7 +71,38 @@ Both the rppd (an r3_cmc OSDI device in the PDK) and the sg13_hv NMOS make posit
 Results
 -------
 
-One run of `signoff sim signoff/noomix.toml noise --corner tt` (tt, 3.3 V, 27 C), on the schematic sub-blocks with the estimated wire loads above. It takes about 5 s.
+One run of `signoff sim signoff/noomix.toml noise --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 2`, on the schematic sub-blocks with eight gm units per side, eight instances per quad device and three followers per side, with the estimated wire loads above and the bias of the redrawn core's device list. It takes about 6 CPU-seconds per corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nf_ssb_db, 290 K
+     - nf_ssb_no_rbp_db, 290 K
+     - nf_run_temperature_db
+     - nf_no_image_db, 290 K
+   * - tt
+     - 8.94
+     - 8.54
+     - 8.83
+     - 6.32
+   * - ss_hot
+     - 10.61
+     - 10.10
+     - 9.50
+     - 8.03
+   * - ss_cold
+     - 8.82
+     - 8.10
+     - 9.53
+     - 6.16
+   * - ff_cold
+     - 8.06
+     - 7.80
+     - 8.73
+     - 5.32
+
+Referring the figure to 290 K raises it by 1.10 dB at 125 C and lowers it by 0.67 to 0.72 dB at -40 C. The _rbp generators add 0.25 to 0.71 dB. The figures at tt, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -81,41 +112,38 @@ One run of `signoff sim signoff/noomix.toml noise --corner tt` (tt, 3.3 V, 27 C)
      - Value
    * - F_rf at 5.81 GHz, bp high and bn high
      - f_rf_plus, f_rf_minus
-     - 5.089, 5.089
-   * - F_rf at 5.77 GHz (image), either state
-     -
-     - 5.098
-   * - G at 5.81 and 5.77 GHz
+     - 3.417, 3.417
+   * - G at 5.81 GHz
      - g_ms
-     - 16.91 mS, 17.00 mS
+     - 19.25 mS
    * - Z_T at 20 MHz
      - z_t_ohm
-     - 413.7 Ω
-   * - IF load's noise, referred to the quad output
-     -
-     - 1.06e-22 A²/Hz
-   * - IF load's share of F_ssb
+     - 410.1 Ω
+   * - IF load's share of the factor at 27 C
      - if_noise_pct
-     - 9.7 %
+     - 10.0 %
    * - quad sinks' share of the RF output noise at 5.81 GHz
      - sink_noise_pct
-     - 1.8 %
-   * - SSB noise figure (F_ssb = 11.35)
+     - 2.2 %
+   * - SSB noise figure, every generator that ngspice sums
      - nf_ssb_db
-     - 10.55 dB
-   * - the same without the image
+     - 8.94 dB
+   * - the same without the _rbp generators
+     - nf_ssb_no_rbp_db
+     - 8.54 dB
+   * - the same as nf_ssb_db, without the image
      - nf_no_image_db
-     - 7.92 dB
+     - 6.32 dB
    * - frozen conversion gain, 20 log(2 (2/π) G Z_T)
      - frozen_gain_db
-     - 19.00 dB
+     - 20.05 dB
    * - frozen voltage gain to the quad collectors at RF
      - rf_gain_db
-     - -6.63 dB
+     - -5.54 dB
 
-Both gains are referred to the incident wave, half the source voltage, as the conversion bench's gain is. The frozen conversion gain is 0.17 dB below the 19.17 dB that the conversion bench measures at tt on the schematic, so the frozen states convert as the switching quad does.
+Both gains are referred to the incident wave, half the source voltage, as the conversion bench's gain is. The frozen conversion gain is 0.39 dB below the 20.44 dB that the whole macro gives at tt on the same schematic (model bench, doc/model.rst), so the frozen states convert as the switching quad does.
 
-The sinks' share counts the sink npns, their emitter resistors, the bypass capacitors' series resistance and the chokes' loss resistance, over the RF output noise less the IF load. The chokes and bypasses keep it at 1.8 %, where the budget had 1.6 to 2.0 dB for sinks fed straight into the emitter nodes. The RF output noise divides as follows (state bp high, 5.81 GHz).
+The sinks' share counts the sink npns, their emitter resistors, the bypass capacitors' series resistance and the chokes' loss resistance, over the RF output noise less the IF load. The RF output noise divides as follows (state bp high, 5.81 GHz, tt). The _rbp generators are 9.5 % of it, inside the gm pair's share for the most part.
 
 .. list-table::
    :header-rows: 1
@@ -123,22 +151,24 @@ The sinks' share counts the sink npns, their emitter resistors, the bypass capac
    * - Source of noise
      - Share (%)
    * - gm pair npns
-     - 53.8
+     - 46.3
    * - source resistor
-     - 19.7
-   * - quad switches (the on devices)
-     - 10.7
+     - 29.3
    * - gm pair base resistors
-     - 3.6
+     - 5.3
    * - rf_balun coils
-     - 3.1
-   * - bias
-     - 2.1
-   * - gm collector diodes
-     - 2.2
+     - 4.5
    * - coils xle, xlc
-     - 2.9
+     - 3.9
+   * - quad switches (the on devices)
+     - 3.2
+   * - gm collector diodes
+     - 2.5
+   * - bias
+     - 2.4
    * - quad sinks, their emitter resistors and chokes
-     - 1.8
+     - 2.2
+   * - gm tail, coupling and base capacitors
+     - 0.5
 
-Leaving the LO path out is a small approximation. A run with lo_balun (terminated in 50 Ω), lo_buffer, its peaking coils and Cq added gave 10.54 dB, 0.006 dB lower.
+Leaving the LO path out is a small approximation. On the core with two gm units per side, a run with lo_balun (terminated in 50 Ω), lo_buffer, its peaking coils and Cq added gave 10.54 dB, 0.006 dB lower than without them, at the run's temperature.

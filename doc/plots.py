@@ -210,7 +210,7 @@ def place(entry):
 def table_data(runs, commands, folder=DATA):
     """doc/data/characteristics.csv and doc/data/characteristic_runs.csv from the runs' values and logs.
 
-    The first run gives the typical figures, and minimum and maximum are taken over every run.
+    The first run that holds a figure at tt gives its typical value, and minimum and maximum are taken over every run.
     """
     read = {run_name: (run, row_values(run)[0]) for run_name, run in runs.items()}
     lines = []
@@ -219,7 +219,7 @@ def table_data(runs, commands, folder=DATA):
         if not entries:
             raise DataError(f"no run holds {source[1]}")
         low, high = min(entries, key=lambda entry: entry[0]), max(entries, key=lambda entry: entry[0])
-        typical = [entry for entry in entries if entry[1] == TYPICAL and entry[2] == next(iter(runs))]
+        typical = [entry for entry in entries if entry[1] == TYPICAL]
         labels = sorted({entry[3] for entry in entries})
         lines.append([parameter, conditions, place(low), f"{typical[0][0]:.2f}" if typical else "", place(high), unit,
                       limit, ", ".join(labels)])
@@ -364,7 +364,7 @@ def main():
     parser.add_argument("--p1db", default="build/p1db")
     parser.add_argument("--p1db-command", default="make p1db")
     parser.add_argument("--run", nargs=3, action="append", metavar=("NAME", "FOLDER", "COMMAND"),
-                        help="a run for the table mode, the first one giving the typical figures")
+                        help="a run for the table mode; the first one that holds a figure at tt gives its typical value")
     args = parser.parse_args()
     os.chdir(ROOT)
 
