@@ -113,3 +113,68 @@ Results of one `make crossings` run (extracted core). Every row holds at every c
 The supply current reaches 23.8 mA at ff_hot_low, because the PTAT tail grows with temperature and the fast HBTs draw more base current, and 20.4 mA at ss_passives_bcs, where the low rppd raises every bias current. Neither is a corner of the supply current row, which the specification sets at typical, 3.3 V and 27 C (19.03 mA). No block stopped working at a crossing, so no case was added as a row.
 
 The quad sinks' room at 3.0 V and 125 C, reasoned at 0.37 V in the review of the first landing, was not read directly. The runs at 3.0 V and 125 C show no sign of a sink in saturation: 18.21 dB and -0.17 dB at the locked ss_hot corner, 18.61 dB and -0.14 dB at ff_hot_low.
+
+Present core, schematic
+-----------------------
+
+The same benches were run once more on the schematic of the core with eight gm units per side, eight instances per quad device and three followers per side, with the bias that followed those counts, because the drawn core does not have them yet (`signoff sim sweeps/noomix.toml conversion s11 detector startup tail_monitor power_order --corner ss_cold,ff_hot_low,ss_passives_bcs,ff_passives_wcs --samples 0 --schematic -j 2`). The datasheet's characteristics take their minimum and maximum over this run and the four locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_bcs
+     - ff_passives_wcs
+     - Limit
+   * - conversion gain (dB)
+     - 20.41
+     - 20.24
+     - 19.69
+     - 21.04
+     - at least 12
+   * - compression at -10 dBm (dB)
+     - -0.36
+     - -0.16
+     - -0.18
+     - -0.26
+     - within 1
+   * - S11 at 5.8 GHz (dB)
+     - -20.6
+     - -19.2
+     - -22.3
+     - -17.6
+     - at most -10
+   * - supply current, TM = 00 (mA)
+     - 14.86
+     - 25.57
+     - 21.23
+     - 18.25
+     - 21 at tt only
+   * - detector step (mV)
+     - 129.0
+     - 118.3
+     - 123.0
+     - 128.0
+     - at least 50
+   * - start_ratio
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 0.95 to 1.05
+   * - DCMON leakage, VDD at 0 V (µA)
+     - 0.00075
+     - 0.00063
+     - no figure
+     - 0.00087
+     - under 1
+   * - tail monitor error (%)
+     - 0.12
+     - 0.13
+     - 0.25
+     - 0.07
+     - within 5
+
+At ss_passives_bcs the power_order bench found no operating point (timestep too small in xbias.xq1 at the first time point), as it did at tt in the four-corner run, so that row has no figure there. The supply current rises to 25.57 mA at ff_hot_low and 21.23 mA at ss_passives_bcs, against 23.77 and 20.44 mA on the earlier core.

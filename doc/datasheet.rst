@@ -66,7 +66,7 @@ Pins
 Absolute maximum ratings
 ------------------------
 
-The ratings bound what the breakdown runs have shown at the highest supply and at both ends of the temperature range, and are not destruction limits. The RF and LO ratings are the levels of the ratings run (`make ratings`, doc/breakdown.rst), RF at -4 dBm, the level of the input 1 dB compression point at tt, with LO at -4 and -10 dBm.
+The ratings bound what the breakdown runs have shown at the highest supply and at both ends of the temperature range, and are not destruction limits. The RF and LO ratings are the levels of the ratings run (`make ratings`, doc/breakdown.rst), RF at -4 dBm with LO at -4 and -10 dBm. -4 dBm is at or above the input 1 dB compression point at every corner (-4.0 dBm at tt extracted on the earlier core, -5.35 to -5.76 dBm on the model of the present one).
 
 .. list-table::
    :header-rows: 1
@@ -98,10 +98,10 @@ The rows of the specification hold every npn13G2 to a peak Vce of 2.2 V with RF 
    * - Condition
      - Largest peak Vce
      - Largest base resistance above 1.5 V
-   * - RF and LO at -4 dBm, 3.6 V, -40 C
+   * - RF -4 dBm, LO -4 and -10 dBm, 3.6 V, -40 C
      - 1.998 V (ss_cold, quad)
      - 815 Ω (ss_cold, gm pair)
-   * - RF and LO at -4 dBm, 3.6 V, 125 C
+   * - RF -4 dBm, LO -4 and -10 dBm, 3.6 V, 125 C
      - 2.130 V (tt, quad)
      - not rated: 4.47 MΩ on the bias helper xqvf at ff_cold, and no figure at tt and ss_cold
 
@@ -195,6 +195,8 @@ Typical is the tt corner of the first run below. Minimum and maximum are taken o
    :header-rows: 1
    :widths: 14 50 22 14
 
+The three runs above are on the schematic of the core with eight gm units per side, eight instances per quad device and three followers per side, and with the bias that followed those counts (wider PMOS line, cascodes and helper diodes, vb_quad 2.17 V below VCC), because the drawn core does not have them yet. Once the core is redrawn, `make datasheet-data` fills the table from the CI run and from `make crossings` in their place. In those runs the supply current reached 21.07 mA at ss_hot and 25.57 mA at ff_hot_low, where the specification's 21 mA applies at tt only, and power_order failed to find its operating point at tt and at ss_passives_bcs, so that bench gives no figure here.
+
 The figures below come from runs that have no values.csv of their own, or are not taken over the corners.
 
 .. list-table::
@@ -266,7 +268,7 @@ The figures below come from runs that have no values.csv of their own, or are no
      - ``make model-curve``
      - the model bench at the four corners, then the model alone from -40 to 0 dBm and its .noise (doc/model.rst)
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis: the noise bench holds the quad in each of its two LO states and folds the RF band and its image to the IF (doc/noise.rst). The model carries that estimate at each corner and adds nothing to it. The IF DC offset under mismatch is -49.7 mV at 3 sigma about a mean of -4.7 mV (20 samples at tt, extracted, CI run), which misses the specification's stretch row of 30 mV.
+The noise figure is an estimate, because ngspice has no periodic noise analysis: the noise bench holds the quad in each of its two LO states and folds the RF band and its image to the IF (doc/noise.rst). It is referred to a 290 K source and keeps every generator that ngspice sums, including the _rbp generators that ngspice misplaces across the emitter resistance. Without them the estimate is 0.25 to 0.71 dB lower (doc/noise.rst). The model carries the estimate at each corner and adds nothing to it. The IF DC offset under mismatch is -49.7 mV at 3 sigma about a mean of -4.7 mV (20 samples at tt, extracted, CI run), which misses the specification's stretch row of 30 mV.
 
 Typical performance
 -------------------
@@ -275,7 +277,7 @@ Conversion gain at the four corners (corners run). The gain varies by 0.76 dB ov
 
 .. image:: conversion_corners.png
 
-Conversion gain against RF input power at tt and ss_cold, the transistors (p1db run, extracted) as points and the Verilog-A model (model curve run) as lines. The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold, and the gain at -10 dBm is 0.16 dB and 0.25 dB below its small-signal value. The model reads 0.2 dB high and keeps its gain flatter up to its knee, because its limiter is fitted to the transconductor's own compression at -10, -4 and 0 dBm. Its compression point is -4.0 dBm at tt and -4.8 dBm at ss_cold.
+Conversion gain against RF input power at tt and ss_cold, the transistors (p1db run, extracted) as points and the Verilog-A model (model curve run) as lines. The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold, and the gain at -10 dBm is 0.16 dB and 0.25 dB below its small-signal value. Those points are from the core with two gm units per side. The model curve in doc/data/model_compression.csv is from the schematic of the present core (eight gm units per side), whose schematic gain at tt is 20.44 dB against 19.17 dB, and gives an input compression point of -5.50 dBm at tt and -5.76 dBm at ss_cold (model). The plot is redrawn once `make p1db` has been run on the present core.
 
 .. image:: p1db.png
 

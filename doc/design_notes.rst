@@ -143,7 +143,7 @@ A cold-start operating point failed in 9 of 20 mismatch samples with a NaN from 
 Model limiter knee
 ------------------
 
-The first fit of the model's Rapp limiter at tt ran to a smoothness of 505, a hard clip. The frozen gm path loses only 0.2 dB at -10 dBm against the incident wave and 1.6 dB at -4 dBm, so the least-squares fit pushes the knee as hard as it is allowed. At that smoothness the model's power law |x/isat|^1011 overflows to infinity a little above twice isat, and the limiter then returns zero current instead of isat. The fit is now bounded to a smoothness of 0.5 to 10, and tt and ss_hot sit on the bound. The model's input 1 dB compression point is then -4.0 dBm at tt against the transistors' -4.0 dBm, and -4.8 dBm at ss_cold against -5.2 dBm (doc/model.rst).
+The first fit of the model's Rapp limiter at tt ran to a smoothness of 505, a hard clip. The frozen gm path loses only 0.2 dB at -10 dBm against the incident wave and 1.6 dB at -4 dBm, so the least-squares fit pushes the knee as hard as it is allowed. At that smoothness the model's power law |x/isat|^1011 overflows to infinity a little above twice isat, and the limiter then returns zero current instead of isat. The fit was then bounded to a smoothness of 0.5 to 10, with tt and ss_hot on the bound, and that limiter lost only 0.0007 dB at -10 dBm where the gm path lost 0.146 dB. The limiter now takes its power law of |x|/isat below the knee and of isat/|x| above it, which cannot overflow at any smoothness, so the bound is 1000, and a soft knee ahead of it carries the early compression (doc/model.rst).
 
 Quad conversion above 2/π
 -------------------------

@@ -23,9 +23,9 @@ The frozen noise factor at RF is the output noise over the source resistor's par
 
     F_rf = (N_total - N_if_load) / N_source
 
-Hard switching moves the RF band and the image to the IF with (2/π)² each. The IF load's noise at 20 MHz, referred to a differential current at the quad output, is S_i,IF = N_if_load / Z_T². With noise powers and G² averaged over the two states, the SSB noise factor is
+Hard switching moves the RF band and the image to the IF with (2/π)² each. The IF load's noise at 20 MHz, referred to a differential current at the quad output, is S_i,IF = N_if_load / Z_T². With noise powers and G² averaged over the two states, the SSB noise factor at the run's temperature is
 
-    F_ssb = F_rf(5.81) + F_rf(5.77) G(5.77)² / G(5.81)² + S_i,IF / ((2/π)² G(5.81)² S_R)
+    F_sim = F_rf(5.81) + F_rf(5.77) G(5.77)² / G(5.81)² + S_i,IF / ((2/π)² G(5.81)² S_R)
 
 where S_R is the source's own noise density, taken from its contribution at the output over the RF voltage gain. It comes out at 8.288e-19 V²/Hz, which is 4kT × 50 Ω at 27 C. With the image equal to the RF band this is the formula 2 F_rf + S_i,IF / ((2/π)² G² 4kT 50). nf_no_image_db drops the image term and shows the figure that an image filter ahead of the mixer would give.
 
