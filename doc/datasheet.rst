@@ -183,7 +183,7 @@ The benches drive RF and LO from 50 Ω sources with RF at 5.81 GHz and LO at 5.7
 Electrical characteristics
 --------------------------
 
-Typical is the tt corner of the first run below. Minimum and maximum are taken over every run inside the operating conditions, the four locked corners and the crossings of the ranges (ff_hot_low, ss_passives_bcs and ff_passives_wcs, doc/crossings.rst), each with its corner and run in parentheses. ss_cold is both a locked corner and a crossing. TM = 00 and RF is at -30 dBm unless a condition says otherwise. The label says whether mixer_core was simulated from its extraction or from its schematic. Every other cell is always simulated from its SPICE netlist, which is why signoff names every row "on the schematic". `make datasheet-data` writes the table to doc/data/characteristics.csv from the values.csv and the run folders of the runs listed after it, in doc/data/characteristic_runs.csv.
+Typical is the tt figure of the first run below that holds one. Minimum and maximum are taken over every run inside the operating conditions, the four locked corners and the crossings of the ranges (ff_hot_low, ss_passives_bcs and ff_passives_wcs, doc/crossings.rst), each with its corner and run in parentheses. ss_cold is both a locked corner and a crossing. TM = 00 and RF is at -30 dBm unless a condition says otherwise. The label says whether mixer_core was simulated from its extraction or from its schematic. Every other cell is always simulated from its SPICE netlist, which is why signoff names every row "on the schematic". `make datasheet-data` writes the table to doc/data/characteristics.csv from the values.csv and the run folders of the runs listed after it, in doc/data/characteristic_runs.csv.
 
 .. csv-table::
    :file: data/characteristics.csv
