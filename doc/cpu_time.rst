@@ -68,3 +68,5 @@ With the start-up device removed (the fault no_startup) the bias core stays off,
 With the model, noise and flow benches and the faults balun_arm_reversed and selects_swapped added, a .ci/run in a fresh clone with an empty HOME took 21.4 minutes on 8 cores (106 CPU-minutes), 11.9 of them (713 s) in the spec runs and 8.8 (529 s) in the four faults of signoff/noomix.toml.
 
 A second .ci/run, after the review mends (which left every figure of values.csv unchanged), took 28.4 minutes (143 CPU-minutes), 16.1 of them (968 s) in the spec runs and 11.4 (682 s) in the faults. Every bench's own CPU time rose by about the same third, the unchanged breakdown command included (235 to 621 s per corner and temperature against 144 to 442 s), so the machine ran slower in that run rather than the benches doing more. That run still met the 30 minutes, but with 1.6 minutes to spare, and the start-up fault at ff_cold remains the longest single run.
+
+The model bench now runs the conversion bench's first transient twice on the whole macro, at -30 and at -10 dBm, so that it prints the macro's compression beside the model's. On the schematic of the core with eight gm units per side it took 279 to 315 s of ngspice per corner (`signoff sim signoff/noomix.toml model --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 1`), against 190 to 210 s for one transient on the extracted core with two. The breakdown command lifts one unit of each group of units in parallel, 10 to 13 lifts per corner and temperature on that schematic where one lift per unit made 41 to 57, and took 141 to 450 s of ngspice per corner and temperature at RF -4 dBm (`make ratings RATINGS_FLAGS=--schematic`), the 125 C runs being the longest.

@@ -19,7 +19,7 @@ The RF port is a shunt conductance with a capacitance or an inductance, which gi
 
     i_rf = u / (1 + |u / isat|^(2 smooth))^(1 / (2 smooth))
 
-The soft knee gives the early compression of the gm path, 0.2 to 0.4 dB at -10 dBm, which a Rapp limiter with a hard knee cannot give together with the steep fall above -4 dBm. An isoft far above isat leaves the Rapp limiter alone. Above its knee the model evaluates the Rapp term as isat / (1 + |isat / u|^(2 smooth))^(1 / (2 smooth)), the same function written so that a hard knee (smooth up to 1000) cannot overflow.
+The soft knee gives the early compression of the gm path, 0.2 to 0.4 dB at -10 dBm, which a Rapp limiter with a hard knee cannot give together with the steep fall above -4 dBm. An isoft far above isat leaves the Rapp limiter alone. Above its knee the model evaluates the Rapp term as sign(u) isat / (1 + |isat / u|^(2 smooth))^(1 / (2 smooth)), the same function written so that a hard knee (smooth up to 1000) cannot overflow.
 
 The quad steers that current with the LO, as a bipolar pair steers its tail, where alo is the voltage gain from the LO port to the differential LO at the quad bases and kq the quad's conversion against that ideal pair:
 
