@@ -174,6 +174,13 @@ well with this schematic.
   too small). With the previous bias the same operating point failed with
   gmin at 1e-11 S as well.
 
+The breakdown bench of signoff/noomix.toml, run the same way (``signoff sim
+signoff/noomix.toml breakdown -j 1 --schematic``, RF at -10 dBm), gave 1.692,
+1.723 and 1.726 V at tt, ss_cold and ff_cold at -40 C, and failed at 125 C
+exactly as above: the xqvf lift at tt, the operating point at ss_cold, and
+4.47 Mohm on xqvf at ff_cold, so the row base_resistance fails with this
+bias.
+
 An earlier run of the same target, with the bias of the previous device
 list, put the quad at 2.22 to 2.24 V at -40 C and 2.43 to 2.46 V at 125 C,
 over 2.2 V at every corner, and failed at ss_cold and 125 C in the same way.
