@@ -66,7 +66,7 @@ Pins
 Absolute maximum ratings
 ------------------------
 
-No bench was run beyond these values, so they bound what the simulations have shown and are not destruction limits.
+The ratings bound what the breakdown runs have shown at the highest supply and at both ends of the temperature range, and are not destruction limits. The RF and LO ratings are the levels of the ratings run (`make ratings`, doc/breakdown.rst), RF at -4 dBm with LO at -4 and -10 dBm. -4 dBm is at or above the input 1 dB compression point at every corner (-4.0 dBm at tt extracted on the earlier core, -5.35 to -5.76 dBm on the model of the present one).
 
 .. list-table::
    :header-rows: 1
@@ -80,23 +80,32 @@ No bench was run beyond these values, so they bound what the simulations have sh
    * - VDD
      - 1.32 V
      - highest VDD of every bench (ff_cold)
-   * - npn13G2 peak Vce, RF at -10 dBm, 3.6 V, -40 C
-     - 2.2 V
-     - the specification's limit, met with 1.854 V at ss_cold (breakdown, extracted, CI run)
-   * - DC resistance from base to bias node of an npn13G2 above 1.5 V Vce
-     - 1 kΩ
-     - the specification's limit, met with 847 Ω at ss_cold, 3.6 V, 125 C (breakdown, extracted, CI run)
    * - RF input power
-     - -10 dBm
-     - breakdown bench at 3.6 V, -40 and 125 C
+     - -4 dBm
+     - ratings run at 3.6 V, -40 and 125 C, tt, ss_cold and ff_cold
    * - LO input power
      - -4 dBm
-     - breakdown bench, which also runs the LO at -10 dBm
+     - ratings run, which also runs the LO at -10 dBm
    * - Temperature
      - -40 to 125 C
      - device temperature of the corners
 
-The open-base breakdown of the npn13G2 is about 1.6 V. The quad collectors may stand above it only because every base is held by a low resistance, as the two npn13G2 rows require. The compression sweep drives RF up to 0 dBm at tt and ss_cold, but no Vce was read in those runs.
+The rows of the specification hold every npn13G2 to a peak Vce of 2.2 V with RF at -10 dBm, at 3.6 V and -40 C, and to at most 1 kΩ from base to bias node wherever Vce exceeds 1.5 V. At the rated levels the ratings run gave these figures (schematic of the core, ratings run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Largest peak Vce
+     - Largest base resistance above 1.5 V
+   * - RF -4 dBm, LO -4 and -10 dBm, 3.6 V, -40 C
+     - 1.998 V (ss_cold, quad)
+     - 815 Ω (ss_cold, gm pair)
+   * - RF -4 dBm, LO -4 and -10 dBm, 3.6 V, 125 C
+     - 2.130 V (tt, quad)
+     - not rated: 4.47 MΩ on the bias helper xqvf at ff_cold, and no figure at tt and ss_cold
+
+The rating at 125 C is therefore incomplete. The bias helper xqvf stands 1.6 V from collector to emitter at 125 C behind a base held by a loop of megohms, and at ss_cold, 3.6 V and 125 C the operating point of the whole macro was not found, so the peak Vce there is unknown. Neither case depends on the RF level. The open-base breakdown of the npn13G2 is about 1.6 V. The quad collectors may stand above it only because every base is held by a low resistance, as the two npn13G2 rows require. The compression sweep drives RF up to 0 dBm at tt and ss_cold, above the rating, at 3.3 and 3.0 V, and no Vce was read in those runs.
 
 Operating conditions
 --------------------
@@ -174,7 +183,21 @@ The benches drive RF and LO from 50 Ω sources with RF at 5.81 GHz and LO at 5.7
 Electrical characteristics
 --------------------------
 
-Figures labelled extracted come from the whole macro with mixer_core taken from its extraction and every other cell from its SPICE netlist (signoff names such rows "on the schematic", because the cells outside the core have no layout). Typical is the tt corner, and minimum and maximum are taken over the four corners, with the corner in parentheses. TM = 00 and RF is at -30 dBm unless a condition says otherwise. The runs are listed below the table.
+Typical is the tt figure of the first run below that holds one. Minimum and maximum are taken over every run inside the operating conditions, the four locked corners and the crossings of the ranges (ff_hot_low, ss_passives_bcs and ff_passives_wcs, doc/crossings.rst), each with its corner and run in parentheses. ss_cold is both a locked corner and a crossing. TM = 00 and RF is at -30 dBm unless a condition says otherwise. The label says whether mixer_core was simulated from its extraction or from its schematic. Every other cell is always simulated from its SPICE netlist, which is why signoff names every row "on the schematic". `make datasheet-data` writes the table to doc/data/characteristics.csv from the values.csv and the run folders of the runs listed after it, in doc/data/characteristic_runs.csv.
+
+.. csv-table::
+   :file: data/characteristics.csv
+   :header-rows: 1
+   :widths: 22 12 16 8 16 6 12 8
+
+.. csv-table::
+   :file: data/characteristic_runs.csv
+   :header-rows: 1
+   :widths: 14 50 22 14
+
+The three runs above are on the schematic of the core with eight gm units per side, eight instances per quad device and three followers per side, and with the bias that followed those counts (wider PMOS line, cascodes and helper diodes, vb_quad 2.17 V below VCC), because the drawn core does not have them yet. Once the core is redrawn, `make datasheet-data` fills the table from the CI run and from `make crossings` in their place. In those runs the supply current reached 21.07 mA at ss_hot and 25.57 mA at ff_hot_low, where the specification's 21 mA applies at tt only, and power_order failed to find its operating point at tt and at ss_passives_bcs, so that bench gives no figure here.
+
+The figures below come from runs that have no values.csv of their own, or are not taken over the corners.
 
 .. list-table::
    :header-rows: 1
@@ -189,14 +212,6 @@ Figures labelled extracted come from the whole macro with mixer_core taken from 
      - Specification's limit
      - Label, run
    * - Conversion gain
-     -
-     - 18.21 (ss_hot)
-     - 18.73
-     - 18.97 (ff_cold)
-     - dB
-     - at least 12 at every corner
-     - extracted, corners
-   * - Conversion gain
      - tt
      -
      - 19.17
@@ -204,14 +219,6 @@ Figures labelled extracted come from the whole macro with mixer_core taken from 
      - dB
      - at least 15 at tt
      - schematic, cg schematic
-   * - Compression (gain at -10 dBm less gain at -30 dBm)
-     - RF -10 dBm
-     - -0.25 (ss_cold)
-     - -0.16
-     - -0.16 (tt)
-     - dB
-     - within 1
-     - extracted, corners
    * - Input 1 dB compression point
      - tt and ss_cold only
      - -5.2 (ss_cold)
@@ -228,78 +235,6 @@ Figures labelled extracted come from the whole macro with mixer_core taken from 
      - dBm
      -
      - model, model curve
-   * - S11 at 5.725 GHz
-     - LO on
-     - -20.12 (tt)
-     - -20.12
-     - -19.53 (ss_hot)
-     - dB
-     - at most -10
-     - extracted, corners
-   * - S11 at 5.8 GHz
-     - LO on
-     - -19.60 (tt)
-     - -19.60
-     - -19.21 (ss_hot)
-     - dB
-     - at most -10
-     - extracted, corners
-   * - S11 at 5.875 GHz
-     - LO on
-     - -19.17 (tt)
-     - -19.17
-     - -18.87 (ff_cold)
-     - dB
-     - at most -10
-     - extracted, corners
-   * - Supply current
-     - TM = 00
-     - 14.44 (ss_cold)
-     - 19.03
-     - 19.53 (ss_hot)
-     - mA
-     - at most 21 at tt
-     - extracted, corners
-   * - Detector step (DCMON, LO -4 dBm against -10 dBm)
-     - TM = 01
-     - 117.9 (ss_hot)
-     - 119.9
-     - 129.3 (ss_cold)
-     - mV
-     - at least 50
-     - extracted, corners
-   * - Tail monitor reading (DCMON)
-     - TM = 10, LO off
-     - 16.17 (ss_cold)
-     - 26.03
-     - 41.08 (ss_hot)
-     - mV
-     - see Test modes
-     - extracted, corners
-   * - SSB noise figure, estimate from .noise with the quad frozen
-     - tt
-     -
-     - 10.55
-     -
-     - dB
-     - at most 12 at tt (stretch)
-     - schematic sub-blocks, CI run (noise)
-   * - SSB noise figure, the same estimate at each corner
-     - four corners
-     - 10.22 (ff_cold)
-     - 10.55
-     - 11.58 (ss_cold)
-     - dB
-     -
-     - model, model curve
-   * - Model conversion gain less the transistors'
-     - RF -30 dBm
-     - +0.09 (ss_hot)
-     - +0.22
-     - +0.33 (ff_cold)
-     - dB
-     - within 1 at every corner
-     - model against extracted, CI run (model)
 
 .. list-table::
    :header-rows: 1
@@ -308,9 +243,6 @@ Figures labelled extracted come from the whole macro with mixer_core taken from 
    * - Run
      - Command
      - Notes
-   * - corners
-     - ``signoff sim signoff/noomix.toml conversion s11 detector tail_monitor --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/corners``
-     - the CI benches at the four corners, whose worst figures agree with the CI run's in the README
    * - cg schematic
      - ``signoff sim signoff/noomix.toml conversion --corner tt --schematic``
      - the core from its schematic, as quoted in the README
@@ -323,6 +255,9 @@ Figures labelled extracted come from the whole macro with mixer_core taken from 
    * - CI run
      - ``bash .ci/run`` (``make check``)
      - the README's results, including the breakdown rows
+   * - ratings
+     - ``make ratings``
+     - the breakdown command at RF -4 dBm, 3.6 V, -40 and 125 C (Absolute maximum ratings)
    * - monitor window
      - ``make monitor-window``
      - tail monitor at 27 C over five process and resistor corners, and 20 mismatch samples at tt
@@ -333,7 +268,7 @@ Figures labelled extracted come from the whole macro with mixer_core taken from 
      - ``make model-curve``
      - the model bench at the four corners, then the model alone from -40 to 0 dBm and its .noise (doc/model.rst)
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis: the noise bench holds the quad in each of its two LO states and folds the RF band and its image to the IF (doc/noise.rst). The model carries that estimate at each corner and adds nothing to it. The IF DC offset under mismatch is -49.7 mV at 3 sigma about a mean of -4.7 mV (20 samples at tt, extracted, CI run), which misses the specification's stretch row of 30 mV.
+The noise figure is an estimate, because ngspice has no periodic noise analysis: the noise bench holds the quad in each of its two LO states and folds the RF band and its image to the IF (doc/noise.rst). It is referred to a 290 K source and keeps every generator that ngspice sums, including the _rbp generators that ngspice misplaces across the emitter resistance. Without them the estimate is 0.25 to 0.71 dB lower (doc/noise.rst). The model carries the estimate at each corner and adds nothing to it. The IF DC offset under mismatch is -49.7 mV at 3 sigma about a mean of -4.7 mV (20 samples at tt, extracted, CI run), which misses the specification's stretch row of 30 mV.
 
 Typical performance
 -------------------
@@ -342,7 +277,7 @@ Conversion gain at the four corners (corners run). The gain varies by 0.76 dB ov
 
 .. image:: conversion_corners.png
 
-Conversion gain against RF input power at tt and ss_cold, the transistors (p1db run, extracted) as points and the Verilog-A model (model curve run) as lines. The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold, and the gain at -10 dBm is 0.16 dB and 0.25 dB below its small-signal value. The model reads 0.2 dB high and keeps its gain flatter up to its knee, because its limiter is fitted to the transconductor's own compression at -10, -4 and 0 dBm. Its compression point is -4.0 dBm at tt and -4.8 dBm at ss_cold.
+Conversion gain against RF input power at tt and ss_cold, the transistors (p1db run, extracted) as points and the Verilog-A model (model curve run) as lines. The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold, and the gain at -10 dBm is 0.16 dB and 0.25 dB below its small-signal value. Those points are from the core with two gm units per side. The model curve in doc/data/model_compression.csv is from the schematic of the present core (eight gm units per side), whose schematic gain at tt is 20.44 dB against 19.17 dB, and gives an input compression point of -5.50 dBm at tt and -5.76 dBm at ss_cold (model). The plot is redrawn once `make p1db` has been run on the present core.
 
 .. image:: p1db.png
 

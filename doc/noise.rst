@@ -1,7 +1,7 @@
 Noise figure
 ============
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient, so the SSB noise figure of the switching mixer is an estimate from .noise with the quad frozen at its LO extremes. The noise bench (benches/noise.sp, post script noomix/noise.py) assembles the front end from the core's sub-blocks and holds the quad in each of its two states in turn. The stretch row nf_ssb reads its nf_ssb_db at tt.
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the SSB noise figure of the switching mixer is an estimate from .noise with the quad frozen at its LO extremes. The noise bench (benches/noise.sp, post script noomix/noise.py) assembles the front end from the core's sub-blocks and holds the quad in each of its two states in turn. Every figure is referred to a 290 K source. The stretch row nf_ssb reads its nf_ssb_db at tt, which keeps every noise generator that ngspice sums.
 
 Frozen front end
 ----------------
@@ -23,11 +23,25 @@ The frozen noise factor at RF is the output noise over the source resistor's par
 
     F_rf = (N_total - N_if_load) / N_source
 
-Hard switching moves the RF band and the image to the IF with (2/π)² each. The IF load's noise at 20 MHz, referred to a differential current at the quad output, is S_i,IF = N_if_load / Z_T². With noise powers and G² averaged over the two states, the SSB noise factor is
+Hard switching moves the RF band and the image to the IF with (2/π)² each. The IF load's noise at 20 MHz, referred to a differential current at the quad output, is S_i,IF = N_if_load / Z_T². With noise powers and G² averaged over the two states, the SSB noise factor at the run's temperature is
 
-    F_ssb = F_rf(5.81) + F_rf(5.77) G(5.77)² / G(5.81)² + S_i,IF / ((2/π)² G(5.81)² S_R)
+    F_sim = F_rf(5.81) + F_rf(5.77) G(5.77)² / G(5.81)² + S_i,IF / ((2/π)² G(5.81)² S_R)
 
 where S_R is the source's own noise density, taken from its contribution at the output over the RF voltage gain. It comes out at 8.288e-19 V²/Hz, which is 4kT × 50 Ω at 27 C. With the image equal to the RF band this is the formula 2 F_rf + S_i,IF / ((2/π)² G² 4kT 50). nf_no_image_db drops the image term and shows the figure that an image filter ahead of the mixer would give.
+
+Reference temperature
+---------------------
+
+.noise gives the source resistor's noise at the run's temperature T, while a noise figure is defined with the source at 290 K. The devices' own noise does not depend on the source, so the post script scales the noise that the devices add by T / 290 K and counts the source's own noise, at the RF and at the image, as that of a 290 K source:
+
+    F = 1 + G(5.77)² / G(5.81)² + (F_sim - 1 - G(5.77)² / G(5.81)²) T / 290 K
+
+where F_sim is the factor formed at the run's temperature. Without the image term this is the usual F = 1 + (F_sim - 1) T / 290 K. Scaling the image's source noise as well would read 0.14 dB higher at ss_hot (125 C), because that noise belongs to the source and not to the mixer. The post script reads T from SIGNOFF_TEMP and checks it against the source resistor's own noise, 4kT × 50 Ω within 1 %, so a run told the wrong temperature fails. nf_run_temperature_db prints the factor at the run's temperature for comparison (Results below).
+
+Misplaced _rbp noise
+--------------------
+
+ngspice's VBIC code evaluates the thermal noise of RBP, the base resistance of the parasitic substrate transistor, across the emitter resistance nodes, so every npn13G2 prints an _rbp generator of exactly RE/RBP = 1.287 times its _re generator, which the device does not make there. The post script therefore forms the estimate twice, once as ngspice sums it (nf_ssb_db) and once with every _rbp generator taken out of the device totals, at the RF, the image and the IF (nf_ssb_no_rbp_db). The row nf_ssb reads nf_ssb_db, the higher of the two, so that no hand correction of the simulator enters the row.
 
 The estimate leaves out the noise folded from the LO harmonics, the noise of the quad while it switches, and the noise of the LO buffer, so it reads low. For a front end whose noise were as large at the odd LO harmonics as at the LO, the folded noise would add π²/8 - 1, about 23 %, to the front end's part.
 
@@ -57,7 +71,38 @@ Both the rppd (an r3_cmc OSDI device in the PDK) and the sg13_hv NMOS make posit
 Results
 -------
 
-One run of `signoff sim signoff/noomix.toml noise --corner tt` (tt, 3.3 V, 27 C), on the schematic sub-blocks with the estimated wire loads above. It takes about 5 s.
+One run of `signoff sim signoff/noomix.toml noise --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 2`, on the schematic sub-blocks with eight gm units per side, eight instances per quad device and three followers per side, with the estimated wire loads above and the bias of the redrawn core's device list. It takes about 6 CPU-seconds per corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nf_ssb_db, 290 K
+     - nf_ssb_no_rbp_db, 290 K
+     - nf_run_temperature_db
+     - nf_no_image_db, 290 K
+   * - tt
+     - 8.94
+     - 8.54
+     - 8.83
+     - 6.32
+   * - ss_hot
+     - 10.61
+     - 10.10
+     - 9.50
+     - 8.03
+   * - ss_cold
+     - 8.82
+     - 8.10
+     - 9.53
+     - 6.16
+   * - ff_cold
+     - 8.06
+     - 7.80
+     - 8.73
+     - 5.32
+
+Referring the figure to 290 K raises it by 1.10 dB at 125 C and lowers it by 0.67 to 0.72 dB at -40 C. The _rbp generators add 0.25 to 0.71 dB. The figures at tt, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -67,41 +112,38 @@ One run of `signoff sim signoff/noomix.toml noise --corner tt` (tt, 3.3 V, 27 C)
      - Value
    * - F_rf at 5.81 GHz, bp high and bn high
      - f_rf_plus, f_rf_minus
-     - 5.089, 5.089
-   * - F_rf at 5.77 GHz (image), either state
-     -
-     - 5.098
-   * - G at 5.81 and 5.77 GHz
+     - 3.417, 3.417
+   * - G at 5.81 GHz
      - g_ms
-     - 16.91 mS, 17.00 mS
+     - 19.25 mS
    * - Z_T at 20 MHz
      - z_t_ohm
-     - 413.7 Ω
-   * - IF load's noise, referred to the quad output
-     -
-     - 1.06e-22 A²/Hz
-   * - IF load's share of F_ssb
+     - 410.1 Ω
+   * - IF load's share of the factor at 27 C
      - if_noise_pct
-     - 9.7 %
+     - 10.0 %
    * - quad sinks' share of the RF output noise at 5.81 GHz
      - sink_noise_pct
-     - 1.8 %
-   * - SSB noise figure (F_ssb = 11.35)
+     - 2.2 %
+   * - SSB noise figure, every generator that ngspice sums
      - nf_ssb_db
-     - 10.55 dB
-   * - the same without the image
+     - 8.94 dB
+   * - the same without the _rbp generators
+     - nf_ssb_no_rbp_db
+     - 8.54 dB
+   * - the same as nf_ssb_db, without the image
      - nf_no_image_db
-     - 7.92 dB
+     - 6.32 dB
    * - frozen conversion gain, 20 log(2 (2/π) G Z_T)
      - frozen_gain_db
-     - 19.00 dB
+     - 20.05 dB
    * - frozen voltage gain to the quad collectors at RF
      - rf_gain_db
-     - -6.63 dB
+     - -5.54 dB
 
-Both gains are referred to the incident wave, half the source voltage, as the conversion bench's gain is. The frozen conversion gain is 0.17 dB below the 19.17 dB that the conversion bench measures at tt on the schematic, so the frozen states convert as the switching quad does.
+Both gains are referred to the incident wave, half the source voltage, as the conversion bench's gain is. The frozen conversion gain is 0.39 dB below the 20.44 dB that the whole macro gives at tt on the same schematic (model bench, doc/model.rst), so the frozen states convert as the switching quad does.
 
-The sinks' share counts the sink npns, their emitter resistors, the bypass capacitors' series resistance and the chokes' loss resistance, over the RF output noise less the IF load. The chokes and bypasses keep it at 1.8 %, where the budget had 1.6 to 2.0 dB for sinks fed straight into the emitter nodes. The RF output noise divides as follows (state bp high, 5.81 GHz).
+The sinks' share counts the sink npns, their emitter resistors, the bypass capacitors' series resistance and the chokes' loss resistance, over the RF output noise less the IF load. The RF output noise divides as follows (state bp high, 5.81 GHz, tt). The _rbp generators are 9.5 % of it, inside the gm pair's share for the most part.
 
 .. list-table::
    :header-rows: 1
@@ -109,22 +151,24 @@ The sinks' share counts the sink npns, their emitter resistors, the bypass capac
    * - Source of noise
      - Share (%)
    * - gm pair npns
-     - 53.8
+     - 46.3
    * - source resistor
-     - 19.7
-   * - quad switches (the on devices)
-     - 10.7
+     - 29.3
    * - gm pair base resistors
-     - 3.6
+     - 5.3
    * - rf_balun coils
-     - 3.1
-   * - bias
-     - 2.1
-   * - gm collector diodes
-     - 2.2
+     - 4.5
    * - coils xle, xlc
-     - 2.9
+     - 3.9
+   * - quad switches (the on devices)
+     - 3.2
+   * - gm collector diodes
+     - 2.5
+   * - bias
+     - 2.4
    * - quad sinks, their emitter resistors and chokes
-     - 1.8
+     - 2.2
+   * - gm tail, coupling and base capacitors
+     - 0.5
 
-Leaving the LO path out is a small approximation. A run with lo_balun (terminated in 50 Ω), lo_buffer, its peaking coils and Cq added gave 10.54 dB, 0.006 dB lower.
+Leaving the LO path out is a small approximation. On the core with two gm units per side, a run with lo_balun (terminated in 50 Ω), lo_buffer, its peaking coils and Cq added gave 10.54 dB, 0.006 dB lower than without them, at the run's temperature.
