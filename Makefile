@@ -1,6 +1,6 @@
 CONFIG := signoff/noomix.toml
 
-.PHONY: all setup sim test check signoff pending crossings p1db s11-sweep monitor-window bias-loops plot-data plots clean
+.PHONY: all setup sim test check signoff pending crossings p1db s11-sweep monitor-window bias-loops bias-table plot-data plots clean
 all: rtl layout model
 
 -include mk/logic.mk
@@ -47,6 +47,11 @@ monitor-window: setup rtl layout
 # outside ci: loop gain and phase margin of the bias loops, block bench at tt models
 bias-loops: setup
 	python3 benches/blocks/bias_loops.py
+
+# outside ci: operating point of the bias and its sinks at the four corners, written into doc/bias.rst
+bias-table: setup rtl
+	signoff sim sweeps/noomix.toml bias_op --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 2 --out build/bias-table
+	python3 -m noomix.bias_table write build/bias-table doc/bias.rst 'make bias-table'
 
 # datasheet plots: plot-data turns the run folders into doc/data/*.csv, plots draws doc/*.png from them
 CONVERSION_RUN ?= build/signoff/noomix
