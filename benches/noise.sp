@@ -2,8 +2,8 @@ noomix noise figure, estimated with the quad frozen at its lo extremes
 * .noise cannot follow the switching, so the quad is held in each of its two states in turn and the
 * post script folds the rf band and its image to the if with (2/pi)^2 each. noise folded from the lo
 * harmonics and the quad's own noise while it switches are left out, so nf_ssb_db is an estimate.
-* a = 0.28 v is the lo fundamental per side at the quad bases, 0.276 v in the tt schematic conversion
-* run (peaks 0.30 v). the lo path and cq are left out, so the quad bases see their 630 ohm resistors only.
+* a = 0.26 v is the lo fundamental per side at the quad bases, 0.261 v in the tt schematic conversion
+* run (peaks 0.27 v). the lo path and cq are left out, so the quad bases see their 630 ohm resistors only.
 .include $ROOT/circuits/gm_pair.spice
 .include $ROOT/circuits/quad.spice
 .include $ROOT/circuits/if_load.spice
@@ -11,7 +11,7 @@ noomix noise figure, estimated with the quad frozen at its lo extremes
 * klu breaks .noise, so the sparse solver is asked for by name
 .options sparse
 
-.param a=0.28 state=1
+.param a=0.26 state=1
 vcc vcc 0 {vdd}
 xbias vcc 0 vb_gm vb_quad vb_lo vb_ptat vb_ztc vg_sink bias
 

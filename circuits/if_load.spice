@@ -6,8 +6,10 @@ xcl1 vcc inp cap_cmim w=36u l=36u ; 1.9 pf, 200 mhz corner
 xcl2 vcc inn cap_cmim w=36u l=36u
 
 * followers, diode in the collector
-xdf1 vcc vcc cf1 gnd npn13G2 Nx=1 ; drops one vbe off the follower vce
-xdf2 vcc vcc cf2 gnd npn13G2 Nx=1
+xdf1a vcc vcc cf1 gnd npn13G2 Nx=1 ; drops one vbe off the follower vce; two per side keep them near the unit density
+xdf1b vcc vcc cf1 gnd npn13G2 Nx=1
+xdf2a vcc vcc cf2 gnd npn13G2 Nx=1
+xdf2b vcc vcc cf2 gnd npn13G2 Nx=1
 xqf1a cf1 inp outp gnd npn13G2 Nx=1 ; 1 ma plus the 2 kohm load, three instances for offset
 xqf1b cf1 inp outp gnd npn13G2 Nx=1
 xqf1c cf1 inp outp gnd npn13G2 Nx=1

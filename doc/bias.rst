@@ -4,152 +4,1241 @@ Bias
 Design
 ------
 
-The bias block contains a self-biased PTAT core, a zero-TC current, three VCC-referenced base levels and the reference nodes of every sink in the macro. The core is a delta-Vbe pair (npn13G2 Nx = 1 against Nx = 8, 50 uA per side) with a 1.08 kΩ rppd emitter resistor, an sg13_hv PMOS mirror on top and sg13_hv NMOS cascodes that hold the Nx = 8 device near 0.7 V Vce at any supply. PMOS copies of the core current feed the other cells.
+The bias block contains a self-biased PTAT core, a zero-TC current, three VCC-referenced base levels and the reference nodes of every sink in the macro. The core is a delta-Vbe pair (npn13G2 Nx = 1 against Nx = 8, 50 uA per side) with a 1.08 kΩ rppd emitter resistor, an sg13_hv PMOS mirror on top and sg13_hv NMOS cascodes that hold the Nx = 8 device near one Vbe of Vce at any supply. PMOS copies of the core current on the same gate line feed the other cells. The PMOS line runs at l = 2 µm and 16 µm of width per 50 uA, and the cascodes are 16 µm wide at l = 1 µm, so that the stack of a PMOS Vdsat, a cascode Vgs and one Vbe fits in 3.0 V at 125 C with the slow MOS models.
+
+Start-up is a weak PMOS pull-up (xmpu) on a kick node that turns on an NMOS (xmsu) from the PMOS gate line into the core's diode. A copy of the core's diode (xqsd) pulls the kick down once the core conducts, and an NMOS follower of the cascode gate (xmkc) catches the kick near the diode's own level, so that xqsd stays out of saturation and xmsu sees about zero Vgs.
 
 The zero-TC current is 39 % PTAT plus 61 % Vbe/R from a Vbe-over-R cell of 12.3 kΩ. vb_ptat and vb_ztc are the bases of reference npns at a third and a half of the unit current, whose emitter resistors add VT ln 3 and VT ln 2 so that a sink of unit density copies them. Each has an npn beta helper whose collector sits one NMOS Vgs below VCC. A resistor in each reference collector (20 kΩ for xqv, 1.8 kΩ for xqp, 1.5 kΩ for xqz) drops about 0.45 V, so the reference devices stay under 1.5 V Vce, and a cap_cmim on each collector node (0.8, 1.0 and 1.7 pF) sets the loop's dominant pole. vg_sink is a diode-connected half-unit sg13_hv NMOS at 125 uA.
 
-vb_gm and vb_lo are a PTAT drop from VCC buffered by an npn follower at 0.35 mA on an sg13_hv NMOS sink. vb_quad is a node 2.42 V below VCC, set by the zero-TC current in an rppd, two diodes above it and a 0.35 mA follower with a diode in its collector.
+vb_gm and vb_lo are a PTAT drop from VCC buffered by an npn follower at 0.35 mA on an sg13_hv NMOS sink. vb_quad is a node 2.17 V below VCC, set by the zero-TC current in an rppd, with two diodes above it fed from a 20 kΩ rppd and a 0.35 mA follower whose collector drops 0.35 V on a 0.9 kΩ rppd.
 
-Outputs
--------
+Operating point
+---------------
 
-Block bench benches/blocks/bias.sp, schematic, tt models, with the real next stages as loads.
+Every MOS of the bias block and every sink that copies one of its references, from one operating point of the whole macro on the schematic at each corner with the LO and RF off (`make bias-table`). The margin is Vds - Vdsat for a MOS, with Vdsat as the kit's PSP model gives it, and Vce - 0.4 V for an npn13G2. The outputs of the same runs:
 
 .. list-table::
    :header-rows: 1
 
    * - Output
-     - 3.3 V, 27 C
-     - 3.6 V, -40 C
-     - 3.6 V, 125 C
-     - 3.0 V, -40 C
-     - 3.0 V, 125 C
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
    * - VCC - vb_gm (V)
-     - 1.334
+     - 1.340
+     - 1.437
      - 1.283
-     - 1.426
-     - 1.270
-     - 1.388
+     - 1.279
    * - VCC - vb_lo (V)
-     - 1.128
+     - 1.131
+     - 1.160
      - 1.119
-     - 1.152
-     - 1.111
-     - 1.128
+     - 1.114
    * - VCC - vb_quad (V)
-     - 1.596
-     - 1.467
-     - 1.838
-     - 1.432
-     - 1.759
-   * - gm tail (mA)
-     - 5.98
-     - 4.61
-     - 8.06
-     - 4.57
-     - 7.58
-   * - quad sink, each (mA)
-     - 1.769
-     - 1.762
-     - 1.778
-     - 1.752
-     - 1.725
-   * - sink unit (uA)
-     - 250
-     - 195
-     - 330
-     - 194
-     - 316
-   * - bias current (mA)
-     - 2.64
-     - 2.20
-     - 3.32
-     - 2.17
-     - 3.16
-   * - highest bias npn Vce (V)
-     - 1.61
-     - 1.73
-     - 1.44
-     - 1.73
-     - 1.44
+     - 1.346
+     - 1.515
+     - 1.232
+     - 1.238
+   * - vb_ptat (V)
+     - 1.019
+     - 1.018
+     - 1.029
+     - 1.019
+   * - vb_ztc (V)
+     - 0.952
+     - 0.879
+     - 1.009
+     - 1.000
+   * - vg_sink (V)
+     - 1.299
+     - 1.515
+     - 1.233
+     - 1.159
+   * - gm tail current (mA)
+     - 6.079
+     - 6.991
+     - 4.290
+     - 5.417
+   * - quad sink current, each side (mA)
+     - 2.382
+     - 2.151
+     - 2.111
+     - 2.677
+   * - supply current, LO and RF off (mA)
+     - 19.573
+     - 21.044
+     - 14.841
+     - 18.901
 
-The ss and ff process corners were not run in this bench. Vce of the reference devices, same bench:
+Devices at each corner:
+
+tt, lowest margin 0.316 V (xbias.xq2):
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - 3.3 V, 27 C
-     - 3.6 V, -40 C
-     - 3.6 V, 125 C
-     - 3.0 V, -40 C
-     - 3.0 V, 125 C
-   * - xqv (V)
-     - 1.02
-     - 1.27
-     - 0.63
-     - 1.27
-     - 0.65
-   * - xqp (V)
-     - 1.17
-     - 1.38
-     - 0.85
-     - 1.38
-     - 0.88
-   * - xqz (V)
-     - 1.16
-     - 1.29
-     - 0.96
-     - 1.29
-     - 0.97
+     - Type
+     - Current (uA)
+     - Vds or Vce (V)
+     - Vdsat or limit (V)
+     - Margin (V)
+   * - xbias.xmp1
+     - pmos
+     - 50.79
+     - 1.476
+     - 0.434
+     - 1.042
+   * - xbias.xmp2
+     - pmos
+     - 50.75
+     - 1.324
+     - 0.434
+     - 0.890
+   * - xbias.xmn1
+     - nmos
+     - 50.79
+     - 1.054
+     - 0.231
+     - 0.822
+   * - xbias.xmn2
+     - nmos
+     - 50.75
+     - 1.204
+     - 0.231
+     - 0.973
+   * - xbias.xq1
+     - npn
+     - 50.59
+     - 0.771
+     - 0.400
+     - 0.371
+   * - xbias.xq2
+     - npn
+     - 50.75
+     - 0.716
+     - 0.400
+     - 0.316
+   * - xbias.xmsu
+     - nmos
+     - 1.363e-12
+     - 1.206
+     - 0.101
+     - 1.104
+   * - xbias.xmpu
+     - pmos
+     - 11.71
+     - 2.568
+     - 1.640
+     - 0.928
+   * - xbias.xqsd
+     - npn
+     - 50.54
+     - 0.732
+     - 0.400
+     - 0.332
+   * - xbias.xmkc
+     - nmos
+     - 38.83
+     - 2.568
+     - 0.266
+     - 2.302
+   * - xbias.xmpg
+     - pmos
+     - 126.2
+     - 2.001
+     - 0.435
+     - 1.566
+   * - xbias.xmng
+     - nmos
+     - 126.2
+     - 1.299
+     - 0.492
+     - 0.807
+   * - xbias.xmpc
+     - pmos
+     - 25.42
+     - 1.772
+     - 0.434
+     - 1.338
+   * - xbias.xqv
+     - npn
+     - 25.35
+     - 1.024
+     - 0.400
+     - 0.624
+   * - xbias.xqvf
+     - npn
+     - 61.84
+     - 1.153
+     - 0.400
+     - 0.753
+   * - xbias.xmpv
+     - pmos
+     - 61.84
+     - 1.395
+     - 0.476
+     - 0.919
+   * - xbias.xmpp
+     - pmos
+     - 251.9
+     - 1.487
+     - 0.435
+     - 1.052
+   * - xbias.xqp
+     - npn
+     - 251.8
+     - 1.161
+     - 0.400
+     - 0.761
+   * - xbias.xqpf
+     - npn
+     - 113.4
+     - 0.944
+     - 0.400
+     - 0.544
+   * - xbias.xmpf
+     - nmos
+     - 113.4
+     - 1.336
+     - 0.273
+     - 1.064
+   * - xbias.xmps
+     - nmos
+     - 100.2
+     - 1.019
+     - 0.491
+     - 0.528
+   * - xbias.xmzp
+     - pmos
+     - 118.5
+     - 1.556
+     - 0.434
+     - 1.121
+   * - xbias.xmzc
+     - pmos
+     - 183.9
+     - 1.556
+     - 0.476
+     - 1.079
+   * - xbias.xqz
+     - npn
+     - 302.3
+     - 1.161
+     - 0.400
+     - 0.761
+   * - xbias.xqzf
+     - npn
+     - 107.2
+     - 1.018
+     - 0.400
+     - 0.618
+   * - xbias.xmzf
+     - nmos
+     - 107.2
+     - 1.329
+     - 0.267
+     - 1.062
+   * - xbias.xmzs
+     - nmos
+     - 99.82
+     - 0.952
+     - 0.491
+     - 0.461
+   * - xbias.xmgs
+     - nmos
+     - 106.1
+     - 2.791
+     - 0.498
+     - 2.293
+   * - xbias.xqgm
+     - npn
+     - 366.3
+     - 1.340
+     - 0.400
+     - 0.940
+   * - xbias.xmgf
+     - nmos
+     - 358.8
+     - 1.960
+     - 0.495
+     - 1.466
+   * - xbias.xmls
+     - nmos
+     - 106.7
+     - 3.000
+     - 0.498
+     - 2.502
+   * - xbias.xqlo
+     - npn
+     - 363.9
+     - 1.131
+     - 0.400
+     - 0.731
+   * - xbias.xmlf
+     - nmos
+     - 360.8
+     - 2.169
+     - 0.495
+     - 1.673
+   * - xbias.xqqs
+     - npn
+     - 302.2
+     - 1.154
+     - 0.400
+     - 0.754
+   * - xbias.xdq1
+     - npn
+     - 25.4
+     - 0.752
+     - 0.400
+     - 0.352
+   * - xbias.xdq2
+     - npn
+     - 25.4
+     - 0.752
+     - 0.400
+     - 0.352
+   * - xbias.xqq
+     - npn
+     - 364.2
+     - 1.009
+     - 0.400
+     - 0.609
+   * - xbias.xmqf
+     - nmos
+     - 358.7
+     - 1.954
+     - 0.495
+     - 1.459
+   * - xcore.xgm.xqta to xqth
+     - npn
+     - 759.9
+     - 0.953
+     - 0.400
+     - 0.553
+   * - xcore.xquad.xqs1a to xqs1d
+     - npn
+     - 595.5
+     - 0.997
+     - 0.400
+     - 0.597
+   * - xcore.xquad.xqs2a to xqs2d
+     - npn
+     - 595.5
+     - 0.997
+     - 0.400
+     - 0.597
+   * - xcore.xload.xms1
+     - nmos
+     - 1015
+     - 1.454
+     - 0.493
+     - 0.961
+   * - xcore.xload.xms2
+     - nmos
+     - 1015
+     - 1.454
+     - 0.493
+     - 0.961
+   * - xlobuf.xq3
+     - npn
+     - 2511
+     - 1.162
+     - 0.400
+     - 0.762
+   * - xdet.xm1
+     - nmos
+     - 6.04e-09
+     - 2.042
+     - 0.101
+     - 1.941
 
-The beta helper xqpf keeps only 0.21 V Vce at 3.0 V and 125 C, because its collector hangs one NMOS Vgs below VCC.
+ss_hot, lowest margin 0.163 V (xcore.xgm.xqta):
 
-A unit-density sink copies vb_ztc at 0.6 mA per emitter (Nx = 1) with 100 mV across its emitter resistor. The reference xqz runs at half of that with VT ln 2 more across its own resistor.
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Current (uA)
+     - Vds or Vce (V)
+     - Vdsat or limit (V)
+     - Margin (V)
+   * - xbias.xmp1
+     - pmos
+     - 61.02
+     - 1.226
+     - 0.568
+     - 0.658
+   * - xbias.xmp2
+     - pmos
+     - 61.11
+     - 1.481
+     - 0.568
+     - 0.913
+   * - xbias.xmn1
+     - nmos
+     - 61.02
+     - 1.093
+     - 0.297
+     - 0.796
+   * - xbias.xmn2
+     - nmos
+     - 61.11
+     - 0.840
+     - 0.298
+     - 0.542
+   * - xbias.xq1
+     - npn
+     - 60.33
+     - 0.682
+     - 0.400
+     - 0.282
+   * - xbias.xq2
+     - npn
+     - 61.11
+     - 0.603
+     - 0.400
+     - 0.203
+   * - xbias.xmsu
+     - nmos
+     - 1.422e-09
+     - 0.838
+     - 0.134
+     - 0.703
+   * - xbias.xmpu
+     - pmos
+     - 6.68
+     - 2.398
+     - 1.459
+     - 0.938
+   * - xbias.xqsd
+     - npn
+     - 60.22
+     - 0.602
+     - 0.400
+     - 0.202
+   * - xbias.xmkc
+     - nmos
+     - 53.54
+     - 2.398
+     - 0.360
+     - 2.037
+   * - xbias.xmpg
+     - pmos
+     - 151.8
+     - 1.485
+     - 0.569
+     - 0.917
+   * - xbias.xmng
+     - nmos
+     - 151.8
+     - 1.515
+     - 0.651
+     - 0.863
+   * - xbias.xmpc
+     - pmos
+     - 30.58
+     - 1.671
+     - 0.568
+     - 1.104
+   * - xbias.xqv
+     - npn
+     - 30.4
+     - 0.652
+     - 0.400
+     - 0.252
+   * - xbias.xqvf
+     - npn
+     - 48.1
+     - 0.968
+     - 0.400
+     - 0.568
+   * - xbias.xmpv
+     - pmos
+     - 48.1
+     - 1.376
+     - 0.509
+     - 0.867
+   * - xbias.xmpp
+     - pmos
+     - 303.2
+     - 1.260
+     - 0.569
+     - 0.692
+   * - xbias.xqp
+     - npn
+     - 302.6
+     - 0.863
+     - 0.400
+     - 0.463
+   * - xbias.xqpf
+     - npn
+     - 165.9
+     - 0.577
+     - 0.400
+     - 0.177
+   * - xbias.xmpf
+     - nmos
+     - 165.9
+     - 1.405
+     - 0.378
+     - 1.028
+   * - xbias.xmps
+     - nmos
+     - 117.9
+     - 1.018
+     - 0.650
+     - 0.368
+   * - xbias.xmzp
+     - pmos
+     - 142.7
+     - 1.408
+     - 0.569
+     - 0.839
+   * - xbias.xmzc
+     - pmos
+     - 143.3
+     - 1.408
+     - 0.510
+     - 0.898
+   * - xbias.xqz
+     - npn
+     - 285.5
+     - 0.977
+     - 0.400
+     - 0.577
+   * - xbias.xqzf
+     - npn
+     - 135.9
+     - 0.752
+     - 0.400
+     - 0.352
+   * - xbias.xmzf
+     - nmos
+     - 135.9
+     - 1.370
+     - 0.350
+     - 1.019
+   * - xbias.xmzs
+     - nmos
+     - 116
+     - 0.879
+     - 0.649
+     - 0.229
+   * - xbias.xmgs
+     - nmos
+     - 124
+     - 2.328
+     - 0.654
+     - 1.674
+   * - xbias.xqgm
+     - npn
+     - 453.5
+     - 1.437
+     - 0.400
+     - 1.037
+   * - xbias.xmgf
+     - nmos
+     - 427
+     - 1.563
+     - 0.651
+     - 0.912
+   * - xbias.xmls
+     - nmos
+     - 124.7
+     - 2.605
+     - 0.655
+     - 1.950
+   * - xbias.xqlo
+     - npn
+     - 442.5
+     - 1.160
+     - 0.400
+     - 0.760
+   * - xbias.xmlf
+     - nmos
+     - 430.5
+     - 1.840
+     - 0.652
+     - 1.188
+   * - xbias.xqqs
+     - npn
+     - 284.7
+     - 0.802
+     - 0.400
+     - 0.402
+   * - xbias.xdq1
+     - npn
+     - 31.73
+     - 0.657
+     - 0.400
+     - 0.257
+   * - xbias.xdq2
+     - npn
+     - 31.73
+     - 0.657
+     - 0.400
+     - 0.257
+   * - xbias.xqq
+     - npn
+     - 439.8
+     - 1.061
+     - 0.400
+     - 0.661
+   * - xbias.xmqf
+     - nmos
+     - 425.8
+     - 1.485
+     - 0.651
+     - 0.834
+   * - xcore.xgm.xqta to xqth
+     - npn
+     - 873.9
+     - 0.563
+     - 0.400
+     - 0.163
+   * - xcore.xquad.xqs1a to xqs1d
+     - npn
+     - 537.7
+     - 0.620
+     - 0.400
+     - 0.220
+   * - xcore.xquad.xqs2a to xqs2d
+     - npn
+     - 537.7
+     - 0.620
+     - 0.400
+     - 0.220
+   * - xcore.xload.xms1
+     - nmos
+     - 1198
+     - 1.213
+     - 0.650
+     - 0.563
+   * - xcore.xload.xms2
+     - nmos
+     - 1198
+     - 1.213
+     - 0.650
+     - 0.563
+   * - xlobuf.xq3
+     - npn
+     - 3021
+     - 0.838
+     - 0.400
+     - 0.438
+   * - xdet.xm1
+     - nmos
+     - 1.97e-06
+     - 2.008
+     - 0.134
+     - 1.874
+
+ss_cold, lowest margin 0.260 V (xbias.xqpf):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Current (uA)
+     - Vds or Vce (V)
+     - Vdsat or limit (V)
+     - Margin (V)
+   * - xbias.xmp1
+     - pmos
+     - 35.9
+     - 1.063
+     - 0.329
+     - 0.734
+   * - xbias.xmp2
+     - pmos
+     - 35.94
+     - 1.277
+     - 0.329
+     - 0.948
+   * - xbias.xmn1
+     - nmos
+     - 35.9
+     - 1.100
+     - 0.185
+     - 0.915
+   * - xbias.xmn2
+     - nmos
+     - 35.94
+     - 0.888
+     - 0.186
+     - 0.702
+   * - xbias.xq1
+     - npn
+     - 35.76
+     - 0.837
+     - 0.400
+     - 0.437
+   * - xbias.xq2
+     - npn
+     - 35.94
+     - 0.792
+     - 0.400
+     - 0.392
+   * - xbias.xmsu
+     - nmos
+     - 1.885e-17
+     - 0.886
+     - 0.079
+     - 0.807
+   * - xbias.xmpu
+     - pmos
+     - 10.62
+     - 2.186
+     - 1.381
+     - 0.805
+   * - xbias.xqsd
+     - npn
+     - 35.75
+     - 0.814
+     - 0.400
+     - 0.414
+   * - xbias.xmkc
+     - nmos
+     - 25.13
+     - 2.186
+     - 0.207
+     - 1.979
+   * - xbias.xmpg
+     - pmos
+     - 89.23
+     - 1.767
+     - 0.330
+     - 1.438
+   * - xbias.xmng
+     - nmos
+     - 89.23
+     - 1.233
+     - 0.387
+     - 0.845
+   * - xbias.xmpc
+     - pmos
+     - 17.97
+     - 1.328
+     - 0.329
+     - 0.999
+   * - xbias.xqv
+     - npn
+     - 17.9
+     - 1.285
+     - 0.400
+     - 0.885
+   * - xbias.xqvf
+     - npn
+     - 62.1
+     - 0.738
+     - 0.400
+     - 0.338
+   * - xbias.xmpv
+     - pmos
+     - 62.1
+     - 1.440
+     - 0.424
+     - 1.016
+   * - xbias.xmpp
+     - pmos
+     - 178
+     - 1.116
+     - 0.330
+     - 0.786
+   * - xbias.xqp
+     - npn
+     - 177.9
+     - 1.383
+     - 0.400
+     - 0.983
+   * - xbias.xqpf
+     - npn
+     - 79.87
+     - 0.660
+     - 0.400
+     - 0.260
+   * - xbias.xmpf
+     - nmos
+     - 79.87
+     - 1.311
+     - 0.218
+     - 1.093
+   * - xbias.xmps
+     - nmos
+     - 71.98
+     - 1.029
+     - 0.386
+     - 0.642
+   * - xbias.xmzp
+     - pmos
+     - 83.68
+     - 1.136
+     - 0.330
+     - 0.806
+   * - xbias.xmzc
+     - pmos
+     - 184.1
+     - 1.136
+     - 0.425
+     - 0.711
+   * - xbias.xqz
+     - npn
+     - 267.6
+     - 1.301
+     - 0.400
+     - 0.901
+   * - xbias.xqzf
+     - npn
+     - 77.89
+     - 0.683
+     - 0.400
+     - 0.283
+   * - xbias.xmzf
+     - nmos
+     - 77.89
+     - 1.308
+     - 0.216
+     - 1.093
+   * - xbias.xmzs
+     - nmos
+     - 71.9
+     - 1.009
+     - 0.386
+     - 0.623
+   * - xbias.xmgs
+     - nmos
+     - 76.36
+     - 2.601
+     - 0.392
+     - 2.209
+   * - xbias.xqgm
+     - npn
+     - 254.8
+     - 1.283
+     - 0.400
+     - 0.883
+   * - xbias.xmgf
+     - nmos
+     - 250
+     - 1.717
+     - 0.390
+     - 1.327
+   * - xbias.xmls
+     - nmos
+     - 76.75
+     - 2.765
+     - 0.393
+     - 2.373
+   * - xbias.xqlo
+     - npn
+     - 253.1
+     - 1.119
+     - 0.400
+     - 0.719
+   * - xbias.xmlf
+     - nmos
+     - 251.4
+     - 1.881
+     - 0.390
+     - 1.490
+   * - xbias.xqqs
+     - npn
+     - 265.7
+     - 0.892
+     - 0.400
+     - 0.492
+   * - xbias.xdq1
+     - npn
+     - 15.68
+     - 0.820
+     - 0.400
+     - 0.420
+   * - xbias.xdq2
+     - npn
+     - 15.68
+     - 0.820
+     - 0.400
+     - 0.420
+   * - xbias.xqq
+     - npn
+     - 255.1
+     - 0.974
+     - 0.400
+     - 0.574
+   * - xbias.xmqf
+     - nmos
+     - 250.4
+     - 1.768
+     - 0.390
+     - 1.379
+   * - xcore.xgm.xqta to xqth
+     - npn
+     - 536.3
+     - 0.702
+     - 0.400
+     - 0.302
+   * - xcore.xquad.xqs1a to xqs1d
+     - npn
+     - 527.9
+     - 0.756
+     - 0.400
+     - 0.356
+   * - xcore.xquad.xqs2a to xqs2d
+     - npn
+     - 527.9
+     - 0.756
+     - 0.400
+     - 0.356
+   * - xcore.xload.xms1
+     - nmos
+     - 710.7
+     - 1.136
+     - 0.387
+     - 0.749
+   * - xcore.xload.xms2
+     - nmos
+     - 710.7
+     - 1.136
+     - 0.387
+     - 0.749
+   * - xlobuf.xq3
+     - npn
+     - 1719
+     - 0.865
+     - 0.400
+     - 0.465
+   * - xdet.xm1
+     - nmos
+     - 9.505e-13
+     - 1.878
+     - 0.079
+     - 1.800
+
+ff_cold, lowest margin 0.392 V (xbias.xq2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Current (uA)
+     - Vds or Vce (V)
+     - Vdsat or limit (V)
+     - Margin (V)
+   * - xbias.xmp1
+     - pmos
+     - 43.49
+     - 1.765
+     - 0.349
+     - 1.416
+   * - xbias.xmp2
+     - pmos
+     - 43.39
+     - 1.200
+     - 0.349
+     - 0.851
+   * - xbias.xmn1
+     - nmos
+     - 43.49
+     - 1.006
+     - 0.193
+     - 0.813
+   * - xbias.xmn2
+     - nmos
+     - 43.39
+     - 1.565
+     - 0.191
+     - 1.374
+   * - xbias.xq1
+     - npn
+     - 43.44
+     - 0.830
+     - 0.400
+     - 0.430
+   * - xbias.xq2
+     - npn
+     - 43.39
+     - 0.792
+     - 0.400
+     - 0.392
+   * - xbias.xmsu
+     - nmos
+     - 2.928e-15
+     - 1.570
+     - 0.079
+     - 1.492
+   * - xbias.xmpu
+     - pmos
+     - 18.69
+     - 2.768
+     - 1.854
+     - 0.915
+   * - xbias.xqsd
+     - npn
+     - 43.45
+     - 0.832
+     - 0.400
+     - 0.432
+   * - xbias.xmkc
+     - nmos
+     - 24.76
+     - 2.768
+     - 0.199
+     - 2.570
+   * - xbias.xmpg
+     - pmos
+     - 107.9
+     - 2.441
+     - 0.349
+     - 2.092
+   * - xbias.xmng
+     - nmos
+     - 107.9
+     - 1.159
+     - 0.404
+     - 0.755
+   * - xbias.xmpc
+     - pmos
+     - 21.76
+     - 1.944
+     - 0.349
+     - 1.595
+   * - xbias.xqv
+     - npn
+     - 21.74
+     - 1.271
+     - 0.400
+     - 0.871
+   * - xbias.xqvf
+     - npn
+     - 75.2
+     - 1.413
+     - 0.400
+     - 1.013
+   * - xbias.xmpv
+     - pmos
+     - 75.2
+     - 1.372
+     - 0.452
+     - 0.920
+   * - xbias.xmpp
+     - pmos
+     - 215.3
+     - 1.736
+     - 0.349
+     - 1.386
+   * - xbias.xqp
+     - npn
+     - 215.3
+     - 1.365
+     - 0.400
+     - 0.965
+   * - xbias.xqpf
+     - npn
+     - 90.14
+     - 1.284
+     - 0.400
+     - 0.884
+   * - xbias.xmpf
+     - nmos
+     - 90.14
+     - 1.297
+     - 0.221
+     - 1.076
+   * - xbias.xmps
+     - nmos
+     - 87.19
+     - 1.019
+     - 0.403
+     - 0.616
+   * - xbias.xmzp
+     - pmos
+     - 101.2
+     - 1.755
+     - 0.349
+     - 1.406
+   * - xbias.xmzc
+     - pmos
+     - 223.4
+     - 1.755
+     - 0.452
+     - 1.303
+   * - xbias.xqz
+     - npn
+     - 324.6
+     - 1.282
+     - 0.400
+     - 0.882
+   * - xbias.xqzf
+     - npn
+     - 89.36
+     - 1.304
+     - 0.400
+     - 0.904
+   * - xbias.xmzf
+     - nmos
+     - 89.36
+     - 1.296
+     - 0.220
+     - 1.075
+   * - xbias.xmzs
+     - nmos
+     - 87.1
+     - 1.000
+     - 0.403
+     - 0.597
+   * - xbias.xmgs
+     - nmos
+     - 94.12
+     - 3.196
+     - 0.411
+     - 2.785
+   * - xbias.xqgm
+     - npn
+     - 311.4
+     - 1.279
+     - 0.400
+     - 0.879
+   * - xbias.xmgf
+     - nmos
+     - 309.5
+     - 2.321
+     - 0.408
+     - 1.913
+   * - xbias.xmls
+     - nmos
+     - 94.6
+     - 3.361
+     - 0.412
+     - 2.949
+   * - xbias.xqlo
+     - npn
+     - 311.7
+     - 1.114
+     - 0.400
+     - 0.714
+   * - xbias.xmlf
+     - nmos
+     - 311.1
+     - 2.486
+     - 0.409
+     - 2.077
+   * - xbias.xqqs
+     - npn
+     - 326.1
+     - 1.485
+     - 0.400
+     - 1.085
+   * - xbias.xdq1
+     - npn
+     - 20.36
+     - 0.814
+     - 0.400
+     - 0.414
+   * - xbias.xdq2
+     - npn
+     - 20.36
+     - 0.814
+     - 0.400
+     - 0.414
+   * - xbias.xqq
+     - npn
+     - 311.7
+     - 0.979
+     - 0.400
+     - 0.579
+   * - xbias.xmqf
+     - nmos
+     - 309.9
+     - 2.362
+     - 0.408
+     - 1.954
+   * - xcore.xgm.xqta to xqth
+     - npn
+     - 677.1
+     - 1.308
+     - 0.400
+     - 0.908
+   * - xcore.xquad.xqs1a to xqs1d
+     - npn
+     - 669.2
+     - 1.340
+     - 0.400
+     - 0.940
+   * - xcore.xquad.xqs2a to xqs2d
+     - npn
+     - 669.2
+     - 1.340
+     - 0.400
+     - 0.940
+   * - xcore.xload.xms1
+     - nmos
+     - 881.9
+     - 1.703
+     - 0.406
+     - 1.298
+   * - xcore.xload.xms2
+     - nmos
+     - 881.9
+     - 1.703
+     - 0.406
+     - 1.298
+   * - xlobuf.xq3
+     - npn
+     - 2162
+     - 1.475
+     - 0.400
+     - 1.075
+   * - xdet.xm1
+     - nmos
+     - 2.643e-11
+     - 2.482
+     - 0.079
+     - 2.404
 
 Loop stability
 --------------
 
-Loop gain is measured by benches/blocks/bias_loops.py (`make bias-loops`), which breaks each loop at a reference base with 1 MH in series and drives it through 1 F, in the block bench with tt models.
+Loop gain is measured by benches/blocks/bias_loops.py (`make bias-loops`), which breaks each loop at a reference base with 1 MH in series and drives it through 1 F. The block bench (benches/blocks/bias.sp) loads the bias with the core's sinks and is run with the models of each locked corner at its supply and temperature.
 
 .. list-table::
    :header-rows: 1
 
    * - Loop
-     - 3.3 V, 27 C
-     - 3.6 V, -40 C
-     - 3.0 V, 125 C
-     - 3.0 V, -40 C
-     - 3.6 V, 125 C
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
    * - PTAT core, DC loop gain (positive)
-     - 0.34
-     - 0.35
-     - 0.26
-     - 0.34
-     - 0.34
+     - 0.348
+     - 0.348
+     - 0.350
+     - 0.347
    * - Vbe/R cell, phase margin (deg)
      - 79.9
-     - 79.6
-     - 79.9
-     - 80.2
-     - 79.9
+     - 80.3
+     - 80.6
+     - 79.2
    * - PTAT reference, phase margin (deg)
+     - 89.5
+     - 89.6
+     - 89.6
+     - 89.5
+   * - zero-TC reference, phase margin (deg)
      - 89.3
-     - 89.2
-     - 90.7
+     - 89.3
      - 89.4
      - 89.3
-   * - zero-TC reference, phase margin (deg)
-     - 89.0
-     - 88.9
-     - 89.1
-     - 89.0
-     - 88.9
 
-The reference loops cross unity between 150 and 180 MHz. Below about 1 MHz the HBT self-heating turns the phase of the broken loop round in some runs, so the margin is read from the absolute phase at the crossing. The core loop gain never rises above its DC value.
+The reference loops cross unity between 119 and 211 MHz, lowest at ss_hot and highest at ff_cold. Below about 1 MHz the HBT self-heating turns the phase of the broken loop round in some runs, so the margin is read from the absolute phase at the crossing. The core loop gain never rises above its DC value.
 
 Known limits
 ------------
 
-- vb_quad tracks VCC - 2.42 V + Vbe only to 40 to 80 mV over temperature, because its two diodes run at 20 uA and their Vbe differs from the follower's.
+- vb_quad follows VCC - 2.17 V + Vbe only roughly, because its two diodes run at 16 to 32 uA and the drop is the zero-TC current in an rppd. VCC - vb_quad runs from 1.23 V (ss_cold) to 1.52 V (ss_hot) in the table above.
 - The zero-TC reference runs at 0.3 mA rather than the unit's 0.6 mA, which leaves about ±3 % of temperature drift in the quad current.

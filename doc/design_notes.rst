@@ -128,6 +128,31 @@ A window at 27 C of 16.9 to 35.0 mV holds the corner readings with three mismatc
 
 The bench ramps the supplies from zero with uic: from a cold start 3 of 20 mismatch samples found no operating point (the HBT self-heating NaN described under IF offset), and none failed from the ramp.
 
+Operating point with the redrawn core's counts
+----------------------------------------------
+
+With eight gm units per side, eight instances per quad device and three followers per side, the whole macro found no operating point at tt and ss_cold: the first Newton iterations from zero sent a NaN into the HBT temperature limiter, and gmin stepping, source stepping and the transient operating point all failed after it. ss_hot and ff_cold converged. Putting back the old counts one block at a time showed that the third follower per side alone makes the difference at tt, and neither a larger iteration limit (itl1 = 500), 50 gmin or source steps nor a larger gmin (1e-10) helped. A supply ramp from zero with uic reached the same state at 3 µs, and an operating point seeded from it with .nodeset converged in under a second, so the circuit has its one operating point and only the path of the iterations fails.
+
+A 1 TΩ shunt from every node to ground (`rshunt=1e12` among the [spice] options of signoff/noomix.toml, so that every bench and corner gets it) lets the operating point converge from zero at every corner, before and after the bias changes below. It draws at most 3.6 pA per node, which is five orders below the smallest current that any row reads (the 0.77 nA DCMON leakage of power_order). The whole-macro operating point of the bias table converges with it at tt, ss_hot, ss_cold and ff_cold.
+
+Bias headroom
+-------------
+
+At ss_hot the bias block ran out of headroom (design review D6). The operating-point table of `make bias-table` (schematic, whole macro, LO and RF off) gave the same figures as the review before any change: the PTAT mirror xmp1 at 0.94 V Vsd against a Vdsat of 1.10 V, the cascode xmn2 at 0.20 V against 0.67 V, core branches of 53.9 and 58.4 µA, xq2 at 0.34 V Vce, the beta helpers xqpf and xqzf at 0.10 and 0.30 V, xmqu in triode at ss_hot and ff_cold, and the quad sinks at 0.36 V with the larger quad. Every sg13_hv PMOS and NMOS of the bias runs at 1.1 to 1.9 V of Vgs at 50 to 150 µA there, so the stack of a PMOS, an NMOS cascode and one Vbe does not fit in 3.0 V.
+
+The fix, with every change in circuits/bias.spice and none in the core:
+
+- The PTAT PMOS line (xmp1, xmp2 and every copy on pg) is four times wider at the same length, so the copy ratios stay and Vdsat falls from 1.10 to 0.57 V at ss_hot.
+- The cascodes xmn1 and xmn2 are four times wider, which takes 0.3 V off their Vgs.
+- The Vbe/R master xmpv and its copy xmzc are twice as wide, so xqvf keeps 0.74 V at ss_cold. Four times left xqvf 1.62 V at ff_cold, over the npn13G2's 1.6 V.
+- The helper diodes xmpf and xmzf are six times wider, so the beta helpers keep 0.58 and 0.75 V at ss_hot and stay under 1.31 V at ff_cold.
+- The vb_quad drop xrq is 2.17 V rather than 2.42 V, which lifts the quad emitters and leaves the quad sinks 0.62 V with the LO off at ss_hot.
+- xmqu, the 20 µA PMOS copy above the two vb_quad diodes, is a 20 kΩ rppd (16 to 32 µA). With the smaller drop a copy of the pg line there would have 0.35 V against a Vdsat of 0.33 V at ss_cold, while the resistor needs no headroom.
+- The vb_quad follower's collector diode xdqc is a 0.9 kΩ rppd, because a diode left xqq 0.38 V at ff_cold.
+- The start-up sense device xqsd pulled the kick node to 15 mV, deep in saturation. An NMOS follower of ng at half the width of xmn1 (xmkc) now holds the kick about one Vgs below ng, so xqsd keeps 0.6 V or more and xmsu sees about zero Vgs (1.4 nA at ss_hot).
+
+After the change every MOS keeps Vds above Vdsat and every npn13G2 at least 0.4 V of Vce at the four corners; the smallest margin is the gm tail's 0.16 V at ss_hot (doc/bias.rst). The core branches now carry 60.3 and 61.1 µA at ss_hot, so the mirror error fell from 7.8 % to 1.3 %, and the PTAT currents rise with it: the gm tail is 7.0 mA at ss_hot against 6.1 mA at tt. The bias loops keep 79 to 90 degrees of phase margin at the four corners (`make bias-loops`), and the startup bench starts at every corner (start_ratio 1.000000).
+
 Measurement windows and CPU time
 --------------------------------
 
@@ -136,7 +161,25 @@ The conversion and S11 figures are least-squares fits at the known tone frequenc
 IF offset under mismatch
 ------------------------
 
-The offset bench gives a 3 sigma IF offset of -49.7 mV about a mean of -4.7 mV (sigma 15.0 mV, 20 samples at tt, extracted core), against the 30 mV of the stretch row. Four times the IF load area moved sigma only from 16.9 to 14.4 mV in a 3-sample run on the schematic, so the loads are not the main source. The kit draws each npn13G2 area with a 10 % sigma, about 2.6 mV of Vbe, and with 0.25 V of LO at the quad bases each quad pair's mismatch leaves roughly 2.4 mA x 417 Ω x 3.7 mV / 0.39 V, about 9 mV, at the IF. Both pairs and the followers together give about the 15 mV seen. More quad units per device or a larger LO swing would lower it, and neither is done yet.
+The design target for the IF offset is 20 mV at 3 sigma, inside the 30 mV of the stretch row. The first drawn core gave -49.7 mV at 3 sigma about a mean of -4.7 mV (sigma 15.0 mV, 20 samples at tt, extracted core). The kit draws mismatch per instance (10 % area sigma for each npn13G2), so only more instances and larger resistors lower it, and design review D5 split that variance as IF loads 39 %, quad 46 % and followers 15 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Mean (mV)
+     - Sigma (mV)
+     - 3 sigma (mV)
+     - Run
+   * - 1
+     - eight instances per quad device, three followers per side, IF loads rppd 6 x 9.4 µm (419 Ω), with the bias of Bias headroom
+     - 1.82
+     - 5.63
+     - 18.69
+     - `signoff sim signoff/noomix.toml offset --corner tt --schematic -j 1`, 20 samples, schematic
+
+The target is met at the first attempt. A sensitivity run of the same deck without mismatch (scratch copies, tt, schematic) splits the new sigma. Each quad device's eight instances made 10 % larger move the offset by 3.9 mV, so each device's 3.5 % group sigma gives 1.4 mV and the quad 2.8 mV. The three followers of one side made 10 % larger move it by 4.0 mV, which gives 2.3 mV per side and 3.3 mV for both. A 1 % longer load moves it by 9.5 mV, and 200 kit draws of the 6 x 9.4 µm rppd gave a 0.22 % sigma (0.69 % for the old 2 x 3 µm), so the loads give 2.9 mV. Together that is 5.2 mV against the 5.6 mV of the samples. The collector diodes of the followers and their NMOS sinks add less than 0.1 mV each.
 
 A cold-start operating point failed in 9 of 20 mismatch samples with a NaN from the HBT self-heating, and the same samples run with the HBT mismatch taken out. The offset bench therefore ramps the supplies from zero with uic and turns the LO on at 1 µs; on two samples that both forms finished, the offsets agreed within 0.002 mV.
 

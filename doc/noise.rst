@@ -8,7 +8,7 @@ Frozen front end
 
 The deck includes gm_pair, quad and if_load from their schematics and instantiates rf_balun, bias and coil by name, with the values of the top level and of mixer_core: the 1.4 nH emitter coils, the 6 nH collector coils, the 2 pF coupling capacitors, the 6 nH sink chokes with the sinks' bypass capacitors, and the top level's wire loads on rfp, rfn, ifp and ifn. The core's internal RF nodes (cp, cn, e1, e2, bp, bn, op, on, ep, en) carry an estimated 20 fF each. tests/test_noise.py checks that every instance that the deck shares with circuits/noomix.spice and circuits/mixer_core.spice keeps its cell and values. RF comes from a 50 Ω source, the IF outputs see 2 kΩ ‖ 1 pF per side, and VCC is the corner's supply. The LO path and Cq are left out, so the quad bases see their 630 Ω base resistors alone.
 
-Each quad base resistor is fed from a DC source stacked on vb_quad: xrq1 from vb_quad + A and xrq2 from vb_quad - A in the first state, and the reverse in the second. A is the LO fundamental per side at the quad bases, read from the whole macro in the conversion bench at tt on the schematic (`signoff sim signoff/noomix.toml conversion --corner tt --schematic`, with v(xdut.xcore.bp) and v(xdut.xcore.bn) saved and fitted over 20 to 70 ns). It is 0.276 V on bp and 0.275 V on bn, with peaks 0.30 V from the mean, and the bench uses 0.28 V. At either value the off device carries a negligible share of the emitter current, and a run at 0.30 V moved nf_ssb_db by less than 0.001 dB.
+Each quad base resistor is fed from a DC source stacked on vb_quad: xrq1 from vb_quad + A and xrq2 from vb_quad - A in the first state, and the reverse in the second. A is the LO fundamental per side at the quad bases, read from the whole macro in the conversion bench at tt on the schematic (`signoff sim signoff/noomix.toml conversion --corner tt --schematic`, with v(xdut.xcore.bp) and v(xdut.xcore.bn) saved and fitted over 20 to 70 ns). With eight instances per quad device it is 0.261 V on bp and 0.258 V on bn, with peaks 0.27 V from the mean, and the bench uses 0.26 V. At either value the off device carries a negligible share of the emitter current, and the 0.28 V of the smaller quad gave nf_ssb_db only 0.0002 dB higher.
 
 Two ammeters in series with the quad collectors give the differential quad output current. Zero-amplitude AC current sources at op and on are turned on only to measure the IF transimpedance.
 
@@ -57,7 +57,7 @@ Both the rppd (an r3_cmc OSDI device in the PDK) and the sg13_hv NMOS make posit
 Results
 -------
 
-One run of `signoff sim signoff/noomix.toml noise --corner tt` (tt, 3.3 V, 27 C), on the schematic sub-blocks with the estimated wire loads above. It takes about 5 s.
+One run of `signoff sim signoff/noomix.toml noise --corner tt` (tt, 3.3 V, 27 C), on the schematic sub-blocks with the estimated wire loads above, eight gm units per side and eight instances per quad device. It takes about 5 s.
 
 .. list-table::
    :header-rows: 1
@@ -67,41 +67,44 @@ One run of `signoff sim signoff/noomix.toml noise --corner tt` (tt, 3.3 V, 27 C)
      - Value
    * - F_rf at 5.81 GHz, bp high and bn high
      - f_rf_plus, f_rf_minus
-     - 5.089, 5.089
+     - 3.416, 3.416
    * - F_rf at 5.77 GHz (image), either state
      -
-     - 5.098
+     - 3.424
    * - G at 5.81 and 5.77 GHz
      - g_ms
-     - 16.91 mS, 17.00 mS
+     - 19.25 mS, 19.37 mS
    * - Z_T at 20 MHz
      - z_t_ohm
-     - 413.7 Ω
+     - 410.1 Ω
    * - IF load's noise, referred to the quad output
      -
-     - 1.06e-22 A²/Hz
+     - 9.48e-23 A²/Hz
    * - IF load's share of F_ssb
      - if_noise_pct
-     - 9.7 %
+     - 10.0 %
    * - quad sinks' share of the RF output noise at 5.81 GHz
      - sink_noise_pct
-     - 1.8 %
-   * - SSB noise figure (F_ssb = 11.35)
+     - 2.2 %
+   * - SSB noise figure (F_ssb = 7.644), source at 300.15 K
      - nf_ssb_db
-     - 10.55 dB
+     - 8.83 dB
+   * - the same referred to 290 K, 1 + (F_ssb - 1) x 300.15 / 290
+     -
+     - 8.96 dB
    * - the same without the image
      - nf_no_image_db
-     - 7.92 dB
+     - 6.21 dB
    * - frozen conversion gain, 20 log(2 (2/π) G Z_T)
      - frozen_gain_db
-     - 19.00 dB
+     - 20.05 dB
    * - frozen voltage gain to the quad collectors at RF
      - rf_gain_db
-     - -6.63 dB
+     - -5.54 dB
 
-Both gains are referred to the incident wave, half the source voltage, as the conversion bench's gain is. The frozen conversion gain is 0.17 dB below the 19.17 dB that the conversion bench measures at tt on the schematic, so the frozen states convert as the switching quad does.
+The figure referred to 290 K was worked out by hand from nf_ssb_db, because the post script still refers it to the source resistor at the run's temperature (design review D7). Both gains are referred to the incident wave, half the source voltage, as the conversion bench's gain is. The frozen conversion gain is FROZEN_GAP dB below the CONV_GAIN dB that the conversion bench measures at tt on the schematic.
 
-The sinks' share counts the sink npns, their emitter resistors, the bypass capacitors' series resistance and the chokes' loss resistance, over the RF output noise less the IF load. The chokes and bypasses keep it at 1.8 %, where the budget had 1.6 to 2.0 dB for sinks fed straight into the emitter nodes. The RF output noise divides as follows (state bp high, 5.81 GHz).
+The sinks' share counts the sink npns, their emitter resistors, the bypass capacitors' series resistance and the chokes' loss resistance, over the RF output noise less the IF load. The RF output noise, less the IF load, divides as follows (state bp high, 5.81 GHz).
 
 .. list-table::
    :header-rows: 1
@@ -109,22 +112,26 @@ The sinks' share counts the sink npns, their emitter resistors, the bypass capac
    * - Source of noise
      - Share (%)
    * - gm pair npns
-     - 53.8
+     - 46.3
    * - source resistor
-     - 19.7
-   * - quad switches (the on devices)
-     - 10.7
+     - 29.3
    * - gm pair base resistors
-     - 3.6
+     - 5.3
    * - rf_balun coils
-     - 3.1
-   * - bias
-     - 2.1
-   * - gm collector diodes
-     - 2.2
+     - 4.5
    * - coils xle, xlc
-     - 2.9
+     - 3.9
+   * - quad switches (the on devices)
+     - 3.2
+   * - gm collector diodes
+     - 2.5
+   * - bias
+     - 2.4
    * - quad sinks, their emitter resistors and chokes
-     - 1.8
+     - 2.2
+   * - gm tail and the rest
+     - 0.5
 
-Leaving the LO path out is a small approximation. A run with lo_balun (terminated in 50 Ω), lo_buffer, its peaking coils and Cq added gave 10.54 dB, 0.006 dB lower.
+Against the first core (four gm units per side, two instances per quad device, 10.55 dB), the gm pair's share fell from 53.8 to 46.3 % and the quad's from 10.7 to 3.2 %, because each unit's base resistance noise divides over more instances. The gm pair's share still holds the _rbp term that ngspice evaluates across the emitter resistance nodes (design review D8).
+
+Leaving the LO path out is a small approximation. With the first core, a run with lo_balun (terminated in 50 Ω), lo_buffer, its peaking coils and Cq added gave 10.54 dB, 0.006 dB lower than without them. It was not repeated with the present core.

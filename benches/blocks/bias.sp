@@ -16,12 +16,12 @@ vtail tailc 0 1.2
 xqt tailc vb_ptat te 0 npn13G2 Nx=8
 xrt te 0 0 rppd w=20u l=1.7u
 
-* quad sinks, 1.8 ma each
+* quad sinks, 2.4 ma each
 vquad quadc 0 0.9
-xqs1 quadc vb_ztc qe1 0 npn13G2 Nx=3
-xrs1 qe1 0 0 rppd w=20u l=4u
-xqs2 quadc vb_ztc qe2 0 npn13G2 Nx=3
-xrs2 qe2 0 0 rppd w=20u l=4u
+xqs1 quadc vb_ztc qe1 0 npn13G2 Nx=4
+xrs1 qe1 0 0 rppd w=13.3u l=1.9u
+xqs2 quadc vb_ztc qe2 0 npn13G2 Nx=4
+xrs2 qe2 0 0 rppd w=13.3u l=1.9u
 
 * if follower sinks, 4 units
 vif ifd 0 1.4
