@@ -26,15 +26,19 @@ cmon dcmon 0 10p
 
 xdut vcc vdd 0 rf lo ifp ifn tm1 tm0 dcmon noomix
 
+* the on state for the reference operating point, so that it is found with the start-up device missing too
+.nodeset v(xdut.xbias.nb)=0.8 v(xdut.xbias.e2)=0.05
+
 .control
-* the ptat core current is read as the drop on its delta-vbe resistor
-tran 5n 2u uic
-meas tran ramped find v(xdut.xbias.e2) at=2u
+* the ptat core current is read as the drop on its delta-vbe resistor, 0.2 us after the ramp ends;
+* with the core left off the step falls to about 6 ps once the ramp ends, so each later microsecond costs minutes
+tran 5n 1.2u uic
+meas tran ramped find v(xdut.xbias.e2) at=1.2u
 set ramped_drop = $&ramped
 alterparam vstart=1
 reset
-tran 5n 2u
-meas tran settled find v(xdut.xbias.e2) at=2u
+op
+let settled = v(xdut.xbias.e2)
 let ratio = $ramped_drop/settled
 echo "start_ratio = $&ratio"
 .endc

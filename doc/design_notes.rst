@@ -131,9 +131,9 @@ The bench ramps the supplies from zero with uic: from a cold start 3 of 20 misma
 Operating point with the redrawn core's counts
 ----------------------------------------------
 
-With eight gm units per side, eight instances per quad device and three followers per side, the whole macro found no operating point at tt and ss_cold: the first Newton iterations from zero sent a NaN into the HBT temperature limiter, and gmin stepping, source stepping and the transient operating point all failed after it. ss_hot and ff_cold converged. Putting back the old counts one block at a time showed that the third follower per side alone makes the difference at tt, and neither a larger iteration limit (itl1 = 500), 50 gmin or source steps nor a larger gmin (1e-10) helped. A supply ramp from zero with uic reached the same state at 3 µs, and an operating point seeded from it with .nodeset converged in under a second, so the circuit has its one operating point and only the path of the iterations fails.
+With eight gm units per side, eight instances per quad device and three followers per side, the whole macro found no operating point at tt and ss_cold: the first Newton iterations from zero sent a NaN into the HBT temperature limiter, and gmin stepping, source stepping and the transient operating point all failed after it. ss_hot and ff_cold converged. A supply ramp from zero with uic reached a steady state at 3 µs, and an operating point seeded from it with .nodeset converged in under a second, so the circuit has its operating point and only the path of the iterations failed. Neither a larger iteration limit (itl1 = 500), 50 gmin or source steps nor a larger gmin (1e-10) helped.
 
-A 1 TΩ shunt from every node to ground (`rshunt=1e12` among the [spice] options of signoff/noomix.toml, so that every bench and corner gets it) lets the operating point converge from zero at every corner, before and after the bias changes below. It draws at most 3.6 pA per node, which is five orders below the smallest current that any row reads (the 0.77 nA DCMON leakage of power_order). The whole-macro operating point of the bias table converges with it at tt, ss_hot, ss_cold and ff_cold.
+Putting back the old counts one block at a time showed that the third follower per side alone makes the difference. Turning off the self-heating of single groups of npn13G2 in scratch copies (selft = 0) then found the cause in the follower collector diode xdf1 and xdf2: one Nx = 1 diode per side carried the current of all three followers, 1.7 mA or 2.3 times the unit density, straight from VCC, and its self-heating overflowed in the first iterations. A 1 TΩ shunt at every node (rshunt = 1e12) let the operating point converge at the four corners, but the power_order bench, with VDD at 0 V, still failed at tt with it. Two diodes per side at the unit density (xdf1a, xdf1b, xdf2a, xdf2b) converge from zero at the four corners with VDD on and off, without any shunt, and the shunt was taken out again. The change raises each follower's Vce by VT ln 2, about 18 mV.
 
 Bias headroom
 -------------
