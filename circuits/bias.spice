@@ -29,8 +29,9 @@ xqvf dv cv vbv gnd npn13G2 Nx=1 ; drives rv, vce stays near one vbe
 xrv vbv gnd gnd rppd w=1u l=47u ; 12.3 k, about 60 ua
 xmpv dv dv vcc vcc sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 60 ua master of the vbe/r share, 16u keeps qvf between 0.4 and 1.5 v vce
 
-* ptat reference, 0.25 ma
-xmpp cp pg vcc vcc sg13_hv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u ; 5x the core
+* gm and lo tail reference, 0.25 ma, 70 % ptat and 30 % vbe/r
+xmpp cp pg vcc vcc sg13_hv_pmos w=56u l=2u ng=2 as=19.04p ad=10.64p ps=113.36u pd=56.76u ; 3.5x the core; a pure ptat tail left p1db at -6.6 dbm at ss_cold
+xmpd cp dv vcc vcc sg13_hv_pmos w=19.7u l=2u ng=2 as=6.7p ad=3.74p ps=41.2u pd=20.46u ; 75 ua vbe/r share
 xrcp cp kp gnd rppd w=2u l=13.6u ; 1.8 k drops 0.45 v at 0.25 ma, so qp stays under 1.5 v vce
 xqp kp vb_ptat ep gnd npn13G2 Nx=1 ; unit density at a third of 0.75 ma
 xccp cp gnd cap_cmim w=26u l=26u ; 1 pf against the 1.2 ms degenerated gm
@@ -39,13 +40,13 @@ xqpf fp cp vb_ptat gnd npn13G2 Nx=1 ; beta helper for the 40 ua base load
 xmpf vcc vcc fp gnd sg13_hv_nmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; one vgs off the collector keeps qpf under 1.5 v, wide to leave it 0.4 v at 3 v
 xmps vb_ptat vg_sink gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 100 ua
 
-* zero-tc reference, 0.3 ma
-xmzp cz pg vcc vcc sg13_hv_pmos w=37.6u l=2u ng=2 as=12.78p ad=7.144p ps=76.56u pd=38.36u ; 117 ua ptat share
-xmzc cz dv vcc vcc sg13_hv_pmos w=48u l=2u ng=2 as=16.32p ad=9.12p ps=97.36u pd=48.76u ; 183 ua vbe/r share
-xrcz cz kz gnd rppd w=2u l=11.4u ; 1.5 k drops 0.45 v at 0.3 ma, so qz stays under 1.5 v vce
-xqz kz vb_ztc ez gnd npn13G2 Nx=1 ; unit density at half of 0.6 ma
+* zero-tc reference, 0.345 ma
+xmzp cz pg vcc vcc sg13_hv_pmos w=43.24u l=2u ng=2 as=14.7p ad=8.2p ps=87.8u pd=43.9u ; 135 ua ptat share
+xmzc cz dv vcc vcc sg13_hv_pmos w=55.2u l=2u ng=2 as=18.77p ad=10.49p ps=111.8u pd=55.96u ; 210 ua vbe/r share, 15 % over the 0.3 ma unit for the quad's p1db
+xrcz cz kz gnd rppd w=2u l=11.4u ; 1.5 k drops 0.52 v at 0.345 ma, so qz stays under 1.5 v vce
+xqz kz vb_ztc ez gnd npn13G2 Nx=1 ; unit density at half of the 0.69 ma sink unit
 xccz cz gnd cap_cmim w=34u l=34u ; 1.7 pf against the 2.1 ms degenerated gm
-xrz ez gnd gnd rppd w=2u l=3u ; 100 mv plus vt ln2 at 0.3 ma
+xrz ez gnd gnd rppd w=2u l=3u ; 115 mv plus vt ln2 at 0.345 ma
 xqzf fz cz vb_ztc gnd npn13G2 Nx=1
 xmzf vcc vcc fz gnd sg13_hv_nmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; as xmpf
 xmzs vb_ztc vg_sink gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 100 ua
@@ -63,11 +64,11 @@ xqlo vcc slo vb_lo gnd npn13G2 Nx=1 ; vce 1.1 v
 xmlf vb_lo vg_sink gnd gnd sg13_hv_nmos w=14u l=1u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 
 * vb_quad, vcc - 2.17 v + vbe
-xrq vcc lq gnd rppd w=1u l=28.1u ; 2.17 v leaves the quad sinks 0.6 v vce at 3 v and 125 c with the lo off
-xqqs lq vb_ztc eq gnd npn13G2 Nx=1 ; copy of qz, 0.3 ma
+xrq vcc lq gnd rppd w=1u l=24.4u ; 2.17 v at 0.345 ma leaves the quad sinks 0.6 v vce at 3 v and 125 c with the lo off
+xqqs lq vb_ztc eq gnd npn13G2 Nx=1 ; copy of qz
 xrqs eq gnd gnd rppd w=2u l=3u
-xrqu vcc uq gnd rppd w=1u l=77u ; 20 k, 16 to 32 ua through the two diodes; a pmos copy here had no headroom at -40 c
-xdq1 uq uq mq gnd npn13G2 Nx=1 ; two vbe up from vcc - 2.42 v
+xrqu vcc uq gnd rppd w=1u l=77u ; 20 k, 16 to 32 ua through the two diodes; a pmos copy here kept 20 mv over vdsat at -40 c
+xdq1 uq uq mq gnd npn13G2 Nx=1 ; two vbe up from vcc - 2.17 v
 xdq2 mq mq lq gnd npn13G2 Nx=1
 xrqc vcc cq gnd rppd w=2u l=6.9u ; 0.9 k drops 0.35 v, so qq keeps 0.4 to 1.5 v vce; a diode here left it 0.38 v at -40 c
 xqq cq uq vb_quad gnd npn13G2 Nx=1

@@ -27,49 +27,49 @@ Every MOS of the bias block and every sink that copies one of its references, fr
      - ff_cold
    * - VCC - vb_gm (V)
      - 1.340
-     - 1.437
+     - 1.436
      - 1.283
      - 1.279
    * - VCC - vb_lo (V)
      - 1.131
      - 1.160
-     - 1.119
+     - 1.120
      - 1.114
    * - VCC - vb_quad (V)
-     - 1.346
-     - 1.515
-     - 1.232
-     - 1.238
+     - 1.363
+     - 1.539
+     - 1.242
+     - 1.250
    * - vb_ptat (V)
      - 1.019
-     - 1.018
-     - 1.029
-     - 1.019
+     - 0.984
+     - 1.052
+     - 1.042
    * - vb_ztc (V)
-     - 0.952
-     - 0.879
-     - 1.009
-     - 1.000
+     - 0.977
+     - 0.905
+     - 1.032
+     - 1.022
    * - vg_sink (V)
      - 1.299
      - 1.515
      - 1.233
      - 1.159
    * - gm tail current (mA)
-     - 6.079
-     - 6.991
-     - 4.290
-     - 5.417
+     - 6.083
+     - 6.151
+     - 4.910
+     - 6.213
    * - quad sink current, each side (mA)
-     - 2.382
-     - 2.151
-     - 2.111
-     - 2.677
+     - 2.782
+     - 2.519
+     - 2.458
+     - 3.118
    * - supply current, LO and RF off (mA)
-     - 19.573
-     - 21.044
-     - 14.841
-     - 18.901
+     - 20.293
+     - 20.426
+     - 16.344
+     - 20.852
 
 Devices at each corner:
 
@@ -182,13 +182,19 @@ tt, lowest margin 0.316 V (xbias.xq2):
      - 0.919
    * - xbias.xmpp
      - pmos
-     - 251.9
+     - 176.1
      - 1.487
      - 0.435
      - 1.052
+   * - xbias.xmpd
+     - pmos
+     - 75.98
+     - 1.487
+     - 0.476
+     - 1.011
    * - xbias.xqp
      - npn
-     - 251.8
+     - 251.9
      - 1.161
      - 0.400
      - 0.761
@@ -212,40 +218,40 @@ tt, lowest margin 0.316 V (xbias.xq2):
      - 0.528
    * - xbias.xmzp
      - pmos
-     - 118.5
-     - 1.556
-     - 0.434
-     - 1.121
+     - 136.1
+     - 1.531
+     - 0.435
+     - 1.096
    * - xbias.xmzc
      - pmos
-     - 183.9
-     - 1.556
+     - 211.4
+     - 1.531
      - 0.476
-     - 1.079
+     - 1.055
    * - xbias.xqz
      - npn
-     - 302.3
-     - 1.161
+     - 347.4
+     - 1.098
      - 0.400
-     - 0.761
+     - 0.698
    * - xbias.xqzf
      - npn
-     - 107.2
-     - 1.018
+     - 108.9
+     - 0.992
      - 0.400
-     - 0.618
+     - 0.592
    * - xbias.xmzf
      - nmos
-     - 107.2
-     - 1.329
-     - 0.267
+     - 108.9
+     - 1.331
+     - 0.269
      - 1.062
    * - xbias.xmzs
      - nmos
-     - 99.82
-     - 0.952
+     - 99.97
+     - 0.977
      - 0.491
-     - 0.461
+     - 0.486
    * - xbias.xmgs
      - nmos
      - 106.1
@@ -284,67 +290,67 @@ tt, lowest margin 0.316 V (xbias.xq2):
      - 1.673
    * - xbias.xqqs
      - npn
-     - 302.2
-     - 1.154
+     - 347.5
+     - 1.117
      - 0.400
-     - 0.754
+     - 0.717
    * - xbias.xdq1
      - npn
-     - 25.4
-     - 0.752
+     - 26.23
+     - 0.753
      - 0.400
-     - 0.352
+     - 0.353
    * - xbias.xdq2
      - npn
-     - 25.4
-     - 0.752
+     - 26.23
+     - 0.753
      - 0.400
-     - 0.352
+     - 0.353
    * - xbias.xqq
      - npn
-     - 364.2
-     - 1.009
+     - 365.1
+     - 1.025
      - 0.400
-     - 0.609
+     - 0.625
    * - xbias.xmqf
      - nmos
-     - 358.7
-     - 1.954
+     - 358.6
+     - 1.937
      - 0.495
-     - 1.459
+     - 1.443
    * - xcore.xgm.xqta to xqth
      - npn
-     - 759.9
+     - 760.4
      - 0.953
      - 0.400
      - 0.553
    * - xcore.xquad.xqs1a to xqs1d
      - npn
-     - 595.5
-     - 0.997
+     - 695.4
+     - 0.949
      - 0.400
-     - 0.597
+     - 0.549
    * - xcore.xquad.xqs2a to xqs2d
      - npn
-     - 595.5
-     - 0.997
+     - 695.4
+     - 0.949
      - 0.400
-     - 0.597
+     - 0.549
    * - xcore.xload.xms1
      - nmos
-     - 1015
-     - 1.454
-     - 0.493
-     - 0.961
+     - 1009
+     - 1.290
+     - 0.492
+     - 0.798
    * - xcore.xload.xms2
      - nmos
-     - 1015
-     - 1.454
-     - 0.493
-     - 0.961
+     - 1009
+     - 1.290
+     - 0.492
+     - 0.798
    * - xlobuf.xq3
      - npn
-     - 2511
+     - 2512
      - 1.162
      - 0.400
      - 0.762
@@ -355,7 +361,7 @@ tt, lowest margin 0.316 V (xbias.xq2):
      - 0.101
      - 1.941
 
-ss_hot, lowest margin 0.163 V (xcore.xgm.xqta):
+ss_hot, lowest margin 0.163 V (xcore.xquad.xqs1a):
 
 .. list-table::
    :header-rows: 1
@@ -464,70 +470,76 @@ ss_hot, lowest margin 0.163 V (xcore.xgm.xqta):
      - 0.867
    * - xbias.xmpp
      - pmos
-     - 303.2
-     - 1.260
+     - 212
+     - 1.296
      - 0.569
-     - 0.692
+     - 0.728
+   * - xbias.xmpd
+     - pmos
+     - 59.09
+     - 1.296
+     - 0.509
+     - 0.787
    * - xbias.xqp
      - npn
-     - 302.6
-     - 0.863
+     - 270.5
+     - 0.920
      - 0.400
-     - 0.463
+     - 0.520
    * - xbias.xqpf
      - npn
-     - 165.9
-     - 0.577
+     - 158.4
+     - 0.620
      - 0.400
-     - 0.177
+     - 0.220
    * - xbias.xmpf
      - nmos
-     - 165.9
-     - 1.405
-     - 0.378
-     - 1.028
+     - 158.4
+     - 1.397
+     - 0.371
+     - 1.026
    * - xbias.xmps
      - nmos
-     - 117.9
-     - 1.018
+     - 117.5
+     - 0.984
      - 0.650
-     - 0.368
+     - 0.334
    * - xbias.xmzp
      - pmos
-     - 142.7
-     - 1.408
+     - 164
+     - 1.380
      - 0.569
-     - 0.839
+     - 0.811
    * - xbias.xmzc
      - pmos
-     - 143.3
-     - 1.408
+     - 164.7
+     - 1.380
      - 0.510
-     - 0.898
+     - 0.870
    * - xbias.xqz
      - npn
-     - 285.5
-     - 0.977
+     - 328.2
+     - 0.913
      - 0.400
-     - 0.577
+     - 0.513
    * - xbias.xqzf
      - npn
-     - 135.9
-     - 0.752
+     - 140.3
+     - 0.719
      - 0.400
-     - 0.352
+     - 0.319
    * - xbias.xmzf
      - nmos
-     - 135.9
-     - 1.370
-     - 0.350
-     - 1.019
+     - 140.3
+     - 1.375
+     - 0.355
+     - 1.021
    * - xbias.xmzs
      - nmos
-     - 116
-     - 0.879
-     - 0.649
-     - 0.229
+     - 116.4
+     - 0.905
+     - 0.650
+     - 0.256
    * - xbias.xmgs
      - nmos
      - 124
@@ -536,14 +548,14 @@ ss_hot, lowest margin 0.163 V (xcore.xgm.xqta):
      - 1.674
    * - xbias.xqgm
      - npn
-     - 453.5
-     - 1.437
+     - 449.6
+     - 1.436
      - 0.400
-     - 1.037
+     - 1.036
    * - xbias.xmgf
      - nmos
      - 427
-     - 1.563
+     - 1.564
      - 0.651
      - 0.912
    * - xbias.xmls
@@ -554,7 +566,7 @@ ss_hot, lowest margin 0.163 V (xcore.xgm.xqta):
      - 1.950
    * - xbias.xqlo
      - npn
-     - 442.5
+     - 440.5
      - 1.160
      - 0.400
      - 0.760
@@ -566,70 +578,70 @@ ss_hot, lowest margin 0.163 V (xcore.xgm.xqta):
      - 1.188
    * - xbias.xqqs
      - npn
-     - 284.7
-     - 0.802
+     - 327.3
+     - 0.756
      - 0.400
-     - 0.402
+     - 0.356
    * - xbias.xdq1
      - npn
-     - 31.73
-     - 0.657
+     - 32.76
+     - 0.659
      - 0.400
-     - 0.257
+     - 0.259
    * - xbias.xdq2
      - npn
-     - 31.73
-     - 0.657
+     - 32.76
+     - 0.659
      - 0.400
-     - 0.257
+     - 0.259
    * - xbias.xqq
      - npn
-     - 439.8
-     - 1.061
+     - 442.6
+     - 1.082
      - 0.400
-     - 0.661
+     - 0.682
    * - xbias.xmqf
      - nmos
-     - 425.8
-     - 1.485
+     - 425.4
+     - 1.461
      - 0.651
-     - 0.834
+     - 0.810
    * - xcore.xgm.xqta to xqth
      - npn
-     - 873.9
+     - 768.9
+     - 0.599
+     - 0.400
+     - 0.199
+   * - xcore.xquad.xqs1a to xqs1d
+     - npn
+     - 629.8
      - 0.563
      - 0.400
      - 0.163
-   * - xcore.xquad.xqs1a to xqs1d
-     - npn
-     - 537.7
-     - 0.620
-     - 0.400
-     - 0.220
    * - xcore.xquad.xqs2a to xqs2d
      - npn
-     - 537.7
-     - 0.620
+     - 629.8
+     - 0.563
      - 0.400
-     - 0.220
+     - 0.163
    * - xcore.xload.xms1
      - nmos
-     - 1198
-     - 1.213
+     - 1184
+     - 1.046
      - 0.650
-     - 0.563
+     - 0.396
    * - xcore.xload.xms2
      - nmos
-     - 1198
-     - 1.213
+     - 1184
+     - 1.046
      - 0.650
-     - 0.563
+     - 0.396
    * - xlobuf.xq3
      - npn
-     - 3021
-     - 0.838
+     - 2652
+     - 0.872
      - 0.400
-     - 0.438
+     - 0.472
    * - xdet.xm1
      - nmos
      - 1.97e-06
@@ -637,7 +649,7 @@ ss_hot, lowest margin 0.163 V (xcore.xgm.xqta):
      - 0.134
      - 1.874
 
-ss_cold, lowest margin 0.260 V (xbias.xqpf):
+ss_cold, lowest margin 0.236 V (xbias.xqpf):
 
 .. list-table::
    :header-rows: 1
@@ -746,70 +758,76 @@ ss_cold, lowest margin 0.260 V (xbias.xqpf):
      - 1.016
    * - xbias.xmpp
      - pmos
-     - 178
-     - 1.116
+     - 124.3
+     - 1.092
      - 0.330
-     - 0.786
+     - 0.763
+   * - xbias.xmpd
+     - pmos
+     - 76.09
+     - 1.092
+     - 0.425
+     - 0.668
    * - xbias.xqp
      - npn
-     - 177.9
-     - 1.383
+     - 200.3
+     - 1.342
      - 0.400
-     - 0.983
+     - 0.942
    * - xbias.xqpf
      - npn
-     - 79.87
-     - 0.660
+     - 81.31
+     - 0.636
      - 0.400
-     - 0.260
+     - 0.236
    * - xbias.xmpf
      - nmos
-     - 79.87
-     - 1.311
-     - 0.218
-     - 1.093
+     - 81.31
+     - 1.313
+     - 0.219
+     - 1.094
    * - xbias.xmps
      - nmos
-     - 71.98
-     - 1.029
-     - 0.386
-     - 0.642
+     - 72.06
+     - 1.052
+     - 0.387
+     - 0.665
    * - xbias.xmzp
      - pmos
-     - 83.68
-     - 1.136
+     - 96.14
+     - 1.113
      - 0.330
-     - 0.806
+     - 0.783
    * - xbias.xmzc
      - pmos
-     - 184.1
-     - 1.136
+     - 211.5
+     - 1.113
      - 0.425
-     - 0.711
+     - 0.688
    * - xbias.xqz
      - npn
-     - 267.6
-     - 1.301
+     - 307.5
+     - 1.241
      - 0.400
-     - 0.901
+     - 0.841
    * - xbias.xqzf
      - npn
-     - 77.89
-     - 0.683
+     - 79.12
+     - 0.658
      - 0.400
-     - 0.283
+     - 0.258
    * - xbias.xmzf
      - nmos
-     - 77.89
-     - 1.308
-     - 0.216
+     - 79.12
+     - 1.310
+     - 0.217
      - 1.093
    * - xbias.xmzs
      - nmos
-     - 71.9
-     - 1.009
+     - 71.99
+     - 1.032
      - 0.386
-     - 0.623
+     - 0.646
    * - xbias.xmgs
      - nmos
      - 76.36
@@ -818,7 +836,7 @@ ss_cold, lowest margin 0.260 V (xbias.xqpf):
      - 2.209
    * - xbias.xqgm
      - npn
-     - 254.8
+     - 255.7
      - 1.283
      - 0.400
      - 0.883
@@ -836,88 +854,88 @@ ss_cold, lowest margin 0.260 V (xbias.xqpf):
      - 2.373
    * - xbias.xqlo
      - npn
-     - 253.1
-     - 1.119
+     - 253.6
+     - 1.120
      - 0.400
-     - 0.719
+     - 0.720
    * - xbias.xmlf
      - nmos
      - 251.4
-     - 1.881
+     - 1.880
      - 0.390
      - 1.490
    * - xbias.xqqs
      - npn
-     - 265.7
-     - 0.892
+     - 305.5
+     - 0.862
      - 0.400
-     - 0.492
+     - 0.462
    * - xbias.xdq1
      - npn
-     - 15.68
+     - 16.18
      - 0.820
      - 0.400
      - 0.420
    * - xbias.xdq2
      - npn
-     - 15.68
+     - 16.18
      - 0.820
      - 0.400
      - 0.420
    * - xbias.xqq
      - npn
-     - 255.1
-     - 0.974
+     - 255.9
+     - 0.984
      - 0.400
-     - 0.574
+     - 0.584
    * - xbias.xmqf
      - nmos
      - 250.4
-     - 1.768
+     - 1.758
      - 0.390
-     - 1.379
+     - 1.368
    * - xcore.xgm.xqta to xqth
      - npn
-     - 536.3
-     - 0.702
+     - 613.8
+     - 0.679
      - 0.400
-     - 0.302
+     - 0.279
    * - xcore.xquad.xqs1a to xqs1d
      - npn
-     - 527.9
-     - 0.756
+     - 614.6
+     - 0.717
      - 0.400
-     - 0.356
+     - 0.317
    * - xcore.xquad.xqs2a to xqs2d
      - npn
-     - 527.9
-     - 0.756
+     - 614.6
+     - 0.717
      - 0.400
-     - 0.356
+     - 0.317
    * - xcore.xload.xms1
      - nmos
-     - 710.7
-     - 1.136
+     - 705.2
+     - 0.982
      - 0.387
-     - 0.749
+     - 0.595
    * - xcore.xload.xms2
      - nmos
-     - 710.7
-     - 1.136
+     - 705.2
+     - 0.982
      - 0.387
-     - 0.749
+     - 0.595
    * - xlobuf.xq3
      - npn
-     - 1719
-     - 0.865
+     - 1969
+     - 0.843
      - 0.400
-     - 0.465
+     - 0.443
    * - xdet.xm1
      - nmos
      - 9.505e-13
      - 1.878
      - 0.079
-     - 1.800
+     - 1.799
 
 ff_cold, lowest margin 0.392 V (xbias.xq2):
 
@@ -1028,70 +1046,76 @@ ff_cold, lowest margin 0.392 V (xbias.xq2):
      - 0.920
    * - xbias.xmpp
      - pmos
-     - 215.3
-     - 1.736
+     - 150.4
+     - 1.713
      - 0.349
-     - 1.386
+     - 1.363
+   * - xbias.xmpd
+     - pmos
+     - 92.43
+     - 1.713
+     - 0.452
+     - 1.261
    * - xbias.xqp
      - npn
-     - 215.3
-     - 1.365
+     - 242.8
+     - 1.324
      - 0.400
-     - 0.965
+     - 0.924
    * - xbias.xqpf
      - npn
-     - 90.14
-     - 1.284
+     - 90.94
+     - 1.260
      - 0.400
-     - 0.884
+     - 0.860
    * - xbias.xmpf
      - nmos
-     - 90.14
-     - 1.297
-     - 0.221
+     - 90.94
+     - 1.298
+     - 0.222
      - 1.076
    * - xbias.xmps
      - nmos
-     - 87.19
-     - 1.019
+     - 87.3
+     - 1.042
      - 0.403
-     - 0.616
+     - 0.639
    * - xbias.xmzp
      - pmos
-     - 101.2
-     - 1.755
+     - 116.3
+     - 1.733
      - 0.349
-     - 1.406
+     - 1.383
    * - xbias.xmzc
      - pmos
-     - 223.4
-     - 1.755
+     - 256.7
+     - 1.733
      - 0.452
-     - 1.303
+     - 1.280
    * - xbias.xqz
      - npn
-     - 324.6
-     - 1.282
+     - 373
+     - 1.221
      - 0.400
-     - 0.882
+     - 0.821
    * - xbias.xqzf
      - npn
-     - 89.36
-     - 1.304
+     - 90.06
+     - 1.281
      - 0.400
-     - 0.904
+     - 0.881
    * - xbias.xmzf
      - nmos
-     - 89.36
-     - 1.296
-     - 0.220
-     - 1.075
+     - 90.06
+     - 1.297
+     - 0.221
+     - 1.076
    * - xbias.xmzs
      - nmos
-     - 87.1
-     - 1.000
+     - 87.21
+     - 1.022
      - 0.403
-     - 0.597
+     - 0.619
    * - xbias.xmgs
      - nmos
      - 94.12
@@ -1100,7 +1124,7 @@ ff_cold, lowest margin 0.392 V (xbias.xq2):
      - 2.785
    * - xbias.xqgm
      - npn
-     - 311.4
+     - 311.8
      - 1.279
      - 0.400
      - 0.879
@@ -1118,7 +1142,7 @@ ff_cold, lowest margin 0.392 V (xbias.xq2):
      - 2.949
    * - xbias.xqlo
      - npn
-     - 311.7
+     - 312
      - 1.114
      - 0.400
      - 0.714
@@ -1130,76 +1154,76 @@ ff_cold, lowest margin 0.392 V (xbias.xq2):
      - 2.077
    * - xbias.xqqs
      - npn
-     - 326.1
-     - 1.485
+     - 374.9
+     - 1.453
      - 0.400
-     - 1.085
+     - 1.053
    * - xbias.xdq1
      - npn
-     - 20.36
-     - 0.814
+     - 21.04
+     - 0.815
      - 0.400
-     - 0.414
+     - 0.415
    * - xbias.xdq2
      - npn
-     - 20.36
-     - 0.814
+     - 21.04
+     - 0.815
      - 0.400
-     - 0.414
+     - 0.415
    * - xbias.xqq
      - npn
-     - 311.7
-     - 0.979
+     - 312
+     - 0.991
      - 0.400
-     - 0.579
+     - 0.591
    * - xbias.xmqf
      - nmos
-     - 309.9
-     - 2.362
+     - 309.8
+     - 2.350
      - 0.408
-     - 1.954
+     - 1.942
    * - xcore.xgm.xqta to xqth
      - npn
-     - 677.1
-     - 1.308
+     - 776.7
+     - 1.284
      - 0.400
-     - 0.908
+     - 0.884
    * - xcore.xquad.xqs1a to xqs1d
      - npn
-     - 669.2
-     - 1.340
+     - 779.5
+     - 1.297
      - 0.400
-     - 0.940
+     - 0.897
    * - xcore.xquad.xqs2a to xqs2d
      - npn
-     - 669.2
-     - 1.340
+     - 779.5
+     - 1.297
      - 0.400
-     - 0.940
+     - 0.897
    * - xcore.xload.xms1
      - nmos
-     - 881.9
-     - 1.703
-     - 0.406
-     - 1.298
+     - 876.7
+     - 1.541
+     - 0.405
+     - 1.136
    * - xcore.xload.xms2
      - nmos
-     - 881.9
-     - 1.703
-     - 0.406
-     - 1.298
+     - 876.7
+     - 1.541
+     - 0.405
+     - 1.136
    * - xlobuf.xq3
      - npn
-     - 2162
-     - 1.475
+     - 2481
+     - 1.452
      - 0.400
-     - 1.075
+     - 1.052
    * - xdet.xm1
      - nmos
      - 2.643e-11
      - 2.482
      - 0.079
-     - 2.404
+     - 2.403
 
 Loop stability
 --------------

@@ -153,6 +153,13 @@ The fix, with every change in circuits/bias.spice and none in the core:
 
 After the change every MOS keeps Vds above Vdsat and every npn13G2 at least 0.4 V of Vce at the four corners; the smallest margin is the gm tail's 0.16 V at ss_hot (doc/bias.rst). The core branches now carry 60.3 and 61.1 µA at ss_hot, so the mirror error fell from 7.8 % to 1.3 %, and the PTAT currents rise with it: the gm tail is 7.0 mA at ss_hot against 6.1 mA at tt. The bias loops keep 79 to 90 degrees of phase margin at the four corners (`make bias-loops`), and the startup bench starts at every corner (start_ratio 1.000000).
 
+Start-up fault CPU time
+-----------------------
+
+With the start-up device removed (the fault no_startup) the bias core stays off after the supply ramp, and from the end of the ramp the transient step falls to about 6 ps: at ff_cold a run to 1.2 µs took 45,700 time points, against 1,371 for a 2 µs run in which the core starts (scratch decks, schematic). Reading at 2 µs therefore cost 559 s at ff_cold. The start-up itself is over by the end of the ramp: at ff_cold the PTAT drop is within 1 % of its final value at 0.72 µs and within 0.1 % at 1.01 µs.
+
+The startup bench now reads the ramped value 0.2 µs after the ramp ends (1.2 µs), many times the settling of the bias loops, whose crossings lie near 150 MHz. The reference comes from an operating point at full supply with a .nodeset on the core's diode node and its emitter resistor, which finds the on state with the start-up device missing too, in place of a second 2 µs transient. Over the four corners the bench gives start_ratio 0.999999 to 1, and with the fault 0.00078 to 0.0010. At ff_cold the fault run takes 114 s of CPU and the normal run 4.9 s (`signoff sim signoff/noomix.toml startup --corner ff_cold --schematic -j 1`, the fault in a patched copy).
+
 Measurement windows and CPU time
 --------------------------------
 
