@@ -63,8 +63,37 @@ The s11_sweep bench of `make s11-sweep` (one 70 ns transient at 5 ps with nine t
 
 The same conversion bench at tt on the schematic took 145 s, so the extracted core costs about 30 % more. Before the least-squares fit the conversion bench ran two 200 ns transients (about 5 CPU-minutes at tt on the schematic) and the S11 bench one of 300 ns. A 120 ns S11 transient on the extracted core took 158 s, over the budget, which set its 50 ns window.
 
-With the start-up device removed (the fault no_startup) the bias core stays off, and at ff_cold the ramp then crawls in the HBT self-heating at near-zero current: the startup bench took about 17 CPU-minutes there when it read at 3 µs, and 9.3 minutes (559 s) once it read at 2 µs. The start-up itself is complete well before 2 µs at every corner (start_ratio 0.99998 to 1 at both times). The whole .ci/run took 28.4 minutes on 8 cores with the 3 µs reading, 10.7 of them in the spec runs and 17.1 in the faults, most of that in this one run. With the 2 µs reading it took 18.8 minutes, 10.0 in the spec runs and 8.2 in the faults.
+With the start-up device removed (the fault no_startup) the bias core stays off, and at ff_cold the transient step then falls to about 6 ps from the end of the ramp: the startup bench took about 17 CPU-minutes there when it read at 3 µs, and 9.3 minutes (559 s) once it read at 2 µs. It now reads at 1.2 µs and takes its reference from an operating point, and the fault run at ff_cold takes 114 s against 4.9 s for the normal run (design notes, Start-up fault CPU time). The start-up itself is complete well before 2 µs at every corner (start_ratio 0.99998 to 1 at both times). The whole .ci/run took 28.4 minutes on 8 cores with the 3 µs reading, 10.7 of them in the spec runs and 17.1 in the faults, most of that in this one run. With the 2 µs reading it took 18.8 minutes, 10.0 in the spec runs and 8.2 in the faults.
 
 With the model, noise and flow benches and the faults balun_arm_reversed and selects_swapped added, a .ci/run in a fresh clone with an empty HOME took 21.4 minutes on 8 cores (106 CPU-minutes), 11.9 of them (713 s) in the spec runs and 8.8 (529 s) in the four faults of signoff/noomix.toml.
 
 A second .ci/run, after the review mends (which left every figure of values.csv unchanged), took 28.4 minutes (143 CPU-minutes), 16.1 of them (968 s) in the spec runs and 11.4 (682 s) in the faults. Every bench's own CPU time rose by about the same third, the unchanged breakdown command included (235 to 621 s per corner and temperature against 144 to 442 s), so the machine ran slower in that run rather than the benches doing more. That run still met the 30 minutes, but with 1.6 minutes to spare, and the start-up fault at ff_cold remains the longest single run.
+
+Redrawn core's counts
+---------------------
+
+With eight gm units per side, eight instances per quad device and three followers per side, each bench was timed on the schematic with one worker at tt (`signoff sim signoff/noomix.toml BENCH --corner tt --schematic -j 1`), except where the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU (s)
+     - Against the first core on the schematic
+   * - conversion, two 70 ns transients
+     - CONV_CPU
+     - 145 s
+   * - offset, 20 samples
+     - 1048 (52 per sample)
+     - 57 per sample, extracted
+   * - startup at ff_cold, normal and with no_startup
+     - 4.9 and 114
+     - about 25 per transient, and 559 with no_startup
+   * - noise
+     - 5
+     - 5
+   * - bias_op (`make bias-table`), four corners
+     - 6
+     -
+
+Each whole-macro transient stays near 80 s, under the plan's 2 CPU-minutes, so the counts need no change for the CPU time of CI.

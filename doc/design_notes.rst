@@ -151,7 +151,86 @@ The fix, with every change in circuits/bias.spice and none in the core:
 - The vb_quad follower's collector diode xdqc is a 0.9 kΩ rppd, because a diode left xqq 0.38 V at ff_cold.
 - The start-up sense device xqsd pulled the kick node to 15 mV, deep in saturation. An NMOS follower of ng at half the width of xmn1 (xmkc) now holds the kick about one Vgs below ng, so xqsd keeps 0.6 V or more and xmsu sees about zero Vgs (1.4 nA at ss_hot).
 
-After the change every MOS keeps Vds above Vdsat and every npn13G2 at least 0.4 V of Vce at the four corners; the smallest margin is the gm tail's 0.16 V at ss_hot (doc/bias.rst). The core branches now carry 60.3 and 61.1 µA at ss_hot, so the mirror error fell from 7.8 % to 1.3 %, and the PTAT currents rise with it: the gm tail is 7.0 mA at ss_hot against 6.1 mA at tt. The bias loops keep 79 to 90 degrees of phase margin at the four corners (`make bias-loops`), and the startup bench starts at every corner (start_ratio 1.000000).
+After the change every MOS keeps Vds above Vdsat and every npn13G2 at least 0.4 V of Vce at the four corners; the smallest margin is 0.16 V at ss_hot, in the gm tail at this step and in the quad sinks after the tail change of the next section (doc/bias.rst). The core branches now carry 60.3 and 61.1 µA at ss_hot, so the mirror error fell from 7.8 % to 1.3 %, and the PTAT currents rose with it: the gm tail was 7.0 mA at ss_hot against 6.1 mA at tt until the tail reference took a Vbe/R share. The bias loops keep 79 to 90 degrees of phase margin at the four corners (`make bias-loops`), and the startup bench starts at every corner (start_ratio 1.000000).
+
+Input compression point with the redrawn core's counts
+------------------------------------------------------
+
+With the new counts and the bias of Bias headroom, the compression sweep on the schematic (`signoff sim sweeps/noomix.toml compression_sweep --corner tt,ss_cold --schematic -j 2`, the command of `make p1db` with --schematic) gave an input 1 dB compression point of -5.56 dBm at tt and -6.56 dBm at ss_cold, against the -6 dBm that the design keeps. The small-signal gain is 20.4 dB, 1.3 dB above the first core's 19.17 dB on the schematic, because eight gm units and eight instances per quad device lower the base and emitter resistances: the frozen transconductance of the noise bench rose from 16.9 to 19.25 mS. The same RF input therefore drives 14 % more RF current into class-A stages whose DC currents are unchanged, and at ss_cold the PTAT tail is only 4.29 mA.
+
+Each variant below changed one thing in a scratch copy of the ss_cold sweep deck, run at -30 and -6 dBm on the schematic. The figure is the gain at -30 dBm less the gain at -6 dBm, which must stay under 1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Gain at -30 dBm (dB)
+     - Drop at -6 dBm (dB)
+   * - as built
+     - 20.41
+     - 1.155
+   * - vb_quad drop back at 2.42 V (quad Vce 0.25 V larger)
+     - 20.41
+     - 1.160
+   * - LO buffer loads 16 % larger (more LO swing)
+     - 20.40
+     - 1.179
+   * - quad sink emitter resistors 13 % lower (quad current 15 % up)
+     - 20.42
+     - 1.085
+   * - gm tail emitter resistors 13 % lower (tail 15 % up)
+     - 20.58
+     - 1.044
+   * - both of the last two
+     - 20.59
+     - 0.946
+   * - zero-TC reference 15 % up (bias only)
+     - 20.43
+     - 1.079
+   * - tail reference 70 % PTAT and 30 % Vbe/R (bias only)
+     - 20.68
+     - 0.997
+   * - both bias changes
+     - 20.69
+     - 0.885
+
+The quad's Vce and the LO swing do not set the compression. The current of both class-A stages does, and at -40 C the PTAT tail most. The bias now feeds the gm and LO tail reference with 70 % PTAT and 30 % Vbe/R current (xmpp and a new copy xmpd of the Vbe/R master), which keeps the tail at 6.08 mA at tt and raises it from 4.29 to 4.91 mA at ss_cold while lowering it from 6.99 to 6.15 mA at ss_hot, and raises the zero-TC reference by 15 % (xmzp, xmzc), so that each quad sink side carries 2.78 mA at tt. xrq is shortened so that the vb_quad drop stays 2.17 V at the larger current. The core is unchanged. A 60 % PTAT mix was tried as well, but its ss_cold operating point failed with the self-heating NaN, and it was not pursued. The supply current at tt rises by about 0.7 mA.
+
+The same sweep on the schematic after the change (`signoff sim sweeps/noomix.toml compression_sweep --corner tt,ss_cold --schematic -j 2`) gives an input compression point of -5.03 dBm at tt and -5.74 dBm at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RF input (dBm)
+     - -30
+     - -14
+     - -12
+     - -10
+     - -8
+     - -6
+     - -4
+     - -2
+     - 0
+   * - gain at tt (dB)
+     - 20.46
+     - 20.39
+     - 20.34
+     - 20.26
+     - 20.11
+     - 19.80
+     - 19.11
+     - 17.62
+     - 15.65
+   * - gain at ss_cold (dB)
+     - 20.69
+     - 20.60
+     - 20.53
+     - 20.42
+     - 20.24
+     - 19.81
+     - 18.92
+     - 17.39
+     - 15.49
 
 Start-up fault CPU time
 -----------------------
