@@ -81,7 +81,7 @@ With eight gm units per side, eight instances per quad device and three follower
      - CPU (s)
      - Against the first core on the schematic
    * - conversion, two 70 ns transients
-     - CONV_CPU
+     - 157
      - 145 s
    * - offset, 20 samples
      - 1048 (52 per sample)
