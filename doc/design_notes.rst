@@ -128,6 +128,117 @@ A window at 27 C of 16.9 to 35.0 mV holds the corner readings with three mismatc
 
 The bench ramps the supplies from zero with uic: from a cold start 3 of 20 mismatch samples found no operating point (the HBT self-heating NaN described under IF offset), and none failed from the ramp.
 
+Operating point with the redrawn core's counts
+----------------------------------------------
+
+With eight gm units per side, eight instances per quad device and three followers per side, the whole macro found no operating point at tt and ss_cold: the first Newton iterations from zero sent a NaN into the HBT temperature limiter, and gmin stepping, source stepping and the transient operating point all failed after it. ss_hot and ff_cold converged. A supply ramp from zero with uic reached a steady state at 3 µs, and an operating point seeded from it with .nodeset converged in under a second, so the circuit has its operating point and only the path of the iterations failed. Neither a larger iteration limit (itl1 = 500), 50 gmin or source steps nor a larger gmin (1e-10) helped.
+
+Putting back the old counts one block at a time showed that the third follower per side alone makes the difference. Turning off the self-heating of single groups of npn13G2 in scratch copies (selft = 0) then found the cause in the follower collector diode xdf1 and xdf2: one Nx = 1 diode per side carried the current of all three followers, 1.7 mA or 2.3 times the unit density, straight from VCC, and its self-heating overflowed in the first iterations. A 1 TΩ shunt at every node (rshunt = 1e12) let the operating point converge at the four corners, but the power_order bench, with VDD at 0 V, still failed at tt with it. Two diodes per side at the unit density (xdf1a, xdf1b, xdf2a, xdf2b) converge from zero at the four corners with VDD on and off, without any shunt, and the shunt was taken out again. The change raises each follower's Vce by VT ln 2, about 18 mV.
+
+Bias headroom
+-------------
+
+At ss_hot the bias block ran out of headroom (design review D6). The operating-point table of `make bias-table` (schematic, whole macro, LO and RF off) gave the same figures as the review before any change: the PTAT mirror xmp1 at 0.94 V Vsd against a Vdsat of 1.10 V, the cascode xmn2 at 0.20 V against 0.67 V, core branches of 53.9 and 58.4 µA, xq2 at 0.34 V Vce, the beta helpers xqpf and xqzf at 0.10 and 0.30 V, xmqu in triode at ss_hot and ff_cold, and the quad sinks at 0.36 V with the larger quad. Every sg13_hv PMOS and NMOS of the bias runs at 1.1 to 1.9 V of Vgs at 50 to 150 µA there, so the stack of a PMOS, an NMOS cascode and one Vbe does not fit in 3.0 V.
+
+The fix, with every change in circuits/bias.spice and none in the core:
+
+- The PTAT PMOS line (xmp1, xmp2 and every copy on pg) is four times wider at the same length, so the copy ratios stay and Vdsat falls from 1.10 to 0.57 V at ss_hot.
+- The cascodes xmn1 and xmn2 are four times wider, which takes 0.3 V off their Vgs.
+- The Vbe/R master xmpv and its copy xmzc are twice as wide, so xqvf keeps 0.74 V at ss_cold. Four times left xqvf 1.62 V at ff_cold, over the npn13G2's 1.6 V.
+- The helper diodes xmpf and xmzf are six times wider, so the beta helpers keep 0.58 and 0.75 V at ss_hot and stay under 1.31 V at ff_cold.
+- The vb_quad drop xrq is 2.17 V rather than 2.42 V, which lifts the quad emitters and leaves the quad sinks 0.62 V with the LO off at ss_hot.
+- xmqu, the 20 µA PMOS copy above the two vb_quad diodes, is a 20 kΩ rppd (16 to 32 µA). With the smaller drop a copy of the pg line there would have 0.35 V against a Vdsat of 0.33 V at ss_cold, while the resistor needs no headroom.
+- The vb_quad follower's collector diode xdqc is a 0.9 kΩ rppd, because a diode left xqq 0.38 V at ff_cold.
+- The start-up sense device xqsd pulled the kick node to 15 mV, deep in saturation. An NMOS follower of ng at half the width of xmn1 (xmkc) now holds the kick about one Vgs below ng, so xqsd keeps 0.6 V or more and xmsu sees about zero Vgs (1.4 nA at ss_hot).
+
+After the change every MOS keeps Vds above Vdsat and every npn13G2 at least 0.4 V of Vce at the four corners; the smallest margin is 0.16 V at ss_hot, in the gm tail at this step and in the quad sinks after the tail change of the next section (doc/bias.rst). The core branches now carry 60.3 and 61.1 µA at ss_hot, so the mirror error fell from 7.8 % to 1.3 %, and the PTAT currents rose with it: the gm tail was 7.0 mA at ss_hot against 6.1 mA at tt until the tail reference took a Vbe/R share. The bias loops keep 79 to 90 degrees of phase margin at the four corners (`make bias-loops`), and the startup bench starts at every corner (start_ratio 1.000000).
+
+Input compression point with the redrawn core's counts
+------------------------------------------------------
+
+With the new counts and the bias of Bias headroom, the compression sweep on the schematic (`signoff sim sweeps/noomix.toml compression_sweep --corner tt,ss_cold --schematic -j 2`, the command of `make p1db` with --schematic) gave an input 1 dB compression point of -5.56 dBm at tt and -6.56 dBm at ss_cold, against the -6 dBm that the design keeps. The small-signal gain is 20.4 dB, 1.3 dB above the first core's 19.17 dB on the schematic, because eight gm units and eight instances per quad device lower the base and emitter resistances: the frozen transconductance of the noise bench rose from 16.9 to 19.25 mS. The same RF input therefore drives 14 % more RF current into class-A stages whose DC currents are unchanged, and at ss_cold the PTAT tail is only 4.29 mA.
+
+Each variant below changed one thing in a scratch copy of the ss_cold sweep deck, run at -30 and -6 dBm on the schematic. The figure is the gain at -30 dBm less the gain at -6 dBm, which must stay under 1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Gain at -30 dBm (dB)
+     - Drop at -6 dBm (dB)
+   * - as built
+     - 20.41
+     - 1.155
+   * - vb_quad drop back at 2.42 V (quad Vce 0.25 V larger)
+     - 20.41
+     - 1.160
+   * - LO buffer loads 16 % larger (more LO swing)
+     - 20.40
+     - 1.179
+   * - quad sink emitter resistors 13 % lower (quad current 15 % up)
+     - 20.42
+     - 1.085
+   * - gm tail emitter resistors 13 % lower (tail 15 % up)
+     - 20.58
+     - 1.044
+   * - both of the last two
+     - 20.59
+     - 0.946
+   * - zero-TC reference 15 % up (bias only)
+     - 20.43
+     - 1.079
+   * - tail reference 70 % PTAT and 30 % Vbe/R (bias only)
+     - 20.68
+     - 0.997
+   * - both bias changes
+     - 20.69
+     - 0.885
+
+The quad's Vce and the LO swing do not set the compression. The current of both class-A stages does, and at -40 C the PTAT tail most. The bias now feeds the gm and LO tail reference with 70 % PTAT and 30 % Vbe/R current (xmpp and a new copy xmpd of the Vbe/R master), which keeps the tail at 6.08 mA at tt and raises it from 4.29 to 4.91 mA at ss_cold while lowering it from 6.99 to 6.15 mA at ss_hot, and raises the zero-TC reference by 15 % (xmzp, xmzc), so that each quad sink side carries 2.78 mA at tt. xrq is shortened so that the vb_quad drop stays 2.17 V at the larger current. The core is unchanged. A 60 % PTAT mix was tried as well, but its ss_cold operating point failed with the self-heating NaN, and it was not pursued. The supply current at tt rises by about 0.7 mA.
+
+The same sweep on the schematic after the change (`signoff sim sweeps/noomix.toml compression_sweep --corner tt,ss_cold --schematic -j 2`) gives an input compression point of -5.03 dBm at tt and -5.74 dBm at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RF input (dBm)
+     - -30
+     - -14
+     - -12
+     - -10
+     - -8
+     - -6
+     - -4
+     - -2
+     - 0
+   * - gain at tt (dB)
+     - 20.46
+     - 20.39
+     - 20.34
+     - 20.26
+     - 20.11
+     - 19.80
+     - 19.11
+     - 17.62
+     - 15.65
+   * - gain at ss_cold (dB)
+     - 20.69
+     - 20.60
+     - 20.53
+     - 20.42
+     - 20.24
+     - 19.81
+     - 18.92
+     - 17.39
+     - 15.49
+
+Start-up fault CPU time
+-----------------------
+
+With the start-up device removed (the fault no_startup) the bias core stays off after the supply ramp, and from the end of the ramp the transient step falls to about 6 ps: at ff_cold a run to 1.2 µs took 45,700 time points, against 1,371 for a 2 µs run in which the core starts (scratch decks, schematic). Reading at 2 µs therefore cost 559 s at ff_cold. The start-up itself is over by the end of the ramp: at ff_cold the PTAT drop is within 1 % of its final value at 0.72 µs and within 0.1 % at 1.01 µs.
+
+The startup bench now reads the ramped value 0.2 µs after the ramp ends (1.2 µs), many times the settling of the bias loops, whose crossings lie near 150 MHz. The reference comes from an operating point at full supply with a .nodeset on the core's diode node and its emitter resistor, which finds the on state with the start-up device missing too, in place of a second 2 µs transient. Over the four corners the bench gives start_ratio 0.999999 to 1, and with the fault 0.00078 to 0.0010. At ff_cold the fault run takes 114 s of CPU and the normal run 4.9 s (`signoff sim signoff/noomix.toml startup --corner ff_cold --schematic -j 1`, the fault in a patched copy).
+
 Measurement windows and CPU time
 --------------------------------
 
@@ -136,7 +247,25 @@ The conversion and S11 figures are least-squares fits at the known tone frequenc
 IF offset under mismatch
 ------------------------
 
-The offset bench gives a 3 sigma IF offset of -49.7 mV about a mean of -4.7 mV (sigma 15.0 mV, 20 samples at tt, extracted core), against the 30 mV of the stretch row. Four times the IF load area moved sigma only from 16.9 to 14.4 mV in a 3-sample run on the schematic, so the loads are not the main source. The kit draws each npn13G2 area with a 10 % sigma, about 2.6 mV of Vbe, and with 0.25 V of LO at the quad bases each quad pair's mismatch leaves roughly 2.4 mA x 417 Ω x 3.7 mV / 0.39 V, about 9 mV, at the IF. Both pairs and the followers together give about the 15 mV seen. More quad units per device or a larger LO swing would lower it, and neither is done yet.
+The design target for the IF offset is 20 mV at 3 sigma, inside the 30 mV of the stretch row. The first drawn core gave -49.7 mV at 3 sigma about a mean of -4.7 mV (sigma 15.0 mV, 20 samples at tt, extracted core). The kit draws mismatch per instance (10 % area sigma for each npn13G2), so only more instances and larger resistors lower it, and design review D5 split that variance as IF loads 39 %, quad 46 % and followers 15 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Mean (mV)
+     - Sigma (mV)
+     - 3 sigma (mV)
+     - Run
+   * - 1
+     - eight instances per quad device, three followers per side, IF loads rppd 6 x 9.4 µm (419 Ω), with the bias of Bias headroom
+     - 1.82
+     - 5.63
+     - 18.69
+     - `signoff sim signoff/noomix.toml offset --corner tt --schematic -j 1`, 20 samples, schematic
+
+The target is met at the first attempt. A sensitivity run of the same deck without mismatch (scratch copies, tt, schematic) splits the new sigma. Each quad device's eight instances made 10 % larger move the offset by 3.9 mV, so each device's 3.5 % group sigma gives 1.4 mV and the quad 2.8 mV. The three followers of one side made 10 % larger move it by 4.0 mV, which gives 2.3 mV per side and 3.3 mV for both. A 1 % longer load moves it by 9.5 mV, and 200 kit draws of the 6 x 9.4 µm rppd gave a 0.22 % sigma (0.69 % for the old 2 x 3 µm), so the loads give 2.9 mV. Together that is 5.2 mV against the 5.6 mV of the samples. The collector diodes of the followers and their NMOS sinks add less than 0.1 mV each.
 
 A cold-start operating point failed in 9 of 20 mismatch samples with a NaN from the HBT self-heating, and the same samples run with the HBT mismatch taken out. The offset bench therefore ramps the supplies from zero with uic and turns the LO on at 1 µs; on two samples that both forms finished, the offsets agreed within 0.002 mV.
 
