@@ -1,7 +1,7 @@
 * if_load
 .subckt if_load inp inn outp outn vcc gnd vg_sink
-xrl1 vcc inp gnd rppd w=6u l=9.4u ; 417 ohm, 1.0 v at 2.4 ma, nine times the area for offset
-xrl2 vcc inn gnd rppd w=6u l=9.4u
+xrl1 vcc inp gnd rppd w=8.5u l=13.4u ; 418 ohm, 1.16 v at 2.78 ma, nineteen times the first area for offset
+xrl2 vcc inn gnd rppd w=8.5u l=13.4u
 xcl1 vcc inp cap_cmim w=36u l=36u ; 1.9 pf, 200 mhz corner
 xcl2 vcc inn cap_cmim w=36u l=36u
 

@@ -13,7 +13,7 @@ set rb_size {2 4.6}
 set re_tail_size {12 1.7}
 set rs_size {10 5}
 set re_sink_size {13.3 1.9}
-set rl_size {6 9.4}
+set rl_size {8.5 13.4}
 set cc_size 36
 set cq_size 18
 set cbe_size 20
@@ -24,9 +24,9 @@ set sink_mos {5 1 8}
 # largest branch currents at 125 c over tt, ss and ff at 3.0 and 3.6 v (mA)
 set i_tail 8.9
 set i_side 4.45
-set i_quad 2.75
-set i_follower 2.4
-set i_sink 1.5
+set i_quad 3.2
+set i_follower 2.5
+set i_sink 1.6
 set i_vcc [expr {2 * $i_quad + 2 * $i_follower}]
 set i_return [expr {2 * $i_quad + 2 * $i_sink}]
 
