@@ -25,9 +25,10 @@ xmpc cv pg vcc vcc sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16
 xrcv cv kv gnd rppd w=1u l=77u ; 20 k drops 0.5 v at 25 ua, so qv stays under 1.5 v vce
 xqv kv vbv gnd gnd npn13G2 Nx=1
 xccv cv gnd cap_cmim w=23u l=23u ; 0.8 pf, the collector resistor hides the miller cap of qv, crossing near 200 mhz
-xqvf dv cv vbv gnd npn13G2 Nx=1 ; drives rv, vce stays near one vbe
+xqvf fv cv vbv gnd npn13G2 Nx=1 ; drives rv
+xrcf dv fv gnd rppd w=1u l=14.8u ; 3.9 k holds qvf between 0.47 v (ss, 3.0 v, -40 c) and 1.43 v (ff, 3.6 v, 125 c)
 xrv vbv gnd gnd rppd w=1u l=47u ; 12.3 k, about 60 ua
-xmpv dv dv vcc vcc sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 60 ua master of the vbe/r share, 16u keeps qvf between 0.4 and 1.5 v vce
+xmpv dv dv vcc vcc sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 60 ua master of the vbe/r share
 
 * gm and lo tail reference, 0.25 ma, 70 % ptat and 30 % vbe/r
 xmpp cp pg vcc vcc sg13_hv_pmos w=56u l=2u ng=2 as=19.04p ad=10.64p ps=113.36u pd=56.76u ; 3.5x the core; a pure ptat tail left p1db at -6.6 dbm at ss_cold

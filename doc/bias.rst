@@ -66,10 +66,10 @@ Every MOS of the bias block and every sink that copies one of its references, fr
      - 2.458
      - 3.118
    * - supply current, LO and RF off (mA)
-     - 20.293
+     - 20.295
      - 20.426
-     - 16.344
-     - 20.852
+     - 16.346
+     - 20.855
 
 Devices at each corner:
 
@@ -165,18 +165,18 @@ tt, lowest margin 0.316 V (xbias.xq2):
    * - xbias.xqv
      - npn
      - 25.35
-     - 1.024
+     - 1.025
      - 0.400
-     - 0.624
+     - 0.625
    * - xbias.xqvf
      - npn
-     - 61.84
-     - 1.153
+     - 61.83
+     - 0.914
      - 0.400
-     - 0.753
+     - 0.514
    * - xbias.xmpv
      - pmos
-     - 61.84
+     - 61.83
      - 1.395
      - 0.476
      - 0.919
@@ -188,7 +188,7 @@ tt, lowest margin 0.316 V (xbias.xq2):
      - 1.052
    * - xbias.xmpd
      - pmos
-     - 75.98
+     - 75.97
      - 1.487
      - 0.476
      - 1.011
@@ -309,9 +309,9 @@ tt, lowest margin 0.316 V (xbias.xq2):
    * - xbias.xqq
      - npn
      - 365.1
-     - 1.025
+     - 1.024
      - 0.400
-     - 0.625
+     - 0.624
    * - xbias.xmqf
      - nmos
      - 358.6
@@ -339,15 +339,15 @@ tt, lowest margin 0.316 V (xbias.xq2):
    * - xcore.xload.xms1
      - nmos
      - 1009
-     - 1.290
+     - 1.292
      - 0.492
-     - 0.798
+     - 0.799
    * - xcore.xload.xms2
      - nmos
      - 1009
-     - 1.290
+     - 1.292
      - 0.492
-     - 0.798
+     - 0.799
    * - xlobuf.xq3
      - npn
      - 2512
@@ -449,7 +449,7 @@ ss_hot, lowest margin 0.163 V (xcore.xquad.xqs1a):
      - 30.58
      - 1.671
      - 0.568
-     - 1.104
+     - 1.103
    * - xbias.xqv
      - npn
      - 30.4
@@ -459,9 +459,9 @@ ss_hot, lowest margin 0.163 V (xcore.xquad.xqs1a):
    * - xbias.xqvf
      - npn
      - 48.1
-     - 0.968
+     - 0.759
      - 0.400
-     - 0.568
+     - 0.359
    * - xbias.xmpv
      - pmos
      - 48.1
@@ -649,7 +649,7 @@ ss_hot, lowest margin 0.163 V (xcore.xquad.xqs1a):
      - 0.134
      - 1.874
 
-ss_cold, lowest margin 0.236 V (xbias.xqpf):
+ss_cold, lowest margin 0.076 V (xbias.xqvf):
 
 .. list-table::
    :header-rows: 1
@@ -747,9 +747,9 @@ ss_cold, lowest margin 0.236 V (xbias.xqpf):
    * - xbias.xqvf
      - npn
      - 62.1
-     - 0.738
+     - 0.476
      - 0.400
-     - 0.338
+     - 0.076
    * - xbias.xmpv
      - pmos
      - 62.1
@@ -915,15 +915,15 @@ ss_cold, lowest margin 0.236 V (xbias.xqpf):
    * - xcore.xload.xms1
      - nmos
      - 705.2
-     - 0.982
+     - 0.983
      - 0.387
-     - 0.595
+     - 0.597
    * - xcore.xload.xms2
      - nmos
      - 705.2
-     - 0.982
+     - 0.983
      - 0.387
-     - 0.595
+     - 0.597
    * - xlobuf.xq3
      - npn
      - 1969
@@ -1028,19 +1028,19 @@ ff_cold, lowest margin 0.392 V (xbias.xq2):
      - 1.595
    * - xbias.xqv
      - npn
-     - 21.74
-     - 1.271
+     - 21.73
+     - 1.272
      - 0.400
-     - 0.871
+     - 0.872
    * - xbias.xqvf
      - npn
-     - 75.2
-     - 1.413
+     - 75.19
+     - 1.153
      - 0.400
-     - 1.013
+     - 0.753
    * - xbias.xmpv
      - pmos
-     - 75.2
+     - 75.19
      - 1.372
      - 0.452
      - 0.920
@@ -1052,7 +1052,7 @@ ff_cold, lowest margin 0.392 V (xbias.xq2):
      - 1.363
    * - xbias.xmpd
      - pmos
-     - 92.43
+     - 92.41
      - 1.713
      - 0.452
      - 1.261
@@ -1094,19 +1094,19 @@ ff_cold, lowest margin 0.392 V (xbias.xq2):
      - 1.280
    * - xbias.xqz
      - npn
-     - 373
+     - 372.9
      - 1.221
      - 0.400
      - 0.821
    * - xbias.xqzf
      - npn
-     - 90.06
+     - 90.05
      - 1.281
      - 0.400
      - 0.881
    * - xbias.xmzf
      - nmos
-     - 90.06
+     - 90.05
      - 1.297
      - 0.221
      - 1.076
@@ -1160,22 +1160,22 @@ ff_cold, lowest margin 0.392 V (xbias.xq2):
      - 1.053
    * - xbias.xdq1
      - npn
-     - 21.04
+     - 21.03
      - 0.815
      - 0.400
      - 0.415
    * - xbias.xdq2
      - npn
-     - 21.04
+     - 21.03
      - 0.815
      - 0.400
      - 0.415
    * - xbias.xqq
      - npn
      - 312
-     - 0.991
+     - 0.990
      - 0.400
-     - 0.591
+     - 0.590
    * - xbias.xmqf
      - nmos
      - 309.8
@@ -1184,34 +1184,34 @@ ff_cold, lowest margin 0.392 V (xbias.xq2):
      - 1.942
    * - xcore.xgm.xqta to xqth
      - npn
-     - 776.7
+     - 776.6
      - 1.284
      - 0.400
      - 0.884
    * - xcore.xquad.xqs1a to xqs1d
      - npn
-     - 779.5
+     - 779.4
      - 1.297
      - 0.400
      - 0.897
    * - xcore.xquad.xqs2a to xqs2d
      - npn
-     - 779.5
+     - 779.4
      - 1.297
      - 0.400
      - 0.897
    * - xcore.xload.xms1
      - nmos
-     - 876.7
-     - 1.541
+     - 876.8
+     - 1.544
      - 0.405
-     - 1.136
+     - 1.139
    * - xcore.xload.xms2
      - nmos
-     - 876.7
-     - 1.541
+     - 876.8
+     - 1.544
      - 0.405
-     - 1.136
+     - 1.139
    * - xlobuf.xq3
      - npn
      - 2481

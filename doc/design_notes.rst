@@ -145,6 +145,7 @@ The fix, with every change in circuits/bias.spice and none in the core:
 - The PTAT PMOS line (xmp1, xmp2 and every copy on pg) is four times wider at the same length, so the copy ratios stay and Vdsat falls from 1.10 to 0.57 V at ss_hot.
 - The cascodes xmn1 and xmn2 are four times wider, which takes 0.3 V off their Vgs.
 - The Vbe/R master xmpv and its copy xmzc are twice as wide, so xqvf keeps 0.74 V at ss_cold. Four times left xqvf 1.62 V at ff_cold, over the npn13G2's 1.6 V.
+- The twice-wide master still left xqvf at 1.64 V Vce at 3.6 V and 125 C (ff, 1.61 V at tt), where its base, the high-impedance collector node cv of the Vbe-over-R cell, read -6.5 MΩ when the breakdown command lifted it, so base_resistance failed at 125 C. A 3.9 kΩ rppd in the collector of xqvf (xrcf) takes 0.20 V off at 58 µA there and 0.26 V at 62 µA at ss_cold, so xqvf stays between 0.476 V (ss, 3.0 V, -40 C) and 1.433 V (ff, 3.6 V, 125 C) in `make bias-table` runs at those conditions (schematic). Its current is still set by vbv over xrv, so the loop is unchanged (`make bias-loops`: 79 to 81 degrees).
 - The helper diodes xmpf and xmzf are six times wider, so the beta helpers keep 0.58 and 0.75 V at ss_hot and stay under 1.31 V at ff_cold.
 - The vb_quad drop xrq is 2.17 V rather than 2.42 V, which lifts the quad emitters and leaves the quad sinks 0.62 V with the LO off at ss_hot.
 - xmqu, the 20 µA PMOS copy above the two vb_quad diodes, is a 20 kΩ rppd (16 to 32 µA). With the smaller drop a copy of the pg line there would have 0.35 V against a Vdsat of 0.33 V at ss_cold, while the resistor needs no headroom.

@@ -53,7 +53,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Each quad sink feeds its emitter node through an off-core RF choke with a cap_cmim bypass at the sink.
      - noise bench at tt, which prints the sinks' share of the RF output noise as sink_noise_pct
 
-A second reading of the plan, also without simulation, added three cases. Each was then run or reasoned against the circuits as built.
+A second reading of the plan, also without simulation, added three cases, numbered S1 to S3 here. Each was then run or reasoned against the circuits as built.
 
 .. list-table::
    :header-rows: 1
@@ -64,17 +64,17 @@ A second reading of the plan, also without simulation, added three cases. Each w
      - Severity
      - Fix
      - Test or run
-   * - P1
+   * - S1
      - Rows that the specification sets on the extracted core (corner gain, compression, S11, peak Vce, model agreement) were judged on the schematic only, so 0.8 dB of layout capacitance at ss_hot could ship a macro under 12 dB unseen.
      - high
      - The drawn core is a listed leaf cell with its layout, so every bench of the whole macro simulates the extracted core. cg_typical is also read from a schematic run.
      - every row of signoff/noomix.toml; signoff/mixer_core.toml for the core alone
-   * - P2
+   * - S2
      - The tail monitor read I_tail x R_E on the same rppd that sets the PTAT tail, so a resistor spread left the reading still while the tail moved, and an open R_E strip moved it the wrong way.
      - high
      - The tail returns to ground through a separate rsil sense resistor, and DCMON reads its top end.
      - project rows tail_monitor, tail_monitor_changed and tail_monitor_moved; fault monitor_on_ground
-   * - P3
+   * - S3
      - No bench selected TM = 10, so a dead or misrouted tail gate passed every row.
      - medium
      - The tail_monitor bench runs TM = 10 at every corner with the DCMON load.
@@ -107,7 +107,7 @@ The first transistor-level landing was read and partly re-run. Each case below w
    * - L3
      - The bias references xqv, xqp and xqz sat two Vbe from collector to emitter (up to 1.72 V) and saw 8.45 kΩ and 3.73 kΩ from a lifted base. The same loop had no DC solution with the base held, which stopped the breakdown command.
      - high
-     - An sg13_hv NMOS cascode in each reference collector.
+     - A resistor in each reference collector (20 kΩ, 1.8 kΩ and 1.5 kΩ) drops about 0.45 V, so each reference stays under 1.5 V Vce. An NMOS cascode was tried first and dropped (design note on the reference collector resistors).
      - vce_peak and base_resistance at 3.6 V, -40 and 125 C
    * - L4
      - The gm stage gave 19 mS against 13 mS, so each quad emitter node carried about as much RF current as bias at -10 dBm, the input 1 dB compression point was near -7 dBm and the quad peak Vce reached 1.945 V at ff_cold.
@@ -115,7 +115,7 @@ The first transistor-level landing was read and partly re-run. Each case below w
      - The quad runs at 2.4 mA per pair with a 417 Ω load, which keeps the 1.0 V drop and trades 2.6 dB of surplus gain for headroom.
      - compression at every corner; make p1db at tt and ss_cold
    * - L5
-     - The tail monitor read the rppd that sets the tail, and no bench selected TM = 10 (as P2 and P3).
+     - The tail monitor read the rppd that sets the tail, and no bench selected TM = 10 (as S2 and S3).
      - high
      - rsil sense resistor and the tail_monitor bench.
      - tail_monitor at every corner
@@ -132,5 +132,122 @@ The first transistor-level landing was read and partly re-run. Each case below w
    * - L8
      - One diode-stack gate for the three reference cascodes would leave xqp with 0.17 V Vce at 125 C (reasoned).
      - medium
-     - Each cascode gate tracks its own reference.
+     - No cascode was kept: the collector resistors of L3 need no gate, so no shared gate exists.
      - startup, vce_peak and base_resistance at every corner; the crossings
+
+Review of the built specification
+---------------------------------
+
+Once every row was met with the core drawn and extracted with capacitance only, the circuits, benches, layout script, model, measurement code and documents were read and parts re-run from the CI run's own decks. Each case was seen in a simulation or read in a file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The core's wires carried milliamperes through single via cuts and 0.4 µm tracks. Extracted with wire resistance the tail fell from 5.92 to 2.91 mA at tt and the core's gm from 18.68 to 14.07 mS (13.07 mS at ss_hot).
+     - critical
+     - The core is redrawn on shared drawing procedures that size every via array and track from its current at 125 C against half the kit's limits, and its configuration extracts with wire resistance.
+     - @D1
+   * - D2
+     - The tail monitor's sense point sat on the wire that carries the tail current, so with wire resistance DCMON read 47.2 mV against I x R = 12.8 mV.
+     - high
+     - A Kelvin wire from the rsil's own head to the mon port, apart from the current path.
+     - @D2
+   * - D3
+     - Every figure labelled extracted left out wire resistance, so D1 and D2 passed every row.
+     - high
+     - Every figure called extracted in the README and the datasheet says whether its extraction holds wire resistance.
+     - the README's and the datasheet's labels (read)
+   * - D4
+     - No substrate contact lay within 21.8 µm of any npn13G2, no ring parted the quad from the gm pair, and no npn dummy ended a row.
+     - medium
+     - A contacted substrate ring around each device row, and npn13G2 end dummies on the gm pair and quad rows.
+     - DRC and LVS of the core in signoff/mixer_core.toml
+   * - D5
+     - The IF offset (-49.7 mV at 3 sigma) was put down to the quad alone, while a fit of the 20 samples gives the loads 39 %, the quad 46 % and the followers 15 % of its variance. The kit draws mismatch per instance, so Nx does nothing.
+     - high for if_offset
+     - @D5
+     - if_offset; conversion, compression and breakdown at every corner
+   * - D6
+     - At ss_hot the PTAT mirror and the cascode of the bias were out of saturation, the core branches 7.8 % apart, the beta helpers near 0.1 to 0.3 V Vce, and with the LO off the quad sinks at 0.30 V Vce.
+     - medium
+     - @D6
+     - the bias operating-point table at every corner (doc/bias.rst), startup at every corner, make bias-loops, make crossings
+   * - D7
+     - The noise figure was referred to the source at the corner's temperature, not 290 K (11.49 dB at ss_hot where the standard figure is 12.78 dB).
+     - medium
+     - F = 1 + (F_sim - 1) T / 290 K in the noise bench and in the model.
+     - nf_ssb; tests/test_noise.py with a source at another temperature
+   * - D8
+     - Half the RF output noise came from the gm pair, and ngspice's VBIC code adds an _rbp term across the emitter resistance nodes that the device does not make.
+     - medium
+     - Eight gm units per side at the same 6 mA. doc/noise.rst gives the figure with and without the misplaced term.
+     - nf_ssb; s11 and compression at every corner
+   * - D9
+     - The detector's reading with the LO off at one corner overlaps the LO-on reading at another, so a dead LO can pass.
+     - medium
+     - Open. A replica reading (TM = 11) belongs to the power-down and detector-reference work, which is not built yet.
+     - none yet: detector-reference rows come with the TM = 11 mode
+   * - D10
+     - The datasheet took minimum and maximum over the four corners only, and its absolute maximum RF input lay below its own P1dB figure.
+     - medium
+     - @D10
+     - the datasheet's tables; make ratings
+   * - D11
+     - The model's compression did not follow its own gm-path bench (-0.0007 dB at -10 dBm where the bench loses 0.146 dB).
+     - medium
+     - @D11
+     - model_agreement; the model bench's compression beside the transistors'
+   * - D12
+     - The breakdown command keeping only its first LO level, or the model's LO port at the full source amplitude, passed every test.
+     - medium
+     - Known-answer tests for the model parameters, the gm path and the quad switching, and a known circuit whose peak Vce occurs at the low LO level.
+     - @D12
+   * - D13
+     - The review table gave NMOS cascodes as the fixes of L3 and L8 where the bias has collector resistors, and the model took the loaded IF level as its unloaded source.
+     - low
+     - L3 and L8 corrected above; the model takes the unloaded IF level.
+     - reading; the model's IF DC against the if_load bench
+   * - D14
+     - The layout script held about 660 numeric literals, and make layout deleted the whole build/layout folder.
+     - medium
+     - One shared file of drawing procedures, named coordinates, and a build folder per block.
+     - @D14
+
+The plan change that followed was worked through by hand from the netlists and the kit's model cards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A power-down that only turns the bias off leaves each IF follower driving the 2 kΩ load from a base held at VCC by RL, about 2.5 mA per side.
+     - critical
+     - One sg13_hv PMOS header cuts VCC from every analog block but tm_switch. The power-down mode is not built yet.
+     - none yet: a standby-current row comes with the power-down mode
+   * - P2
+     - With no current, npn stacks stand at 3.2 to 3.6 V Vce.
+     - high
+     - The same header, so that the internal supply falls to ground. Not built yet.
+     - none yet: the breakdown command in the power-down state comes with the mode
+   * - P3
+     - About 40 more npn13G2 instances take a whole-macro transient from about 100 to 140 to 160 CPU-seconds, which with new rows puts CI near 38 minutes.
+     - high
+     - @P3
+     - doc/cpu_time.rst; .ci/run within 30 minutes
+   * - P4
+     - A base route carries microamperes, so current alone allows single cuts and thin tracks, and three vias with 200 µm of Metal3 take the gm base past 1 kΩ at the kit's highest resistance.
+     - medium
+     - Base routes of every npn13G2 that can pass 1.5 V Vce are drawn wide with via arrays, at most 30 Ω of wire.
+     - @P4
