@@ -43,7 +43,7 @@ The devices stand in one column of ten unit slots at a 7.2 µm pitch, p side on 
 #. quad sinks, 8 units
 #. quad sink emitter resistors with end dummies
 #. followers, 6 units, with their collector diodes (two per side) at the row ends
-#. IF load resistors (rppd 6 x 9.4 µm, heads run out) with end dummies, and the vcc bus
+#. IF load resistors (rppd 8.5 x 13.4 µm, heads run out) with end dummies, and the vcc bus
 #. output sink NMOS devices
 
 In every npn13G2 row the base tracks lie under the row and the collector tracks over it, on Metal2. Collector and base strips of the kit cell reach their tracks on Metal1 stubs with a Via1 array at the track. Emitters leave on a Via2 array over the cell's emitter pad and a Metal3 riser, to Metal4 tracks (gm pair, quad sinks, followers), to a Metal2 track (level-shift diodes and follower diodes) or to a Metal3 plate (tail sink). The quad emitters of each pair are strapped on Metal2 along the row and joined by one Metal3 riser per pair. Nets that join rows run on Metal3 risers outside the ladder, p nets on the left and n nets on the right, and tracks cross the risers freely. The gm emitter tracks keep clear of the base tracks, and cp and cn, dp and dn, ep and en are 2 µm apart, because capacitance on these nodes costs gm at 5.8 GHz (see Extraction).
@@ -71,12 +71,12 @@ rppd rows              a shorted dummy at each end
 capacitors             mirrored about the core's axis
 =====================  ==============================================================
 
-Every npn13G2 dummy has its collector, base and emitter tied to the substrate bar, and LVS drops the 12 of them as shorted devices. The three followers of a side cannot share one centroid in one row; A B B A A B puts their centroids 0.17 slots apart. The p and n tracks of a band lie at different heights, so the wiring, unlike the devices, is no exact mirror. The rsil is drawn without the generator's guard ring, because the generator places that ring 0.2 µm from the resistor's EXTBlock where the rule EXTB.c asks for 0.31 µm; the ladder takes its place.
+Every npn13G2 dummy has its collector, base and emitter tied to the substrate bar, and LVS drops the 12 of them as shorted devices. The three followers of a side cannot share one centroid in one row; A B B A A B puts their centroids 0.17 slots apart. The p and n tracks of a band lie at different heights, so the wiring, unlike the devices, is no exact mirror. The two IF loads (rppd 8.5 x 13.4 µm, 418 Ω) stand on either side of the axis, 10.1 µm apart centre to centre, with a dummy of the same size outside each. Their size is set by the IF offset rather than by their current, because the kit draws mismatch per instance. The rsil is drawn without the generator's guard ring, because the generator places that ring 0.2 µm from the resistor's EXTBlock where the rule EXTB.c asks for 0.31 µm; the ladder takes its place.
 
 Current paths
 -------------
 
-Every DC path is drawn for its current at 125 C, the largest of operating points of the core_gm circuit (schematic) at tt, ss and ff, 3.0 and 3.6 V, with the bias block as revised for the new device counts, which gives more current at 125 C than the one of this revision. The ff corner at 3.6 V gave the largest: tail 8.88 mA, 4.44 mA per gm side, 2.71 mA per quad sink, 2.39 mA per follower side (1.19 mA per collector diode) and 1.49 mA per output sink. The script rounds these up to 8.9, 4.45, 2.75, 2.4 and 1.5 mA. The drawn limits are half the kit's 105 C figures (SG13G2 Process Specification, section 2.15). The limit column gives what the drawn width or cut count carries, and the margin is the least of that limit over the current.
+Every DC path is drawn for the branch currents named at the top of ``layout/mixer_core.tcl``. They come from the largest of the schematic operating points at 125 C and 3.6 V over tt, ss and ff (``signoff sim sweeps/noomix.toml bias_op --corner tt,ss_hot,ss_cold,ff_cold --at vdd=3.6 --at temp=125 --schematic``), which ff gave: a gm tail of 7.79 mA, 3.18 mA in each quad sink side and 1.49 mA in each output sink, to which each follower adds its share of the 2 kΩ load. The script rounds these up to 3.2 mA per quad side, 1.6 mA per output sink and 2.5 mA per follower side (1.25 mA per collector diode). The tail keeps the 8.9 mA (4.45 mA per gm side) of an earlier bias block, which covers 7.79 mA with room. The drawn limits are half the kit's 105 C figures (SG13G2 Process Specification, section 2.15). The limit column gives what the drawn width or cut count carries, and the margin is the least of that limit over the current.
 
 ======================================  ==========  ======================  ==============  ==============  ==========
 Path                                    Current     Layer                   Width or cuts   Limit (mA)      Margin
@@ -101,40 +101,40 @@ cp and cn tracks and risers             2.23        Metal2, Metal3          2.3 
 each level-shift diode, collector       1.11        Metal1, Via1            2.3 µm, 24      1.15, 4.8       1.03
 each level-shift diode, emitter         1.11        Via2, Metal3, Via2      6, 1.61 µm, 8   1.2, 1.61, 1.6  1.08
 dp and dn tracks                        4.45        Metal2                  4.5 µm          4.5             1.01
-quad emitter risers (e1, e2)            2.75        Metal3                  2.8 µm          2.8             1.02
-quad emitter strap onto the riser       0.69        Metal2, Via2            1.2 µm, 5       1.2, 1.0        1.45
-each quad collector                     0.17        Metal1, Via1            1.6 µm, 2       0.8, 0.4        2.3
-op and on tracks per row, risers        0.69, 2.75  Metal2, Metal3          1.2 µm, 2.8 µm  1.2, 2.8        1.02
-s1 and s2 tracks                        2.75        Metal2                  2.8 µm          2.8             1.02
-each quad sink, collector               0.69        Metal1, Via1            1.6 µm, 10      0.8, 2.0        1.16
-each quad sink, emitter                 0.69        Via2, Metal3, Via3      6, 1.2 µm, 7    1.2, 1.2, 1.4   1.75
-r1 and r2 tracks                        2.75        Metal4                  3.6 µm          3.6             1.31
-r tracks onto the sink resistors        2.75        Via3, Via2              54, 45          10.8, 9.0       3.3
-sink resistor heads (generator)         2.75        Via1, contact           32, 39          6.4, 5.85       2.1
-sink resistor body                      2.75        rppd                    13.3 µm         8.0             2.9
-sink resistors onto the gnd plate       2.75        Via2                    130             26              9.5
-gnd plate to the spine                  5.5         Via3, Via4, TopVia1     280, 280, 66    56, 56, 46      8.4
-IF load heads, run out                  2.75        Via1, contact           42, 68          8.4, 10.2       3.1
-IF load body                            2.75        rppd                    6 µm            3.6             1.31
-op and on load tracks                   2.75        Metal2                  2.8 µm          2.8             1.02
-vcc bus, each half                      5.15        Metal2                  5.2 µm          5.2             1.01
-each follower diode, collector          1.2         Metal1, Via1            2.4 µm, 16      1.2, 3.2        1.00
-each follower diode, emitter            1.2         Via2, Metal3, Via2      6, 1.61 µm, 8   1.2, 1.61, 1.6  1.00
-each follower diode, kit cell's Via1    1.2         Via1                    8               1.6             1.33
-vcc risers, cf tracks                   2.4         Metal3, Metal2          2.4 µm          2.4             1.00
-each follower                           0.8         Metal1, Via1, Via2      1.6 µm, 8, 6    0.8, 1.6, 1.2   1.00
-each follower, emitter riser            0.8         Metal3, Via3            1.2 µm, 4       1.2, 0.8        1.00
-ifp and ifn tracks, risers, drains      2.4         Metal4, Metal3, Metal2  2.4 µm          2.4             1.00
-output sink drain and source stripes    0.37        Metal2                  0.8 µm          0.8             2.2
-output sink source track                1.5         Metal2                  2.0 µm          2.0             1.33
-source track to the spine               3.0         Via2 to Via4, TopVia1   45 each, 16     9.0, 11.2       3.0
-gnd return spine                        8.5         TopMetal1               20 µm           150             17.6
-spine onto the gnd star                 8.5         Via3, Via4, TopVia1     224, 224, 60    44.8, 44.8, 42  4.9
+quad emitter risers (e1, e2)            3.2         Metal3                  3.2 µm          3.2             1.00
+quad emitter strap onto the riser       0.8         Metal2, Via2            1.2 µm, 6       1.2, 1.2        1.50
+each quad collector                     0.2         Metal1, Via1            1.6 µm, 2       0.8, 0.4        2.0
+op and on tracks per row, risers        0.8, 3.2    Metal2, Metal3          1.2 µm, 3.2 µm  1.2, 3.2        1.00
+s1 and s2 tracks                        3.2         Metal2                  3.2 µm          3.2             1.00
+each quad sink, collector               0.8         Metal1, Via1            1.6 µm, 12      0.8, 2.4        1.00
+each quad sink, emitter                 0.8         Via2, Metal3, Via3      6, 1.2 µm, 7    1.2, 1.2, 1.4   1.50
+r1 and r2 tracks                        3.2         Metal4                  3.6 µm          3.6             1.13
+r tracks onto the sink resistors        3.2         Via3, Via2              54, 45          10.8, 9.0       2.8
+sink resistor heads (generator)         3.2         Via1, contact           32, 39          6.4, 5.85       1.83
+sink resistor body                      3.2         rppd                    13.3 µm         8.0             2.5
+sink resistors onto the gnd plate       3.2         Via2                    130             26              8.1
+gnd plate to the spine                  6.4         Via3, Via4, TopVia1     280, 280, 66    56, 56, 46      7.2
+IF load heads, run out                  3.2         Via1, contact           60, 97          12.0, 14.6      3.8
+IF load body                            3.2         rppd                    8.5 µm          5.1             1.59
+op and on load tracks                   3.2         Metal2                  3.2 µm          3.2             1.00
+vcc bus, each half                      5.7         Metal2                  5.7 µm          5.7             1.00
+each follower diode, collector          1.25        Metal1, Via1            2.5 µm, 16      1.25, 3.2       1.00
+each follower diode, emitter            1.25        Via2, Metal3, Via2      8, 1.3 µm, 10   1.6, 1.3, 2.0   1.04
+each follower diode, kit cell's Via1    1.25        Via1                    8               1.6             1.28
+vcc risers, cf tracks                   2.5         Metal3, Metal2          2.5 µm          2.5             1.00
+each follower                           0.83        Metal1, Via1, Via2      1.7 µm, 8, 6    0.85, 1.6, 1.2  1.02
+each follower, emitter riser            0.83        Metal3, Via3            1.2 µm, 5       1.2, 1.0        1.20
+ifp and ifn tracks, risers, drains      2.5         Metal4, Metal3, Metal2  2.5 µm          2.5             1.00
+output sink drain and source stripes    0.4         Metal2                  0.8 µm          0.8             2.0
+output sink source track                1.6         Metal2                  2.0 µm          2.0             1.25
+source track to the spine               3.2         Via2 to Via4, TopVia1   45 each, 16     9.0, 11.2       2.8
+gnd return spine                        9.6         TopMetal1               20 µm           150             15.6
+spine onto the gnd star                 9.6         Via3, Via4, TopVia1     224, 224, 60    44.8, 44.8, 42  4.4
 ======================================  ==========  ======================  ==============  ==============  ==========
 
 Every path keeps to the drawn limits. The kit cell's wires to its own strips are taken as drawn.
 
-The generated heads of two resistors have too few contacts for their current: the rsil sense resistor has one row of 29 on each head, half of what 8.9 mA needs, and the IF load rppd (w = 6 µm) one row of 17, 0.16 mA each at 2.75 mA. ``poly_head`` runs each of their heads' poly out with more contact rows and more Via1 under Metal1: by 1.6 µm on the rsil (133 and 145 contacts) and by 1.2 µm on the loads (68 contacts). The loads and their dummies are drawn without the generator's guard ring to make room for this, and the ladder around their row takes its place. DRC and LVS accept the longer heads, since the resistor bodies are unchanged.
+The generated heads of the rsil sense resistor have one row of 29 contacts each, half of what 8.9 mA needs. ``poly_head`` runs the poly of each head out by 1.6 µm with more contact rows and more Via1 under Metal1 (133 and 145 contacts). The IF load heads are run out in the same way by 1.2 µm, to 97 contacts and 60 Via1 cuts each. At w = 8.5 µm the generated row alone (25 contacts, 20 cuts) would carry 3.2 mA within the drawn limits, and the run-out now only lowers the head resistance. The loads and their dummies are drawn without the generator's guard ring to make room for the run-out, and the ladder around their row takes its place. DRC and LVS accept the longer heads, since the resistor bodies are unchanged. The cut counts of the run-out heads are those of the drawn GDS.
 
 Base routes
 -----------
@@ -164,43 +164,64 @@ Extraction
 
 With "rc" the kit's rppd and rsil are simulated with postsim=1, which drops the model's own head resistance because the extraction supplies it. The tail path's wire resistance was found by zeroing the extracted resistors of one net at a time (ff_cold, before the rsil heads were run out): the mon net cost 4.4 % of the tail, gnd 2.6 % and te 2.0 %, most of it in the generated heads' single contact rows.
 
-The core's row is the one of the core alone (``benches/core_gm.sp``). The testbench supplies the bias block, the off-core coils, a differential drive through 100 pF and an AC ground on each quad emitter node. Beside the extracted core it holds a schematic ``gm_pair`` on a bias copy of its own, and prints both tail currents and the loss ``tail_loss_pct``. The row tail_loss bounds that loss within 5 %. The loss reads plainly as the cost of the wires, independent of the corner's own tail current, and gm_pair is not a listed cell, so it stays schematic in the same deck. The row gm is kept at 16.2 mS, about 95 % of the least rc figure (16.96 mS at ss_hot), above the specification's 13 mS. Capacitance alone hides the loss, as the c column shows.
+The core's rows are those of the core alone (``benches/core_gm.sp``). The testbench supplies the bias block, the off-core coils, a differential drive through 100 pF and an AC ground on each quad emitter node. Beside the extracted core it holds a schematic ``gm_pair`` on a bias copy of its own, and prints both tail currents and the loss ``tail_loss_pct``. The loss reads plainly as the cost of the wires, independent of the corner's own tail current, and gm_pair is not a listed cell, so it stays schematic in the same deck. The same deck reads the mon port against the extracted tail current times a schematic rsil (w = 10 µm, l = 5 µm) carrying 1 mA, and prints the difference as ``kelvin_error_pct``. Capacitance alone hides the tail loss, as the c columns below show.
+
+============  ===========================================================  ================
+Row           What it bounds                                               Limit
+============  ===========================================================  ================
+tail_loss     extracted tail against the schematic gm pair's tail          -5 to +5 %
+kelvin_sense  mon against the extracted tail x a schematic rsil            -15 to +5 %
+gm            RF current into e1 and e2 over the gm base voltage, 5.8 GHz  at least 16.2 mS
+============  ===========================================================  ================
+
+The Kelvin wire leaves the upper head of the rsil out of its reading. With "rc" the kit's model drops that head's resistance (postsim=1) and the extraction gives only the wiring in its place, so the reading is low by about the head's share, which the model gives as rzspec/w = 0.45 Ω of the 4.40 Ω at w = 10 µm (-10 %). The kelvin_sense window is placed below zero for that reason. The gm row is kept at 16.2 mS, about 96 % of the least rc figure (16.90 mS at ss_hot) and above the specification's 13 mS.
 
 Results
 -------
 
-From ``signoff run signoff/mixer_core.toml -j 2`` (run folder /tmp/h1/core, SIGNOFF PASS, rc extraction):
+From ``signoff run signoff/mixer_core.toml -j 2`` (run folder /tmp/h4/core, SIGNOFF PASS, rc extraction):
 
-=================================  ===========================
+=================================  =============================================================================
 Figure                             Value
-=================================  ===========================
-size                               208.0 x 261.7 µm
-area (``mixer_core.area_um2``)     54427 µm²
+=================================  =============================================================================
+size                               209.2 x 267.2 µm
+area (``mixer_core.area_um2``)     55892 µm²
 DRC (kit KLayout deck)             0 errors
-LVS                                match, 12 npn13G2 and 8 rppd shorted dummies dropped
-wiring (``mixer_core.wiring_fF``)  1444 fF
-=================================  ===========================
+LVS                                105 devices and 23 ports match, 12 npn13G2 and 8 rppd shorted dummies dropped
+wiring (``mixer_core.wiring_fF``)  1488 fF, 1829 resistors in the rc netlist
+=================================  =============================================================================
 
-The core's row at every corner, extracted rc (the run above) and extracted c (``signoff sim`` of the same configuration with parasitics = "c", core_gm at the four corners). The reference tail is the schematic gm pair in the same deck, and the schematic gm comes from ``signoff sim signoff/mixer_core.toml core_gm --schematic``.
+The core's rows at every corner, extracted rc (the run above) and extracted c (``signoff sim`` of a copy of the same configuration with parasitics = "c", ``core_gm --corner tt,ss_hot,ss_cold,ff_cold -j 2``, run folder /tmp/h4/core_c). The reference tail is the schematic gm pair in the same deck, and the schematic gm comes from ``signoff sim signoff/mixer_core.toml core_gm --schematic`` at the same corners (run folder /tmp/h4/core_sch).
 
-=========  =========  ========  =========  ========  ==========  ==========  ==========
-Corner     Reference  Tail rc   Loss rc    Loss c    gm rc (mS)  gm c (mS)   gm
-           tail (mA)  (mA)      (%)        (%)                               schematic
-=========  =========  ========  =========  ========  ==========  ==========  ==========
-tt         5.924      5.808     1.95       0.00      17.32       17.78       20.47
-ss_hot     6.429      6.361     1.06       0.00      16.96       17.58       20.16
-ss_cold    4.171      4.079     2.21       0.00      17.07       17.68       20.28
-ff_cold    5.288      5.139     2.82       0.00      17.54       17.88       20.70
-=========  =========  ========  =========  ========  ==========  ==========  ==========
+=======  =========  =======  =======  ======  =========  ========
+Corner   Reference  Tail rc  Loss rc  Loss c  Kelvin rc  Kelvin c
+         tail (mA)  (mA)     (%)      (%)     (%)        (%)
+=======  =========  =======  =======  ======  =========  ========
+tt       6.083      5.964    1.96     0.00    -9.98      +0.15
+ss_hot   6.153      6.088    1.06     0.00    -10.90     +0.45
+ss_cold  4.911      4.800    2.25     0.00    -6.53      +0.13
+ff_cold  6.213      6.035    2.87     0.00    -8.28      +0.04
+=======  =========  =======  =======  ======  =========  ========
 
-The drawn core loses about 15 % of its schematic gm to wiring capacitance, most of it on ep and en. On an earlier revision of the drawing, removing the extracted capacitors of those two nets alone raised the c figure at tt from 17.7 to 19.7 mS. Capacitance on the emitter node raises the impedance of the off-core 1.4 nH degeneration at 5.8 GHz. The quad sink current is 4.7 % lower with rc than on the schematic at tt (2.228 against 2.339 mA, op deck on the core_gm circuit), mostly in the sink resistors' generated heads and the gnd return.
+=======  ==========  =========  =================
+Corner   gm rc (mS)  gm c (mS)  gm schematic (mS)
+=======  ==========  =========  =================
+tt       17.32       17.79      20.48
+ss_hot   16.90       17.55      20.14
+ss_cold  17.18       17.74      20.35
+ff_cold  17.60       17.92      20.75
+=======  ==========  =========  =================
 
-With "rc" the Kelvin wire reads the sense resistor as 3.95 Ω at tt against the schematic rsil's 4.40 Ω (mon 22.96 mV at 5.808 mA), because postsim=1 drops the model's head resistance and the run-out heads add little back. With "c" it reads 4.40 Ω exactly. The tail_monitor row of the macro compares DCMON with a schematic rsil, so it holds with "c" and would read about 10 % low with "rc".
+The drawn core loses 12.8 to 13.6 % of its schematic gm to wiring capacitance alone (c against schematic) and 15.2 to 16.1 % with wire resistance as well. Most of the capacitance is on ep and en. On an earlier revision of the drawing, removing the extracted capacitors of those two nets alone raised the c figure at tt from 17.7 to 19.7 mS. Capacitance on the emitter node raises the impedance of the off-core 1.4 nH degeneration at 5.8 GHz. Wire resistance costs at most 2.9 % of the tail and 3.7 % of gm (rc against c). The quad sink current is 4.8 % lower with rc than on the schematic at tt (2.649 against 2.782 mA per side). That figure is from the tt decks of the rc and schematic runs above, rerun in ngspice with the current of the two quad chokes printed. On the earlier revision most of this loss lay in the sink resistors' generated heads and the gnd return.
+
+With "rc" the Kelvin wire reads 6.5 to 10.9 % low over the corners (10.0 % at tt), close to the 0.45 Ω upper head that it leaves out (see Extraction). With "c" the reading is within 0.5 % of the schematic rsil, as on the schematic.
 
 Whole macro
 -----------
 
-One conversion run at tt each, with the core extracted rc and c (``signoff sim`` of a scratch copy of ``signoff/noomix.toml`` with the core's parasitics switched, ``conversion --corner tt -j 1``). Both runs took the bias block as revised for the new device counts. With the bias block of this revision and one follower diode per side, the c run found no operating point (the HBT temperature limiter received NaN), while the rc run converged.
+``signoff/noomix.toml`` extracts the core with capacitance only, because a whole-macro conversion transient with the rc extraction took 2.8 times as long (413 s against 145 s at tt). The core's own rows on rc, above, are the evidence that its wires cost under 5 %.
+
+The timing comes from one conversion run at tt each, with the core extracted rc and c (``signoff sim`` of a scratch copy of ``signoff/noomix.toml`` with the core's parasitics switched, ``conversion --corner tt -j 1``). Both runs took the core as drawn before the IF loads were enlarged and the branch currents raised, when its rc netlist held 2073 resistors, and they were not repeated for the present drawing. An earlier run, with the previous bias block and one follower diode per side, found no operating point with "c" (the HBT temperature limiter received NaN), while the rc run converged.
 
 =================  ==========  ==========
 Figure             rc          c
@@ -210,8 +231,6 @@ compression        -0.176 dB   -0.164 dB
 supply current     19.26 mA    19.60 mA
 CPU time           413 s       145 s
 =================  ==========  ==========
-
-The rc netlist of the core holds 2073 resistors, and the transient takes 2.8 times as long.
 
 Planted faults
 --------------
@@ -223,6 +242,6 @@ Patch                          Slip                                             
 =============================  ==================================================  ====================================
 ``quad_bases_swapped.patch``   the quad's upper row takes its base tracks in the   LVS
                                wrong order, so its units see the other LO phase
-``tail_single_cut.patch``      the rsil's return to the gnd star is one Via2 cut   tail_loss, 18.8 to 25.1 % over the
+``tail_single_cut.patch``      the rsil's return to the gnd star is one Via2 cut   tail_loss, 18.7 to 25.5 % over the
                                                                                    four corners
 =============================  ==================================================  ====================================
