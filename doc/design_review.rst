@@ -153,12 +153,12 @@ Once every row was met with the core drawn and extracted with capacitance only, 
      - The core's wires carried milliamperes through single via cuts and 0.4 µm tracks. Extracted with wire resistance the tail fell from 5.92 to 2.91 mA at tt and the core's gm from 18.68 to 14.07 mS (13.07 mS at ss_hot).
      - critical
      - The core is redrawn on shared drawing procedures that size every via array and track from its current at 125 C against half the kit's limits, and its configuration extracts with wire resistance.
-     - @D1
+     - rows tail_loss (within 5 %) and gm (at least 16.2 mS) of signoff/mixer_core.toml on the rc extraction; fault tail_single_cut (one Via2 cut on the rsil's return), caught by tail_loss at 18.7 to 25.5 %
    * - D2
      - The tail monitor's sense point sat on the wire that carries the tail current, so with wire resistance DCMON read 47.2 mV against I x R = 12.8 mV.
      - high
      - A Kelvin wire from the rsil's own head to the mon port, apart from the current path.
-     - @D2
+     - row kelvin_sense of signoff/mixer_core.toml on the rc extraction (-6.5 to -10.9 %, the upper head's 0.45 Ω left out by design); tail_monitor in signoff/noomix.toml on the c extraction
    * - D3
      - Every figure labelled extracted left out wire resistance, so D1 and D2 passed every row.
      - high
@@ -172,17 +172,17 @@ Once every row was met with the core drawn and extracted with capacitance only, 
    * - D5
      - The IF offset (-49.7 mV at 3 sigma) was put down to the quad alone, while a fit of the 20 samples gives the loads 39 %, the quad 46 % and the followers 15 % of its variance. The kit draws mismatch per instance, so Nx does nothing.
      - high for if_offset
-     - @D5
+     - Eight instances per quad device, three followers per side (two collector diodes), IF loads rppd 8.5 x 13.4 µm at the same 418 Ω. On the schematic the spread meets the 20 mV target (18.7 mV at 3 sigma with 6 x 9.4 µm loads). The extracted core adds a -22.4 mV mean from the LO's self-mixing through the base-track crossings, so the row is still unmet (design note on the IF offset).
      - if_offset; conversion, compression and breakdown at every corner
    * - D6
      - At ss_hot the PTAT mirror and the cascode of the bias were out of saturation, the core branches 7.8 % apart, the beta helpers near 0.1 to 0.3 V Vce, and with the LO off the quad sinks at 0.30 V Vce.
      - medium
-     - @D6
+     - PTAT mirror four times and cascodes four times wider, helper diodes six times wider, the vb_quad drop at 2.17 V, a 3.9 kΩ collector resistor on the Vbe/R follower xqvf, a follower clamp on the start-up sense device (design note on bias headroom).
      - the bias operating-point table at every corner (doc/bias.rst), startup at every corner, make bias-loops, make crossings
    * - D7
      - The noise figure was referred to the source at the corner's temperature, not 290 K (11.49 dB at ss_hot where the standard figure is 12.78 dB).
      - medium
-     - F = 1 + (F_sim - 1) T / 290 K in the noise bench and in the model.
+     - The devices' noise is scaled by T / 290 K and the image band's source noise counted at 290 K, F = 1 + r + (F_sim - 1 - r) T / 290 K with r the image-to-RF gain ratio squared, in the noise bench and in the model. It reads 0.14 dB under the simpler 1 + (F_sim - 1) T / 290 K at ss_hot, which scales the image's source noise as well (doc/noise.rst).
      - nf_ssb; tests/test_noise.py with a source at another temperature
    * - D8
      - Half the RF output noise came from the gm pair, and ngspice's VBIC code adds an _rbp term across the emitter resistance nodes that the device does not make.
@@ -197,18 +197,18 @@ Once every row was met with the core drawn and extracted with capacitance only, 
    * - D10
      - The datasheet took minimum and maximum over the four corners only, and its absolute maximum RF input lay below its own P1dB figure.
      - medium
-     - @D10
+     - The characteristics take minimum and maximum over the locked corners and the crossings, each labelled with its run (make datasheet-data), and the ratings come from the breakdown command at RF -4 dBm and LO -4 and -10 dBm, 3.6 V, -40 and 125 C (make ratings).
      - the datasheet's tables; make ratings
    * - D11
      - The model's compression did not follow its own gm-path bench (-0.0007 dB at -10 dBm where the bench loses 0.146 dB).
      - medium
-     - @D11
+     - A soft knee (isoft) ahead of an overflow-free Rapp limiter, fitted to every gm-path point; the model bench prints its own compression at -10 dBm beside the whole macro's.
      - model_agreement; the model bench's compression beside the transistors'
    * - D12
      - The breakdown command keeping only its first LO level, or the model's LO port at the full source amplitude, passed every test.
      - medium
      - Known-answer tests for the model parameters, the gm path and the quad switching, and a known circuit whose peak Vce occurs at the low LO level.
-     - @D12
+     - tests/test_model.py (test_parameters_from_known_records) and tests/test_breakdown.py with tests/cases/breakdown_lo_low.spice (test_peak_at_the_low_lo_level); each slip, applied to a scratch copy, fails the suite
    * - D13
      - The review table gave NMOS cascodes as the fixes of L3 and L8 where the bias has collector resistors, and the model took the loaded IF level as its unloaded source.
      - low
@@ -218,7 +218,7 @@ Once every row was met with the core drawn and extracted with capacitance only, 
      - The layout script held about 660 numeric literals, and make layout deleted the whole build/layout folder.
      - medium
      - One shared file of drawing procedures, named coordinates, and a build folder per block.
-     - @D14
+     - layout/draw.tcl serves layout/mixer_core.tcl, whose counts, sizes and currents are named variables; make layout builds in build/layout/mixer_core/
 
 The plan change that followed was worked through by hand from the netlists and the kit's model cards.
 
@@ -244,10 +244,10 @@ The plan change that followed was worked through by hand from the netlists and t
    * - P3
      - About 40 more npn13G2 instances take a whole-macro transient from about 100 to 140 to 160 CPU-seconds, which with new rows puts CI near 38 minutes.
      - high
-     - @P3
+     - The counts were timed on the schematic before the redraw (157 s for the conversion bench at tt against 145 s). The start-up bench reads 0.2 µs after its ramp with an operating point as reference, so the start-up fault takes 114 s at ff_cold instead of 559 s, and the breakdown command lifts one unit per group of parallel units. The whole macro keeps the c extraction of the core, because rc took 2.8 times as long.
      - doc/cpu_time.rst; .ci/run within 30 minutes
    * - P4
      - A base route carries microamperes, so current alone allows single cuts and thin tracks, and three vias with 200 µm of Metal3 take the gm base past 1 kΩ at the kit's highest resistance.
      - medium
      - Base routes of every npn13G2 that can pass 1.5 V Vce are drawn wide with via arrays, at most 30 Ω of wire.
-     - @P4
+     - the base-route wire worked from the drawn geometry at the kit's highest values (25.3 Ω quad, 25.7 Ω gm, doc/layout.rst); base_resistance on the c extraction, because Magic extracts no resistance in the wires to an npn13G2
