@@ -135,6 +135,8 @@ With eight gm units per side, eight instances per quad device and three follower
 
 Putting back the old counts one block at a time showed that the third follower per side alone makes the difference. Turning off the self-heating of single groups of npn13G2 in scratch copies (selft = 0) then found the cause in the follower collector diode xdf1 and xdf2: one Nx = 1 diode per side carried the current of all three followers, 1.7 mA or 2.3 times the unit density, straight from VCC, and its self-heating overflowed in the first iterations. A 1 TΩ shunt at every node (rshunt = 1e12) let the operating point converge at the four corners, but the power_order bench, with VDD at 0 V, still failed at tt with it. Two diodes per side at the unit density (xdf1a, xdf1b, xdf2a, xdf2b) converge from zero at the four corners with VDD on and off, without any shunt, and the shunt was taken out again. The change raises each follower's Vce by VT ln 2, about 18 mV.
 
+With the bias of Bias headroom and the larger IF loads, the operating point at ss_cold failed again in the same way in the s11, power_order and startup benches (the CI run of that state), while the conversion bench's converged at the same corner from the same circuit, so the iterations rather than the circuit decide it. The 1 TΩ node shunt (rshunt = 1e12 in the [spice] options of signoff/noomix.toml) is therefore back: with it the four benches converge at ss_cold, and it draws 3.6 pA at 3.6 V from a node, below every leakage that a row reads.
+
 Bias headroom
 -------------
 
@@ -265,10 +267,27 @@ The design target for the IF offset is 20 mV at 3 sigma, inside the 30 mV of the
      - 5.63
      - 18.69
      - `signoff sim signoff/noomix.toml offset --corner tt --schematic -j 1`, 20 samples, schematic
+   * - 2
+     - the bias of Input compression point (quad sinks 15 % up, 1.16 V on the loads) and two follower collector diodes per side
+     - 0.70
+     - 7.19
+     - 22.27
+     - the same command, schematic
+   * - 3
+     - IF loads rppd 8.5 x 13.4 µm (418 Ω), four followers per side
+     - 1.73
+     - 5.58
+     - 18.48
+     - the same command, schematic
 
-The target is met at the first attempt. A sensitivity run of the same deck without mismatch (scratch copies, tt, schematic) splits the new sigma. Each quad device's eight instances made 10 % larger move the offset by 3.9 mV, so each device's 3.5 % group sigma gives 1.4 mV and the quad 2.8 mV. The three followers of one side made 10 % larger move it by 4.0 mV, which gives 2.3 mV per side and 3.3 mV for both. A 1 % longer load moves it by 9.5 mV, and 200 kit draws of the 6 x 9.4 µm rppd gave a 0.22 % sigma (0.69 % for the old 2 x 3 µm), so the loads give 2.9 mV. Together that is 5.2 mV against the 5.6 mV of the samples. The collector diodes of the followers and their NMOS sinks add less than 0.1 mV each.
+The first attempt met the target. A sensitivity run of the same deck without mismatch (scratch copies, tt, schematic) splits the new sigma. Each quad device's eight instances made 10 % larger move the offset by 3.9 mV, so each device's 3.5 % group sigma gives 1.4 mV and the quad 2.8 mV. The three followers of one side made 10 % larger move it by 4.0 mV, which gives 2.3 mV per side and 3.3 mV for both. A 1 % longer load moves it by 9.5 mV, and 200 kit draws of the 6 x 9.4 µm rppd gave a 0.22 % sigma (0.69 % for the old 2 x 3 µm), so the loads give 2.9 mV. Together that is 5.2 mV against the 5.6 mV of the samples. The collector diodes of the followers and their NMOS sinks add less than 0.1 mV each.
+
+The second attempt raised the quad current and with it the DC drop on the loads by 15 %, which scales the loads' and the quad's shares alike, so the target was missed. The extra collector diodes add two instances to the netlist, so every later instance draws other numbers from the same seeds, and part of the rise from 5.63 to 7.19 mV is the other draw of 20 samples. The third attempt doubles the load area (0.153 % sigma in 200 kit draws) and spreads the followers over four instances per side, and meets the target again at 18.48 mV (sigma 5.58 mV about a mean of 1.73 mV), with the quad current of the second.
+
 
 A cold-start operating point failed in 9 of 20 mismatch samples with a NaN from the HBT self-heating, and the same samples run with the HBT mismatch taken out. The offset bench therefore ramps the supplies from zero with uic and turns the LO on at 1 µs; on two samples that both forms finished, the offsets agreed within 0.002 mV.
+
+The drawn core keeps three followers per side with the 8.5 x 13.4 µm loads of the third attempt, because its follower row holds ten unit slots, two collector diodes and three followers on each side. On the extracted core the offset bench then gives a 3 sigma offset of -42.4 mV about a mean of -22.4 mV (sigma 6.65 mV, `signoff sim signoff/noomix.toml offset --corner tt -j 3`, 20 samples, extracted c), so the spread stays near the schematic's and the mean carries the miss. Without mismatch the same deck gives -23.0 mV extracted against +0.87 mV on the schematic, and 0 mV on both with the LO off, so the mean is the LO mixing with itself through the wiring. The extracted netlist couples bp 10.7 fF to rfp and bn 13.4 fF to rfn, while each couples less than 1 fF to the other side's gm base: every p net rises on the left of the device column and every n net on the right, so each quad base track runs beside and across its own side's gm base riser, and the two LO phases reach the gm pair as a differential signal that the quad converts to DC. The fix is a drawing change that is not made yet: the quad base tracks must couple equally to rfp and rfn (base risers split over both sides, or a grounded shield between the base and gm risers). Until then if_offset stays unmet.
 
 Model limiter knee
 ------------------
