@@ -29,40 +29,39 @@ TM[1:0] ─[tm_decode]─[tm_switch: level shifters + sg13_hv gates]── DCMON
 
 ## Results
 
-Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V and 125 C; ss_cold, ss at 3.0 V and -40 C; ff_cold, ff at 3.6 V and -40 C), on the whole macro with the drawn core extracted, unless it says schematic. They come from one run of .ci/run (`make check`) in a fresh clone, which leaves the whole table in build/signoff/noomix/spec/table.md. signoff labels these rows "on the schematic" because the blocks outside the core have no layout; its log notes that every listed cell but mixer_core was simulated from its SPICE netlist, and mixer_core from its extraction. The schematic figure of cg_typical is from `signoff sim signoff/noomix.toml conversion --corner tt --schematic`. In that run both configurations ended in SIGNOFF PASS, and signoff/pending holds only the stretch row if_offset, which is printed as unmet and gates nothing.
+Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V and 125 C; ss_cold, ss at 3.0 V and -40 C; ff_cold, ff at 3.6 V and -40 C), on the whole macro with the drawn core extracted with capacitance only (c), unless it says otherwise. They come from one run of .ci/run in a fresh clone with an empty HOME (17.9 minutes on 8 cores), which leaves the whole table in build/signoff/noomix/spec/table.md. Both configurations ended in SIGNOFF PASS. signoff labels the noomix rows "on the schematic" because the blocks outside the core have no layout. The whole macro keeps the c extraction because an rc conversion transient took 2.8 times as long; the core's own rows on the rc extraction (below) show that the wires cost under 5 % of its tail current.
 
 | Row | Figure | Where | Specification's limit | Bench |
 |---|---|---|---|---|
-| cg_typical | 18.73 dB extracted, 19.17 dB schematic | tt | at least 15 dB | conversion (schematic: with `--schematic`) |
-| cg_corners | 18.21 dB | ss_hot | at least 12 dB | conversion |
-| compression | -0.25 dB | ss_cold | within 1 dB | conversion |
-| supply_current | 19.03 mA | tt | at most 21 mA | conversion |
-| s11_5725, s11_5800, s11_5875 | -19.53, -19.21, -18.87 dB | ss_hot, ss_hot, ff_cold | at most -10 dB | s11 |
-| vce_peak | 1.854 V | ss_cold at 3.6 V, -40 C | at most 2.2 V | breakdown |
-| base_resistance | 847 Ω | ss_cold at 3.6 V, 125 C | at most 1 kΩ | breakdown |
-| detector_step | 117.9 mV | ss_hot | at least 50 mV | detector |
-| startup | 0.99998 | ss_hot | 0.95 to 1.05 | startup |
+| cg_typical | 18.82 dB | tt | at least 15 dB | conversion |
+| cg_corners | 18.41 dB | ss_hot | at least 12 dB | conversion |
+| compression | -0.20 dB | ss_cold | within 1 dB | conversion |
+| supply_current | 20.32 mA | tt | at most 21 mA | conversion |
+| s11_5725, s11_5800, s11_5875 | -11.47, -11.16, -10.97 dB | ff_cold | at most -10 dB | s11 |
+| vce_peak | 1.698 V | ff_cold at 3.6 V, -40 C | at most 2.2 V | breakdown |
+| base_resistance | 811.9 Ω | ss_cold at 3.6 V, 125 C | at most 1 kΩ | breakdown |
+| detector_step | 118.6 mV | ss_hot | at least 50 mV | detector |
+| startup | 1.000 | every corner | 0.95 to 1.05 | startup |
 | logic_bench, logic_reset | 0, 0 | Icarus, RTL | 0, 0 | logic |
-| model_agreement | +0.33 dB (model 19.30 dB against 18.97 dB), +0.09 to +0.33 dB over the corners | ff_cold | within 1 dB | model |
-| flow_routing | 0 violations | routed, no corner | 0 | flow |
-| flow_setup | 1.432 ns | slow corner, 5 % derate | at least 0 ns | flow |
-| flow_hold | 0.160 ns | fast corner, 5 % derate | at least 0 ns | flow |
-| nf_ssb (stretch) | 10.55 dB, estimate from .noise with the quad frozen, schematic sub-blocks | tt | at most 12 dB | noise |
-| if_offset (stretch) | -49.7 mV at 3 sigma (mean -4.7 mV), unmet | tt, 20 samples | 3 sigma within 30 mV | offset |
+| model_agreement | +0.14 dB | ff_cold | within 1 dB | model |
+| flow_routing, flow_setup, flow_hold | 0, 1.432 ns, 0.160 ns | routed, slow and fast corners, 5 % derate | 0, at least 0 ns | flow |
+| nf_ssb (stretch) | 8.94 dB at 290 K, estimate from .noise with the quad frozen, schematic sub-blocks | tt | at most 12 dB | noise |
+| if_offset (stretch) | -44.7 mV at 3 sigma, unmet | tt, 20 samples | 3 sigma within 30 mV | offset |
 
 Rows of the project's own:
 
 | Row | Figure | Where | Limit | Bench |
 |---|---|---|---|---|
-| power_order (DCMON leakage, VDD at 0 V) | 0.00077 µA | tt | under 1 µA | power_order |
-| power_order_sink (detector sink, VDD at 0 V) | 2.0e-6 µA | ss_hot | under 1 µA | power_order |
-| tail_monitor (DCMON against tail current x sense resistor) | 0.43 % | ss_hot | within 5 % | tail_monitor |
-| tail_monitor_changed (the same, every rppd at 400 Ω/sq) | 0.41 % | ss_hot | within 5 % | tail_monitor |
-| tail_monitor_moved (tail fall under that change) | 18.4 % | ss_hot | at least 10 % | tail_monitor |
-| core tail_loss (mixer_core alone, extracted rc, against a schematic gm pair) | 2.82 % | ff_cold | within 5 % | core_gm, in `signoff run signoff/mixer_core.toml` |
-| core gm (mixer_core alone, 5.8 GHz, extracted rc) | 16.96 mS | ss_hot | at least 16.2 mS (the specification's 13 mS below it) | core_gm, in the same run |
+| power_order (DCMON leakage, VDD at 0 V) | 0.00051 µA | ff_cold | under 1 µA | power_order |
+| power_order_sink | 1.9e-6 µA | ss_hot | under 1 µA | power_order |
+| tail_monitor | 0.43 % | ss_hot | within 5 % | tail_monitor |
+| tail_monitor_changed | 0.41 % | ss_hot | within 5 % | tail_monitor |
+| tail_monitor_moved | 22.5 % | ss_hot | at least 10 % | tail_monitor |
+| core tail_loss (mixer_core alone, extracted rc) | 2.87 % | ff_cold | within 5 % | core_gm, signoff/mixer_core.toml |
+| core kelvin_sense (extracted rc) | -10.9 % | ss_hot | -15 to +5 % | core_gm |
+| core gm (extracted rc) | 16.90 mS | ss_hot | at least 16.2 mS | core_gm |
 
-The core passes DRC and LVS with 1444 fF of extracted wiring and its rows on the rc extraction (`signoff run signoff/mixer_core.toml`, SIGNOFF PASS); the figures of the whole macro above were taken with the earlier core. The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold (`make p1db`, extracted), and -4.0 to -4.8 dBm over the four corners on the model (`make model-curve`). In TM = 10 DCMON reads 26.1 mV at tt (tail_monitor, extracted). The model's noise figure, the noise bench's estimate at each corner, is 10.2 to 11.6 dB (`make model-curve`, model). Every planted fault (no_startup, balun_arm_reversed, monitor_on_ground, selects_swapped, and quad_bases_swapped in the core's own configuration) is caught in the same CI run. The redrawn core's second layout fault, tail_single_cut, is caught by the tail_loss row in `signoff run signoff/mixer_core.toml`.
+The core passes DRC and LVS with 1488 fF of extracted wiring in the same run. Every planted fault is caught there: no_startup, balun_arm_reversed, monitor_on_ground and selects_swapped in signoff/noomix.toml, quad_bases_swapped and tail_single_cut in signoff/mixer_core.toml. The IF offset's mean comes from the LO's self-mixing through the core's wiring (doc/design_notes.rst). The input compression point, the crossings and the S11 sweep were last run on the schematic or on the earlier core (doc/design_notes.rst, doc/crossings.rst).
 
 ## Blocks
 
@@ -72,7 +71,7 @@ The core passes DRC and LVS with 1444 fF of extracted wiring and its rows on the
 | rf_balun | circuits/rf_balun.spice | LC lattice balun, 50 Ω to 200 Ω differential, series DC blocks |
 | gm_pair | circuits/gm_pair.spice | degenerated npn pair, PTAT tail sink with its rsil monitor resistor, collector level-shift diodes |
 | quad | circuits/quad.spice | switch quad and its two zero-TC sinks behind RF chokes |
-| if_load | circuits/if_load.spice | 417 Ω ‖ 1.9 pF loads and emitter followers |
+| if_load | circuits/if_load.spice | 418 Ω ‖ 1.9 pF loads and emitter followers |
 | mixer_core | circuits/mixer_core.spice, layout/mixer_core.tcl, layout/draw.tcl | gm_pair, Cc, quad, Cq, quad base resistors and if_load; drawn, see doc/layout.rst |
 | lo_balun, lo_buffer, lo_detector | circuits/lo_*.spice | LO path, see doc/lo_path.rst |
 | bias | circuits/bias.spice | PTAT core, zero-TC current, levels, see doc/bias.rst |
