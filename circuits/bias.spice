@@ -17,11 +17,11 @@ xqsd kick nb gnd gnd npn13G2 Nx=1 ; copies q1, so the kick ends only once the co
 xmkc vcc ng kick gnd sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; ng follower at half the width of xmn1 holds the kick near nb, so xqsd stays active and xmsu off
 
 * nmos sink line
-xmpg vg_sink pg vcc vcc sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; 125 ua
+xmpg vg_sink pg vcc vcc sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; 125 ua, 2.5 units of the widened pmos line
 xmng vg_sink vg_sink gnd gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; half a unit sink at half of 0.25 ma
 
 * vbe over r cell
-xmpc cv pg vcc vcc sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 25 ua into qv
+xmpc cv pg vcc vcc sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 25 ua into qv, half a unit of the widened pmos line
 xrcv cv kv gnd rppd w=1u l=77u ; 20 k drops 0.5 v at 25 ua, so qv stays under 1.5 v vce
 xqv kv vbv gnd gnd npn13G2 Nx=1
 xccv cv gnd cap_cmim w=23u l=23u ; 0.8 pf, the collector resistor hides the miller cap of qv, crossing near 200 mhz
