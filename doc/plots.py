@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from noomix import s11_sweep
+from noomix import ngspice, s11_sweep
 from noomix.spectrum import MeasureError
 from noomix.sweep import SMALL_SIGNAL_DBM, compression_point
 
@@ -20,7 +20,6 @@ PICTURES = ROOT / "doc"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 P1DB_CORNERS = ["tt", "ss_cold"]
 MODEL_FILE = DATA / "model_compression.csv"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 GAIN = re.compile(r"gain_at_m(\d+)_dbm")
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
 TYPICAL = "tt"
@@ -55,15 +54,8 @@ def printed(path):
     """Figures that a post script printed as "name = value"."""
     if not path.is_file():
         raise DataError(f"{path} is missing")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                raise DataError(f"{path}: unreadable value in '{line.strip()}'")
-    return figures
+    return {name: found[-1] for name, found in ngspice.printed(path.read_text()).items()
+            if not isinstance(found[-1], complex)}
 
 
 def netlist(folder):

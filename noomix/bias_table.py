@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import ngspice
 from .breakdown import bench
-from .ngspice import NUMBER, includes
+from .ngspice import includes
 from .netlist import NetlistError, parse
 
 TOP = "noomix"
@@ -95,8 +95,9 @@ def deck(paths, listed):
 
 def printed(log):
     values = {}
-    for name, number in re.findall(rf"(?m)^\s*((?:\w+_\d+)|(?:level_\w+))\s*=\s*({NUMBER})\s*$", log, re.I):
-        values[name.lower()] = float(number)
+    for name, found in ngspice.printed(log).items():
+        if re.fullmatch(r"(\w+_\d+)|(level_\w+)", name) and not isinstance(found[-1], complex):
+            values[name.lower()] = found[-1]
     return values
 
 

@@ -9,13 +9,12 @@ from pathlib import Path
 from . import ngspice
 from .ngspice import includes, source_amplitude
 from .netlist import NetlistError, chain, lift_base, parse
+from .tones import LO_HZ, RF_HZ
 
 TOP = "noomix"
 TOP_FILE = "circuits/noomix.spice"
 DUT = "xdut"
 DEVICE_MODEL = "npn13g2_nx_vbic"
-RF_HZ = 5.81e9
-LO_HZ = 5.79e9
 RF_DBM = [-10]
 LO_DBM = [-4, -10]
 SETTLE_S = 20e-9
@@ -175,8 +174,10 @@ def run(folder, jobs, failed=None):
 
 def values(log, prefix, count, run_name):
     found = {}
-    for name, number in re.findall(rf"(?m)^\s*{prefix}_(\d+)\s*=\s*({NUMBER})(?:\s|$)", log, re.I):
-        found[int(name)] = float(number)
+    for name, printed in ngspice.printed(log).items():
+        match = re.fullmatch(rf"{prefix}_(\d+)", name, re.I)
+        if match and not isinstance(printed[-1], complex):
+            found[int(match[1])] = printed[-1]
     missing = [index for index in range(count) if index not in found or not math.isfinite(found[index])]
     if missing:
         raise BreakdownError(f"run {run_name}: no {prefix} value for device {missing[0]}")
@@ -184,10 +185,11 @@ def values(log, prefix, count, run_name):
 
 
 def impedance(log, run_name):
-    parts = [re.findall(rf"(?m)^\s*base_{part}\s*=\s*({NUMBER})\s*$", log, re.I) for part in ("re", "im")]
-    if any(len(found) != 1 for found in parts) or not all(math.isfinite(float(found[0])) for found in parts):
+    printed = {name.lower(): found for name, found in ngspice.printed(log).items()}
+    parts = [printed.get(f"base_{part}", []) for part in ("re", "im")]
+    if any(len(found) != 1 or isinstance(found[0], complex) or not math.isfinite(found[0]) for found in parts):
         raise BreakdownError(f"run {run_name}: no base impedance")
-    return float(parts[0][0]), float(parts[1][0])
+    return parts[0][0], parts[1][0]
 
 
 def worst(rows, key):

@@ -1,8 +1,5 @@
 from .spectrum import db, drive, last, main, read_wrdata, tones
-
-RF_HZ = 5.81e9
-LO_HZ = 5.79e9
-IF_HZ = 20e6
+from .tones import IF_HZ, RF_HZ
 SETTLE_S = 20e-9
 WINDOW_S = 50e-9
 SMALL_FILE = "conv_small.txt"

@@ -12,6 +12,7 @@ from .netlist import Instance, NetlistError, parse
 from .ngspice import includes, source_amplitude
 from .noise import REFERENCE_KELVIN
 from .spectrum import MeasureError, last, read_wrdata, report, tones
+from .tones import IF_HZ, LO_HZ, RF_HZ
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI_FILE = ROOT / "build/model/noomix.osdi"
@@ -21,9 +22,6 @@ BLOCK_FILES = ["circuits/gm_pair.spice", "circuits/quad.spice", "circuits/if_loa
 CIRCUIT_FILES = {"noomix": ROOT / "circuits/noomix.spice", "mixer_core": ROOT / "circuits/mixer_core.spice"}
 CORE = "mixer_core"
 
-RF_HZ = conversion.RF_HZ
-LO_HZ = conversion.LO_HZ
-IF_HZ = conversion.IF_HZ
 SOURCE_OHM = 50
 LOAD_OHM = 2e3
 LOAD_FARAD = 1e-12 + 30e-15
@@ -210,21 +208,18 @@ def gm_path(folder):
     return points
 
 
-COMPLEX = rf"({ngspice.NUMBER})\s*,\s*({ngspice.NUMBER})"
-
-
 def printed(log, name, count=1):
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*{COMPLEX}", log)
+    found = ngspice.printed(log).get(name, [])
     if len(found) != count:
         raise ModelError(f"if load bench printed {name} {len(found)} times, expected {count}")
-    return [complex(float(real), float(imag)) for real, imag in found]
+    return [complex(value) for value in found]
 
 
 def printed_real(log, name):
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*({ngspice.NUMBER})\s*$", log)
-    if len(found) != 1:
-        raise ModelError(f"if load bench printed {name} {len(found)} times, expected once")
-    return float(found[0])
+    found = ngspice.printed(log).get(name, [])
+    if len(found) != 1 or isinstance(found[0], complex):
+        raise ModelError(f"if load bench printed {name} {len(found)} times, expected one real value")
+    return found[0]
 
 
 def if_load(log):
@@ -253,7 +248,12 @@ def limiter_points(gm_points):
     return [gm * port_gain * point["incident"] for point in gm_points], [abs(point["current"]) for point in gm_points]
 
 
-def parameters(gm_points, switching, frozen_current, load, noise_factor, celsius):
+def noise_factor(estimate):
+    """SSB noise factor of the transistor estimate, referred to a 290 K source."""
+    return 10 ** (estimate["nf_ssb_db"] / 10)
+
+
+def parameters(gm_points, switching, frozen_current, load, estimate, celsius):
     small = gm_points[0]
     gm = abs(small["current"] / small["port"])
     gin, cin, lin = input_network(small["impedance"], RF_HZ)
@@ -267,7 +267,7 @@ def parameters(gm_points, switching, frozen_current, load, noise_factor, celsius
     values = {"gin": gin, "cin": cin, "lin": lin, "gm": gm, "isat": isat, "smooth": smooth, "isoft": isoft,
               "rlo": SOURCE_OHM, "alo": alo, "kq": kq, "rl": load["rl"], "cl": load["cl"], "af": load["af"],
               "rout": load["rout"], "vdc": load["vdc"]}
-    values["vn2"] = noise_density(noise_factor, gin, cin, lin)
+    values["vn2"] = noise_density(noise_factor(estimate), gin, cin, lin)
     return values
 
 
@@ -347,7 +347,7 @@ def supply():
 
 def lo_path():
     # the detector's sink gate is low, as in tm = 00, and each quad base resistor hangs from its own hold source
-    return ("vlo los 0 sin(0 {alo_source} 5.79e9)\nrlo los lo 50\n"
+    return (f"vlo los 0 sin(0 {{alo_source}} {LO_HZ:.6g})\nrlo los lo 50\n"
             + copied("noomix", ["xlobal", "xlobuf", "xlp1", "xlp2", "xdet", "xw1", "xw2"],
                      {"xdet": {"hold": "detector_hold", "det_gate": "0"}})
             + copied("mixer_core", ["xcq1", "xcq2", "xrq1", "xrq2"],
@@ -370,14 +370,15 @@ def coupling():
 
 
 def gm_pair():
-    return ("vrf rfs 0 sin(0 {rf_source} 5.81e9)\nrrf rfs rf 50\n"
+    return (f"vrf rfs 0 sin(0 {{rf_source}} {RF_HZ:.6g})\nrrf rfs rf 50\n"
             + copied("noomix", ["xrfbal", "xle1", "xle2", "xlc1", "xlc2", "xw3", "xw4"])
             + copied("mixer_core", ["xgm"]))
 
 
 def injection():
     # the rf current reaches the quad through the coupling caps from 300 ohm, near the gm collector's own
-    return "vinp ip 0 sin(0 0.2 5.81e9)\nrinp ip cp 300\nvinn in 0 sin(0 -0.2 5.81e9)\nrinn in cn 300\n"
+    return (f"vinp ip 0 sin(0 0.2 {RF_HZ:.6g})\nrinp ip cp 300\n"
+            f"vinn in 0 sin(0 -0.2 {RF_HZ:.6g})\nrinn in cn 300\n")
 
 QUAD_NETS = {"cp", "cn", "e1", "e2", "s1", "s2", "bp", "bn", "lop", "lon", "op", "on", "ifp", "ifn", "vcc",
              "vb_quad", "vb_ztc", "vg_sink"}
@@ -498,6 +499,58 @@ def noise_deck(paths):
     return title + "\n" + includes(paths) + body.replace("$ROOT", str(ROOT))
 
 
+NOISE_CONTROL = """vrf rfs 0 dc 0 ac 1
+rrf rfs rf 50
+vlo los 0 dc 1
+rlo los lo 50
+nmix rf lo ifp ifn noomix_model
+{card}
+rif1 ifp 0 2k
+cif1 ifp 0 1p
+rif2 ifn 0 2k
+cif2 ifn 0 1p
+.control
+{load}noise v(ifp,ifn) vrf lin 1 {rf_hz:.6g} {rf_hz:.6g} 1
+print all
+.endc
+.end
+"""
+
+
+def model_noise_deck(values, settings, osdi=None):
+    head = f"* verilog-a model, noise with the lo held at one extreme\n.temp {settings['temp']:.6g}\n"
+    # outside signoff no start-up file loads the model
+    load = f"pre_osdi {osdi}\n" if osdi else ""
+    return head + NOISE_CONTROL.format(card=model_card(values), load=load, rf_hz=RF_HZ)
+
+
+def model_noise_figure(log, celsius):
+    """Noise figure from the model's own output noise over the source resistor's at the rf frequency, referred to
+    a 290 K source.
+
+    The bench's 2 kohm loads are left out, as in the transistor noise bench.
+    """
+    found = {}
+    values = ngspice.printed(log)
+    for name in ("onoise_nmix", "onoise_rrf"):
+        if len(values.get(name, [])) != 1 or isinstance(values[name][0], complex):
+            raise ModelError(f"model noise run printed {name} {len(values.get(name, []))} times")
+        found[name] = values[name][0]
+    if not found["onoise_rrf"] > 0:
+        raise ModelError("the source resistor gives no output noise")
+    ratio = (found["onoise_nmix"] / found["onoise_rrf"]) ** 2
+    return 10 * math.log10(1 + ratio * (celsius + 273.15) / REFERENCE_KELVIN)
+
+
+def agreement(model_folder, macro_folder, macro_large_folder):
+    """Model against transistors: each gain from its small-signal run, and each compression from its -10 dBm run."""
+    figures = conversion.measure(model_folder)
+    transistors = conversion.gain_db(macro_folder / conversion.SMALL_FILE)
+    transistors_large = conversion.gain_db(macro_large_folder / conversion.SMALL_FILE)
+    return {"cg_error_db": figures["cg_db"] - transistors, "cg_model_db": figures["cg_db"], "cg_macro_db": transistors,
+            "model_compression_db": figures["compression_db"], "macro_compression_db": transistors_large - transistors}
+
+
 # the bench
 
 def subfolder(folder, name):
@@ -532,8 +585,7 @@ def measure(folder, paths, settings):
     estimate = noise.estimate(blocks, settings["temp"])
     points = gm_path(blocks)
     load = if_load(logs["if_load"])
-    values = parameters(points, switching, quad_frozen(blocks), load, 10 ** (estimate["nf_ssb_db"] / 10),
-                        settings["temp"])
+    values = parameters(points, switching, quad_frozen(blocks), load, estimate, settings["temp"])
     drives, outputs = limiter_points(points)
     errors = limiter_errors(drives, outputs, values["isat"], values["smooth"], values["isoft"])
     large = GM_DBM.index(LARGE_DBM)
@@ -541,23 +593,23 @@ def measure(folder, paths, settings):
     model = subfolder(folder, "model")
     if not OSDI_FILE.is_file():
         raise ModelError(f"{OSDI_FILE} is missing (make model)")
-    _, seconds = ngspice.run(model, {"model": model_deck(values, settings)})
+    model_noise = subfolder(folder, "model_noise")
+    model_logs, seconds = ngspice.run(model, {"model": model_deck(values, settings),
+                                              "model_noise": model_noise_deck(values, settings)},
+                                      where={"model_noise": model_noise})
     cpu += seconds
 
-    transistors = conversion.gain_db(macro / conversion.SMALL_FILE)
-    transistors_large = conversion.gain_db(macro_large / conversion.SMALL_FILE)
-    figures = conversion.measure(model)
-    result = {"cg_error_db": figures["cg_db"] - transistors, "cg_model_db": figures["cg_db"], "cg_macro_db": transistors,
-              "model_compression_db": figures["compression_db"], "macro_compression_db": transistors_large - transistors,
-              "gm_compression_db": 20 * math.log10(outputs[large] / drives[large]),
-              "limiter_error_db": max(abs(error) for error in errors), "nf_ssb_db": estimate["nf_ssb_db"],
-              "gm_ms": values["gm"] * 1e3, "isat_ma": values["isat"] * 1e3, "smooth": values["smooth"],
-              "isoft_ma": values["isoft"] * 1e3,
-              "kq": values["kq"], "alo": values["alo"], "rl_ohm": values["rl"], "cl_pf": values["cl"] * 1e12,
-              "af": values["af"], "rout_ohm": values["rout"], "vdc_open_v": values["vdc"], "vdc_loaded_v": load["vdc_loaded"],
-              "zin_real_ohm": points[0]["impedance"].real,
-              "zin_imag_ohm": points[0]["impedance"].imag, "wiring_kept_ff": kept * 1e15,
-              "wiring_dropped_ff": dropped * 1e15}
+    result = agreement(model, macro, macro_large)
+    result.update({"gm_compression_db": 20 * math.log10(outputs[large] / drives[large]),
+                   "limiter_error_db": max(abs(error) for error in errors), "nf_ssb_db": estimate["nf_ssb_db"],
+                   "nf_model_db": model_noise_figure(model_logs["model_noise"], settings["temp"]),
+                   "gm_ms": values["gm"] * 1e3, "isat_ma": values["isat"] * 1e3, "smooth": values["smooth"],
+                   "isoft_ma": values["isoft"] * 1e3,
+                   "kq": values["kq"], "alo": values["alo"], "rl_ohm": values["rl"], "cl_pf": values["cl"] * 1e12,
+                   "af": values["af"], "rout_ohm": values["rout"], "vdc_open_v": values["vdc"], "vdc_loaded_v": load["vdc_loaded"],
+                   "zin_real_ohm": points[0]["impedance"].real,
+                   "zin_imag_ohm": points[0]["impedance"].imag, "wiring_kept_ff": kept * 1e15,
+                   "wiring_dropped_ff": dropped * 1e15})
     return result, values, cpu
 
 

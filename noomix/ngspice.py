@@ -12,8 +12,35 @@ ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborte
 PARALLEL_RUNS = 2
 
 
+# a print line, or a meas line with the time or window it was taken at
+PRINTED = re.compile(rf"^\s*([^\s=]+)\s*=\s*({NUMBER})(?:\s*,\s*({NUMBER}))?(?:\s+(?:at|from|to)\s*=\s*{NUMBER})*\s*$",
+                     re.I)
+
+
 class SimulationError(Exception):
     pass
+
+
+class PrintedError(ValueError):
+    pass
+
+
+def printed(text, strict=False, where="ngspice output"):
+    """Every 'name = value' line that ngspice's print or meas writes, as {name: [values]} in the order printed.
+
+    A value written as real,imaginary (an ac vector) is complex. Other lines are passed over, or refused where
+    strict is set, for a file that holds nothing but printed values.
+    """
+    values = {}
+    for number, line in enumerate(text.split("\n"), start=1):
+        match = PRINTED.match(line)
+        if not match:
+            if strict and line.strip():
+                raise PrintedError(f"{where}:{number}: no value, or an unreadable or non-finite one, in '{line.strip()[:60]}'")
+            continue
+        value = float(match[2]) if match[3] is None else complex(float(match[2]), float(match[3]))
+        values.setdefault(match[1], []).append(value)
+    return values
 
 
 def source_amplitude(dbm):

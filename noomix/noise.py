@@ -3,11 +3,10 @@ import os
 import re
 from pathlib import Path
 
+from .ngspice import PrintedError, printed
 from .spectrum import MeasureError, db, main
+from .tones import IF_HZ, IMAGE_HZ, RF_HZ
 
-RF_HZ = 5.81e9
-IMAGE_HZ = 5.77e9
-IF_HZ = 20e6
 STATES = ("plus", "minus")
 REFERENCE_KELVIN = 290
 BOLTZMANN = 1.380649e-23
@@ -22,27 +21,17 @@ SINKS = re.compile(r"onoise_\w\.(xquad\.x(qs\d[a-d]|re\d|cs\d)|xlq\d)\.")
 
 
 def read_printed(path):
-    """The lines 'name = value' that ngspice's print writes, as {name: [values]}; an ac value keeps its real part."""
+    """The values of a file of ngspice print lines, as {name: [values]}; an ac value keeps its real part."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    values = {}
-    for number, line in enumerate(path.read_text().split("\n"), start=1):
-        if not line.strip():
-            continue
-        name, separator, text = line.partition(" = ")
-        if not separator:
-            raise MeasureError(f"{path}:{number}: no value in '{line.strip()[:60]}'")
-        try:
-            value = float(text.split(",")[0])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unreadable number in '{line.strip()[:60]}'")
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: non-finite value of {name.strip()}")
-        values.setdefault(name.strip(), []).append(value)
+    try:
+        values = printed(path.read_text(), strict=True, where=str(path))
+    except PrintedError as error:
+        raise MeasureError(str(error))
     if not values:
         raise MeasureError(f"{path} holds no values")
-    return values
+    return {name: [value.real if isinstance(value, complex) else value for value in found] for name, found in values.items()}
 
 
 def single(values, name, path):

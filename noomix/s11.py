@@ -1,9 +1,9 @@
 import numpy as np
 
 from .spectrum import MeasureError, db, last, main, read_wrdata, tones
+from .tones import LO_HZ
 
 TONES_HZ = {"s11_5725_db": 5.725e9, "s11_5800_db": 5.8e9, "s11_5875_db": 5.875e9}
-LO_HZ = 5.79e9
 SETTLE_S = 20e-9
 WINDOW_S = 50e-9
 SOURCE_SHARE = 0.1

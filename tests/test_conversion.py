@@ -3,23 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from noomix import conversion
+from noomix import conversion, tones
 from noomix.spectrum import MeasureError
-from records import run_post, uneven_time, write_record
-
-
-def mixer_record(path, gain_db, rf_dbm, stop=200e-9):
-    time = uneven_time(stop, 2e-12)
-    incident = math.sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))
-    output = incident * 10 ** (gain_db / 20)
-
-    # larger neighbours catch a mixed-up tone: lo in the source, if harmonics and lo at the output
-    vsrc = 2 * incident * np.cos(2 * np.pi * conversion.RF_HZ * time + 0.3)
-    vsrc += 0.5 * incident * np.cos(2 * np.pi * conversion.LO_HZ * time)
-    vif = output * np.sin(2 * np.pi * conversion.IF_HZ * time + 1.1)
-    vif += 2 * output * np.cos(2 * np.pi * 2 * conversion.IF_HZ * time) + 1.5 * output * np.cos(2 * np.pi * 3 * conversion.IF_HZ * time)
-    vif += 0.7 + 0.5 * output * np.cos(2 * np.pi * conversion.LO_HZ * time)
-    write_record(path, {"time": time, "vif": vif, "vsrc": vsrc})
+from records import mixer_record, run_post, uneven_time, write_record
 
 
 def test_gain_and_compression(tmp_path):
@@ -133,7 +119,7 @@ def test_silent_output_fails(tmp_path):
 
 def test_missing_rf_drive_fails(tmp_path):
     time = uneven_time(200e-9, 2e-12)
-    vsrc = 0.02 * np.cos(2 * np.pi * conversion.LO_HZ * time)
+    vsrc = 0.02 * np.cos(2 * np.pi * tones.LO_HZ * time)
     vif = 0.05 * np.cos(2 * np.pi * conversion.IF_HZ * time)
     for name in ("conv_small.txt", "conv_large.txt"):
         write_record(tmp_path / name, {"time": time, "vif": vif, "vsrc": vsrc})

@@ -8,7 +8,7 @@ import pytest
 
 from noomix import conversion, model, model_curve
 from noomix.spectrum import MeasureError
-from records import uneven_time, write_record
+from records import mixer_record, uneven_time, write_record
 
 ROOT = Path(__file__).resolve().parents[1]
 OMEGA_RF = 2 * math.pi * model.RF_HZ
@@ -218,6 +218,17 @@ def test_model_gain_follows_its_equations(compiled):
     assert model_gain(compiled, VALUES) == pytest.approx(20 * math.log10(expected), abs=0.05)
 
 
+def test_model_steering_follows_its_equations_where_it_is_soft(compiled):
+    # x = alo v_lo / (2 vt) near 3, where a factor of two in x moves the gain by 0.36 dB
+    lo_port = model.source_amplitude(-4) / 2
+    thermal = model.thermal_voltage(27)
+    values = dict(VALUES, alo=3 * 2 * thermal / lo_port)
+    load = 1 / (1 / 2e3 + 1j * OMEGA_IF * 1e-12)
+    side = 1 / (1 / VALUES["rl"] + 1j * OMEGA_IF * VALUES["cl"])
+    expected = VALUES["gm"] * model.switching_gain(3) * abs(side) * abs(load / (load + VALUES["rout"]))
+    assert model_gain(compiled, values) == pytest.approx(20 * math.log10(expected), abs=0.05)
+
+
 def test_model_limiter_follows_its_equations(compiled):
     # a hard knee as the fits give it, smoothness 1000, with the soft knee ahead of it
     values = dict(VALUES, isat=5e-3, smooth=1000, isoft=16e-3)
@@ -244,21 +255,20 @@ def test_model_pins_carry_the_follower_resistance(compiled):
 def test_model_noise_figure_is_its_noise_bench_figure(compiled, tmp_path, celsius):
     # at 125 C the source makes 37 % more noise than at 290 K, which would read 1 dB low if it were not referred
     values = dict(VALUES, vn2=model.noise_density(10 ** 1.05, VALUES["gin"], 0, 0))
-    (tmp_path / "noise.sp").write_text(model_curve.noise_deck(values, {"temp": celsius}).replace(
-        str(model.OSDI_FILE), str(compiled / "noomix.osdi")))
+    (tmp_path / "noise.sp").write_text(model.model_noise_deck(values, {"temp": celsius}, compiled / "noomix.osdi"))
     done = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:]
-    assert model_curve.noise_figure(done.stdout, celsius) == pytest.approx(10.5, abs=0.01)
+    assert model.model_noise_figure(done.stdout, celsius) == pytest.approx(10.5, abs=0.01)
 
 
 def test_model_noise_log_must_name_both_sources():
     log = "onoise_nmix = 3e-9\nonoise_rrf = 1e-9\n"
-    assert model_curve.noise_figure(log, 16.85) == pytest.approx(10.0, abs=1e-9)
-    assert model_curve.noise_figure(log, 106.85) == pytest.approx(10 * math.log10(1 + 9 * 380 / 290), abs=1e-9)
+    assert model.model_noise_figure(log, 16.85) == pytest.approx(10.0, abs=1e-9)
+    assert model.model_noise_figure(log, 106.85) == pytest.approx(10 * math.log10(1 + 9 * 380 / 290), abs=1e-9)
     with pytest.raises(model.ModelError):
-        model_curve.noise_figure("onoise_nmix = 3e-9\n", 27)
+        model.model_noise_figure("onoise_nmix = 3e-9\n", 27)
     with pytest.raises(model.ModelError):
-        model_curve.noise_figure("onoise_nmix = 3e-9\nonoise_rrf = 0\n", 27)
+        model.model_noise_figure("onoise_nmix = 3e-9\nonoise_rrf = 0\n", 27)
 
 
 def test_model_curve_needs_the_model_bench_parameters(tmp_path):
@@ -356,7 +366,8 @@ def test_parameters_from_known_records(tmp_path):
     # the lo source drives a 50 ohm port from 50 ohm, so the port carries half the source amplitude
     switching = {"if_current": 2.2e-3, "base_drive": 0.5, "lo_source": 0.4}
     load = {"rl": 420.0, "cl": 2.9e-12, "af": 0.98, "rout": 36.0, "vdc": 1.4445}
-    values = model.parameters(points, switching, 3.4e-3, load, 10 ** 0.9, 125)
+    estimate = {"nf_ssb_db": 9.0, "nf_run_temperature_db": 10.2}
+    values = model.parameters(points, switching, 3.4e-3, load, estimate, 125)
 
     assert values["gm"] == pytest.approx(GM, rel=1e-3)
     admittance = 1 / (50 * PORT_SHARE / (1 - PORT_SHARE))
@@ -369,3 +380,30 @@ def test_parameters_from_known_records(tmp_path):
     assert values["kq"] == pytest.approx(2.2e-3 / 3.4e-3 / model.switching_gain(0.5 / (2 * thermal)), rel=1e-9)
     assert values["vn2"] == pytest.approx(model.noise_density(10 ** 0.9, values["gin"], 0, values["lin"]), rel=1e-9)
     assert {name: values[name] for name in load} == load
+
+
+def test_noise_factor_is_the_290_kelvin_power_ratio():
+    # 3.0103 dB is a factor of two in power; the run-temperature figure must not be taken
+    assert model.noise_factor({"nf_ssb_db": 10 * math.log10(2), "nf_run_temperature_db": 4.5}) == pytest.approx(2, rel=1e-9)
+    assert model.noise_factor({"nf_ssb_db": 10.0, "nf_run_temperature_db": 11.0}) == pytest.approx(10, rel=1e-9)
+    with pytest.raises(KeyError):
+        model.noise_factor({"nf_run_temperature_db": 4.5})
+
+
+def test_agreement_takes_each_small_signal_run(tmp_path):
+    # the macro compresses 0.17 dB at -10 dbm and the model 0.4 dB, so a large-signal reference reads 0.17 dB off
+    folders = {name: tmp_path / name for name in ("model", "macro", "macro_large")}
+    for folder in folders.values():
+        folder.mkdir()
+    mixer_record(folders["model"] / conversion.SMALL_FILE, 18.9, -30, stop=75e-9)
+    mixer_record(folders["model"] / conversion.LARGE_FILE, 18.5, -10, stop=75e-9)
+    mixer_record(folders["macro"] / conversion.SMALL_FILE, 18.6, -30, stop=75e-9)
+    mixer_record(folders["macro_large"] / conversion.SMALL_FILE, 18.43, -10, stop=75e-9)
+    found = model.agreement(folders["model"], folders["macro"], folders["macro_large"])
+    assert found["cg_error_db"] == pytest.approx(0.3, abs=0.02)
+    assert found["cg_macro_db"] == pytest.approx(18.6, abs=0.02)
+    assert found["macro_compression_db"] == pytest.approx(-0.17, abs=0.02)
+    assert found["model_compression_db"] == pytest.approx(-0.4, abs=0.02)
+    (folders["macro"] / conversion.SMALL_FILE).unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        model.agreement(folders["model"], folders["macro"], folders["macro_large"])
