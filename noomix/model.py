@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import conversion, ngspice
+from . import conversion, ngspice, noise_bench
 from .netlist import Instance, NetlistError, parse
 from .ngspice import includes, source_amplitude
 from .noise import REFERENCE_KELVIN
@@ -17,7 +17,6 @@ from .tones import IF_HZ, LO_HZ, RF_HZ
 ROOT = Path(__file__).resolve().parents[1]
 OSDI_FILE = ROOT / "build/model/noomix.osdi"
 CONVERSION_DECK = ROOT / "benches/conversion.sp"
-NOISE_DECK = ROOT / "benches/noise.sp"
 BLOCK_FILES = ["circuits/gm_pair.spice", "circuits/quad.spice", "circuits/if_load.spice"]
 CIRCUIT_FILES = {"noomix": ROOT / "circuits/noomix.spice", "mixer_core": ROOT / "circuits/mixer_core.spice"}
 CORE = "mixer_core"
@@ -494,11 +493,6 @@ def model_deck(values, settings, osdi=None):
     return text
 
 
-def noise_deck(paths):
-    title, body = NOISE_DECK.read_text().split("\n", 1)
-    return title + "\n" + includes(paths) + body.replace("$ROOT", str(ROOT))
-
-
 NOISE_CONTROL = """vrf rfs 0 dc 0 ac 1
 rrf rfs rf 50
 vlo los 0 dc 1
@@ -560,8 +554,6 @@ def subfolder(folder, name):
 
 
 def measure(folder, paths, settings):
-    from . import noise
-
     capacitors, kept, dropped = wiring(Path(paths[1]).read_text())
 
     def wires(nets, instances):
@@ -573,7 +565,7 @@ def measure(folder, paths, settings):
     blocks = subfolder(folder, "blocks")
     top = [*paths, ROOT / "circuits/noomix.spice"]
     jobs = {"macro": macro_deck(top), "quad_switching": quad_switching_deck(paths, wires),
-            "if_load": if_load_deck(paths, wires), "noise": noise_deck(paths), "macro_large": macro_deck(top, LARGE_DBM)}
+            "if_load": if_load_deck(paths, wires), "macro_large": macro_deck(top, LARGE_DBM)}
     logs, cpu = ngspice.run(blocks, jobs, where={"macro": macro, "macro_large": macro_large})
 
     switching = quad_switching(blocks)
@@ -582,7 +574,9 @@ def measure(folder, paths, settings):
                                          "gm_path": gm_path_deck(paths, wires, hold)})
     cpu += seconds
 
-    estimate = noise.estimate(blocks, settings["temp"])
+    # the noise estimate on the drawn core, its quad held at the base drive of the switching run
+    estimate, seconds = noise_bench.measure(subfolder(folder, "noise"), paths, settings["temp"], hold=hold)
+    cpu += seconds
     points = gm_path(blocks)
     load = if_load(logs["if_load"])
     values = parameters(points, switching, quad_frozen(blocks), load, estimate, settings["temp"])

@@ -126,3 +126,26 @@ def lift_base(subckts, steps, suffix="_lift", port="lift_base", base_index=1):
             copy.body.append(line)
         copies.append(copy)
     return copies
+
+
+def expose(subckts, top, instance, nets, top_nets=(), suffix="_probed"):
+    """Copies of top and of the cell of one of its instances, with nets of that cell and of top brought out as new
+    last ports of the top copy, in the order given; a net of the cell is named instance_net there."""
+    if top not in subckts:
+        raise NetlistError(f"no .subckt {top}")
+    target = next((line for line in subckts[top].instances() if line.name == instance), None)
+    if target is None:
+        raise NetlistError(f"no instance {instance} in .subckt {top}")
+    cell = subckts.get(target.cell)
+    if cell is None:
+        raise NetlistError(f"no .subckt {target.cell}")
+    for net in nets:
+        if net in cell.ports or not any(net in line.nodes for line in cell.instances()) and not any(
+                f" {net} " in f" {line} " for line in cell.body if isinstance(line, str)):
+            raise NetlistError(f"{net} is a port of {cell.name} or no net inside it")
+    outer = [f"{instance}_{net}" for net in nets]
+    inner = Subckt(cell.name + suffix, cell.ports + list(nets), list(cell.header_rest), list(cell.body))
+    body = [Instance(line.name, line.nodes + outer, line.cell + suffix, line.parameters) if line is target else line
+            for line in subckts[top].body]
+    copy = Subckt(top + suffix, subckts[top].ports + outer + list(top_nets), list(subckts[top].header_rest), body)
+    return [inner, copy]

@@ -13,7 +13,7 @@ PARALLEL_RUNS = 2
 
 
 # a print line, or a meas line with the time or window it was taken at
-PRINTED = re.compile(rf"^\s*([^\s=]+)\s*=\s*({NUMBER})(?:\s*,\s*({NUMBER}))?(?:\s+(?:at|from|to)\s*=\s*{NUMBER})*\s*$",
+PRINTED = re.compile(rf"^\s*([^\s=](?:[^=]*[^\s=])?)\s*=\s*({NUMBER})(?:\s*,\s*({NUMBER}))?(?:\s+(?:at|from|to)\s*=\s*{NUMBER})*\s*$",
                      re.I)
 
 

@@ -1,10 +1,11 @@
+import json
 import math
 import os
 import re
 from pathlib import Path
 
 from .ngspice import PrintedError, printed
-from .spectrum import MeasureError, db, main
+from .spectrum import MeasureError, db
 from .tones import IF_HZ, IMAGE_HZ, RF_HZ
 
 STATES = ("plus", "minus")
@@ -16,12 +17,12 @@ SOURCE_OHM = 50
 SWITCHING = (2 / math.pi) ** 2
 
 SOURCE = "onoise_rrf"
-LOAD = re.compile(r"onoise_\w\.xload\.")
-SINKS = re.compile(r"onoise_\w\.(xquad\.x(qs\d[a-d]|re\d|cs\d)|xlq\d)\.")
+GROUPS_FILE = "groups.json"
 
 
-def read_printed(path):
-    """The values of a file of ngspice print lines, as {name: [values]}; an ac value keeps its real part."""
+def read_printed(path, complex_values=False):
+    """The values of a file of ngspice print lines, as {name: [values]}; an ac value keeps its real part unless
+    complex values are asked for."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -31,6 +32,8 @@ def read_printed(path):
         raise MeasureError(str(error))
     if not values:
         raise MeasureError(f"{path} holds no values")
+    if complex_values:
+        return values
     return {name: [value.real if isinstance(value, complex) else value for value in found] for name, found in values.items()}
 
 
@@ -48,7 +51,24 @@ def at_frequency(values, path, frequency):
         raise MeasureError(f"{path}: run at {found:.6g} Hz, expected {frequency:.6g} Hz")
 
 
-def noise_powers(path, frequency):
+def groups(folder):
+    """Patterns of the if load's and the quad sinks' noise lines, from the instance paths below the macro that the
+    bench wrote to groups.json."""
+    path = Path(folder) / GROUPS_FILE
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    try:
+        found = json.loads(path.read_text())
+        paths = {name: [str(item) for item in found[name]] for name in ("load", "sinks")}
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path} is unreadable: {error}")
+    if not all(paths.values()):
+        raise MeasureError(f"{path} names no if load or no quad sink")
+    return {name: re.compile(rf"onoise_\w\.xdut\.(?:{'|'.join(re.escape(item) for item in items)})\.")
+            for name, items in paths.items()}
+
+
+def noise_powers(path, frequency, patterns):
     """Output noise power densities (V^2/Hz): the total, the source resistor's, the if load's and the quad sinks'.
 
     Each device prints its total and then its generators under its own name plus a suffix, so a name that
@@ -76,8 +96,8 @@ def noise_powers(path, frequency):
         raise MeasureError(f"{path}: the devices' noise adds up to {sum(power.values()):.4g} V^2/Hz, the total is {total:.4g}")
     if SOURCE not in power or not power[SOURCE] > 0:
         raise MeasureError(f"{path}: no noise from the source resistor ({SOURCE})")
-    load = [value for name, value in power.items() if LOAD.match(name)]
-    sinks = [value for name, value in power.items() if SINKS.match(name)]
+    load = [value for name, value in power.items() if patterns["load"].match(name)]
+    sinks = [value for name, value in power.items() if patterns["sinks"].match(name)]
     if not load:
         raise MeasureError(f"{path}: no noise from the if load")
     if not sinks:
@@ -88,26 +108,32 @@ def noise_powers(path, frequency):
         if value > power[name] * (1 + 1e-6):
             raise MeasureError(f"{path}: the _rbp noise of {name} is larger than its total")
     return {"total": total, "source": power[SOURCE], "load": sum(load), "sinks": sum(sinks),
-            "rbp": sum(rbp.values()), "load_rbp": sum(value for name, value in rbp.items() if LOAD.match(name))}
+            "rbp": sum(rbp.values()), "load_rbp": sum(value for name, value in rbp.items() if patterns["load"].match(name))}
 
 
-def ac_values(path, frequency, names):
-    values = read_printed(path)
-    at_frequency(values, path, frequency)
-    found = [single(values, name, path) for name in names]
-    for name, value in zip(names, found):
-        if not value > 0:
-            raise MeasureError(f"{path}: {name} is {value:.4g}")
-    return found
+def ac_value(path, frequency, name):
+    """One complex value of an ac print, with its frequency checked."""
+    values = read_printed(path, complex_values=True)
+    at_frequency({key: [complex(value).real for value in found] for key, found in values.items()}, path, frequency)
+    value = complex(single(values, name, path))
+    if not abs(value) > 0:
+        raise MeasureError(f"{path}: {name} is zero")
+    return value
 
 
 def state(folder, side, keep_rbp=True):
-    rf = noise_powers(folder / f"noise_{side}_rf.txt", RF_HZ)
-    image = noise_powers(folder / f"noise_{side}_image.txt", IMAGE_HZ)
-    intermediate = noise_powers(folder / f"noise_{side}_if.txt", IF_HZ)
-    g_rf, h_rf = ac_values(folder / f"ac_{side}_rf.txt", RF_HZ, ["g_siemens", "h_volt"])
-    g_image, _ = ac_values(folder / f"ac_{side}_image.txt", IMAGE_HZ, ["g_siemens", "h_volt"])
-    (z_t,) = ac_values(folder / f"ac_{side}_if.txt", IF_HZ, ["z_t_ohm"])
+    """One frozen state: noise powers at rf, image and if, and from the ac runs the rf voltage at the quad outputs
+    (h), their impedance (z) and the if transimpedance, so that the quad's output current is h / z."""
+    patterns = groups(folder)
+    rf = noise_powers(folder / f"noise_{side}_rf.txt", RF_HZ, patterns)
+    image = noise_powers(folder / f"noise_{side}_image.txt", IMAGE_HZ, patterns)
+    intermediate = noise_powers(folder / f"noise_{side}_if.txt", IF_HZ, patterns)
+    h_rf = ac_value(folder / f"ac_{side}_rf.txt", RF_HZ, "h_volt")
+    h_image = ac_value(folder / f"ac_{side}_image.txt", IMAGE_HZ, "h_volt")
+    g_rf = abs(h_rf / ac_value(folder / f"z_{side}_rf.txt", RF_HZ, "z_ohm"))
+    g_image = abs(h_image / ac_value(folder / f"z_{side}_image.txt", IMAGE_HZ, "z_ohm"))
+    z_t = abs(ac_value(folder / f"ac_{side}_if.txt", IF_HZ, "z_t_ohm"))
+    h_rf = abs(h_rf)
     if not keep_rbp:
         for powers in (rf, image, intermediate):
             powers["total"] -= powers["rbp"]
@@ -222,8 +248,7 @@ def temperature():
     return celsius
 
 
-def measure(folder):
-    result = estimate(folder, temperature())
+def figures(result):
     return {
         "nf_ssb_db": result["nf_ssb_db"],
         "nf_ssb_no_rbp_db": result["nf_ssb_no_rbp_db"],
@@ -238,7 +263,3 @@ def measure(folder):
         "if_noise_pct": result["if_noise_pct"],
         "sink_noise_pct": result["sink_noise_pct"],
     }
-
-
-if __name__ == "__main__":
-    main(measure)

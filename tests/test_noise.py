@@ -1,14 +1,11 @@
+import cmath
 import math
-from pathlib import Path
 
 import pytest
 
 from noomix import noise
-from noomix.netlist import logical_lines, parse, parse_instance
 from noomix.spectrum import MeasureError
-from records import run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 
 # most records are made at 290 K, where the run's figure and the referred one are the same
 ROOM = 16.85
@@ -43,13 +40,13 @@ def rf_powers(factor, sink_share, h_volt=H_VOLT, celsius=ROOM):
     sinks = sink_share * factor * source
     return {
         "onoise_rrf": source,
-        "onoise_q.xgm.xq1a.qnpn13g2": 0.7 * (factor * source - source - sinks),
-        "onoise_n.xbias.xmgf.nsg13_hv_nmos": 0.3 * (factor * source - source - sinks),
-        "onoise_q.xquad.xqs1a.qnpn13g2": 0.5 * sinks,
-        "onoise_n.xquad.xre2.nr1": 0.3 * sinks,
-        "onoise_r.xlq1.r1": 0.2 * sinks,
+        "onoise_q.xdut.xcore.x20.qnpn13g2": 0.7 * (factor * source - source - sinks),
+        "onoise_n.xdut.xbias.xmgf.nsg13_hv_nmos": 0.3 * (factor * source - source - sinks),
+        "onoise_q.xdut.xcore.x30.qnpn13g2": 0.5 * sinks,
+        "onoise_n.xdut.xcore.x31.nr1": 0.3 * sinks,
+        "onoise_r.xdut.xlq1.r1": 0.2 * sinks,
         # the load's own noise at rf never reaches the if and must be left out
-        "onoise_n.xload.xrl1.nr1": 2 * source,
+        "onoise_n.xdut.xcore.x1.nr1": 2 * source,
     }
 
 
@@ -57,21 +54,29 @@ def if_powers(if_factor, gain=G_SIEMENS, celsius=ROOM):
     load = if_factor * noise.SWITCHING * gain ** 2 * density(celsius) * Z_T_OHM ** 2
     return {
         "onoise_rrf": 1e-6 * load,
-        "onoise_n.xload.xrl1.nr1": 0.4 * load,
-        "onoise_q.xload.xqf1a.qnpn13g2": 0.4 * load,
-        "onoise_n.xload.xms2.nsg13_hv_nmos": 0.2 * load,
+        "onoise_n.xdut.xcore.x1.nr1": 0.4 * load,
+        "onoise_q.xdut.xcore.x2.qnpn13g2": 0.4 * load,
+        "onoise_n.xdut.xcore.x3.nsg13_hv_nmos": 0.2 * load,
         # in the frozen quad the sinks reach the if directly, which the switching quad prevents
-        "onoise_q.xquad.xqs1a.qnpn13g2": 30 * load,
+        "onoise_q.xdut.xcore.x30.qnpn13g2": 30 * load,
     }
 
 
 def ac_record(path, frequency, values):
-    lines = [f"frequency = {frequency:.10e},0.0000000000e+00"] + [f"{name} = {value:.10e}" for name, value in values.items()]
+    lines = [f"frequency = {frequency:.10e},0.0000000000e+00"]
+    lines += [f"{name} = {value.real:.10e},{value.imag:.10e}" for name, value in values.items()]
     path.write_text("\n".join(lines) + "\n")
 
 
-GM_DEVICE = "onoise_q.xgm.xq1a.qnpn13g2"
-FOLLOWER = "onoise_q.xload.xqf1a.qnpn13g2"
+# the bench's groups, instance paths below the macro; x3 must not take x30 or x31 with it
+GROUPS = '{"load": ["xcore.x1", "xcore.x2", "xcore.x3"], "sinks": ["xcore.x30", "xcore.x31", "xlq1", "xlq2"]}\n'
+LOAD_DEVICES = {"onoise_n.xdut.xcore.x1.nr1", "onoise_q.xdut.xcore.x2.qnpn13g2", "onoise_n.xdut.xcore.x3.nsg13_hv_nmos"}
+# the rf voltage at the quad outputs over their impedance is the quad's current; phases as an ac run gives them
+H_PHASOR = H_VOLT * cmath.exp(-1.81j)
+
+
+GM_DEVICE = "onoise_q.xdut.xcore.x20.qnpn13g2"
+FOLLOWER = "onoise_q.xdut.xcore.x2.qnpn13g2"
 
 
 def frozen_records(folder, f_rf=None, f_image=4.0, image_gain=G_SIEMENS, if_factor=1.0, sink_share=0.05,
@@ -85,11 +90,14 @@ def frozen_records(folder, f_rf=None, f_image=4.0, image_gain=G_SIEMENS, if_fact
             rbp = {GM_DEVICE: rbp_share * powers["onoise_rrf"]}
             noise_record(folder / f"noise_{side}_{name}.txt", frequency, powers, rbp=rbp)
         powers = if_powers(if_factor, celsius=celsius)
-        load = sum(value for name, value in powers.items() if ".xload." in name)
+        load = sum(value for name, value in powers.items() if name in LOAD_DEVICES)
         noise_record(folder / f"noise_{side}_if.txt", noise.IF_HZ, powers, rbp={FOLLOWER: rbp_share * load})
-        ac_record(folder / f"ac_{side}_rf.txt", noise.RF_HZ, {"g_siemens": G_SIEMENS, "h_volt": H_VOLT})
-        ac_record(folder / f"ac_{side}_image.txt", noise.IMAGE_HZ, {"g_siemens": image_gain, "h_volt": H_VOLT})
-        ac_record(folder / f"ac_{side}_if.txt", noise.IF_HZ, {"z_t_ohm": Z_T_OHM})
+        ac_record(folder / f"ac_{side}_rf.txt", noise.RF_HZ, {"h_volt": H_PHASOR})
+        ac_record(folder / f"ac_{side}_image.txt", noise.IMAGE_HZ, {"h_volt": H_PHASOR})
+        ac_record(folder / f"z_{side}_rf.txt", noise.RF_HZ, {"z_ohm": H_PHASOR / G_SIEMENS * cmath.exp(0.93j)})
+        ac_record(folder / f"z_{side}_image.txt", noise.IMAGE_HZ, {"z_ohm": H_PHASOR / image_gain * cmath.exp(-0.64j)})
+        ac_record(folder / f"ac_{side}_if.txt", noise.IF_HZ, {"z_t_ohm": Z_T_OHM * cmath.exp(2.86j)})
+    (folder / noise.GROUPS_FILE).write_text(GROUPS)
 
 
 def test_known_noise_figure(tmp_path):
@@ -121,25 +129,31 @@ def test_image_counts_with_its_own_gain(tmp_path):
     assert noise.estimate(tmp_path, ROOM)["nf_ssb_db"] == pytest.approx(10 * math.log10(4 + 4 * 1.21 + 1), abs=0.005)
 
 
-def test_command_prints_the_figures(tmp_path):
+def test_figures_of_the_estimate(tmp_path):
     frozen_records(tmp_path)
-    result = run_post("noomix.noise", tmp_path, {"SIGNOFF_TEMP": "16.85"})
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert float(figures["nf_ssb_db"]) == pytest.approx(9.5424, abs=0.001)
-    assert float(figures["nf_ssb_no_rbp_db"]) == pytest.approx(9.5424, abs=0.001)
-    assert {"frozen_gain_db", "sink_noise_pct", "f_rf_plus", "f_rf_minus", "g_ms"} <= set(figures)
+    figures = noise.figures(noise.estimate(tmp_path, ROOM))
+    assert figures["nf_ssb_db"] == pytest.approx(9.5424, abs=0.001)
+    assert figures["nf_ssb_no_rbp_db"] == pytest.approx(9.5424, abs=0.001)
+    assert figures["g_ms"] == pytest.approx(1e3 * G_SIEMENS, rel=1e-6)
+    assert figures["z_t_ohm"] == pytest.approx(Z_T_OHM, rel=1e-6)
+    assert {"frozen_gain_db", "sink_noise_pct", "f_rf_plus", "f_rf_minus"} <= set(figures)
 
 
-def test_command_needs_the_run_temperature(tmp_path):
-    frozen_records(tmp_path)
-    result = run_post("noomix.noise", tmp_path)
-    assert result.returncode != 0 and "SIGNOFF_TEMP" in result.stderr
-    assert " = " not in result.stdout
-
+def test_records_of_another_temperature_fail(tmp_path):
     # records of a 290 K run told that the run was at 125 C
-    result = run_post("noomix.noise", tmp_path, {"SIGNOFF_TEMP": "125"})
-    assert result.returncode != 0 and "290.0 K" in result.stderr
+    frozen_records(tmp_path)
+    with pytest.raises(MeasureError, match="290.0 K"):
+        noise.estimate(tmp_path, 125)
+
+
+def test_groups_are_required(tmp_path):
+    frozen_records(tmp_path)
+    (tmp_path / noise.GROUPS_FILE).write_text('{"load": ["xcore.x1"], "sinks": []}\n')
+    with pytest.raises(MeasureError, match="no quad sink"):
+        noise.estimate(tmp_path, ROOM)
+    (tmp_path / noise.GROUPS_FILE).unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        noise.estimate(tmp_path, ROOM)
 
 
 def test_hot_run_is_referred_to_290_kelvin(tmp_path):
@@ -164,7 +178,7 @@ def test_rbp_generators_are_left_out_apart(tmp_path):
     frozen_records(tmp_path, rbp_share=0.2)
     for side in noise.STATES:
         powers = if_powers(1.0)
-        load = sum(value for name, value in powers.items() if ".xload." in name)
+        load = sum(value for name, value in powers.items() if name in LOAD_DEVICES)
         noise_record(tmp_path / f"noise_{side}_if.txt", noise.IF_HZ, powers, rbp={FOLLOWER: 0.25 * load})
     result = noise.estimate(tmp_path, ROOM)
     assert result["nf_ssb_db"] == pytest.approx(10 * math.log10(9), abs=0.005)
@@ -176,7 +190,7 @@ def test_rbp_larger_than_its_device_fails(tmp_path):
     frozen_records(tmp_path)
     powers = rf_powers(4.0, 0.05)
     noise_record(tmp_path / "noise_minus_rf.txt", noise.RF_HZ, powers, rbp={GM_DEVICE: 2 * powers[GM_DEVICE]})
-    with pytest.raises(MeasureError, match="_rbp noise of onoise_q.xgm.xq1a"):
+    with pytest.raises(MeasureError, match="_rbp noise of onoise_q.xdut.xcore.x20"):
         noise.estimate(tmp_path, ROOM)
 
 
@@ -229,23 +243,8 @@ def test_wrong_frequency_fails(tmp_path):
         noise.estimate(tmp_path, ROOM)
 
 
-def test_missing_gain_fails(tmp_path):
+def test_missing_impedance_fails(tmp_path):
     frozen_records(tmp_path)
-    ac_record(tmp_path / "ac_minus_rf.txt", noise.RF_HZ, {"h_volt": H_VOLT})
-    with pytest.raises(MeasureError, match="no g_siemens"):
+    ac_record(tmp_path / "z_minus_rf.txt", noise.RF_HZ, {"h_volt": H_VOLT})
+    with pytest.raises(MeasureError, match="no z_ohm"):
         noise.estimate(tmp_path, ROOM)
-
-
-def test_noise_deck_keeps_the_circuit_values():
-    # the deck restates the top level's and the core's instances, so their cells and values must not drift
-    circuits = {}
-    for cell in ("noomix", "mixer_core"):
-        text = (ROOT / "circuits" / f"{cell}.spice").read_text()
-        circuits.update({instance.name: instance for instance in parse(text)[cell].instances()})
-    deck = [parse_instance(line) for line in logical_lines((ROOT / "benches/noise.sp").read_text())
-            if line.startswith("x")]
-    shared = [instance for instance in deck if instance.name in circuits]
-    assert len(shared) >= 15
-    for instance in shared:
-        original = circuits[instance.name]
-        assert (instance.cell, instance.parameters) == (original.cell, original.parameters), instance.name

@@ -2,7 +2,7 @@ import pytest
 
 from records import run_post
 
-POSTS = ["noomix.conversion", "noomix.s11", "noomix.s11_sweep", "noomix.sweep", "noomix.noise"]
+POSTS = ["noomix.conversion", "noomix.s11", "noomix.s11_sweep", "noomix.sweep", "noomix.noise_bench"]
 
 
 @pytest.mark.parametrize("module", POSTS)

@@ -6,6 +6,9 @@ import sys
 import tempfile
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from noomix import ngspice  # noqa: E402
+
 BENCH = Path(__file__).resolve().parent / "noise_check.sp"
 BOLTZMANN = 1.380649e-23
 KELVIN = 27 + 273.15
@@ -13,15 +16,10 @@ TOLERANCE = 0.10
 
 
 def printed(folder, name):
-    values = {}
     path = folder / name
     if not path.is_file():
         raise RuntimeError(f"ngspice wrote no {name}")
-    for line in path.read_text().split("\n"):
-        if " = " in line:
-            key, text = line.split(" = ")
-            values[key.strip()] = float(text.split(",")[0])
-    return values
+    return {key: complex(found[-1]).real for key, found in ngspice.printed(path.read_text()).items()}
 
 
 def main():
