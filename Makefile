@@ -1,6 +1,6 @@
 CONFIG := signoff/noomix.toml
 
-.PHONY: all setup sim test check signoff pending crossings p1db ratings s11-sweep monitor-window bias-loops bias-table plot-data plots datasheet-data clean
+.PHONY: all setup sim test check signoff pending crossings p1db ratings s11-sweep monitor-window bias-loops bias-table plot-data plots datasheet-data datasheet clean
 all: rtl layout model
 
 -include mk/logic.mk
@@ -65,11 +65,18 @@ CONVERSION_COMMAND ?= make check
 plot-data: setup
 	python3 doc/plots.py data --conversion $(CONVERSION_RUN) --conversion-command '$(CONVERSION_COMMAND)'
 
-# the datasheet's characteristics: min and max over the ci run and the crossings run, typical from the ci run
+# the datasheet's tables: min and max over the ci run and the crossings run, typical from the ci run, the core's
+# rows, the ratings, and summaries of the p1db and s11 sweep data
 CROSSINGS_RUN ?= build/crossings
+CORE_RUN ?= build/signoff/mixer_core
+RATINGS_RUN ?= build/ratings
 datasheet-data: setup
 	python3 doc/plots.py table --run 'CI run' $(CONVERSION_RUN) '$(CONVERSION_COMMAND)' \
-	  --run crossings $(CROSSINGS_RUN) 'make crossings'
+	  --run crossings $(CROSSINGS_RUN) 'make crossings' --core $(CORE_RUN) --core-command '$(CONVERSION_COMMAND)' \
+	  --ratings $(RATINGS_RUN)
+
+# every table and plot of the datasheet, from the ci run, make crossings, make p1db, make s11-sweep and make ratings
+datasheet: plot-data datasheet-data plots
 
 # matplotlib only draws the plots, so ci does without it
 plots: setup

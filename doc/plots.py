@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import os
 import re
 import sys
@@ -35,8 +36,13 @@ CHARACTERISTICS = [
     ("Supply current", "TM = 00", ("row", "supply_current"), "conversion", "mA", "at most 21 at tt"),
     ("Detector step (DCMON, LO -4 dBm against -10 dBm)", "TM = 01", ("row", "detector_step"), "detector", "mV",
      "at least 50"),
+    ("Detector reading at LO -4 dBm (DCMON)", "TM = 01", ("figure", "dcmon_high"), "detector", "V", ""),
+    ("Detector reading at LO -10 dBm (DCMON)", "TM = 01", ("figure", "dcmon_low"), "detector", "V", ""),
     ("Tail monitor reading (DCMON)", "TM = 10, LO off", ("figure", "dcmon_mv"), "tail_monitor", "mV",
      "see Test modes"),
+    ("Tail monitor reading against tail current x sense resistor", "TM = 10, LO off", ("row", "tail_monitor"),
+     "tail_monitor", "%", "within 5 (project)"),
+    ("DCMON leakage, VDD at 0 V", "LO on", ("row", "power_order"), "power_order", "uA", "under 1 (project)"),
     ("SSB noise figure, estimate from .noise with the quad frozen, 290 K source", "", ("row", "nf_ssb"), "noise", "dB",
      "at most 12 at tt (stretch)"),
     ("Model conversion gain less the transistors'", "RF -30 dBm", ("row", "model_agreement"), "model", "dB",
@@ -85,15 +91,15 @@ def finished(paths):
     return datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
 
-def write(name, comment, header, rows):
-    DATA.mkdir(parents=True, exist_ok=True)
-    path = DATA / name
+def write(name, comment, header, rows, folder=DATA):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / name
     with open(path, "w", newline="") as stream:
         stream.write(f"# {comment}\n")
         table = csv.writer(stream, lineterminator="\n")
         table.writerow(header)
         table.writerows(rows)
-    print(f"wrote {path.relative_to(ROOT)} ({len(rows)} rows)")
+    print(f"wrote {path} ({len(rows)} rows)")
 
 
 def provenance(command, run, label, paths):
@@ -220,13 +226,83 @@ def table_data(runs, commands, folder=DATA):
         table = csv.writer(stream, lineterminator="\n")
         table.writerow(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Specification's limit", "Label"])
         table.writerows(lines)
+    runs_table(runs, commands, folder)
+    print(          f"({len(runs)} runs)")
+
+
+def runs_table(runs, commands, folder):
     with open(folder / "characteristic_runs.csv", "w", newline="") as stream:
         table = csv.writer(stream, lineterminator="\n")
         table.writerow(["Run", "Command", "Run folder", "Finished"])
         for run_name, run in runs.items():
             table.writerow([run_name, commands[run_name], str(run), finished([run / "spec" / "values.csv"])])
-    print(f"wrote {folder / 'characteristics.csv'} ({len(lines)} rows) and {folder / 'characteristic_runs.csv'} "
-          f"({len(runs)} runs)")
+
+
+def extremes(pairs):
+    low, high = min(pairs, key=lambda pair: pair[1]), max(pairs, key=lambda pair: pair[1])
+    return f"{low[1]:.3g} ({low[0]})", f"{high[1]:.3g} ({high[0]})"
+
+
+def rows_table(run, command, name, folder=DATA):
+    """Every row of a run's values.csv with its least and largest figure and where each fell."""
+    found, path = row_values(run)
+    if not found:
+        raise DataError(f"{path} holds no rows")
+    lines = [[row, *extremes(pairs)] for row, pairs in found.items()]
+    write(name, f"{command} (run folder {run}, finished {finished([path])}), written by doc/plots.py table",
+          ["Row", "Least (where)", "Largest (where)"], lines, folder)
+
+
+def layout_table(run, command, cell):
+    path = run / "report.json"
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    try:
+        report = json.loads(path.read_text())
+        figures = report["figures"]
+        rows = [["verdict", report["verdict"]], ["area (um2)", f"{figures[f'{cell}.area_um2']:.0f}"],
+                ["extracted wiring (fF)", f"{figures[f'{cell}.wiring_fF']:.0f}"]]
+    except (ValueError, KeyError, TypeError) as error:
+        raise DataError(f"{path} is unreadable: {error}")
+    write(f"{cell}_layout.csv", f"{command} (run folder {run}, finished {finished([path])}), written by doc/plots.py table",
+          ["Figure", "Value"], rows)
+
+
+def compression_table(folder=DATA):
+    """Input 1 dB compression point of each corner of the p1db data, and of the model's curves where they exist."""
+    lines = []
+    model = folder / MODEL_FILE.name
+    sources = [(folder / "p1db.csv", "transistors")] + ([(model, "model")] if model.is_file() else [])
+    for path, kind in sources:
+        comment, rows = read_table(path)
+        for corner in sorted({row["corner"] for row in rows}, key=lambda corner: CORNERS.index(corner)):
+            mine = rows_at(rows, corner, path)
+            powers, gains = numbers(mine, "prf_dbm", path), numbers(mine, "cg_db", path)
+            if SMALL_SIGNAL_DBM not in powers:
+                raise DataError(f"{path} has no {SMALL_SIGNAL_DBM} dBm point at {corner}")
+            small = gains[powers.index(SMALL_SIGNAL_DBM)]
+            at_ten = gains[powers.index(-10)] - small if -10 in powers else float("nan")
+            lines.append([corner, kind, f"{small:.2f}", f"{at_ten:.2f}", f"{compression_point(powers, gains, small):.2f}",
+                          comment.split(" (run folder")[0]])
+    write("compression_points.csv", "from doc/data/p1db.csv and doc/data/model_compression.csv, written by doc/plots.py table",
+          ["Corner", "Source", "Gain at -30 dBm (dB)", "Gain change at -10 dBm (dB)", "Input P1dB (dBm)", "Label, run"],
+          lines, folder)
+
+
+def s11_table(folder=DATA):
+    path = folder / "s11_sweep.csv"
+    comment, rows = read_table(path)
+    lines = []
+    for corner in CORNERS:
+        mine = rows_at(rows, corner, path)
+        frequencies, values = numbers(mine, "frequency_ghz", path), numbers(mine, "s11_db", path)
+        worst = max(range(len(values)), key=lambda index: values[index])
+        band = [value for frequency, value in zip(frequencies, values) if 5.725 - 1e-6 <= frequency <= 5.875 + 1e-6]
+        if not band:
+            raise DataError(f"{path} has no tone in the band at {corner}")
+        lines.append([corner, f"{values[worst]:.2f} at {frequencies[worst]:.3f} GHz", f"{max(band):.2f}"])
+    write("s11_sweep_summary.csv", comment.split(", written by")[0] + ", written by doc/plots.py table",
+          ["Corner", "Worst S11, 5.6 to 6.0 GHz (dB)", "Worst S11 in the 5.725 to 5.875 GHz band (dB)"], lines, folder)
 
 
 # plot mode
@@ -357,6 +433,10 @@ def main():
     parser.add_argument("--p1db-command", default="make p1db")
     parser.add_argument("--run", nargs=3, action="append", metavar=("NAME", "FOLDER", "COMMAND"),
                         help="a run for the table mode; the first one that holds a figure at tt gives its typical value")
+    parser.add_argument("--core", default="build/signoff/mixer_core")
+    parser.add_argument("--core-command", default="make check")
+    parser.add_argument("--ratings", default="build/ratings")
+    parser.add_argument("--ratings-command", default="make ratings")
     args = parser.parse_args()
     os.chdir(ROOT)
 
@@ -365,6 +445,11 @@ def main():
             chosen = args.run or [("CI run", "build/signoff/noomix", "make check"),
                                   ("crossings", "build/crossings", "make crossings")]
             table_data({name: Path(folder) for name, folder, _ in chosen}, {name: command for name, _, command in chosen})
+            rows_table(Path(args.core), args.core_command, "core_rows.csv")
+            layout_table(Path(args.core), args.core_command, "mixer_core")
+            rows_table(Path(args.ratings), args.ratings_command, "ratings.csv")
+            compression_table()
+            s11_table()
         elif args.mode == "data":
             s11_data(Path(args.s11), args.s11_command)
             conversion_data(Path(args.conversion), args.conversion_command)

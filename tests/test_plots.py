@@ -10,6 +10,10 @@ plots = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(plots)
 
 ROWS = {name: bench for _, _, (kind, name), bench, _, _ in plots.CHARACTERISTICS if kind == "row"}
+FIGURES = {}
+for _, _, (kind, name), bench, _, _ in plots.CHARACTERISTICS:
+    if kind == "figure":
+        FIGURES.setdefault(bench, []).append(name)
 
 
 def fake_run(folder, corners, offset, extracted=True):
@@ -21,10 +25,12 @@ def fake_run(folder, corners, offset, extracted=True):
             place = folder / "spec" / bench / corner
             place.mkdir(parents=True, exist_ok=True)
             (place / "cells.spice").write_text("* mixer_core, extracted\n" if extracted else "* mixer_core\n")
-        place = folder / "spec" / "tail_monitor" / corner
-        place.mkdir(parents=True, exist_ok=True)
-        (place / "cells.spice").write_text("* mixer_core, extracted\n" if extracted else "* mixer_core\n")
-        (place / "run.log").write_text(f"Circuit: tail monitor\ndcmon_mv = {20 + offset + index}\n")
+        for bench, names in FIGURES.items():
+            place = folder / "spec" / bench / corner
+            place.mkdir(parents=True, exist_ok=True)
+            (place / "cells.spice").write_text("* mixer_core, extracted\n" if extracted else "* mixer_core\n")
+            lines_of_log = [f"{name} = {20 + offset + index + position}" for position, name in enumerate(names)]
+            (place / "run.log").write_text("Circuit: bench\n" + "\n".join(lines_of_log) + "\n")
     (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
 
 
@@ -73,3 +79,35 @@ def test_missing_or_garbled_runs_fail(tmp_path):
     values.write_text(values.read_text().replace(",tt,", ",ss_cold,", 1))
     with pytest.raises(plots.DataError, match="no run folder"):
         plots.table_data({"CI run": tmp_path / "ci"}, {}, tmp_path / "out")
+
+
+def test_s11_summary_takes_the_worst_in_and_out_of_band(tmp_path):
+    rows = ["# extracted, make s11-sweep (run folder build/s11-sweep), written by doc/plots.py data",
+            "corner,frequency_ghz,s11_db"]
+    for corner in plots.CORNERS:
+        rows += [f"{corner},5.700,-17.0", f"{corner},5.750,-19.5", f"{corner},5.850,-18.2", f"{corner},6.000,-15.1"]
+    (tmp_path / "s11_sweep.csv").write_text("\n".join(rows) + "\n")
+    plots.s11_table(tmp_path)
+    with open(tmp_path / "s11_sweep_summary.csv", newline="") as stream:
+        found = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    assert [row["Corner"] for row in found] == plots.CORNERS
+    assert found[0]["Worst S11, 5.6 to 6.0 GHz (dB)"] == "-15.10 at 6.000 GHz"
+    assert found[0]["Worst S11 in the 5.725 to 5.875 GHz band (dB)"] == "-18.20"
+    (tmp_path / "s11_sweep.csv").write_text("\n".join(rows[:6]) + "\n")
+    with pytest.raises(plots.DataError, match="no rows at ss_hot"):
+        plots.s11_table(tmp_path)
+
+
+def test_compression_points_of_each_corner(tmp_path):
+    rows = ["# extracted, make p1db (run folder build/p1db), written by doc/plots.py data", "corner,prf_dbm,cg_db"]
+    rows += ["tt,-30,18.0", "tt,-10,17.8", "tt,-6,17.5", "tt,-4,16.5", "ss_cold,-30,18.2", "ss_cold,-10,17.9",
+             "ss_cold,-6,16.9", "ss_cold,-4,16.0"]
+    (tmp_path / "p1db.csv").write_text("\n".join(rows) + "\n")
+    plots.compression_table(tmp_path)
+    with open(tmp_path / "compression_points.csv", newline="") as stream:
+        found = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    assert [(row["Corner"], row["Input P1dB (dBm)"]) for row in found] == [("tt", "-5.00"), ("ss_cold", "-7.20")]
+    assert found[1]["Gain change at -10 dBm (dB)"] == "-0.30"
+    (tmp_path / "p1db.csv").write_text("\n".join(rows[:2] + rows[3:6]) + "\n")
+    with pytest.raises(plots.DataError, match="-30 dBm"):
+        plots.compression_table(tmp_path)
