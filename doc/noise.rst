@@ -1,23 +1,23 @@
 Noise figure
 ============
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient, so the SSB noise figure of the switching mixer is an estimate from .noise with the quad frozen at its LO extremes. The noise bench (benches/noise.sp, post script noomix/noise.py) assembles the front end from the core's sub-blocks and holds the quad in each of its two states in turn. Every figure is referred to a 290 K source. The stretch row nf_ssb reads its nf_ssb_db at tt, which keeps every noise generator that ngspice sums.
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the SSB noise figure of the switching mixer is an estimate from .noise with the quad frozen at its LO extremes. The noise bench is a command (``python3 -m noomix.noise_bench``) that runs the whole macro with the drawn core from its extraction, measures the LO drive at the quad bases, and then holds the quad in each of its two states in turn at that drive. Every figure is referred to a 290 K source. The stretch row nf_ssb reads its nf_ssb_db at tt, which keeps every noise generator that ngspice sums.
 
-Frozen front end
-----------------
+Frozen macro
+------------
 
-The deck includes gm_pair, quad and if_load from their schematics and instantiates rf_balun, bias and coil by name, with the values of the top level and of mixer_core: the 1.4 nH emitter coils, the 6 nH collector coils, the 2 pF coupling capacitors, the 6 nH sink chokes with the sinks' bypass capacitors, and the top level's wire loads on rfp, rfn, ifp and ifn. The core's internal RF nodes (cp, cn, e1, e2, bp, bn, op, on, ep, en) carry an estimated 20 fF each. tests/test_noise.py checks that every instance that the deck shares with circuits/noomix.spice and circuits/mixer_core.spice keeps its cell and values. RF comes from a 50 Ω source, the IF outputs see 2 kΩ ‖ 1 pF per side, and VCC is the corner's supply. The LO path and Cq are left out, so the quad bases see their 630 Ω base resistors alone.
+The bench copies the macro (circuits/noomix.spice) and the extracted mixer_core as noomix_probed and mixer_core_probed, with the quad base nets bp and bn, the quad collector nets op and on, and vb_quad brought out as ports (``expose`` in noomix/netlist.py). Everything else is the netlist that the other benches simulate: the extracted core with its wiring, the coils, the baluns, the LO buffer and detector, the bias and the test switch. RF comes from a 50 Ω source, the LO input is terminated in 50 Ω with the LO off, TM is 00, the IF outputs see 2 kΩ ‖ 1 pF per side and DCMON 1 MΩ ‖ 10 pF.
 
-Each quad base resistor is fed from a DC source stacked on vb_quad: xrq1 from vb_quad + A and xrq2 from vb_quad - A in the first state, and the reverse in the second. A is the LO fundamental per side at the quad bases, read from the whole macro in the conversion bench at tt on the schematic (`signoff sim signoff/noomix.toml conversion --corner tt --schematic`, with v(xdut.xcore.bp) and v(xdut.xcore.bn) saved and fitted over 20 to 70 ns). It is 0.276 V on bp and 0.275 V on bn, with peaks 0.30 V from the mean, and the bench uses 0.28 V. At either value the off device carries a negligible share of the emitter current, and a run at 0.30 V moved nf_ssb_db by less than 0.001 dB.
+The hold voltage is measured first, at the corner of the run. A 30 ns transient of the same macro with the LO at -4 dBm and the RF idle is fitted at 5.79 GHz over its last 10 ns at bp and at bn, and the mean of the two amplitudes is the hold voltage A (printed as hold_v, with drive_bp_v and drive_bn_v). In the frozen runs each base is tied to vb_quad + A or vb_quad - A by a DC source behind a 1 H choke, and the two are exchanged for the second state. The choke is open at the RF and at the IF, so each base keeps its own network (the 630 Ω base resistor to vb_quad, Cq to the buffer output and its wiring), and it adds no noise. The model bench calls the same frozen runs with the hold voltage of its own quad switching run instead of a transient of its own.
 
-Two ammeters in series with the quad collectors give the differential quad output current. Zero-amplitude AC current sources at op and on are turned on only to measure the IF transimpedance.
+Zero-amplitude AC current sources at op and on are turned on only to measure impedances. KLU breaks .noise, so the deck sets `.options sparse`.
 
-KLU breaks .noise, so the deck sets `.options sparse`. This build of ngspice 45 already defaults to Sparse and signoff's start-up file selects no solver, but the option keeps the choice in the deck, and every analysis in the run log reports SPARSE 1.3.
+Devices of the extracted core have no block names, so the bench classes them by the nets that they touch (``groups`` in noomix/noise_bench.py) and writes the classes to groups.json in the run folder. The IF load is every device on op, on, ifp, ifn or a net of if_load (RL, CL, the followers, their collector diodes and the output sinks), less the quad devices, whose bases are bp or bn. The quad sinks are every device on s1, s2 or a net of the sink emitter resistors, with the two sink chokes of the top level.
 
 Estimate
 --------
 
-In each state the deck runs three .noise analyses, one at the RF (5.81 GHz) and one at the image (5.77 GHz) with output v(op,on), and one at the IF (20 MHz) with output v(ifp,ifn). An .ac at 5.81 and 5.77 GHz gives the transconductance G from the source voltage to the differential quad output current, and an .ac with 1 A differential into op and on gives the transimpedance Z_T to v(ifp,ifn) at 20 MHz. ngspice prints the contribution of every device, and the post script checks that they add up to the total.
+In each state the deck runs three .noise analyses, one at the RF (5.81 GHz) and one at the image (5.77 GHz) with output v(op,on), and one at the IF (20 MHz) with output v(ifp,ifn). The quad collectors of the extracted core cannot take an ammeter, so the transconductance G from the source voltage to the differential quad output current is formed from two .ac runs at each of 5.81 and 5.77 GHz: the voltage H at op and on driven from the source, and the impedance Z at op and on with 1 A differential driven into them, so that G = |H / Z|. A third .ac with the same 1 A at 20 MHz gives the transimpedance Z_T to v(ifp,ifn). ngspice prints the contribution of every device, and noomix/noise.py checks that they add up to the total.
 
 The frozen noise factor at RF is the output noise over the source resistor's part of it. The if_load devices are taken out of the RF total, because their noise at 5.8 GHz never reaches the IF and is counted at the IF instead.
 
@@ -36,14 +36,14 @@ Reference temperature
 
     F = 1 + G(5.77)² / G(5.81)² + (F_sim - 1 - G(5.77)² / G(5.81)²) T / 290 K
 
-where F_sim is the factor formed at the run's temperature. Without the image term this is the usual F = 1 + (F_sim - 1) T / 290 K. Scaling the image's source noise as well would read 0.14 dB higher at ss_hot (125 C), because that noise belongs to the source and not to the mixer. The post script reads T from SIGNOFF_TEMP and checks it against the source resistor's own noise, 4kT × 50 Ω within 1 %, so a run told the wrong temperature fails. nf_run_temperature_db prints the factor at the run's temperature for comparison (Results below).
+where F_sim is the factor formed at the run's temperature. Without the image term this is the usual F = 1 + (F_sim - 1) T / 290 K. Scaling the image's source noise as well would read 0.14 dB higher at ss_hot (125 C), because that noise belongs to the source and not to the mixer. The bench reads T from SIGNOFF_TEMP and checks it against the source resistor's own noise, 4kT × 50 Ω within 1 %, so a run told the wrong temperature fails. nf_run_temperature_db prints the factor at the run's temperature for comparison (Results below).
 
 Misplaced _rbp noise
 --------------------
 
 ngspice's VBIC code evaluates the thermal noise of RBP, the base resistance of the parasitic substrate transistor, across the emitter resistance nodes, so every npn13G2 prints an _rbp generator of exactly RE/RBP = 1.287 times its _re generator, which the device does not make there. The post script therefore forms the estimate twice, once as ngspice sums it (nf_ssb_db) and once with every _rbp generator taken out of the device totals, at the RF, the image and the IF (nf_ssb_no_rbp_db). The row nf_ssb reads nf_ssb_db, the higher of the two, so that no hand correction of the simulator enters the row.
 
-The estimate leaves out the noise folded from the LO harmonics, the noise of the quad while it switches, and the noise of the LO buffer, so it reads low. For a front end whose noise were as large at the odd LO harmonics as at the LO, the folded noise would add π²/8 - 1, about 23 %, to the front end's part.
+The estimate leaves out the noise folded from the LO harmonics and the noise of the quad while it switches (its switching noise), so it reads low. The LO buffer and its balun are in the frozen macro with the LO off, so their noise at the quad bases is counted in the frozen states only. For a front end whose noise were as large at the odd LO harmonics as at the LO, the folded noise would add π²/8 - 1, about 23 %, to the front end's part.
 
 Kit noise check
 ---------------
@@ -71,104 +71,10 @@ Both the rppd (an r3_cmc OSDI device in the PDK) and the sg13_hv NMOS make posit
 Results
 -------
 
-One run of `signoff sim signoff/noomix.toml noise --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 2`, on the schematic sub-blocks with eight gm units per side, eight instances per quad device and three followers per side, with the estimated wire loads above and the bias of the redrawn core's device list. It takes about 6 CPU-seconds per corner.
+The table is written by `make datasheet-data` from the noise runs of the CI run (``make check``), on the whole macro with the core extracted; doc/data/tables.csv names the run folder. Each corner's hold voltage is that corner's own measured drive.
 
-.. list-table::
+.. csv-table::
+   :file: data/noise.csv
    :header-rows: 1
 
-   * - Corner
-     - nf_ssb_db, 290 K
-     - nf_ssb_no_rbp_db, 290 K
-     - nf_run_temperature_db
-     - nf_no_image_db, 290 K
-   * - tt
-     - 8.94
-     - 8.54
-     - 8.83
-     - 6.32
-   * - ss_hot
-     - 10.61
-     - 10.10
-     - 9.50
-     - 8.03
-   * - ss_cold
-     - 8.82
-     - 8.10
-     - 9.53
-     - 6.16
-   * - ff_cold
-     - 8.06
-     - 7.80
-     - 8.73
-     - 5.32
-
-Referring the figure to 290 K raises it by 1.10 dB at 125 C and lowers it by 0.67 to 0.72 dB at -40 C. The _rbp generators add 0.25 to 0.71 dB. The figures at tt, from the same run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Printed as
-     - Value
-   * - F_rf at 5.81 GHz, bp high and bn high
-     - f_rf_plus, f_rf_minus
-     - 3.417, 3.417
-   * - G at 5.81 GHz
-     - g_ms
-     - 19.25 mS
-   * - Z_T at 20 MHz
-     - z_t_ohm
-     - 410.1 Ω
-   * - IF load's share of the factor at 27 C
-     - if_noise_pct
-     - 10.0 %
-   * - quad sinks' share of the RF output noise at 5.81 GHz
-     - sink_noise_pct
-     - 2.2 %
-   * - SSB noise figure, every generator that ngspice sums
-     - nf_ssb_db
-     - 8.94 dB
-   * - the same without the _rbp generators
-     - nf_ssb_no_rbp_db
-     - 8.54 dB
-   * - the same as nf_ssb_db, without the image
-     - nf_no_image_db
-     - 6.32 dB
-   * - frozen conversion gain, 20 log(2 (2/π) G Z_T)
-     - frozen_gain_db
-     - 20.05 dB
-   * - frozen voltage gain to the quad collectors at RF
-     - rf_gain_db
-     - -5.54 dB
-
-Both gains are referred to the incident wave, half the source voltage, as the conversion bench's gain is. The frozen conversion gain is 0.39 dB below the 20.44 dB that the whole macro gives at tt on the same schematic (model bench, doc/model.rst), so the frozen states convert as the switching quad does.
-
-The sinks' share counts the sink npns, their emitter resistors, the bypass capacitors' series resistance and the chokes' loss resistance, over the RF output noise less the IF load. The RF output noise divides as follows (state bp high, 5.81 GHz, tt). The _rbp generators are 9.5 % of it, inside the gm pair's share for the most part.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Source of noise
-     - Share (%)
-   * - gm pair npns
-     - 46.3
-   * - source resistor
-     - 29.3
-   * - gm pair base resistors
-     - 5.3
-   * - rf_balun coils
-     - 4.5
-   * - coils xle, xlc
-     - 3.9
-   * - quad switches (the on devices)
-     - 3.2
-   * - gm collector diodes
-     - 2.5
-   * - bias
-     - 2.4
-   * - quad sinks, their emitter resistors and chokes
-     - 2.2
-   * - gm tail, coupling and base capacitors
-     - 0.5
-
-Leaving the LO path out is a small approximation. On the core with two gm units per side, a run with lo_balun (terminated in 50 Ω), lo_buffer, its peaking coils and Cq added gave 10.54 dB, 0.006 dB lower than without them, at the run's temperature.
+The frozen conversion gain, 20 log(2 (2/π) G Z_T), is referred to the incident wave, half the source voltage, as the conversion bench's gain is, and can be set beside the conversion gain of the same run (doc/datasheet.rst). The sinks' share counts the sink npns, their emitter resistors, the bypass capacitors' series resistance and the chokes' loss resistance, over the RF output noise less the IF load.

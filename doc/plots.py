@@ -50,6 +50,10 @@ CHARACTERISTICS = [
 ]
 
 
+NOISE_FIGURES = ["hold_v", "nf_ssb_db", "nf_ssb_no_rbp_db", "nf_run_temperature_db", "nf_no_image_db", "frozen_gain_db",
+                 "g_ms", "z_t_ohm", "if_noise_pct", "sink_noise_pct"]
+
+
 class DataError(Exception):
     pass
 
@@ -91,11 +95,19 @@ def finished(paths):
     return datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
 
-def write(name, comment, header, rows, folder=DATA):
+# the tables that the documents include carry no comment line, which a csv-table would show as a row; their
+# sources go to doc/data/tables.csv instead
+SOURCES = {}
+
+
+def write(name, comment, header, rows, folder=DATA, included=False):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / name
     with open(path, "w", newline="") as stream:
-        stream.write(f"# {comment}\n")
+        if included:
+            SOURCES[name] = comment
+        else:
+            stream.write(f"# {comment}\n")
         table = csv.writer(stream, lineterminator="\n")
         table.writerow(header)
         table.writerows(rows)
@@ -250,7 +262,26 @@ def rows_table(run, command, name, folder=DATA):
         raise DataError(f"{path} holds no rows")
     lines = [[row, *extremes(pairs)] for row, pairs in found.items()]
     write(name, f"{command} (run folder {run}, finished {finished([path])}), written by doc/plots.py table",
-          ["Row", "Least (where)", "Largest (where)"], lines, folder)
+          ["Row", "Least (where)", "Largest (where)"], lines, folder, included=True)
+
+
+def bench_table(run, command, bench, names, name, folder=DATA):
+    """Figures that a bench printed at each corner of a run, a row per corner."""
+    lines = []
+    for corner in CORNERS:
+        place = run / "spec" / bench / corner
+        logs = [place / log for log in ("command.log", "run.log", "post.log") if (place / log).is_file()]
+        if not logs:
+            raise DataError(f"no log of {bench} in {place}")
+        figures = {}
+        for log in logs:
+            figures.update(printed(log))
+        missing = [figure for figure in names if figure not in figures]
+        if missing:
+            raise DataError(f"{place} has no {', '.join(missing)}")
+        lines.append([corner, *[f"{figures[figure]:.4g}" for figure in names]])
+    write(name, f"{netlist(run / 'spec' / bench / CORNERS[0])}, {command} (run folder {run}), written by doc/plots.py table",
+          ["corner", *names], lines, folder, included=True)
 
 
 def layout_table(run, command, cell):
@@ -265,7 +296,7 @@ def layout_table(run, command, cell):
     except (ValueError, KeyError, TypeError) as error:
         raise DataError(f"{path} is unreadable: {error}")
     write(f"{cell}_layout.csv", f"{command} (run folder {run}, finished {finished([path])}), written by doc/plots.py table",
-          ["Figure", "Value"], rows)
+          ["Figure", "Value"], rows, included=True)
 
 
 def compression_table(folder=DATA):
@@ -286,7 +317,7 @@ def compression_table(folder=DATA):
                           comment.split(" (run folder")[0]])
     write("compression_points.csv", "from doc/data/p1db.csv and doc/data/model_compression.csv, written by doc/plots.py table",
           ["Corner", "Source", "Gain at -30 dBm (dB)", "Gain change at -10 dBm (dB)", "Input P1dB (dBm)", "Label, run"],
-          lines, folder)
+          lines, folder, included=True)
 
 
 def s11_table(folder=DATA):
@@ -302,7 +333,7 @@ def s11_table(folder=DATA):
             raise DataError(f"{path} has no tone in the band at {corner}")
         lines.append([corner, f"{values[worst]:.2f} at {frequencies[worst]:.3f} GHz", f"{max(band):.2f}"])
     write("s11_sweep_summary.csv", comment.split(", written by")[0] + ", written by doc/plots.py table",
-          ["Corner", "Worst S11, 5.6 to 6.0 GHz (dB)", "Worst S11 in the 5.725 to 5.875 GHz band (dB)"], lines, folder)
+          ["Corner", "Worst S11, 5.6 to 6.0 GHz (dB)", "Worst S11 in the 5.725 to 5.875 GHz band (dB)"], lines, folder, included=True)
 
 
 # plot mode
@@ -445,11 +476,13 @@ def main():
             chosen = args.run or [("CI run", "build/signoff/noomix", "make check"),
                                   ("crossings", "build/crossings", "make crossings")]
             table_data({name: Path(folder) for name, folder, _ in chosen}, {name: command for name, _, command in chosen})
+            bench_table(Path(chosen[0][1]), chosen[0][2], "noise", NOISE_FIGURES, "noise.csv")
             rows_table(Path(args.core), args.core_command, "core_rows.csv")
             layout_table(Path(args.core), args.core_command, "mixer_core")
             rows_table(Path(args.ratings), args.ratings_command, "ratings.csv")
             compression_table()
             s11_table()
+            write("tables.csv", "", ["Table", "Source"], sorted(SOURCES.items()), included=True)
         elif args.mode == "data":
             s11_data(Path(args.s11), args.s11_command)
             conversion_data(Path(args.conversion), args.conversion_command)
