@@ -6,12 +6,12 @@ noomix is a 5.8 GHz mixer-first downconverter hard macro for a short-range ISM r
 Block diagram
 -------------
 
-The coils are lumped models with a Q of 10 and are placed outside the drawn core, mixer_core.
+The coils are lumped models with a Q of 10 and are placed outside the drawn core, mixer_core. Lm is the series L-match coil of each RF arm.
 
 .. code-block:: text
 
                coils (Q = 10, off-core)                 core: mixer_core
-   RF ──[rf_balun]──Cs──┬─ gm_pair ─┬─ D ── Lc ── VCC
+   RF ──[rf_balun]─Cs─Lm─┬─ gm_pair ─┬─ D ── Lc ── VCC
      50 Ω → 200 Ω diff  │  Le   Le  └─Cc─┐
                         │   tail ─R_E ───┼──────────────┐ tail monitor
    LO ──[lo_balun]──┬─[lo_buffer]─Cq─┬─ quad ────┴─ if_load ─ EF ─┬─ IFP/IFN
@@ -66,7 +66,7 @@ Pins
 Absolute maximum ratings
 ------------------------
 
-The ratings bound what the breakdown runs have shown at the highest supply and at both ends of the temperature range, and are not destruction limits. The RF and LO ratings are the levels of the ratings run (`make ratings`, doc/breakdown.rst), RF at -4 dBm with LO at -4 and -10 dBm. -4 dBm is at or above the input 1 dB compression point at every corner (-4.0 dBm at tt extracted on the earlier core, -5.35 to -5.76 dBm on the model of the present one).
+The ratings bound what the breakdown runs have shown at the highest supply and at both ends of the temperature range, and are not destruction limits. The RF and LO ratings are the levels of the ratings run (`make ratings`, doc/breakdown.rst), RF at -4 dBm with LO at -4 and -10 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -90,22 +90,11 @@ The ratings bound what the breakdown runs have shown at the highest supply and a
      - -40 to 125 C
      - device temperature of the corners
 
-The rows of the specification hold every npn13G2 to a peak Vce of 2.2 V with RF at -10 dBm, at 3.6 V and -40 C, and to at most 1 kΩ from base to bias node wherever Vce exceeds 1.5 V. At the rated levels the ratings run gave these figures (schematic of the core, ratings run).
+The rows of the specification hold every npn13G2 to a peak Vce of 2.2 V with RF at -10 dBm, at 3.6 V and -40 C, and to at most 1 kΩ from base to bias node wherever Vce exceeds 1.5 V. The ratings run holds the same bounds at the rated levels, and its figures are below (extracted core, ratings run). The open-base breakdown of the npn13G2 is about 1.6 V. The quad collectors may stand above it only because every base is held by a low resistance.
 
-.. list-table::
+.. csv-table::
+   :file: data/ratings.csv
    :header-rows: 1
-
-   * - Condition
-     - Largest peak Vce
-     - Largest base resistance above 1.5 V
-   * - RF -4 dBm, LO -4 and -10 dBm, 3.6 V, -40 C
-     - 1.998 V (ss_cold, quad)
-     - 815 Ω (ss_cold, gm pair)
-   * - RF -4 dBm, LO -4 and -10 dBm, 3.6 V, 125 C
-     - 2.130 V (tt, quad)
-     - not rated: 4.47 MΩ on the bias helper xqvf at ff_cold, and no figure at tt and ss_cold
-
-The rating at 125 C is therefore incomplete. The bias helper xqvf stands 1.6 V from collector to emitter at 125 C behind a base held by a loop of megohms, and at ss_cold, 3.6 V and 125 C the operating point of the whole macro was not found, so the peak Vce there is unknown. Neither case depends on the RF level. The open-base breakdown of the npn13G2 is about 1.6 V. The quad collectors may stand above it only because every base is held by a low resistance, as the two npn13G2 rows require. The compression sweep drives RF up to 0 dBm at tt and ss_cold, above the rating, at 3.3 and 3.0 V, and no Vce was read in those runs.
 
 Operating conditions
 --------------------
@@ -183,7 +172,7 @@ The benches drive RF and LO from 50 Ω sources with RF at 5.81 GHz and LO at 5.7
 Electrical characteristics
 --------------------------
 
-Typical is the tt figure of the first run below that holds one. Minimum and maximum are taken over every run inside the operating conditions, the four locked corners and the crossings of the ranges (ff_hot_low, ss_passives_bcs and ff_passives_wcs, doc/crossings.rst), each with its corner and run in parentheses. ss_cold is both a locked corner and a crossing. TM = 00 and RF is at -30 dBm unless a condition says otherwise. The label says whether mixer_core was simulated from its extraction or from its schematic. Every other cell is always simulated from its SPICE netlist, which is why signoff names every row "on the schematic". `make datasheet-data` writes the table to doc/data/characteristics.csv from the values.csv and the run folders of the runs listed after it, in doc/data/characteristic_runs.csv.
+Typical is the tt figure of the CI run. Minimum and maximum are taken over every run inside the operating conditions, the four locked corners of the CI run and the crossings of the ranges (ff_hot_low, ss_passives_bcs and ff_passives_wcs, doc/crossings.rst), each with its corner and run in parentheses. ss_cold is both a locked corner and a crossing. TM = 00 and RF is at -30 dBm unless a condition says otherwise. The label says whether mixer_core was simulated from its extraction or from its schematic. Every other cell is simulated from its SPICE netlist.
 
 .. csv-table::
    :file: data/characteristics.csv
@@ -195,123 +184,41 @@ Typical is the tt figure of the first run below that holds one. Minimum and maxi
    :header-rows: 1
    :widths: 14 50 22 14
 
-The three runs above are on the schematic of the core with eight gm units per side, eight instances per quad device and three followers per side, and with the bias that followed those counts (wider PMOS line, cascodes and helper diodes, vb_quad 2.17 V below VCC), because the drawn core does not have them yet. Once the core is redrawn, `make datasheet-data` fills the table from the CI run and from `make crossings` in their place. In those runs the supply current reached 21.07 mA at ss_hot and 25.57 mA at ff_hot_low, where the specification's 21 mA applies at tt only, and power_order failed to find its operating point at tt and at ss_passives_bcs, so that bench gives no figure here.
+The noise figure is an estimate, because ngspice has no periodic noise analysis: the noise bench holds the quad of the extracted core in each of its two LO states at the LO drive measured at its bases and folds the RF band and its image to the IF (doc/noise.rst). It is referred to a 290 K source and keeps every generator that ngspice sums, including the _rbp generators that ngspice misplaces across the emitter resistance, and leaves out the quad's switching noise. The model carries the estimate at each corner and adds nothing to it.
 
-The figures below come from runs that have no values.csv of their own, or are not taken over the corners.
+Input compression and S11 over frequency come from longer runs outside CI. The input 1 dB compression point is taken where the gain first falls 1 dB under its value at -30 dBm, linearly between the points of `make p1db` (transistors) and of `make model-curve` (model).
 
-.. list-table::
+.. csv-table::
+   :file: data/compression_points.csv
    :header-rows: 1
-   :widths: 22 18 10 8 10 8 14 10
 
-   * - Parameter
-     - Conditions
-     - Min
-     - Typ
-     - Max
-     - Unit
-     - Specification's limit
-     - Label, run
-   * - Conversion gain
-     - tt
-     -
-     - 19.17
-     -
-     - dB
-     - at least 15 at tt
-     - schematic, cg schematic
-   * - Input 1 dB compression point
-     - tt and ss_cold only
-     - -5.2 (ss_cold)
-     - -4.0
-     - not run
-     - dBm
-     -
-     - extracted, p1db
-   * - Input 1 dB compression point
-     - four corners
-     - -4.8 (ss_cold)
-     - -4.0
-     - -4.0 (ss_hot)
-     - dBm
-     -
-     - model, model curve
-
-.. list-table::
+.. csv-table::
+   :file: data/s11_sweep_summary.csv
    :header-rows: 1
-   :widths: 16 50 34
 
-   * - Run
-     - Command
-     - Notes
-   * - cg schematic
-     - ``signoff sim signoff/noomix.toml conversion --corner tt --schematic``
-     - the core from its schematic, as quoted in the README
-   * - p1db
-     - ``make p1db``
-     - nine RF levels from -30 to 0 dBm at tt and ss_cold
-   * - s11 sweep
-     - ``make s11-sweep``
-     - nine tones from 5.6 to 6.0 GHz at the four corners
-   * - CI run
-     - ``bash .ci/run`` (``make check``)
-     - the README's results, including the breakdown rows
-   * - ratings
-     - ``make ratings``
-     - the breakdown command at RF -4 dBm, 3.6 V, -40 and 125 C (Absolute maximum ratings)
-   * - monitor window
-     - ``make monitor-window``
-     - tail monitor at 27 C over five process and resistor corners, and 20 mismatch samples at tt
-   * - core
-     - ``signoff run signoff/mixer_core.toml``
-     - DRC, LVS and extraction of mixer_core
-   * - model curve
-     - ``make model-curve``
-     - the model bench at the four corners, then the model alone from -40 to 0 dBm and its .noise (doc/model.rst)
+Every table of this datasheet is written by ``make datasheet`` from the CI run (``make check``), ``make crossings``, ``make p1db``, ``make s11-sweep`` and ``make ratings``, except doc/data/model_compression.csv, which ``make model-curve`` writes. Each table's run and finishing time are given here:
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis: the noise bench holds the quad in each of its two LO states and folds the RF band and its image to the IF (doc/noise.rst). It is referred to a 290 K source and keeps every generator that ngspice sums, including the _rbp generators that ngspice misplaces across the emitter resistance. Without them the estimate is 0.25 to 0.71 dB lower (doc/noise.rst). The model carries the estimate at each corner and adds nothing to it. The IF DC offset under mismatch is -49.7 mV at 3 sigma about a mean of -4.7 mV (20 samples at tt, extracted, CI run), which misses the specification's stretch row of 30 mV.
+.. csv-table::
+   :file: data/tables.csv
+   :header-rows: 1
+   :widths: 25 75
 
 Typical performance
 -------------------
 
-Conversion gain at the four corners (corners run). The gain varies by 0.76 dB over the corners.
+Conversion gain at the four corners (CI run).
 
 .. image:: conversion_corners.png
 
-Conversion gain against RF input power at tt and ss_cold, the transistors (p1db run, extracted) as points and the Verilog-A model (model curve run) as lines. The input 1 dB compression point is -4.0 dBm at tt and -5.2 dBm at ss_cold, and the gain at -10 dBm is 0.16 dB and 0.25 dB below its small-signal value. Those points are from the core with two gm units per side. The model curve in doc/data/model_compression.csv is from the schematic of the present core (eight gm units per side), whose schematic gain at tt is 20.44 dB against 19.17 dB, and gives an input compression point of -5.50 dBm at tt and -5.76 dBm at ss_cold (model). The plot is redrawn once `make p1db` has been run on the present core.
+Conversion gain against RF input power at tt and ss_cold, the transistors (p1db run, extracted) as points and the Verilog-A model (model curve run) as lines.
 
 .. image:: p1db.png
 
-S11 from 5.6 to 6.0 GHz with the LO on at -4 dBm (s11 sweep run). Nine tones at -30 dBm each, 50 MHz apart and with Schroeder phases, drive the port at once, and each reflection is fitted at its own frequency with the LO and every tone's image about the LO in the fit. S11 rises with frequency at every corner. The worst figure of each corner is at 6.0 GHz.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Worst S11, 5.6 to 6.0 GHz
-     - S11 at 5.8 GHz, sweep
-     - S11 at 5.8 GHz, s11 bench (corners run)
-   * - tt
-     - -18.42 dB at 6.0 GHz
-     - -19.69 dB
-     - -19.60 dB
-   * - ss_hot
-     - -18.52 dB at 6.0 GHz
-     - -19.25 dB
-     - -19.21 dB
-   * - ss_cold
-     - -18.59 dB at 6.0 GHz
-     - -19.47 dB
-     - -19.37 dB
-   * - ff_cold
-     - -18.20 dB at 6.0 GHz
-     - -19.34 dB
-     - -19.22 dB
-
-The sweep and the three-tone s11 bench agree within 0.12 dB at 5.8 GHz. One corner of the sweep takes about 91 CPU seconds.
+S11 from 5.6 to 6.0 GHz with the LO on at -4 dBm (s11 sweep run). Nine tones at -30 dBm each, 50 MHz apart and with Schroeder phases, drive the port at once, and each reflection is fitted at its own frequency with the LO and every tone's image about the LO in the fit.
 
 .. image:: s11_sweep.png
 
-The plots are drawn by ``make plots`` (doc/plots.py) from the CSV files under doc/data, which ``make plot-data`` writes from the run folders, except doc/data/model_compression.csv, which ``make model-curve`` writes. The first line of each CSV names the command and run that made it and its label.
+The plots are drawn by ``make plots`` (doc/plots.py) from the CSV files under doc/data, which ``make plot-data`` writes from the run folders. The first line of each of those CSV files names the command and run that made it and its label.
 
 Test modes
 ----------
@@ -337,53 +244,23 @@ TM1 and TM0 are static inputs in the VDD domain. The decoder asserts at most one
      - reserved
      - nothing, as in 00
 
-The readings below are those a tester should expect at 27 C with DCMON loaded by 1 MΩ ‖ 10 pF, as in the benches.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Mode
-     - Condition
-     - Reading at tt
-     - Limit
-     - Label, run
-   * - 01
-     - LO at -4 dBm
-     - 1.645 V
-     -
-     - extracted, corners
-   * - 01
-     - LO at -10 dBm
-     - 1.525 V
-     -
-     - extracted, corners
-   * - 01
-     - step between the two
-     - 119.9 mV
-     - at least 50 mV (the specification's)
-     - extracted, corners
-   * - 10
-     - LO off
-     - 26.0 mV
-     - 16.9 to 35.0 mV at 27 C
-     - extracted, corners and monitor window
-   * - 00
-     - VDD at 0 V, LO on
-     - 0.00077 µA leakage (worst corner)
-     - under 1 µA
-     - extracted, CI run (power_order)
-
-The tail monitor window holds the 27 C readings of five process and resistor corners (24.8 to 27.0 mV) with three sigmas of mismatch (2.65 mV at tt). A dead or misrouted gate reads 0 V, or the 150 mV of the whole emitter drop, and falls far outside it. With one of the two tail emitter resistor strips open the reading is 16.1 mV at tt, just under the window. The window applies at 27 C only, because the tail is PTAT and the sense resistor has its own temperature coefficient. At their own temperatures the corners read 16.17 mV (ss_cold, -40 C), 16.38 mV (ff_cold, -40 C) and 41.08 mV (ss_hot, 125 C). At every corner the reading is within 0.5 % of the simulated tail current times the sense resistor.
-
-In mode 01 the reading moves with the LO level and the corner (1.30 to 1.91 V at LO -4 dBm over the four corners). No tester window is set for it, and the reading with the LO off was not simulated.
+The readings at DCMON in modes 01 and 10 are in the electrical characteristics, with DCMON loaded by 1 MΩ ‖ 10 pF as in the benches. A tester subtracts nothing in mode 10. The tail monitor reads the gm tail current times the rsil body, sensed at the body's edges by a four-wire connection. Its tester window at 27 C is set from the readings of `make monitor-window` over five process and resistor corners with three sigmas of mismatch. A dead or misrouted gate reads 0 V, or the whole emitter drop, and falls far outside it. The window applies at 27 C only, because the tail is PTAT and the sense resistor has its own temperature coefficient. In mode 01 the reading moves with the LO level and the corner, and no tester window is set for it.
 
 Layout
 ------
 
-The drawn core, mixer_core, contains the gm pair with its tail sink and level-shift diodes, the coupling capacitors, the common-centroid switch quad with its sinks, and the IF load with its followers. It measures 216.8 x 157.35 µm (34113 µm²), passes DRC with the kit's KLayout deck and LVS, and adds 551 fF of extracted wiring (core run). The coils, baluns, LO buffer, detector, bias and test-mode switch have no layout yet.
+The drawn core, mixer_core, contains the gm pair with its tail sink and level-shift diodes, the coupling capacitors, the common-centroid switch quad with its sinks, and the IF load with its followers. Its own configuration (signoff/mixer_core.toml) runs DRC with the kit's KLayout deck, LVS, an extraction with wire resistance and the core's rows (doc/layout.rst). The coils, baluns, LO buffer, detector, bias and test-mode switch have no layout yet.
+
+.. csv-table::
+   :file: data/mixer_core_layout.csv
+   :header-rows: 1
+
+.. csv-table::
+   :file: data/core_rows.csv
+   :header-rows: 1
 
 .. image:: mixer_core.png
 
-The test-mode decoder tm_decode is placed and routed on sg13g2 standard cells by the kit's stock OpenROAD flow, with no routing violation and 1.432 ns of setup and 0.160 ns of hold slack at the slow and fast corners with a 5 % derate (CI run, flow; doc/flow.rst).
+The test-mode decoder tm_decode is placed and routed on sg13g2 standard cells by the kit's stock OpenROAD flow, and its routing and slack at the slow and fast corners with a 5 % derate are rows of the CI run (doc/flow.rst).
 
 .. image:: tm_decode.png
