@@ -69,7 +69,7 @@ The model bench (`python3 -m noomix.model`, bench model in signoff/noomix.toml) 
      - DC level of IFP and IFN with the 2 kΩ loads taken off
    * - vn2
      - noise
-     - the SSB noise estimate of benches/noise.sp at the same corner, whose quad bases are held at ± 0.28 V at every corner
+     - the SSB noise estimate of the noise bench's frozen runs on the extracted macro at the same corner, the quad bases held at ± A, half the base drive of the quad switching run
 
 The gm path bench is rf_balun, gm_pair with its coils, the coupling capacitors and the quad with its sink chokes, frozen with its bases held at vb_quad ± A through the base resistors, into if_load and the 2 kΩ ‖ 1 pF loads. A is half the LO fundamental across the bases in the quad switching bench. Zero-volt sources in series with the quad collectors read the differential RF current. The drive of the limiter fit is the small-signal gm times the port voltage that a linear port would give, so the limiter also carries the rise of the input impedance at large signal. The fit starts from a grid of the three parameters and refines them by coordinate steps in log space, and the bench prints limiter_error_db, the largest difference between the fitted limiter and any of the four gm-path points.
 
@@ -80,7 +80,7 @@ The IF load bench runs an .ac at 20 MHz with a differential test current into th
 Agreement
 ---------
 
-The bench runs the conversion bench's first transient (20 ns settling and a 50 ns window) twice on the whole macro, with RF at -30 and at -10 dBm, and the whole conversion bench on the model. It prints cg_error_db, the model's conversion gain less the transistors', which the specification's row model_agreement holds within 1 dB at every corner. Beside it stand the compression at -10 dBm of the model (model_compression_db), of the whole macro (macro_compression_db) and of the gm path block bench that the limiter is fitted to (gm_compression_db). It takes 280 to 320 CPU-seconds of ngspice per corner, two runs at a time, most of it in the two whole-macro transients.
+The bench runs the conversion bench's first transient (20 ns settling and a 50 ns window) twice on the whole macro, with RF at -30 and at -10 dBm, and the whole conversion bench on the model. It prints cg_error_db, the model's conversion gain less the transistors', which the specification's row model_agreement holds within 1 dB at every corner. Beside it stand the compression at -10 dBm of the model (model_compression_db), of the whole macro (macro_compression_db) and of the gm path block bench that the limiter is fitted to (gm_compression_db). It also prints nf_model_db, the noise figure of the model's own .noise at the corner's temperature, beside the transistor estimate nf_ssb_db that set vn2, so a slip in the noise factor or its reference temperature shows as a difference between the two. It takes 280 to 320 CPU-seconds of ngspice per corner, two runs at a time, most of it in the two whole-macro transients, and the frozen noise runs add about 60 s.
 
 The table is from one run of `signoff sim signoff/noomix.toml model --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 1`, on the schematic of the core with eight gm units per side, eight instances per quad device and three followers per side, and with the bias of the redrawn core's device list. The core has no layout of that list yet, so the block benches found no extracted wiring (wiring_kept_ff = 0), and transistors and model are both from the schematic.
 
@@ -240,7 +240,7 @@ The model is fitted at 5.81 GHz RF and 5.79 GHz LO. Its input network and its gm
 Tests
 -----
 
-tests/test_model.py checks the fitting functions against known answers, among them a limiter fit that must return the knees a record was made with and follow every point of a tanh within 0.02 dB. Known-answer records check the readers of the block benches: the gm path's port voltage, incident wave, impedance and current at every power, the quad switching bench's IF current, base drive and LO source, and the parameters formed from them, alo included, which must be the base drive over half the LO source amplitude. The if load test requires the level without the loads. With OpenVAF and ngspice the tests check that the compiled model's gain is the one its equations give, that its limiter compresses as the Python limiter does at -10 and -4 dBm with a hard knee, that removing the 2 kΩ ‖ 1 pF loads raises the gain by exactly the follower's output-resistance share (design review R1), and that the model's .noise returns the noise figure that vn2 was set for at 290 K and at 125 C.
+tests/test_model.py checks the fitting functions against known answers, among them a limiter fit that must return the knees a record was made with and follow every point of a tanh within 0.02 dB. Known-answer records check the readers of the block benches: the gm path's port voltage, incident wave, impedance and current at every power, the quad switching bench's IF current, base drive and LO source, and the parameters formed from them, alo included, which must be the base drive over half the LO source amplitude. The if load test requires the level without the loads. With OpenVAF and ngspice the tests check that the compiled model's gain is the one its equations give, that its limiter compresses as the Python limiter does at -10 and -4 dBm with a hard knee, that removing the 2 kΩ ‖ 1 pF loads raises the gain by exactly the follower's output-resistance share (design review R1), and that the model's .noise returns the noise figure that vn2 was set for at 290 K and at 125 C. Known-answer tests fail on each of these slips: a noise factor formed as 10^(NF/20), the noise figure at the run's temperature taken in place of the 290 K one, the -10 dBm macro run taken as the reference gain, and the factor 2 dropped from the steering tanh(alo v_lo / 2 V_T), which a test near x = 3 catches where tanh is not yet saturated.
 
 Fault
 -----
