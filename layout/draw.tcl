@@ -5,6 +5,10 @@ array set limit {
     contact 0.15 via1 0.2 via2 0.2 via3 0.2 via4 0.2 via5 0.7 rppd 0.6
 }
 
+# base current of a unit is its collector current over this gain, well under the kit
+# npn13G2's ideal is/ibei of about 250
+set beta_least 100
+
 # least width of a wire, um
 array set min_width {metal1 0.3 metal2 0.4 metal3 0.4 metal4 0.4 metal5 0.4 metal6 1.64}
 
@@ -67,8 +71,9 @@ proc cuts_for {current {layer via1}} {
     expr {max(2, int(ceil($current / $limit($layer) - 1e-9)))}
 }
 
-# via array between metal n and n + 1 over the metal box w x h centred at x y
-proc via {n x y w h {current 0}} {
+# via array between metal n and n + 1 over the metal box w x h centred at x y, for a dc
+# current in mA; the current has no default, and 0 marks a via that carries signal only
+proc via {n x y w h current} {
     global cut_margin
     set m [expr {$n + 1}]
     set x1 [expr {$x - $w / 2.0}]
@@ -86,7 +91,7 @@ proc via {n x y w h {current 0}} {
 }
 
 # topvia1 cuts 0.42 um at 0.84 um pitch, 0.1 um inside the box, under topmetal1 0.42 um larger
-proc topvia {x y w h {current 0}} {
+proc topvia {x y w h current} {
     global limit
     set x1 [expr {$x - $w / 2.0}]
     set x2 [expr {$x + $w / 2.0}]
@@ -102,7 +107,7 @@ proc topvia {x y w h {current 0}} {
     return $cuts
 }
 
-proc stack {low high x y w h {current 0}} {
+proc stack {low high x y w h current} {
     for {set n $low} {$n < $high} {incr n} { via $n $x $y $w $h $current }
 }
 
@@ -222,7 +227,7 @@ proc npn_row {y units collectors bases emitters tap_y} {
         } else {
             lassign [dict get $bases $b] ty tw
             rect metal1 [expr {$x - 1.0}] [expr {$ty - $tw / 2}] [expr {$x + 1.0}] [expr {$y - 1.02}]
-            via 1 $x $ty 2.0 $tw
+            via 1 $x $ty 2.0 $tw [expr {$current / $::beta_least}]
         }
 
         if {![dict exists $emitters $e]} { continue }
@@ -253,8 +258,9 @@ proc head_pad {x yc w length} {
 
 # the generators give each resistor head one row of contacts and vias; the head's poly is run out
 # by length past its edge at y_edge (dir +1 up, -1 down) to carry more rows of both, and trim
-# leaves that much of the head's end free for a sense tap
-proc poly_head {x y_edge w dir length {trim 0}} {
+# leaves that much of the head's end free for a sense tap. the run-out's via1 is checked for the
+# head's whole current, without the generated row's share
+proc poly_head {x y_edge w dir length current {trim 0}} {
     set x1 [expr {$x - $w / 2.0}]
     set x2 [expr {$x + $w / 2.0}]
     set far [expr {$y_edge + $dir * $length}]
@@ -262,7 +268,7 @@ proc poly_head {x y_edge w dir length {trim 0}} {
     rect pc [expr {$x1 + 0.15}] [expr {$y_edge + $dir * 0.15}] [expr {$x2 - 0.15 - $trim}] [expr {$far - $dir * 0.15}]
     rect metal1 [expr {$x1 + 0.02}] [expr {$y_edge - $dir * 0.25}] [expr {$x2 - 0.02 - $trim}] $far
     set mid [expr {$y_edge + $dir * ($length + 0.1) / 2}]
-    via 1 [expr {($x1 + $x2 - $trim) / 2}] $mid [expr {$w - 0.04 - $trim}] [expr {$length - 0.1}]
+    via 1 [expr {($x1 + $x2 - $trim) / 2}] $mid [expr {$w - 0.04 - $trim}] [expr {$length - 0.1}] $current
 }
 
 # shorted dummy resistor: both heads onto its own guard ring
@@ -271,7 +277,7 @@ proc rppd_dummy {cell x y w l} {
     set ring [expr {$x + $w / 2.0 + 0.56}]
     foreach yc [list [expr {$y + [head_y $l]}] [expr {$y - [head_y $l]}]] {
         hwire metal2 $yc $x [expr {$ring + 0.25}] 0.37
-        via 1 $ring $yc 0.5 0.5
+        via 1 $ring $yc 0.5 0.5 0
     }
 }
 
@@ -288,7 +294,7 @@ proc tie_rings {xs w y edge} {
 
 # cap_cmim at cx cy; each plate leaves by a tab on the edge towards dir (+1 east, -1 west) at
 # ytop or ybottom and drops at a landing beyond the bottom plate to metal lowtop or lowbottom;
-# the landings are wide because the rf current of the capacitor crosses them
+# the landings carry no dc and are wide because the rf current of the capacitor crosses them
 set cap_land 3.2
 proc cmim {cell w cx cy dir ytop ybottom lowtop lowbottom} {
     global cap_land
@@ -299,12 +305,12 @@ proc cmim {cell w cx cy dir ytop ybottom lowtop lowbottom} {
     if {$ytop ne ""} {
         set x1 [expr {$cx + $dir * ($plate - 1.2)}]
         hwire metal6 $ytop $x1 $land [expr {$cap_land + 0.64}]
-        topvia $land $ytop $cap_land $cap_land
-        stack $lowtop 5 $land $ytop $cap_land $cap_land
+        topvia $land $ytop $cap_land $cap_land 0
+        stack $lowtop 5 $land $ytop $cap_land $cap_land 0
     }
     if {$ybottom ne ""} {
         hwire metal5 $ybottom [expr {$cx + $dir * ($edge - 1.0)}] $land $cap_land
-        stack $lowbottom 5 $land $ybottom $cap_land $cap_land
+        stack $lowbottom 5 $land $ybottom $cap_land $cap_land 0
     }
     return $land
 }

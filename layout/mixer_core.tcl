@@ -98,7 +98,7 @@ set x_span [expr {$x_riser - 0.6}]
 
 proc riser_x {net} { lindex $::riser($net) 0 }
 
-proc tap_riser {net y layer width} { lappend ::taps($net) [list $y $layer $width] }
+proc tap_riser {net y layer width current} { lappend ::taps($net) [list $y $layer $width $current] }
 
 # a track runs out to its net's riser and across the ladder, or only just past its last unit
 # where a reach is set: in the gm pair every um of ep, en, cp and cn costs gm
@@ -139,18 +139,20 @@ proc track_out {net s} {
     expr {$s < 0 ? $x1 + 0.1 : $x2 - 0.1}
 }
 
-proc tracks {layer spec} {
+# currents maps each net that has a riser to the dc current of its tap (mA)
+proc tracks {layer spec currents} {
     dict for {net track} $spec {
         lassign $track y width
         lassign [track_ends $net] x1 x2
         hwire metal$layer $y $x1 $x2 $width
-        if {[info exists ::riser($net)]} { tap_riser $net $y $layer $width }
+        if {[info exists ::riser($net)]} { tap_riser $net $y $layer $width [dict get $currents $net] }
     }
 }
 
 # a band of one npn row between bars: base tracks under the row, collector tracks over it,
-# and metal4 emitter tracks on either side; sets ::y to the next bar
-proc npn_band {name below above {m4below {}} {m4above {}}} {
+# and metal4 emitter tracks on either side; currents maps each net with a riser to the current
+# of its tap; sets ::y to the next bar
+proc npn_band {name currents below above {m4below {}} {m4above {}}} {
     global y bar npn band
     lappend ::bars $y
     set floor [expr {$y + $bar}]
@@ -170,10 +172,10 @@ proc npn_band {name below above {m4below {}} {m4above {}}} {
     set ceiling [expr {max($row + $npn(top) + 0.65, $top_c + 0.3, $top_e + 0.3)}]
     set band($name,tap) $floor
     set y $ceiling
-    tracks 2 $band($name,bases)
-    tracks 2 $band($name,collectors)
-    tracks 4 $band($name,m4below)
-    tracks 4 $band($name,m4above)
+    tracks 2 $band($name,bases) $currents
+    tracks 2 $band($name,collectors) $currents
+    tracks 4 $band($name,m4below) $currents
+    tracks 4 $band($name,m4above) $currents
 }
 
 proc track_y {name kind net} { lindex [dict get $::band($name,$kind) $net] 0 }
@@ -189,7 +191,7 @@ set y_rs [expr {$y + 5.0 + $rs_l / 2.0 + 1.2}]
 place $rs_cell 0 $y_rs
 rect metal3 -8.0 $y 8.0 [expr {$y + 5.0}]
 rect metal2 -$rs_edge [expr {$y_rs - $rs_head + 0.145}] $rs_edge [expr {$y + 0.5}]
-poly_head 0 [expr {$y_rs - $rs_l / 2.0 - 0.35}] $rs_w -1 1.6
+poly_head 0 [expr {$y_rs - $rs_l / 2.0 - 0.35}] $rs_w -1 1.6 $i_tail
 via 2 0 [expr {$y + 2.0}] [expr {2 * $rs_edge}] 3.0 $i_tail
 stack 3 5 0 [expr {$y + 2.5}] 14.0 4.4 $i_return
 topvia 0 [expr {$y + 2.5}] 14.0 4.4 $i_return
@@ -204,19 +206,19 @@ set x_re_dummy [expr {3 * $x_re}]
 set rs_top [expr {$y_rs + $rs_head + 0.145}]
 rect metal2 -$rs_edge [expr {$y_rs + $rs_head - 0.145}] $rs_edge [expr {$rs_top + 3.0}]
 via 2 0 [expr {$rs_top + 1.5}] [expr {2 * $rs_edge}] 3.0 $i_tail
-poly_head 0 [expr {$y_rs + $rs_l / 2.0 + 0.35}] $rs_w 1 1.6 0.8
+poly_head 0 [expr {$y_rs + $rs_l / 2.0 + 0.35}] $rs_w 1 2.0 $i_tail 0.8
 set re_low [expr {$y_re - [head_y $re_l]}]
 foreach s {-1 1} {
     head_pad [expr {$s * $x_re}] $re_low $re_w -3.2
     via 2 [expr {$s * $x_re}] [expr {$re_low - 2.1}] [expr {$re_w - 0.2}] 2.0 [expr {$i_tail / 2}]
 }
-via 3 0 [expr {($rs_top + $re_low - 1.1) / 2}] [expr {2 * $x_re + $re_w}] [expr {$re_low - 1.1 - $rs_top}]
+via 3 0 [expr {($rs_top + $re_low - 1.1) / 2}] [expr {2 * $x_re + $re_w}] [expr {$re_low - 1.1 - $rs_top}] $i_tail
 
 # kelvin sense on its own metal1 from the end of the rsil's upper head, clear of the current path
 set sense_y [expr {$y_rs + $rs_head}]
 set sense_x [expr {$rs_edge + 0.05}]
 hwire metal1 $sense_y [expr {$sense_x - 0.3}] [expr {$sense_x + 1.6}] 0.29
-via 1 [expr {$sense_x + 1.3}] $sense_y 0.81 0.81
+via 1 [expr {$sense_x + 1.3}] $sense_y 0.81 0.81 0
 hwire metal2 $sense_y [expr {$sense_x + 1.0}] [expr {$sense_x + 6.0}] 0.6
 pin mon metal2 [expr {$sense_x + 5.5}] $sense_y
 
@@ -233,13 +235,13 @@ foreach s {-1 1} {
     head_pad [expr {$s * $x_re}] $re_high $re_w [expr {$te_top - $re_high}]
     via 2 [expr {$s * $x_re}] [expr {($te_bottom + $te_top) / 2}] [expr {$re_w - 0.2}] [expr {$te_top - $te_bottom}] [expr {$i_tail / 2}]
 }
-via 3 0 [expr {($te_bottom + $te_top) / 2}] [expr {2 * [slot 9]}] [expr {$te_top - $te_bottom}]
+via 3 0 [expr {($te_bottom + $te_top) / 2}] [expr {2 * [slot 9]}] [expr {$te_top - $te_bottom}] $i_tail
 node te metal3 0 [expr {($te_bottom + $te_top) / 2}]
 set y [expr {$te_top + 0.8}]
 
 # tail sink
 set unit_tail [expr {$i_tail / $tail_units}]
-npn_band tail [list vb_ptat 1.0] [list tail [width_for metal2 $i_tail]]
+npn_band tail {} [list vb_ptat 1.0] [list tail [width_for metal2 $i_tail]]
 npn_row $band(tail,y) [in_slots [lrepeat $tail_units [list tail vb_ptat te $unit_tail]]] \
     $band(tail,collectors) $band(tail,bases) [dict create te [list 3 [expr {$te_top - 0.6}] 0]] $band(tail,tap)
 pin tail metal2 0 [track_y tail collectors tail]
@@ -259,7 +261,9 @@ set shift_units_list [in_slots [interleave [list dp dp cp $unit_shift] [list dn 
 foreach name {gm1 gm2} first [list $gm_a $gm_b] second [list $gm_b $gm_a] {
     set units [with_dummies [in_slots [interleave $first $second $gm_units]]]
     if {$name eq "gm2"} { set_reach $units $shift_units_list } else { set_reach $units }
-    npn_band $name [list rfp $base_width rfn $base_width] \
+    set base_row [expr {$row_gm / $beta_least}]
+    npn_band $name [dict create rfp $base_row rfn $base_row cp $row_gm cn $row_gm ep $row_gm en $row_gm] \
+        [list rfp $base_width rfn $base_width] \
         [list cp [width_for metal2 $row_gm] - $pair_gap cn [width_for metal2 $row_gm]] \
         [list - [expr {2 * $base_width + 1.0}] ep [width_for metal4 $row_gm] - $pair_gap en [width_for metal4 $row_gm]]
     set emitters [dict create]
@@ -269,7 +273,7 @@ foreach name {gm1 gm2} first [list $gm_a $gm_b] second [list $gm_b $gm_a] {
 array unset reach
 
 # level-shift diodes, emitters down onto the upper gm row's collector tracks
-npn_band shift {} [list dp [width_for metal2 $i_side] - $pair_gap dn [width_for metal2 $i_side]]
+npn_band shift {} {} [list dp [width_for metal2 $i_side] - $pair_gap dn [width_for metal2 $i_side]]
 set emitters [dict create]
 foreach net {cp cn} { dict set emitters $net [list 2 {*}[dict get $band(gm2,collectors) $net]] }
 npn_row $band(shift,y) $shift_units_list $band(shift,collectors) {} $emitters $band(shift,tap)
@@ -285,8 +289,10 @@ lappend bars $y
 set rb_below [stack_tracks [expr {$y + $bar + 0.5}] 1 [list vb_gm $base_width vb_quad $base_width] edge]
 set y_rb [expr {$edge + 2.4 + [cell_half_height $rb_l]}]
 set rb_above [stack_tracks [expr {$y_rb + [cell_half_height $rb_l] + 2.4}] 1 [list rfp $base_width bp $base_width bn $base_width rfn $base_width] edge]
-tracks 2 $rb_below
-tracks 2 $rb_above
+tracks 2 $rb_below {}
+set base_gm [expr {$i_side / $beta_least}]
+set base_quad [expr {$i_quad / $beta_least}]
+tracks 2 $rb_above [dict create rfp $base_gm bp $base_quad bn $base_quad rfn $base_gm]
 set rb_nets {dummy {rfp vb_gm} {bp vb_quad} {bn vb_quad} {rfn vb_gm} dummy}
 set rb_xs {}
 for {set k 0} {$k < 6} {incr k} {
@@ -303,9 +309,10 @@ for {set k 0} {$k < 6} {incr k} {
         set yv [expr {$y_rb + $dir * ([cell_half_height $rb_l] + 0.5)}]
         lassign [dict get $tracks $net] ty tw
         head_pad $x $yc $rb_w [expr {$yv - $yc}]
-        via 2 $x $yv $rb_land $rb_land
+        set base_current [expr {[lindex $nets 0] in {rfp rfn} ? $base_gm : $base_quad}]
+        via 2 $x $yv $rb_land $rb_land $base_current
         vwire metal3 $x $yv $ty $rb_land
-        via 2 $x $ty $rb_land $tw
+        via 2 $x $ty $rb_land $tw $base_current
     }
 }
 tie_rings $rb_xs $rb_w $y_rb $ring_inner
@@ -326,7 +333,9 @@ set quad_names {}
 for {set r 0} {$r < $quad_rows} {incr r} {
     set name quad$r
     lappend quad_names $name
-    npn_band $name [list bp $base_width bn $base_width] [list op 1.2 on 1.2]
+    set row_quad [expr {$i_quad / $quad_rows}]
+    npn_band $name [dict create bp [expr {$row_quad / $beta_least}] bn [expr {$row_quad / $beta_least}] op $row_quad on $row_quad] \
+        [list bp $base_width bn $base_width] [list op 1.2 on 1.2]
     if {$r % 2 == 0} {
         set nets [list $qa1 $qa2 $qa2 $qa1 $qb1 $qb2 $qb2 $qb1]
     } else {
@@ -347,7 +356,7 @@ foreach s {-1 1} net {e1 e2} {
 
 # quad sinks, emitters up to metal4 tracks that reach the sink emitter resistors
 set unit_sink [expr {$i_quad / $sink_units}]
-npn_band sink [list vb_ztc 1.0] \
+npn_band sink {} [list vb_ztc 1.0] \
     [list s1 [width_for metal2 $i_quad] s2 [width_for metal2 $i_quad]] {} \
     [list r1 3.6 r2 3.6]
 set emitters [dict create]
@@ -391,12 +400,14 @@ set y [expr {$y_gnd_sink + 2.6}]
 set unit_follower [expr {$i_follower / $follower_units}]
 set f1 [list cf1 op ifp $unit_follower]
 set f2 [list cf2 on ifn $unit_follower]
-npn_band follower [list op $base_width on $base_width] \
+set base_follower [expr {$i_follower / $beta_least}]
+npn_band follower [dict create op $base_follower on $base_follower ifp $i_follower ifn $i_follower] \
+    [list op $base_width on $base_width] \
     [list vcc [width_for metal2 $i_follower] cf1 [width_for metal2 $i_follower] cf2 [width_for metal2 $i_follower]] \
     [list ifp [width_for metal4 $i_follower] ifn [width_for metal4 $i_follower]]
 lassign $riser(vccp) x_vccp w_vccp
 hwire metal2 [track_y follower collectors vcc] [expr {$x_vccp - $w_vccp / 2}] [expr {-$x_vccp + $w_vccp / 2}] [width_for metal2 $i_follower]
-foreach net {vccp vccn} { tap_riser $net [track_y follower collectors vcc] 2 [width_for metal2 $i_follower] }
+foreach net {vccp vccn} { tap_riser $net [track_y follower collectors vcc] 2 [width_for metal2 $i_follower] $i_follower }
 set emitters [dict create]
 foreach net {ifp ifn} { dict set emitters $net [list 4 {*}[dict get $band(follower,m4below) $net]] }
 foreach net {cf1 cf2} { dict set emitters $net [list 2 {*}[dict get $band(follower,collectors) $net]] }
@@ -422,14 +433,15 @@ foreach s {-1 1} net {op on} {
     set xd [expr {$s * $x_rl_dummy}]
     foreach xr [list $x $xd] {
         place $rl_cell $xr $y_rl
-        foreach dir {1 -1} { poly_head $xr [expr {$y_rl + $dir * ($rl_l / 2.0 + 0.43)}] $rl_w $dir $rl_run }
+        set current [expr {$xr == $x ? $i_quad : 0}]
+        foreach dir {1 -1} { poly_head $xr [expr {$y_rl + $dir * ($rl_l / 2.0 + 0.43)}] $rl_w $dir $rl_run $current }
     }
     set yc [expr {$y_rl - [head_y $rl_l]}]
     head_pad $x $yc $rl_w [expr {$y_load_track - $yc}]
     lassign [track_ends $net] x1 x2
     if {$s < 0} { set x2 -0.3 } else { set x1 0.3 }
     hwire metal2 $y_load_track $x1 $x2 $load_width
-    tap_riser $net $y_load_track 2 $load_width
+    tap_riser $net $y_load_track 2 $load_width $i_quad
 
     # shorted dummy: both heads on metal2 to a strap outside its end of the row, and on to the ladder
     set xs [expr {$xd + $s * ($rl_w / 2.0 + 1.0)}]
@@ -439,7 +451,7 @@ foreach s {-1 1} net {op on} {
         hwire metal2 [expr {$yc + $dir * 0.6}] $xd $xs 1.2
     }
     vwire metal2 $xs [expr {$y_rl - [head_y $rl_l] - 1.2}] [expr {$y_rl + [head_y $rl_l] + 1.2}] 1.0
-    via 1 $xs $y_rl 1.0 1.0
+    via 1 $xs $y_rl 1.0 1.0 0
     hwire metal1 $y_rl $xs [expr {$s * $ring_inner}] 1.0
 }
 set vcc_width [width_for metal2 [expr {$i_vcc / 2}]]
@@ -450,7 +462,7 @@ foreach s {-1 1} {
 }
 lassign $riser(vccp) x_vccp w_vccp
 hwire metal2 $y_vcc [expr {$x_vccp - $w_vccp / 2}] [expr {-$x_vccp + $w_vccp / 2}] $vcc_width
-foreach net {vccp vccn} { tap_riser $net $y_vcc 2 $vcc_width }
+foreach net {vccp vccn} { tap_riser $net $y_vcc 2 $vcc_width $i_follower }
 pin vcc metal2 0 $y_vcc
 set y [expr {$y_vcc + $vcc_width / 2 + 0.4}]
 
@@ -480,7 +492,7 @@ foreach s {-1 1} net {ifp ifn} {
     lassign [track_ends $net] x1 x2
     if {$s < 0} { set x2 -2.0 } else { set x1 2.0 }
     hwire metal2 $y_drain $x1 $x2 $if_width
-    tap_riser $net $y_drain 2 $if_width
+    tap_riser $net $y_drain 2 $if_width $i_sink
 }
 hwire metal1 [expr {$y_mos + 2.625}] [expr {-$x_mos + 5.3}] [expr {$x_mos - 5.3}] 0.16
 pin vg_sink metal1 0 [expr {$y_mos + 2.625}]
@@ -498,11 +510,11 @@ vwire metal6 0 $y_gnd_spine [expr {$y_source + 1.0}] $spine_width
 ring -$ring_outer [lindex $bars 0] $ring_outer [expr {[lindex $bars end] + $bar}] $bar
 foreach yb [lrange $bars 1 end-1] { tap -$ring_inner $yb $ring_inner [expr {$yb + $bar}] }
 foreach s {-1 1} {
-    stack 1 3 [expr {$s * 7.0}] [expr {[lindex $bars 0] + $bar / 2}] 1.2 1.2
+    stack 1 3 [expr {$s * 7.0}] [expr {[lindex $bars 0] + $bar / 2}] 1.2 1.2 0
     vwire metal3 [expr {$s * 7.0}] [lindex $bars 0] 0.5 1.0
 }
 
-# risers
+# risers; a tap grows along its riser until it holds the cuts for its current
 foreach net [array names riser] {
     if {[llength $taps($net)] == 0} { continue }
     set ys {}
@@ -511,8 +523,11 @@ foreach net [array names riser] {
     lassign $riser($net) x w
     vwire metal3 $x [expr {[lindex $ys 0] - 1.5}] [expr {[lindex $ys end] + 1.5}] $w
     foreach t $taps($net) {
-        lassign $t ty layer tw
-        via [expr {$layer == 4 ? 3 : 2}] $x $ty $w $tw
+        lassign $t ty layer tw current
+        set n [expr {$layer == 4 ? 3 : 2}]
+        set h $tw
+        while {[cuts_in $w $h] < [cuts_for $current via$n]} { set h [expr {$h + 0.41}] }
+        via $n $x $ty $w $h $current
     }
 }
 foreach net {ep en rfp rfn ifp ifn} {
@@ -528,7 +543,7 @@ set e_spur [expr {$bar_rb + $bar / 2}]
 foreach s {-1 1} net {e1 e2} {
     set x [expr {$s * $e_riser}]
     vwire metal3 $x [expr {$e_spur - 1.5}] [expr {$y_quad_low - 0.6}] $e_width
-    via 3 $x $e_spur $e_width 3.0
+    via 3 $x $e_spur $e_width 3.0 0
     pin $net metal3 $x $e_spur
 }
 set gnd_spur [expr {$band(sink,tap) - $bar / 2}]
@@ -577,7 +592,7 @@ foreach {name top_nets top_from top_low bottom_nets bottom_from bottom_low} $cap
             spur { hwire metal4 $ybottom [expr {$s * $e_riser}] $land 3.0 }
             bar {
                 hwire metal2 $ybottom [expr {$s * $ring_inner}] $land $bar
-                via 1 [expr {$s * ($ring_inner + $bar / 2)}] $ybottom $bar $bar
+                via 1 [expr {$s * ($ring_inner + $bar / 2)}] $ybottom $bar $bar 0
             }
             default {
                 set layer [expr {[lindex $bottom_from 1] eq "m4below" ? 4 : 2}]
