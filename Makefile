@@ -1,6 +1,6 @@
 CONFIG := signoff/noomix.toml
 
-.PHONY: all setup sim test check signoff pending crossings p1db ratings s11-sweep monitor-window bias-loops bias-table plot-data plots datasheet-data clean
+.PHONY: all setup sim test check signoff pending crossings p1db ratings s11-sweep monitor-window bias-loops bias-table coupling plot-data plots datasheet-data clean
 all: rtl layout model
 
 -include mk/logic.mk
@@ -75,6 +75,11 @@ datasheet-data: setup
 plots: setup
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 doc/plots.py
+
+# outside ci: capacitance of every rf, lo and if net of the core, from its c extraction as the macro uses it
+coupling: setup layout
+	signoff extract $(CONFIG) mixer_core
+	python3 -m noomix.coupling build/extracted/mixer_core.spice
 
 pending:
 	@cat signoff/pending
