@@ -11,8 +11,8 @@ xcc1 cp e1 cap_cmim w=36u l=36u ; 2 pf, 14 ohm at 5.8 ghz
 xcc2 cn e2 cap_cmim w=36u l=36u
 
 * lo coupling and quad base bias
-xcq1 lop bp cap_cmim w=18u l=18u ; 0.5 pf into the quad bases
-xcq2 lon bn cap_cmim w=18u l=18u
+xcq1 bp lop cap_cmim w=18u l=18u ; 0.5 pf into the quad bases, top plate on the base
+xcq2 bn lon cap_cmim w=18u l=18u
 xrq1 bp vb_quad gnd rppd w=2u l=4.6u ; 630 ohm, below 700 ohm for breakdown
 xrq2 bn vb_quad gnd rppd w=2u l=4.6u
 xquad bp bn e1 e2 op on s1 s2 vb_ztc gnd quad

@@ -30,9 +30,15 @@ set i_sink 1.6
 set i_vcc [expr {2 * $i_quad + 2 * $i_follower}]
 set i_return [expr {2 * $i_quad + 2 * $i_sink}]
 
-# base routes of devices that can see 1.5 v vce, drawn for well under 30 ohm of wire
+# base routes of devices that can see 1.5 v vce, drawn for well under 30 ohm of wire; the quad
+# and gm base tracks are narrower and spaced apart to keep capacitance off the lo and rf nodes
 set base_width 2.0
 set base_riser 3.0
+set quad_base_width 1.0
+set quad_base_gap 2.0
+set quad_base_riser 2.4
+set gm_base_width 1.4
+set gm_base_gap 1.6
 
 read_kit_cells
 set rb_cell [rppd_cell {*}$rb_size]
@@ -81,7 +87,6 @@ set riser_spec [list \
     ep en [width_for metal3 $i_side] \
     rfp rfn $base_riser \
     cp cn [width_for metal3 [expr {$i_side / 2}]] \
-    bp bn $base_riser \
     op on [width_for metal3 $i_quad] \
     ifp ifn [width_for metal3 $i_follower] \
     vccp vccn [width_for metal3 $i_follower]]
@@ -258,14 +263,16 @@ set gm_b [list cn rfn en $unit_gm]
 # apart, because capacitance on ep and en raises the degeneration at 5.8 ghz
 set pair_gap 2.0
 set shift_units_list [in_slots [interleave [list dp dp cp $unit_shift] [list dn dn cn $unit_shift] [expr {2 * $shift_units}]]]
-foreach name {gm1 gm2} first [list $gm_a $gm_b] second [list $gm_b $gm_a] {
+# the base and emitter tracks swap order from row to row, so that rfp and rfn, ep and en see the same neighbours
+set gm_base_height [expr {2 * $gm_base_width + $gm_base_gap}]
+foreach name {gm1 gm2} first [list $gm_a $gm_b] second [list $gm_b $gm_a] near {p n} far {n p} {
     set units [with_dummies [in_slots [interleave $first $second $gm_units]]]
     if {$name eq "gm2"} { set_reach $units $shift_units_list } else { set_reach $units }
     set base_row [expr {$row_gm / $beta_least}]
     npn_band $name [dict create rfp $base_row rfn $base_row cp $row_gm cn $row_gm ep $row_gm en $row_gm] \
-        [list rfp $base_width rfn $base_width] \
+        [list rf$near $gm_base_width - [expr {$gm_base_gap - 0.4}] rf$far $gm_base_width] \
         [list cp [width_for metal2 $row_gm] - $pair_gap cn [width_for metal2 $row_gm]] \
-        [list - [expr {2 * $base_width + 1.0}] ep [width_for metal4 $row_gm] - $pair_gap en [width_for metal4 $row_gm]]
+        [list - [expr {$gm_base_height + 1.0}] e$near [width_for metal4 $row_gm] - $pair_gap e$far [width_for metal4 $row_gm]]
     set emitters [dict create]
     foreach net {ep en} { dict set emitters $net [list 4 {*}[dict get $band($name,m4below) $net]] }
     npn_row $band($name,y) $units $band($name,collectors) $band($name,bases) $emitters $band($name,tap)
@@ -280,47 +287,65 @@ npn_row $band(shift,y) $shift_units_list $band(shift,collectors) {} $emitters $b
 pin dp metal2 0 [track_y shift collectors dp]
 pin dn metal2 0 [track_y shift collectors dn]
 
-# base resistors of the gm pair and the quad in one row with end dummies
+# base resistors of the gm pair and the quad in one row: the quad's under their base risers, the
+# gm pair's out by their risers, shorted dummies between and at the ends. no lo track runs in the
+# row, so the row adds no coupling from the quad bases to the gm bases
 lassign $rb_size rb_w rb_l
 set rb_land 3.0
 set rb_pitch [expr {2 * [cell_half_width $rb_w] + 1.0}]
+set x_quad_base [expr {-[slot 2] + 0.6}]
 set bar_rb $y
 lappend bars $y
 set rb_below [stack_tracks [expr {$y + $bar + 0.5}] 1 [list vb_gm $base_width vb_quad $base_width] edge]
 set y_rb [expr {$edge + 2.4 + [cell_half_height $rb_l]}]
-set rb_above [stack_tracks [expr {$y_rb + [cell_half_height $rb_l] + 2.4}] 1 [list rfp $base_width bp $base_width bn $base_width rfn $base_width] edge]
+set y_rb_land [expr {$y_rb + [cell_half_height $rb_l] + 0.5}]
+set y_rb_track [expr {$y_rb + [cell_half_height $rb_l] + 2.4 + $gm_base_width / 2}]
 tracks 2 $rb_below {}
 set base_gm [expr {$i_side / $beta_least}]
 set base_quad [expr {$i_quad / $beta_least}]
-tracks 2 $rb_above [dict create rfp $base_gm bp $base_quad bn $base_quad rfn $base_gm]
-set rb_nets {dummy {rfp vb_gm} {bp vb_quad} {bn vb_quad} {rfn vb_gm} dummy}
+set rb_nets {dummy {bp vb_quad} dummy {rfp vb_gm} dummy}
 set rb_xs {}
-for {set k 0} {$k < 6} {incr k} {
-    set x [expr {($k - 2.5) * $rb_pitch}]
-    lappend rb_xs $x
-    set nets [lindex $rb_nets $k]
-    if {$nets eq "dummy"} {
-        rppd_dummy $rb_cell $x $y_rb $rb_w $rb_l
-        continue
-    }
-    place $rb_cell $x $y_rb
-    foreach net $nets dir {1 -1} tracks [list $rb_above $rb_below] {
-        set yc [expr {$y_rb + $dir * [head_y $rb_l]}]
-        set yv [expr {$y_rb + $dir * ([cell_half_height $rb_l] + 0.5)}]
-        lassign [dict get $tracks $net] ty tw
+foreach s {-1 1} {
+    for {set k -1} {$k < 4} {incr k} {
+        set x [expr {$s * ($x_quad_base + $k * $rb_pitch)}]
+        lappend rb_xs $x
+        set nets [lindex $rb_nets [expr {$k + 1}]]
+        if {$nets eq "dummy"} {
+            rppd_dummy $rb_cell $x $y_rb $rb_w $rb_l
+            continue
+        }
+        if {$s > 0} { set nets [string map {bp bn rfp rfn} $nets] }
+        lassign $nets upper lower
+        place $rb_cell $x $y_rb
+        set base_current [expr {$upper in {rfp rfn} ? $base_gm : $base_quad}]
+
+        set yc [expr {$y_rb - [head_y $rb_l]}]
+        set yv [expr {$y_rb - [cell_half_height $rb_l] - 0.5}]
+        lassign [dict get $rb_below $lower] ty tw
         head_pad $x $yc $rb_w [expr {$yv - $yc}]
-        set base_current [expr {[lindex $nets 0] in {rfp rfn} ? $base_gm : $base_quad}]
         via 2 $x $yv $rb_land $rb_land $base_current
         vwire metal3 $x $yv $ty $rb_land
         via 2 $x $ty $rb_land $tw $base_current
+
+        set yc [expr {$y_rb + [head_y $rb_l]}]
+        head_pad $x $yc $rb_w [expr {$y_rb_land - $yc}]
+        via 2 $x $y_rb_land $rb_land $rb_land $base_current
+        if {$upper in {rfp rfn}} {
+            set reach($upper) [list [expr {$x - 1.5}] [expr {$x + 1.5}]]
+            vwire metal3 $x $y_rb_land $y_rb_track $rb_land
+            via 2 $x $y_rb_track $rb_land $gm_base_width $base_current
+            tracks 2 [dict create $upper [list $y_rb_track $gm_base_width]] [dict create $upper $base_current]
+        }
     }
 }
+array unset reach
 tie_rings $rb_xs $rb_w $y_rb $ring_inner
 pin vb_gm metal2 0 [lindex [dict get $rb_below vb_gm] 0]
 pin vb_quad metal2 0 [lindex [dict get $rb_below vb_quad] 0]
-set y [expr {$edge + 0.3}]
+set y [expr {$y_rb_track + $gm_base_width / 2 + 0.3}]
 
-# quad, four rows; each pair is a 4 x 4 common centroid and pair 2 mirrors pair 1
+# quad, four rows; each pair is a 4 x 4 common centroid and pair 2 mirrors pair 1. the base
+# tracks reach only their units, and bp and bn take turns nearest the emitter strap
 set unit_quad [expr {$i_quad / (2 * $quad_units)}]
 set qa1 [list op bp e1 $unit_quad]
 set qa2 [list on bn e1 $unit_quad]
@@ -329,13 +354,16 @@ set qb2 [list on bp e2 $unit_quad]
 set quad_rows [expr {$quad_units / 2}]
 set e_riser [expr {-([slot 2] + [slot 3]) / 2}]
 set e_width [width_for metal3 $i_quad]
+set row_quad [expr {$i_quad / $quad_rows}]
 set quad_names {}
 for {set r 0} {$r < $quad_rows} {incr r} {
     set name quad$r
     lappend quad_names $name
-    set row_quad [expr {$i_quad / $quad_rows}]
-    npn_band $name [dict create bp [expr {$row_quad / $beta_least}] bn [expr {$row_quad / $beta_least}] op $row_quad on $row_quad] \
-        [list bp $base_width bn $base_width] [list op 1.2 on 1.2]
+    set pattern [expr {$r % 2 == 0 ? {{qa1 qa2 qa2 qa1 qb1 qb2 qb2 qb1} bp bn} : {{qa2 qa1 qa1 qa2 qb2 qb1 qb1 qb2} bn bp}}]
+    lassign $pattern slots near far
+    set_reach [in_slots [lmap unit $slots { set $unit }]]
+    npn_band $name [dict create op $row_quad on $row_quad] \
+        [list - 0.5 $near $quad_base_width - [expr {$quad_base_gap - 0.4}] $far $quad_base_width] [list op 1.2 on 1.2]
     if {$r % 2 == 0} {
         set nets [list $qa1 $qa2 $qa2 $qa1 $qb1 $qb2 $qb2 $qb1]
     } else {
@@ -348,11 +376,31 @@ for {set r 0} {$r < $quad_rows} {incr r} {
         via 2 [expr {$s * $e_riser}] [expr {$yq - 0.0075}] $e_width 1.2 [expr {$i_quad / $quad_rows}]
     }
 }
+array unset reach
 set y_quad_low $band(quad0,y)
 set y_quad_high $band([lindex $quad_names end],y)
 foreach s {-1 1} net {e1 e2} {
     vwire metal3 [expr {$s * $e_riser}] [expr {$y_quad_low - 0.6}] [expr {$y_quad_high + 0.6}] $e_width
 }
+
+# lo coupling capacitors over the quad, bp and bn on the top plates, which the bottom plates
+# screen from the substrate; the base risers run up from the resistor heads through every quad row
+lappend bars $y
+set cq_edge [expr {$cq_size / 2.0 + 0.6}]
+set y_cq [expr {$y + $bar + 0.5 + $cq_edge}]
+foreach s {-1 1} base {bp bn} lo {lop lon} {
+    set x [expr {$s * $x_quad_base}]
+    set y_base_land [expr {$y_cq - 3.0}]
+    set y_lo_land [expr {$y_cq + 3.0}]
+    set cx [expr {$s * ($x_quad_base + $cq_edge + 0.8 + $cap_land / 2)}]
+    cmim $cq_cell $cq_size $cx $y_cq [expr {-$s}] $y_base_land $y_lo_land 3 5
+    pin $lo metal5 $x $y_lo_land
+    vwire metal3 $x $y_rb_land $y_base_land $quad_base_riser
+    foreach name $quad_names {
+        via 2 $x [track_y $name bases $base] $quad_base_riser 2.0 [expr {$row_quad / $beta_least}]
+    }
+}
+set y [expr {$y_cq + $cq_edge + 0.3}]
 
 # quad sinks, emitters up to metal4 tracks that reach the sink emitter resistors
 set unit_sink [expr {$i_quad / $sink_units}]
@@ -550,7 +598,6 @@ set gnd_spur [expr {$band(sink,tap) - $bar / 2}]
 set caps [list \
     cbe [list rfp rfn] [list gm1 bases] 2 [list ep en] [list gm1 m4below] 4 \
     cc [list cp cn] [list gm2 collectors] 2 [list e1 e2] spur 4 \
-    cq [list lop lon] pin 3 [list bp bn] [list quad1 bases] 2 \
     cs [list s1 s2] [list sink collectors] 2 [list gnd gnd] bar 2 \
     cl [list vcc vcc] bus 2 [list op on] load 2]
 set cap_gap 2.0
@@ -608,7 +655,7 @@ foreach p {cp cn} {
     node $p metal2 [riser_x $p] [track_y gm2 collectors $p]
 }
 foreach p {op on} { node $p metal2 [riser_x $p] [track_y [lindex $quad_names end] collectors $p] }
-foreach p {bp bn} { node $p metal2 [riser_x $p] [track_y quad0 bases $p] }
+foreach s {-1 1} p {bp bn} { node $p metal3 [expr {$s * $x_quad_base}] [track_y quad0 bases $p] }
 foreach s {-1 1} p {r1 r2} { node $p metal4 [expr {$s * 7.2}] [track_y sink m4above $p] }
 
 save mixer_core
