@@ -35,8 +35,8 @@ set i_return [expr {2 * $i_quad + 2 * $i_sink}]
 set base_width 2.0
 set base_riser 3.0
 set quad_base_width 1.0
-set quad_base_gap 2.0
-set quad_base_riser 2.4
+set quad_base_gap 3.0
+set quad_base_riser 2.0
 set gm_base_width 1.4
 set gm_base_gap 1.6
 
@@ -299,7 +299,7 @@ lappend bars $y
 set rb_below [stack_tracks [expr {$y + $bar + 0.5}] 1 [list vb_gm $base_width vb_quad $base_width] edge]
 set y_rb [expr {$edge + 2.4 + [cell_half_height $rb_l]}]
 set y_rb_land [expr {$y_rb + [cell_half_height $rb_l] + 0.5}]
-set y_rb_track [expr {$y_rb + [cell_half_height $rb_l] + 2.4 + $gm_base_width / 2}]
+set y_rb_track [expr {$y_rb + [cell_half_height $rb_l] + 2.4 + $base_width / 2}]
 tracks 2 $rb_below {}
 set base_gm [expr {$i_side / $beta_least}]
 set base_quad [expr {$i_quad / $beta_least}]
@@ -333,7 +333,7 @@ foreach s {-1 1} {
         if {$upper in {rfp rfn}} {
             set reach($upper) [list [expr {$x - 1.5}] [expr {$x + 1.5}]]
             vwire metal3 $x $y_rb_land $y_rb_track $rb_land
-            via 2 $x $y_rb_track $rb_land $gm_base_width $base_current
+            via 2 $x $y_rb_track $rb_land $base_width $base_current
             tracks 2 [dict create $upper [list $y_rb_track $gm_base_width]] [dict create $upper $base_current]
         }
     }
@@ -345,25 +345,25 @@ pin vb_quad metal2 0 [lindex [dict get $rb_below vb_quad] 0]
 set y [expr {$y_rb_track + $gm_base_width / 2 + 0.3}]
 
 # quad, four rows; each pair is a 4 x 4 common centroid and pair 2 mirrors pair 1. the base
-# tracks reach only their units, and bp and bn take turns nearest the emitter strap
+# tracks reach only their units, and bp and bn, op and on take turns nearest the emitter strap
 set unit_quad [expr {$i_quad / (2 * $quad_units)}]
 set qa1 [list op bp e1 $unit_quad]
 set qa2 [list on bn e1 $unit_quad]
 set qb1 [list op bn e2 $unit_quad]
 set qb2 [list on bp e2 $unit_quad]
 set quad_rows [expr {$quad_units / 2}]
-set e_riser [expr {-([slot 2] + [slot 3]) / 2}]
+set e_riser [expr {-([slot 3] + [slot 4]) / 2}]
 set e_width [width_for metal3 $i_quad]
 set row_quad [expr {$i_quad / $quad_rows}]
 set quad_names {}
 for {set r 0} {$r < $quad_rows} {incr r} {
     set name quad$r
     lappend quad_names $name
-    set pattern [expr {$r % 2 == 0 ? {{qa1 qa2 qa2 qa1 qb1 qb2 qb2 qb1} bp bn} : {{qa2 qa1 qa1 qa2 qb2 qb1 qb1 qb2} bn bp}}]
-    lassign $pattern slots near far
+    set pattern [expr {$r % 2 == 0 ? {{qa1 qa2 qa2 qa1 qb1 qb2 qb2 qb1} bp bn op on} : {{qa2 qa1 qa1 qa2 qb2 qb1 qb1 qb2} bn bp on op}}]
+    lassign $pattern slots near far out_near out_far
     set_reach [in_slots [lmap unit $slots { set $unit }]]
     npn_band $name [dict create op $row_quad on $row_quad] \
-        [list - 0.5 $near $quad_base_width - [expr {$quad_base_gap - 0.4}] $far $quad_base_width] [list op 1.2 on 1.2]
+        [list - 1.0 $near $quad_base_width - [expr {$quad_base_gap - 0.4}] $far $quad_base_width] [list $out_near 1.2 $out_far 1.2]
     if {$r % 2 == 0} {
         set nets [list $qa1 $qa2 $qa2 $qa1 $qb1 $qb2 $qb2 $qb1]
     } else {
@@ -397,7 +397,7 @@ foreach s {-1 1} base {bp bn} lo {lop lon} {
     pin $lo metal5 $x $y_lo_land
     vwire metal3 $x $y_rb_land $y_base_land $quad_base_riser
     foreach name $quad_names {
-        via 2 $x [track_y $name bases $base] $quad_base_riser 2.0 [expr {$row_quad / $beta_least}]
+        via 2 $x [track_y $name bases $base] 2.0 2.0 [expr {$row_quad / $beta_least}]
     }
 }
 set y [expr {$y_cq + $cq_edge + 0.3}]
@@ -562,7 +562,8 @@ foreach s {-1 1} {
     vwire metal3 [expr {$s * 7.0}] [lindex $bars 0] 0.5 1.0
 }
 
-# risers; a tap grows along its riser until it holds the cuts for its current
+# risers; a tap grows along its riser until it holds the cuts for its current, and a gm base
+# tap is widened on its narrow track to hold the cuts of its share of the base route
 foreach net [array names riser] {
     if {[llength $taps($net)] == 0} { continue }
     set ys {}
@@ -573,7 +574,7 @@ foreach net [array names riser] {
     foreach t $taps($net) {
         lassign $t ty layer tw current
         set n [expr {$layer == 4 ? 3 : 2}]
-        set h $tw
+        set h [expr {$net in {rfp rfn} ? max($tw, $base_width) : $tw}]
         while {[cuts_in $w $h] < [cuts_for $current via$n]} { set h [expr {$h + 0.41}] }
         via $n $x $ty $w $h $current
     }
