@@ -7,7 +7,7 @@ set tail_units 8
 set shift_units 4
 set quad_units 8
 set sink_units 4
-set follower_units 3
+set follower_units 4
 set follower_diodes 2
 set rb_size {2 4.6}
 set re_tail_size {12 1.7}
@@ -444,26 +444,33 @@ stack 3 5 0 $y_gnd_sink 20.0 4.0 [expr {2 * $i_quad}]
 topvia 0 $y_gnd_sink 20.0 4.0 [expr {2 * $i_quad}]
 set y [expr {$y_gnd_sink + 2.6}]
 
-# followers with their collector diodes at the row ends
+# followers abba abba in one row and their collector diodes abba in a row above, so that each
+# side's units share one centroid; the diode emitters drop onto the cf tracks over the followers
 set unit_follower [expr {$i_follower / $follower_units}]
 set f1 [list cf1 op ifp $unit_follower]
 set f2 [list cf2 on ifn $unit_follower]
 set base_follower [expr {$i_follower / $beta_least}]
 npn_band follower [dict create op $base_follower on $base_follower ifp $i_follower ifn $i_follower] \
     [list op $base_width on $base_width] \
-    [list vcc [width_for metal2 $i_follower] cf1 [width_for metal2 $i_follower] cf2 [width_for metal2 $i_follower]] \
+    [list cf1 [width_for metal2 $i_follower] cf2 [width_for metal2 $i_follower]] \
     [list ifp [width_for metal4 $i_follower] ifn [width_for metal4 $i_follower]]
-lassign $riser(vccp) x_vccp w_vccp
-hwire metal2 [track_y follower collectors vcc] [expr {$x_vccp - $w_vccp / 2}] [expr {-$x_vccp + $w_vccp / 2}] [width_for metal2 $i_follower]
-foreach net {vccp vccn} { tap_riser $net [track_y follower collectors vcc] 2 [width_for metal2 $i_follower] $i_follower }
 set emitters [dict create]
 foreach net {ifp ifn} { dict set emitters $net [list 4 {*}[dict get $band(follower,m4below) $net]] }
-foreach net {cf1 cf2} { dict set emitters $net [list 2 {*}[dict get $band(follower,collectors) $net]] }
-set unit_diode [expr {$i_follower / $follower_diodes}]
-set follower_nets [concat [lrepeat $follower_diodes [list vcc vcc cf1 $unit_diode]] \
-    [interleave $f1 $f2 [expr {2 * $follower_units}]] [lrepeat $follower_diodes [list vcc vcc cf2 $unit_diode]]]
-npn_row $band(follower,y) [in_slots $follower_nets [expr {(10 - [llength $follower_nets]) / 2}]] \
+npn_row $band(follower,y) [with_dummies [in_slots [interleave $f1 $f2 [expr {2 * $follower_units}]]]] \
     $band(follower,collectors) $band(follower,bases) $emitters $band(follower,tap)
+
+set unit_diode [expr {$i_follower / $follower_diodes}]
+set diode_first [expr {5 - $follower_diodes}]
+npn_band diode {} {} [list vcc [width_for metal2 $i_follower]]
+lassign $riser(vccp) x_vccp w_vccp
+hwire metal2 [track_y diode collectors vcc] [expr {$x_vccp - $w_vccp / 2}] [expr {-$x_vccp + $w_vccp / 2}] [width_for metal2 $i_follower]
+foreach net {vccp vccn} { tap_riser $net [track_y diode collectors vcc] 2 [width_for metal2 $i_follower] $i_follower }
+set emitters [dict create]
+foreach net {cf1 cf2} { dict set emitters $net [list 2 {*}[dict get $band(follower,collectors) $net]] }
+set diode_units [in_slots [interleave [list vcc vcc cf1 $unit_diode] [list vcc vcc cf2 $unit_diode] [expr {2 * $follower_diodes}]] $diode_first]
+set diode_units [concat [list [list [slot [expr {$diode_first - 1}]] dummy]] $diode_units \
+    [list [list [slot [expr {$diode_first + 2 * $follower_diodes}]] dummy]]]
+npn_row $band(diode,y) $diode_units $band(diode,collectors) {} $emitters $band(diode,tap)
 
 # if loads without guard rings, so that each head can be run out with more contact rows; the
 # ladder ties their substrate, and the dummies' heads are tied to it on metal1
