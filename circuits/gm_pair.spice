@@ -34,7 +34,7 @@ xre1 te mon gnd rppd w=12u l=1.7u ; two 41.6 ohm strips, 125 mv at 6 ma
 xre2 te mon gnd rppd w=12u l=1.7u
 
 * tail monitor sense, read at mon by tm = 10
-xrs mon gnd gnd rsil w=10u l=5u ; 4.3 ohm, 26 mv at 6 ma; another film than the rppd that sets the tail
+xrs mon gnd gnd rsil w=20u l=11.28u ; 4.4 ohm as before, 26 mv at 6 ma; longer so that the heads are 10 % of it, another film than the rppd that sets the tail
 
 * collector level shift
 xd1a dp dp outp gnd npn13G2 Nx=1 ; one vbe keeps the pair at 1.3 v vce

@@ -271,6 +271,35 @@ proc poly_head {x y_edge w dir length current {trim 0}} {
     via 1 [expr {($x1 + $x2 - $trim) / 2}] $mid [expr {$w - 0.04 - $trim}] [expr {$length - 0.1}] $current
 }
 
+# force run-out of a sense resistor head: as poly_head, but the contacts and metal start gap past
+# the head's edge, so that the generated head row keeps its own contacts and metal for the sense
+proc kelvin_head {x y_edge w dir length gap current} {
+    set x1 [expr {$x - $w / 2.0}]
+    set x2 [expr {$x + $w / 2.0}]
+    set far [expr {$y_edge + $dir * $length}]
+    rect poly $x1 [expr {$y_edge - $dir * 0.15}] $x2 $far
+    rect pc [expr {$x1 + 0.15}] [expr {$y_edge + $dir * ($gap + 0.05)}] [expr {$x2 - 0.15}] [expr {$far - $dir * 0.15}]
+    rect metal1 [expr {$x1 + 0.02}] [expr {$y_edge + $dir * $gap}] [expr {$x2 - 0.02}] $far
+    set near [expr {$y_edge + $dir * ($gap + 0.05)}]
+    via 1 $x [expr {($near + $far) / 2}] [expr {$w - 0.04}] [expr {abs($far - $near)}] $current
+}
+
+# shorted dummy rppd drawn without a guard ring, its heads run out by run as the real ones: both
+# heads on metal2 to a strap outside the row end on side s, and on metal1 to the ladder at s * edge
+proc rppd_dummy_tied {cell x y w l run s edge} {
+    place $cell $x $y
+    set strap [expr {$x + $s * ($w / 2.0 + 1.0)}]
+    foreach dir {1 -1} {
+        poly_head $x [expr {$y + $dir * ($l / 2.0 + 0.43)}] $w $dir $run 0
+        set yc [expr {$y + $dir * [head_y $l]}]
+        head_pad $x $yc $w [expr {$dir * ($run + 0.2)}]
+        hwire metal2 [expr {$yc + $dir * 0.6}] $x $strap 1.2
+    }
+    vwire metal2 $strap [expr {$y - [head_y $l] - 1.2}] [expr {$y + [head_y $l] + 1.2}] 1.0
+    via 1 $strap $y 1.0 1.0 0
+    hwire metal1 $y $strap [expr {$s * $edge}] 1.0
+}
+
 # shorted dummy resistor: both heads onto its own guard ring
 proc rppd_dummy {cell x y w l} {
     place $cell $x $y

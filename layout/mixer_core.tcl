@@ -11,7 +11,7 @@ set follower_units 3
 set follower_diodes 2
 set rb_size {2 4.6}
 set re_tail_size {12 1.7}
-set rs_size {10 5}
+set rs_size {20 11.28}
 set re_sink_size {13.3 1.9}
 set rl_size {8.5 13.4}
 set cc_size 36
@@ -36,8 +36,8 @@ set base_riser 3.0
 
 read_kit_cells
 set rb_cell [rppd_cell {*}$rb_size]
-set re_tail_cell [rppd_cell {*}$re_tail_size]
-set re_sink_cell [rppd_cell {*}$re_sink_size]
+set re_tail_cell [rppd_cell {*}$re_tail_size 0]
+set re_sink_cell [rppd_cell {*}$re_sink_size 0]
 set rl_cell [rppd_cell {*}$rl_size 0]
 set rs_cell [rsil_cell {*}$rs_size]
 set cc_cell [cmim_cell $cc_size $cc_size]
@@ -183,51 +183,65 @@ proc track_y {name kind net} { lindex [dict get $::band($name,$kind) $net] 0 }
 set y 0.0
 lappend bars [expr {$y - 1.6}]
 
-# gnd star under the tail monitor sense resistor
+# gnd star: the spine lands on a plate below, the sense resistor's lower head on a landing above,
+# and a metal2 neck between them holds the gnd port, so that neither return crosses the other's metal
 lassign $rs_size rs_w rs_l
-set rs_head [expr {$rs_l / 2.0 + 0.2}]
 set rs_edge [expr {$rs_w / 2.0 - 0.07}]
-set y_rs [expr {$y + 5.0 + $rs_l / 2.0 + 1.2}]
-place $rs_cell 0 $y_rs
-rect metal3 -8.0 $y 8.0 [expr {$y + 5.0}]
-rect metal2 -$rs_edge [expr {$y_rs - $rs_head + 0.145}] $rs_edge [expr {$y + 0.5}]
-poly_head 0 [expr {$y_rs - $rs_l / 2.0 - 0.35}] $rs_w -1 1.6 $i_tail
-via 2 0 [expr {$y + 2.0}] [expr {2 * $rs_edge}] 3.0 $i_tail
-stack 3 5 0 [expr {$y + 2.5}] 14.0 4.4 $i_return
-topvia 0 [expr {$y + 2.5}] 14.0 4.4 $i_return
+set rs_run_low 20.0
+set rs_run_high 3.0
+set star_top [expr {$y + 8.0}]
+set neck 1.0
+set landing [expr {$star_top + $neck}]
+stack 2 5 0 [expr {$y + 4.1}] 40.0 7.8 $i_return
+topvia 0 [expr {$y + 4.1}] 40.0 7.8 $i_return
 set y_gnd_spine [expr {$y + 0.5}]
-pin gnd metal3 0 [expr {$y + 1.8}]
+rect metal2 -7.0 [expr {$star_top - 0.1}] 7.0 [expr {$landing + 0.2}]
+pin gnd metal2 0 [expr {$star_top + $neck / 2}]
 
-# mon plate from the rsil's upper head to the lower heads of the tail emitter resistors
+# sense resistor: the lower head and a long run-out carry the tail current down onto the landing,
+# whose contacts and cuts set the lower end's share of the monitor reading
+set y_rs [expr {$landing + 0.1 + $rs_run_low + 0.35 + $rs_l / 2.0}]
+place $rs_cell 0 $y_rs
+set rs_low_edge [expr {$y_rs - $rs_l / 2.0 - 0.35}]
+poly_head 0 $rs_low_edge $rs_w -1 $rs_run_low $i_tail
+rect metal2 -$rs_edge [expr {$y_rs - $rs_l / 2.0 - 0.055}] $rs_edge [expr {$landing + 0.1}]
+via 2 0 [expr {($rs_low_edge + $landing) / 2}] [expr {2 * $rs_edge}] [expr {$rs_low_edge - $landing - 0.2}] $i_tail
+
+# upper head: the generated row is the kelvin sense, on its own contacts, via1 and metal2 pad;
+# the force run-out starts past it and carries the tail current from the mon plate
+set rs_up_edge [expr {$y_rs + $rs_l / 2.0 + 0.35}]
+set force_gap 0.25
+kelvin_head 0 $rs_up_edge $rs_w 1 $rs_run_high $force_gap $i_tail
+set force_bottom [expr {$rs_up_edge + $force_gap + 0.05}]
+set force_top [expr {$force_bottom + 5.0}]
+rect metal2 -$rs_edge $force_bottom $rs_edge $force_top
+via 2 0 [expr {$force_top - 1.5}] [expr {2 * $rs_edge}] 3.0 $i_tail
+set sense_y [expr {$y_rs + $rs_l / 2.0 + 0.2}]
+hwire metal2 $sense_y [expr {$rs_edge - 0.5}] [expr {$rs_edge + 4.0}] 0.29
+pin mon metal2 [expr {$rs_edge + 3.6}] $sense_y
+
+# mon plate from the force plate to the lower heads of the tail emitter resistors
 lassign $re_tail_size re_w re_l
-set y_re [expr {$y_rs + $rs_l / 2.0 + 0.35 + 7.0 + [cell_half_height $re_l]}]
+set y_re [expr {$force_top + 1.0 + [cell_half_height $re_l] + 2.2}]
 set x_re [expr {[cell_half_width $re_w] + 0.26}]
 set x_re_dummy [expr {3 * $x_re}]
-set rs_top [expr {$y_rs + $rs_head + 0.145}]
-rect metal2 -$rs_edge [expr {$y_rs + $rs_head - 0.145}] $rs_edge [expr {$rs_top + 3.0}]
-via 2 0 [expr {$rs_top + 1.5}] [expr {2 * $rs_edge}] 3.0 $i_tail
-poly_head 0 [expr {$y_rs + $rs_l / 2.0 + 0.35}] $rs_w 1 2.0 $i_tail 0.8
 set re_low [expr {$y_re - [head_y $re_l]}]
 foreach s {-1 1} {
     head_pad [expr {$s * $x_re}] $re_low $re_w -3.2
     via 2 [expr {$s * $x_re}] [expr {$re_low - 2.1}] [expr {$re_w - 0.2}] 2.0 [expr {$i_tail / 2}]
 }
-via 3 0 [expr {($rs_top + $re_low - 1.1) / 2}] [expr {2 * $x_re + $re_w}] [expr {$re_low - 1.1 - $rs_top}] $i_tail
+via 3 0 [expr {($force_top - 3.0 + $re_low - 1.1) / 2}] [expr {2 * $x_re + $re_w}] [expr {$re_low - 1.1 - $force_top + 3.0}] $i_tail
 
-# kelvin sense on its own metal1 from the end of the rsil's upper head, clear of the current path
-set sense_y [expr {$y_rs + $rs_head}]
-set sense_x [expr {$rs_edge + 0.05}]
-hwire metal1 $sense_y [expr {$sense_x - 0.3}] [expr {$sense_x + 1.6}] 0.29
-via 1 [expr {$sense_x + 1.3}] $sense_y 0.81 0.81 0
-hwire metal2 $sense_y [expr {$sense_x + 1.0}] [expr {$sense_x + 6.0}] 0.6
-pin mon metal2 [expr {$sense_x + 5.5}] $sense_y
-
-# tail emitter resistors, shorted dummies at the ends, te plate over the upper heads
+# tail emitter resistors without guard rings, heads run out as the quad sink resistors', shorted
+# dummies at the ends, a ladder bar below the row and the te plate over the upper heads
+set re_run 2.0
+lappend bars [expr {$force_top - 0.5}]
 foreach s {-1 1} {
-    place $re_tail_cell [expr {$s * $x_re}] $y_re
-    rppd_dummy $re_tail_cell [expr {$s * $x_re_dummy}] $y_re $re_w $re_l
+    set x [expr {$s * $x_re}]
+    place $re_tail_cell $x $y_re
+    foreach dir {1 -1} { poly_head $x [expr {$y_re + $dir * ($re_l / 2.0 + 0.43)}] $re_w $dir $re_run [expr {$i_tail / 2}] }
+    rppd_dummy_tied $re_tail_cell [expr {$s * $x_re_dummy}] $y_re $re_w $re_l $re_run $s $ring_inner
 }
-tie_rings [list [expr {-$x_re_dummy}] [expr {-$x_re}] $x_re $x_re_dummy] $re_w $y_re $ring_inner
 set re_high [expr {$y_re + [head_y $re_l]}]
 set te_bottom [expr {$re_high + 1.0}]
 set te_top [expr {$te_bottom + 4.0}]
@@ -367,34 +381,43 @@ pin vb_ztc metal2 0 [track_y sink bases vb_ztc]
 pin s1 metal2 -1.8 [track_y sink collectors s1]
 pin s2 metal2 1.8 [track_y sink collectors s2]
 
-# quad sink emitter resistors: lower heads down to the r tracks between the sink units, upper heads to gnd
+# quad sink emitter resistors without guard rings, so that both heads run out with more contact
+# and via1 rows; lower heads down to the r tracks between the sink units, upper heads to gnd
 lassign $re_sink_size rq_w rq_l
 set bar_sink $y
 lappend bars $y
+set rq_run 2.0
 set y_rq [expr {$y + $bar + 2.0 + [cell_half_height $rq_l]}]
 set x_rq [expr {[cell_half_width $rq_w] + 0.3}]
 set x_rq_dummy [expr {3 * $x_rq + 0.3}]
+
+# each r riser keeps clear of the other net's sink unit riser at slot 3 or 6
+set r_riser_inner [expr {-[slot 4] - 0.6}]
+set r_riser_outer [expr {-[slot 3] - 0.6 - 0.5}]
+set r_riser [expr {$r_riser_outer - $r_riser_inner}]
 foreach s {-1 1} net {r1 r2} {
     set x [expr {$s * $x_rq}]
     place $re_sink_cell $x $y_rq
-    rppd_dummy $re_sink_cell [expr {$s * $x_rq_dummy}] $y_rq $rq_w $rq_l
+    rppd_dummy_tied $re_sink_cell [expr {$s * $x_rq_dummy}] $y_rq $rq_w $rq_l $rq_run $s $ring_inner
+    foreach dir {1 -1} { poly_head $x [expr {$y_rq + $dir * ($rq_l / 2.0 + 0.43)}] $rq_w $dir $rq_run $i_quad }
+
     set yc [expr {$y_rq - [head_y $rq_l]}]
-    set xl [expr {$s * ([slot 4] + [slot 3]) / -2.0}]
+    set xl [expr {$s * ($r_riser_inner + $r_riser_outer) / 2}]
     head_pad $x $yc $rq_w -3.6
     lassign [dict get $band(sink,m4above) $net] ty tw
-    via 2 $xl [expr {$yc - 2.0}] 5.0 3.2 $i_quad
-    vwire metal3 $xl [expr {$yc - 2.0}] $ty 5.0
-    via 3 $xl $ty 5.0 $tw $i_quad
+    via 2 $x [expr {$yc - 2.0}] [expr {$rq_w - 0.2}] 3.2 $i_quad
+    vwire metal3 $xl [expr {$yc - 2.0}] $ty $r_riser
+    via 3 $xl $ty $r_riser $tw $i_quad
+
     set yc [expr {$y_rq + [head_y $rq_l]}]
-    head_pad $x $yc $rq_w 3.9
-    via 2 $x [expr {$yc + 2.4}] [expr {$rq_w - 0.2}] 3.0 $i_quad
+    head_pad $x $yc $rq_w 5.9
+    via 2 $x [expr {$yc + 3.4}] [expr {$rq_w - 0.2}] 5.0 $i_quad
 }
-tie_rings [list [expr {-$x_rq_dummy}] [expr {-$x_rq}] $x_rq $x_rq_dummy] $rq_w $y_rq $ring_inner
-set y_gnd_sink [expr {$y_rq + [head_y $rq_l] + 2.9}]
-rect metal3 [expr {-$x_rq - $rq_w / 2.0}] [expr {$y_gnd_sink - 2.0}] [expr {$x_rq + $rq_w / 2.0}] [expr {$y_gnd_sink + 2.0}]
-stack 3 5 0 $y_gnd_sink 20.0 4.0 [expr {2 * $i_quad}]
-topvia 0 $y_gnd_sink 20.0 4.0 [expr {2 * $i_quad}]
-set y [expr {$y_gnd_sink + 2.6}]
+set y_gnd_sink [expr {$y_rq + [head_y $rq_l] + 3.9}]
+rect metal3 [expr {-$x_rq - $rq_w / 2.0}] [expr {$y_gnd_sink - 3.0}] [expr {$x_rq + $rq_w / 2.0}] [expr {$y_gnd_sink + 3.0}]
+stack 3 5 0 $y_gnd_sink 28.0 6.0 [expr {2 * $i_quad}]
+topvia 0 $y_gnd_sink 28.0 6.0 [expr {2 * $i_quad}]
+set y [expr {$y_gnd_sink + 3.6}]
 
 # followers with their collector diodes at the row ends
 set unit_follower [expr {$i_follower / $follower_units}]
@@ -469,7 +492,7 @@ set y [expr {$y_vcc + $vcc_width / 2 + 0.4}]
 # output sinks: drains up to the if tracks, sources down to the gnd track, gates joined on metal1
 lassign $sink_mos mos_w mos_l mos_nf
 lappend bars $y
-set gnd_width [width_for metal2 $i_sink 2.0]
+set gnd_width [width_for metal2 $i_sink 3.0]
 set y_source [expr {$y + $bar + 0.5 + $gnd_width / 2}]
 set y_mos [expr {$y_source + $gnd_width / 2 + 3.2}]
 set if_width [width_for metal2 $i_follower]
@@ -496,14 +519,14 @@ foreach s {-1 1} net {ifp ifn} {
 }
 hwire metal1 [expr {$y_mos + 2.625}] [expr {-$x_mos + 5.3}] [expr {$x_mos - 5.3}] 0.16
 pin vg_sink metal1 0 [expr {$y_mos + 2.625}]
-stack 2 5 0 $y_source 8.0 $gnd_width [expr {2 * $i_sink}]
-topvia 0 $y_source 8.0 [expr {$gnd_width + 1.0}] [expr {2 * $i_sink}]
+stack 2 5 0 $y_source 28.0 $gnd_width [expr {2 * $i_sink}]
+topvia 0 $y_source 28.0 [expr {$gnd_width + 1.0}] [expr {2 * $i_sink}]
 set y [expr {$y_drain + $if_width / 2 + 0.5}]
 lappend bars $y
 
-# gnd returns on topmetal1 down the axis to the star under the sense resistor; the width
-# holds the drop in the quad sink return well under 1 % of its 41 ohm emitter resistor
-set spine_width 20.0
+# gnd returns on topmetal1 down the axis to the star under the sense resistor; the output sinks
+# have no degeneration and lose about 0.8 % of their current per mv of drop, which sets the width
+set spine_width 30.0
 vwire metal6 0 $y_gnd_spine [expr {$y_source + 1.0}] $spine_width
 
 # substrate ladder, tied to the gnd star through the lowest bar
@@ -609,7 +632,7 @@ foreach p {cp cn} {
 }
 foreach p {op on} { node $p metal2 [riser_x $p] [track_y [lindex $quad_names end] collectors $p] }
 foreach p {bp bn} { node $p metal2 [riser_x $p] [track_y quad0 bases $p] }
-foreach s {-1 1} p {r1 r2} { node $p metal4 [expr {$s * 7.2}] [track_y sink m4above $p] }
+foreach s {-1 1} p {r1 r2} { node $p metal4 [expr {$s * ($r_riser_inner + $r_riser_outer) / 2}] [track_y sink m4above $p] }
 
 save mixer_core
 gds write $out
