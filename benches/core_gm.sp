@@ -89,11 +89,11 @@ op
 let tail_ma = 1000*(i(l.xle1.l1)+i(l.xle2.l1))
 let tail_ref_ma = 1000*(i(l.xle1_ref.l1)+i(l.xle2_ref.l1))
 let branch_tail_pct = 100*(tail_ma/tail_ref_ma - 1)
-let sink1_ma = 1000*i(l.xlq1.l1)
-let sink1_ref_ma = 1000*i(l.xlq1_ref.l1)
+let sink1_ma = -1000*i(l.xlq1.l1)
+let sink1_ref_ma = -1000*i(l.xlq1_ref.l1)
 let branch_sink1_pct = 100*(sink1_ma/sink1_ref_ma - 1)
-let sink2_ma = 1000*i(l.xlq2.l1)
-let sink2_ref_ma = 1000*i(l.xlq2_ref.l1)
+let sink2_ma = -1000*i(l.xlq2.l1)
+let sink2_ref_ma = -1000*i(l.xlq2_ref.l1)
 let branch_sink2_pct = 100*(sink2_ma/sink2_ref_ma - 1)
 print tail_ma tail_ref_ma branch_tail_pct
 print sink1_ma sink1_ref_ma branch_sink1_pct sink2_ma sink2_ref_ma branch_sink2_pct
