@@ -22,3 +22,14 @@ layout-png: doc/mixer_core.png
 
 doc/mixer_core.png: build/layout/mixer_core/mixer_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# outside ci: the core extracted with magic's high-resistance style, and its branch rows at ss_hot and ff_cold
+.PHONY: core-hires
+core-hires: build/layout/mixer_core/mixer_core.gds layout/hires.py layout/extract_hires.tcl
+	rm -rf build/hires && mkdir -p build/hires
+	$(PYTHON_EXE) layout/hires.py prep $< build/hires/flat.gds
+	cd build/hires && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract_hires.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	test -s build/hires/flat.spice
+	$(PYTHON_EXE) layout/hires.py mend build/hires/flat.spice build/hires/mixer_core.spice
+	signoff run sweeps/mixer_core_hires.toml -j 2
