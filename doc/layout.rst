@@ -38,19 +38,23 @@ The devices stand in one column of ten unit slots at a 7.2 µm pitch, p side on 
 #. tail sink, 8 units
 #. gm pair, two rows of 8 units with an npn13G2 dummy at each end
 #. level-shift diodes, 8 units
-#. gm and quad base resistors in one rppd row with end dummies
+#. gm and quad base resistors in one rppd row, the quad's under their base risers and the gm pair's out by theirs, with shorted dummies between and at the ends
 #. quad, four rows of 8 units with end dummies
+#. LO coupling capacitors, one on each side of the axis
 #. quad sinks, 8 units
 #. quad sink emitter resistors with end dummies
-#. followers, 6 units, with their collector diodes (two per side) at the row ends
+#. followers, 8 units with end dummies
+#. follower collector diodes, 4 units with end dummies
 #. IF load resistors (rppd 8.5 x 13.4 µm, heads run out) with end dummies, and the vcc bus
 #. output sink NMOS devices
 
-In every npn13G2 row the base tracks lie under the row and the collector tracks over it, on Metal2. Collector and base strips of the kit cell reach their tracks on Metal1 stubs with a Via1 array at the track. Emitters leave on a Via2 array over the cell's emitter pad and a Metal3 riser, to Metal4 tracks (gm pair, quad sinks, followers), to a Metal2 track (level-shift diodes and follower diodes) or to a Metal3 plate (tail sink). The quad emitters of each pair are strapped on Metal2 along the row and joined by one Metal3 riser per pair. Nets that join rows run on Metal3 risers outside the ladder, p nets on the left and n nets on the right, and tracks cross the risers freely. The gm emitter tracks keep clear of the base tracks, and cp and cn, dp and dn, ep and en are 2 µm apart, because capacitance on these nodes costs gm at 5.8 GHz (see Extraction).
+In every npn13G2 row the base tracks lie under the row and the collector tracks over it, on Metal2. Collector and base strips of the kit cell reach their tracks on Metal1 stubs with a Via1 array at the track. Emitters leave on a Via2 array over the cell's emitter pad and a Metal3 riser, to Metal4 tracks (gm pair, quad sinks, followers), to a Metal2 track (level-shift diodes and follower diodes) or to a Metal3 plate (tail sink). The quad emitters of each pair are strapped on Metal2 along the row and joined by one Metal3 riser per pair, between slots 3 and 4 (±7.2 µm). Nets that join rows run on Metal3 risers outside the ladder, p nets on the left and n nets on the right, and tracks cross the risers freely. The gm emitter tracks keep clear of the base tracks, and cp and cn, dp and dn, ep and en are 2 µm apart, because capacitance on these nodes costs gm at 5.8 GHz (see Extraction).
+
+The quad base nodes are drawn for low capacitance, because every femtofarad on bp or bn divides the LO that the 0.5 pF coupling capacitor delivers. They have no riser outside the ladder. Each rises on Metal3 (2 µm) at ±18.6 µm, from the upper head of its base resistor through the four quad rows, where a 2 x 2 µm Via2 array taps the row's base track, to the top plate of its LO coupling capacitor just over the quad. The quad base tracks are 1 µm wide and 3 µm apart, lie 1.4 µm clear of the emitter strap and reach only the units that they serve. The op and on tracks of the quad also end at their last unit. The gm base tracks are 1.4 µm wide and 1.6 µm apart, and the gm base resistors sit near the rfp and rfn risers, so that their tracks in the resistor row are 17 µm long. No LO track runs beside an RF track anywhere in the core, which is what keeps the LO-to-RF coupling balanced (see Coupling).
 
 The gnd returns of the quad sink resistors and the output sinks reach the star on a 20 µm TopMetal1 spine down the axis. The sense resistor's lower head lands on the star itself, so no other current flows in its return. The tail monitor reads the rsil through a Kelvin wire (port mon) that leaves the end of its upper head on Metal1, apart from the Metal2 plate that carries the tail current into that head.
 
-The cap_cmim devices stand in one column on each side, from bottom to top: gm base-emitter (20 µm), coupling into the quad (36 µm), LO coupling (18 µm), quad sink decoupling (30 µm) and IF load (36 µm). Each plate leaves by a tab on its inner edge (TopMetal1 for the top plate, Metal5 for the bottom plate) and drops at a landing onto its net's track run out to it, or onto a Metal4 spur (quad emitters). The sink decoupling capacitors return to the ladder.
+The LO coupling capacitors (18 µm) stand in a band of their own over the quad, with bp and bn on the top plates, which the bottom plates screen from the substrate. Their lop and lon ports are on Metal5 at the bottom-plate landings. The other cap_cmim devices stand in one column on each side, from bottom to top: gm base-emitter (20 µm), coupling into the quad (36 µm), quad sink decoupling (30 µm) and IF load (36 µm). Each plate leaves by a tab on its inner edge (TopMetal1 for the top plate, Metal5 for the bottom plate) and drops at a landing onto its net's track run out to it, or onto a Metal4 spur (quad emitters). The sink decoupling capacitors return to the ladder.
 
 Matching
 --------
@@ -58,20 +62,24 @@ Matching
 =====================  ==============================================================
 Group                  Arrangement
 =====================  ==============================================================
-gm pair                ABBA ABBA over BAAB BAAB in two rows, npn13G2 dummies at the ends
+gm pair                ABBA ABBA over BAAB BAAB in two rows, npn13G2 dummies at the ends;
+                       rfp and rfn, ep and en swap track order between the rows
 level-shift diodes     ABBA ABBA
 quad                   pair 1 in slots 1 to 4, pair 2 in slots 5 to 8 of four rows; each
                        pair is a 4 x 4 common centroid (ABBA over BAAB, twice), so each
                        device's 8 units share the pair's centroid, and pair 2 mirrors
                        pair 1 with its collectors, so the pairs are cross-coupled;
-                       npn13G2 dummies at the ends of every row
+                       npn13G2 dummies at the ends of every row; bp and bn take turns
+                       nearest the emitter strap from row to row, and so do op and on
 quad sinks             ABBA ABBA
-followers              two diodes, A B B A A B, two diodes
-rppd rows              a shorted dummy at each end
+followers              ABBA ABBA, npn13G2 dummies at the ends
+follower diodes        ABBA in a row of their own, npn13G2 dummies at the ends
+rppd rows              a shorted dummy at each end, and in the base resistor row
+                       between the quad's and the gm pair's resistors
 capacitors             mirrored about the core's axis
 =====================  ==============================================================
 
-Every npn13G2 dummy has its collector, base and emitter tied to the substrate bar, and LVS drops the 12 of them as shorted devices. The three followers of a side cannot share one centroid in one row; A B B A A B puts their centroids 0.17 slots apart. The p and n tracks of a band lie at different heights, so the wiring, unlike the devices, is no exact mirror. The two IF loads (rppd 8.5 x 13.4 µm, 418 Ω) stand on either side of the axis, 10.1 µm apart centre to centre, with a dummy of the same size outside each. Their size is set by the IF offset rather than by their current, because the kit draws mismatch per instance. The rsil is drawn without the generator's guard ring, because the generator places that ring 0.2 µm from the resistor's EXTBlock where the rule EXTB.c asks for 0.31 µm; the ladder takes its place.
+Every npn13G2 dummy has its collector, base and emitter tied to the substrate bar, and LVS drops the 16 of them as shorted devices. Four followers and two collector diodes per side do not fit one row of ten slots, so the diodes have a row of their own over the followers, and their emitters drop onto the cf tracks of the follower row. Each side's four followers then share the row's centroid exactly (slots 1, 4, 5, 8 and 2, 3, 6, 7), as do each side's two diodes. The p and n tracks of a band lie at different heights, so the wiring, unlike the devices, is no exact mirror. The two IF loads (rppd 8.5 x 13.4 µm, 418 Ω) stand on either side of the axis, 10.1 µm apart centre to centre, with a dummy of the same size outside each. Their size is set by the IF offset rather than by their current, because the kit draws mismatch per instance. The rsil is drawn without the generator's guard ring, because the generator places that ring 0.2 µm from the resistor's EXTBlock where the rule EXTB.c asks for 0.31 µm; the ladder takes its place.
 
 Current paths
 -------------
@@ -121,9 +129,9 @@ vcc bus, each half                      5.7         Metal2                  5.7 
 each follower diode, collector          1.25        Metal1, Via1            2.5 µm, 16      1.25, 3.2       1.00
 each follower diode, emitter            1.25        Via2, Metal3, Via2      8, 1.3 µm, 10   1.6, 1.3, 2.0   1.04
 each follower diode, kit cell's Via1    1.25        Via1                    8               1.6             1.28
-vcc risers, cf tracks                   2.5         Metal3, Metal2          2.5 µm          2.5             1.00
-each follower                           0.83        Metal1, Via1, Via2      1.7 µm, 8, 6    0.85, 1.6, 1.2  1.02
-each follower, emitter riser            0.83        Metal3, Via3            1.2 µm, 5       1.2, 1.0        1.20
+vcc risers, diode vcc track, cf tracks  2.5         Metal3, Metal2          2.5 µm          2.5             1.00
+each follower                           0.63        Metal1, Via1, Via2      1.6 µm, 10, 6   0.8, 2.0, 1.2   1.28
+each follower, emitter riser            0.63        Metal3, Via3            1.2 µm, 5       1.2, 1.0        1.60
 ifp and ifn tracks, risers, drains      2.5         Metal4, Metal3, Metal2  2.5 µm          2.5             1.00
 output sink drain and source stripes    0.4         Metal2                  0.8 µm          0.8             2.0
 output sink source track                1.6         Metal2                  2.0 µm          2.0             1.25
@@ -139,23 +147,23 @@ The generated heads of the rsil sense resistor have one row of 29 contacts each,
 Base routes
 -----------
 
-The breakdown command's listing (``signoff sim signoff/noomix.toml breakdown --corner tt --schematic --at vdd=3.6 --at temp=125``) puts every quad unit at 2.12 V peak Vce and every gm unit at 1.52 V, while the followers, sinks and diodes stay under 1.5 V. The gm pair and the quad therefore have base routes that are part of the 1 kΩ base-resistance budget, with at most 30 Ω of wire from the base to its resistor and bias port at the kit's highest values (0.103 Ω/sq on Metal2 and Metal3, 20 Ω per Via1 or Via2 cut, SG13G2 Process Specification, section 2.14). The routes are 2 µm tracks and 3 µm risers with arrays of at least 9 cuts. The figures below are worked from the drawn geometry for the unit farthest from its riser. The heads of the base resistors themselves (5 Via1 cuts each, 4 Ω) are counted as wire.
+The breakdown command's listing (``signoff sim signoff/noomix.toml breakdown --corner tt --schematic --at vdd=3.6 --at temp=125``) puts every quad unit at 2.12 V peak Vce and every gm unit at 1.52 V, while the followers, sinks and diodes stay under 1.5 V. The gm pair and the quad therefore have base routes that are part of the 1 kΩ base-resistance budget, with at most 30 Ω of wire from the base to its resistor and bias port at the kit's highest values (0.103 Ω/sq on Metal2 and Metal3, 20 Ω per Via1 or Via2 cut, SG13G2 Process Specification, section 2.14). The quad route is a 1 µm track in each row and a 2 µm riser inside the array (see Floorplan), and the gm route a 1.4 µm track in each row and the 3 µm riser outside the ladder. Cut counts are those that ``cuts_in`` guarantees. The figures below are worked from the drawn geometry for the unit farthest from its riser (the quad's top row, 43.8 µm along its track, and the gm pair's end unit, 70 µm from the riser). The heads of the base resistors themselves (5 Via1 cuts each, 4 Ω) are counted as wire.
 
 ==============================================  =========  =========
 Part                                            Quad (bp)  gm (rfp)
 ==============================================  =========  =========
-base stub onto its track, Via1 (9 cuts)         2.2 Ω      2.2 Ω
-track in the row, to the riser (2 µm)           3.9 Ω      3.6 Ω
-two riser taps, Via2 (15 cuts each)             2.7 Ω      2.7 Ω
-riser down or up to the resistor row (3 µm)     1.5 Ω      2.4 Ω
-track in the resistor row (2 µm)                2.5 Ω      2.0 Ω
-landing to the head, Via2 (15 and 25 cuts)      2.1 Ω      2.1 Ω
+base stub onto its track, Via1 (3 and 6 cuts)   6.7 Ω      3.3 Ω
+track in the row, to the riser                  4.5 Ω      5.2 Ω
+riser taps, Via2 (one of 9, two of 15 cuts)     2.2 Ω      2.7 Ω
+riser to the resistor row (2 and 3 µm)          2.4 Ω      2.4 Ω
+track in the resistor row (1.4 µm, 17 µm)       none       1.3 Ω
+landing to the head, Via2 (25, and 15 and 25)   0.8 Ω      2.1 Ω
 head Via1 of the base resistor                  4.0 Ω      4.0 Ω
-other head to the bias port                     6.4 Ω      6.7 Ω
-total                                           25.3 Ω     25.7 Ω
+other head to the bias port                     7.1 Ω      7.6 Ω
+total                                           27.7 Ω     28.6 Ω
 ==============================================  =========  =========
 
-The same run measured 768.7 Ω at the quad bases and 746.8 Ω at the gm bases on the schematic, so about 26 Ω of wire keeps both under the 0.9 kΩ of the budget. Magic extracts no resistance in the wires to an npn13G2, so the extracted netlist sees only the part from the net's label to the resistor. The follower bases share the op and on tracks and risers, which are as wide.
+The same run measured 768.7 Ω at the quad bases and 746.8 Ω at the gm bases on the schematic, so under 29 Ω of wire keeps both under the 0.9 kΩ of the budget. The narrow quad base track costs most at its 3-cut stub arrays, which ``npn_row`` draws 2 µm wide on any track. Magic extracts no resistance in the wires to an npn13G2, so the extracted netlist sees only the part from the net's label to the resistor. The follower bases share the op and on tracks and risers, which are as wide.
 
 Extraction
 ----------
@@ -175,6 +183,59 @@ gm            RF current into e1 and e2 over the gm base voltage, 5.8 GHz  at le
 ============  ===========================================================  ================
 
 The Kelvin wire leaves the upper head of the rsil out of its reading. With "rc" the kit's model drops that head's resistance (postsim=1) and the extraction gives only the wiring in its place, so the reading is low by about the head's share, which the model gives as rzspec/w = 0.45 Ω of the 4.40 Ω at w = 10 µm (-10 %). The kelvin_sense window is placed below zero for that reason. The gm row is kept at 16.2 mS, about 96 % of the least rc figure (16.90 mS at ss_hot) and above the specification's 13 mS.
+
+Coupling
+--------
+
+``make coupling`` extracts the core as the whole macro takes it (capacitance only, ``signoff extract signoff/noomix.toml mixer_core``) and runs ``python3 -m noomix.coupling`` on the netlist. For every RF, LO and IF net it prints the total wiring capacitance, the part to gnd and each coupling above 0.5 fF, then the mismatch of each differential pair's total and the differential LO-to-RF sum. The command reads the rc netlist as well, where it adds the pieces of each net. Device capacitances are not in the table. The table below is its output for the present drawing.
+
+=====  =========  =======  ==========================================================================================================================
+Net    Total fF   gnd fF   Couplings above 0.5 fF (fF)
+=====  =========  =======  ==========================================================================================================================
+rfp        54.69    29.17  ep 9.77, rfn 5.25, cp 4.96, en 4.12, e1 1.11
+rfn        55.22    29.75  en 10.19, rfp 5.25, ep 4.12, cn 3.69, e2 1.11, cp 0.79
+bp         58.68    30.52  bn 9.73, e1 6.63, e2 4.76, on 2.83, lop 2.01, op 1.83
+bn         59.04    31.72  bp 9.73, e2 6.38, e1 5.00, op 2.01, lon 2.01, on 1.82
+lop         7.61     5.22  bp 2.01
+lon         7.53     5.24  bn 2.01
+e1         74.02    34.72  on 9.11, op 8.99, bp 6.63, bn 5.00, cp 3.19, vb_gm 2.08, dn 2.02, rfp 1.11, vb_quad 0.99
+e2         73.78    34.98  on 9.11, op 8.99, bn 6.38, bp 4.76, cn 3.19, vb_gm 2.08, dn 2.02, rfn 1.11, vb_quad 0.99
+cp         62.55    30.95  cn 8.37, ep 5.78, rfp 4.96, en 4.59, dp 3.90, e1 3.19, rfn 0.79
+cn         63.14    40.78  cp 8.37, rfn 3.69, e2 3.19, en 2.28, dn 2.13, dp 2.12, ep 0.56
+op        152.52    73.29  on 34.96, ifp 10.49, e1 8.99, e2 8.99, vcc 6.19, ifn 2.85, bn 2.01, bp 1.83, xload_cf1 1.22, s1 0.87, net_n9_3_292_67 0.62
+on        151.88    75.76  op 34.96, ifn 9.41, e1 9.11, e2 9.11, vcc 6.19, bp 2.83, bn 1.82, ifp 0.98, s2 0.87, net_0_8_292_67 0.62
+ifp        56.48    23.37  ifn 11.58, op 10.49, vcc 4.44, xload_cf1 2.92, vg_sink 2.43, on 0.98
+ifn        59.29    25.88  ifp 11.58, on 9.41, vcc 4.44, op 2.85, vg_sink 2.43, xload_cf1 2.18, xload_cf2 0.53
+ep         55.95    29.42  rfp 9.77, en 6.26, cp 5.78, rfn 4.12, cn 0.56
+en         58.40    30.06  rfn 10.19, ep 6.26, cp 4.59, rfp 4.12, cn 2.28, tail 0.90
+=====  =========  =======  ==========================================================================================================================
+
+=========  =========================
+Pair       Mismatch of the totals
+=========  =========================
+rfp, rfn   -0.97 %
+bp, bn     -0.62 %
+ep, en     -4.27 %
+cp, cn     -0.94 %
+e1, e2     +0.32 %
+op, on     +0.42 %
+ifp, ifn   -4.87 %
+=========  =========================
+
+The IF offset of a mixer with no mismatch follows the differential sum (Cbp,rfp + Cbn,rfn) - (Cbp,rfn + Cbn,rfp), because LO that reaches the gm bases in phase with the quad's own drive mixes down to DC. The sum is +0.13 fF. When the quad base tracks ran beside the gm base tracks in the resistor row (Metal2, rfp, bp, bn, rfn at 0.4 µm spacing for 84 µm), it was +22.5 fF, and the offset with no mismatch was -23 mV against +0.65 mV with those four capacitors deleted from the netlist. Mirroring cannot cancel such a sum, because each base couples most to the RF track on its own side.
+
+Each quad base node carries its 16 device bases, its wiring, and its coupling to the other phase twice over, because the LO drives the two phases in antiphase. The total was measured with a copy of ``benches/core_gm.sp`` that drives lop and lon in antiphase at 5.8 GHz from ideal sources, with the core biased as in its rows. The load on bp is worked out from the voltage across the 18 µm coupling capacitor and that capacitor's own model admittance, run in the same deck (``signoff sim`` of a copy of ``signoff/mixer_core.toml`` with that deck, ``--corner tt``). The schematic figure is the bases alone, at the quad's operating point with the LO off.
+
+============================  ========  ========  ===========================
+Netlist                       bp (fF)   bn (fF)   LO at the bases, of lop
+============================  ========  ========  ===========================
+schematic (bases only)        94.9      94.9      0.835
+extracted c                   160.6     161.0     0.751
+extracted rc                  160.5     161.0     0.751
+extracted c, earlier drawing  290.4     291.6     0.626
+============================  ========  ========  ===========================
+
+The wiring adds 66 fF to each base node, where it added 196 fF. Of that, 31 fF is to gnd, twice 10 fF to the other phase and 11 fF to e1 and e2 together. The rc row was run before the last merge of the sense and sink changes, which do not touch the quad.
 
 Results
 -------
