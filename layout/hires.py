@@ -50,7 +50,7 @@ def mend(source, target):
     lines = open(source).read().replace("\n+", " ").splitlines()
     header = next(k for k, line in enumerate(lines) if line.startswith(".subckt flat"))
     ports = lines[header].split()[2:]
-    if sorted(ports) != sorted(PORTS):
+    if set(ports) != set(PORTS) | NODES:
         sys.exit(f"{source}: ports {ports} are not the core's")
 
     # the followers' collector nets have no label; each takes the name magic gave it
@@ -92,6 +92,16 @@ def mend(source, target):
         elif len(fields) > 5 and fields[5] == "sg13_hv_nmos":
             fields.append("pre_layout=0")
         out.append(" ".join(fields))
+    # floating pieces of resistor poly keep only capacitors, which leave the dc matrix singular
+    pins = {}
+    for line in out[2:]:
+        fields = line.split()
+        if fields and fields[0][0] in "RX":
+            for node in fields[1:]:
+                if "=" not in node:
+                    pins[node] = True
+    out = [line for line in out if not (line.startswith("C") and
+           any(node not in pins and node not in PORTS for node in line.split()[1:3]))]
     text = "\n".join(out).replace("#", "_h") + "\n"
     open(target, "w").write(text)
 
