@@ -8,7 +8,7 @@ The drawn core is the cell ``mixer_core``: the gm pair with its tail sink, tail 
 Drawing procedures
 ------------------
 
-``layout/draw.tcl`` holds the drawn limits and the procedures below. Every wire that carries current takes its width from ``width_for`` and every via array its size from the current it is given, and ``via`` stops the build when an array would hold fewer cuts than its current needs. Cut counts are those that a box is sure to hold whatever Magic's cut grid does, so the drawn arrays can have one row more.
+``layout/draw.tcl`` holds the drawn limits and the procedures below. Every wire that carries current takes its width from ``width_for`` and every via array its size from the current it is given, and ``via`` stops the build when an array would hold fewer cuts than its current needs. The current is a required argument of ``via``, ``stack`` and ``topvia``, so a call without one stops the build. A current of 0 is written only for a via that carries no DC: sense wires, capacitor landings, dummies and ladder ties. Base vias take the unit's collector current over a least current gain of 100 (the kit's npn13G2 has an ideal is/ibei near 250), and each riser tap grows along its riser until it holds the cuts for its track's current. Cut counts are those that a box is sure to hold whatever Magic's cut grid does, so the drawn arrays can have one row more.
 
 ===================  ================================================================
 Procedure            Draws
@@ -22,6 +22,8 @@ Procedure            Draws
 ``npn_dummy``        an npn13G2 with every terminal tied to the substrate bar below it
 ``rppd_dummy``       an rppd with both heads tied to its own guard ring
 ``poly_head``        a resistor head run out on poly with more contact and Via1 rows
+``kelvin_head``      a force run-out that leaves the generated head row free for a sense
+``rppd_dummy_tied``  an rppd dummy without guard ring, heads run out and strapped to the ladder
 ``cmim``             a cap_cmim with its plate tabs and landings
 ``node``, ``pin``    a net label, and a port
 ===================  ================================================================
@@ -33,22 +35,22 @@ Floorplan
 
 The devices stand in one column of ten unit slots at a 7.2 µm pitch, p side on the left. Each row sits in a band of a substrate ladder: p+ tap bars with contacts on Metal1 between the bands and along both sides, tied to the gnd star. From bottom to top:
 
-#. gnd star (Metal3 plate with stacks to TopMetal1) under the rsil sense resistor
-#. tail emitter resistors (two rppd 12 x 1.7 µm strips, a shorted dummy at each end), with the mon plate below and the te plate above
+#. gnd star: the spine's landing, a Metal2 neck that holds the gnd port, and the landing of the rsil sense resistor (20 x 11.28 µm)
+#. tail emitter resistors (two rppd 12 x 1.7 µm strips with run-out heads, a shorted dummy at each end), with a ladder bar and the mon plate below and the te plate above
 #. tail sink, 8 units
 #. gm pair, two rows of 8 units with an npn13G2 dummy at each end
 #. level-shift diodes, 8 units
 #. gm and quad base resistors in one rppd row with end dummies
 #. quad, four rows of 8 units with end dummies
 #. quad sinks, 8 units
-#. quad sink emitter resistors with end dummies
+#. quad sink emitter resistors with run-out heads and end dummies
 #. followers, 6 units, with their collector diodes (two per side) at the row ends
 #. IF load resistors (rppd 8.5 x 13.4 µm, heads run out) with end dummies, and the vcc bus
 #. output sink NMOS devices
 
 In every npn13G2 row the base tracks lie under the row and the collector tracks over it, on Metal2. Collector and base strips of the kit cell reach their tracks on Metal1 stubs with a Via1 array at the track. Emitters leave on a Via2 array over the cell's emitter pad and a Metal3 riser, to Metal4 tracks (gm pair, quad sinks, followers), to a Metal2 track (level-shift diodes and follower diodes) or to a Metal3 plate (tail sink). The quad emitters of each pair are strapped on Metal2 along the row and joined by one Metal3 riser per pair. Nets that join rows run on Metal3 risers outside the ladder, p nets on the left and n nets on the right, and tracks cross the risers freely. The gm emitter tracks keep clear of the base tracks, and cp and cn, dp and dn, ep and en are 2 µm apart, because capacitance on these nodes costs gm at 5.8 GHz (see Extraction).
 
-The gnd returns of the quad sink resistors and the output sinks reach the star on a 20 µm TopMetal1 spine down the axis. The sense resistor's lower head lands on the star itself, so no other current flows in its return. The tail monitor reads the rsil through a Kelvin wire (port mon) that leaves the end of its upper head on Metal1, apart from the Metal2 plate that carries the tail current into that head.
+The gnd returns of the quad sink resistors and the output sinks reach the star on a 30 µm TopMetal1 spine down the axis (30 µm is the widest TopMetal1 that needs no slit, rule Slt.c.TM1). The spine lands on a plate at the bottom of the core, the sense resistor's lower head on a landing above it, and the two meet only in a Metal2 neck 14 µm wide and 1 µm long that holds the gnd port (see Tail monitor sense).
 
 The cap_cmim devices stand in one column on each side, from bottom to top: gm base-emitter (20 µm), coupling into the quad (36 µm), LO coupling (18 µm), quad sink decoupling (30 µm) and IF load (36 µm). Each plate leaves by a tab on its inner edge (TopMetal1 for the top plate, Metal5 for the bottom plate) and drops at a landing onto its net's track run out to it, or onto a Metal4 spur (quad emitters). The sink decoupling capacitors return to the ladder.
 
@@ -71,7 +73,7 @@ rppd rows              a shorted dummy at each end
 capacitors             mirrored about the core's axis
 =====================  ==============================================================
 
-Every npn13G2 dummy has its collector, base and emitter tied to the substrate bar, and LVS drops the 12 of them as shorted devices. The three followers of a side cannot share one centroid in one row; A B B A A B puts their centroids 0.17 slots apart. The p and n tracks of a band lie at different heights, so the wiring, unlike the devices, is no exact mirror. The two IF loads (rppd 8.5 x 13.4 µm, 418 Ω) stand on either side of the axis, 10.1 µm apart centre to centre, with a dummy of the same size outside each. Their size is set by the IF offset rather than by their current, because the kit draws mismatch per instance. The rsil is drawn without the generator's guard ring, because the generator places that ring 0.2 µm from the resistor's EXTBlock where the rule EXTB.c asks for 0.31 µm; the ladder takes its place.
+Every npn13G2 dummy has its collector, base and emitter tied to the substrate bar, and LVS drops the 12 of them as shorted devices. The three followers of a side cannot share one centroid in one row; A B B A A B puts their centroids 0.17 slots apart. The p and n tracks of a band lie at different heights, so the wiring, unlike the devices, is no exact mirror. The two IF loads (rppd 8.5 x 13.4 µm, 418 Ω) stand on either side of the axis, 10.1 µm apart centre to centre, with a dummy of the same size outside each. Their size is set by the IF offset rather than by their current, because the kit draws mismatch per instance. The rsil is drawn without the generator's guard ring, because the generator places that ring 0.2 µm from the resistor's EXTBlock where the rule EXTB.c asks for 0.31 µm; the ladder takes its place. The tail and quad sink emitter resistors are drawn without guard rings as well, so that both heads of each can be run out, and the ladder bars above and below their rows take the rings' place. Their dummies carry the same run-outs, and both heads of each dummy are strapped on Metal2 to a bar outside the row and on Metal1 to the ladder.
 
 Current paths
 -------------
@@ -86,18 +88,19 @@ each tail sink collector                1.11        Metal1, Via1            2.3 
 each tail sink emitter                  1.11        Via2, Metal3            6, 1.2 µm       1.2, 1.2        1.08
 te plate, each side of its label        4.45        Metal3 and Metal4       4.0 µm each     8.0             1.80
 te plate onto each emitter resistor     4.45        Via2                    161             32              7.2
-emitter resistor heads (generator)      4.45        Via1, contact           29, 35          5.8, 5.25       1.30, 1.18
+emitter resistor heads, run out 2 µm    4.45        Via1, contact           129, 274        25.8, 41.1      5.8
 emitter resistor body                   4.45        rppd                    12 µm           7.2             1.62
 lower heads onto the mon plate          4.45        Via2                    69              13.8            3.1
-mon plate onto the rsil                 8.9         Via2                    95              19              2.13
-rsil upper head, run out                8.9         Via1, contact           90, 133         18, 20          2.02
-rsil lower head, run out                8.9         Via1, contact           96, 145         19, 22          2.16
-rsil onto the gnd star                  8.9         Via2                    95              19              2.13
+mon plate onto the rsil force plate     8.9         Via2                    200             40              4.5
+rsil upper force run-out (3 µm)         8.9         Via1, contact           160, 385        32, 57.8        3.6
+rsil lower head, run out 20 µm          8.9         Via1, contact           1600, 3083      320, 462        36
+rsil landing to the gnd port            8.9         Metal2 neck             14 µm           14              1.57
 each gm emitter                         0.56        Via2, Metal3, Via3      6, 1.2 µm, 4    1.2, 1.2, 0.8   1.44
 ep and en tracks, per row               2.23        Metal4                  2.3 µm          2.3             1.03
 ep and en risers                        4.45        Metal3                  4.5 µm          4.5             1.01
 each gm collector                       0.56        Metal1, Via1            1.6 µm, 8       0.8, 1.6        1.44
 cp and cn tracks and risers             2.23        Metal2, Metal3          2.3 µm          2.3             1.03
+cp and cn riser taps                    2.23        Via2                    12              2.4             1.08
 each level-shift diode, collector       1.11        Metal1, Via1            2.3 µm, 24      1.15, 4.8       1.03
 each level-shift diode, emitter         1.11        Via2, Metal3, Via2      6, 1.61 µm, 8   1.2, 1.61, 1.6  1.08
 dp and dn tracks                        4.45        Metal2                  4.5 µm          4.5             1.01
@@ -109,11 +112,11 @@ s1 and s2 tracks                        3.2         Metal2                  3.2 
 each quad sink, collector               0.8         Metal1, Via1            1.6 µm, 12      0.8, 2.4        1.00
 each quad sink, emitter                 0.8         Via2, Metal3, Via3      6, 1.2 µm, 7    1.2, 1.2, 1.4   1.50
 r1 and r2 tracks                        3.2         Metal4                  3.6 µm          3.6             1.13
-r tracks onto the sink resistors        3.2         Via3, Via2              54, 45          10.8, 9.0       2.8
-sink resistor heads (generator)         3.2         Via1, contact           32, 39          6.4, 5.85       1.83
+r tracks onto the sink resistors        3.2         Via3, Via2              78, 130         15.6, 26        4.9
+sink resistor heads, run out 2 µm       3.2         Via1, contact           140, 299        28, 44.9        8.8
 sink resistor body                      3.2         rppd                    13.3 µm         8.0             2.5
-sink resistors onto the gnd plate       3.2         Via2                    130             26              8.1
-gnd plate to the spine                  6.4         Via3, Via4, TopVia1     280, 280, 66    56, 56, 46      7.2
+sink resistors onto the gnd plate       3.2         Via2                    234             46.8            14.6
+gnd plate to the spine                  6.4         Via3, Via4, TopVia1     627, 627, 192   125, 125, 134   19.6
 IF load heads, run out                  3.2         Via1, contact           60, 97          12.0, 14.6      3.8
 IF load body                            3.2         rppd                    8.5 µm          5.1             1.59
 op and on load tracks                   3.2         Metal2                  3.2 µm          3.2             1.00
@@ -126,15 +129,16 @@ each follower                           0.83        Metal1, Via1, Via2      1.7 
 each follower, emitter riser            0.83        Metal3, Via3            1.2 µm, 5       1.2, 1.0        1.20
 ifp and ifn tracks, risers, drains      2.5         Metal4, Metal3, Metal2  2.5 µm          2.5             1.00
 output sink drain and source stripes    0.4         Metal2                  0.8 µm          0.8             2.0
-output sink source track                1.6         Metal2                  2.0 µm          2.0             1.25
-source track to the spine               3.2         Via2 to Via4, TopVia1   45 each, 16     9.0, 11.2       2.8
-gnd return spine                        9.6         TopMetal1               20 µm           150             15.6
-spine onto the gnd star                 9.6         Via3, Via4, TopVia1     224, 224, 60    44.8, 44.8, 42  4.4
+output sink source track                1.6         Metal2                  3.0 µm          3.0             1.88
+source track to the spine               3.2         Via2 to Via4, TopVia1   285 each, 96    57, 67          17.8
+gnd return spine                        9.6         TopMetal1               30 µm           225             23.4
+spine onto the gnd star                 9.6         Via2 to Via4, TopVia1   1230 each, 368  246, 258        25.6
+spine plate to the gnd port             9.6         Metal2 neck             14 µm           14              1.46
 ======================================  ==========  ======================  ==============  ==============  ==========
 
 Every path keeps to the drawn limits. The kit cell's wires to its own strips are taken as drawn.
 
-The generated heads of the rsil sense resistor have one row of 29 contacts each, half of what 8.9 mA needs. ``poly_head`` runs the poly of each head out by 1.6 µm with more contact rows and more Via1 under Metal1 (133 and 145 contacts). The IF load heads are run out in the same way by 1.2 µm, to 97 contacts and 60 Via1 cuts each. At w = 8.5 µm the generated row alone (25 contacts, 20 cuts) would carry 3.2 mA within the drawn limits, and the run-out now only lowers the head resistance. The loads and their dummies are drawn without the generator's guard ring to make room for the run-out, and the ladder around their row takes its place. DRC and LVS accept the longer heads, since the resistor bodies are unchanged. The cut counts of the run-out heads are those of the drawn GDS.
+The generated heads of each resistor have one row of contacts and Via1. ``poly_head`` runs the poly of a head out with more contact rows and more Via1 under Metal1: by 2 µm on the tail and quad sink emitter resistors, by 1.2 µm on the IF loads (97 contacts and 60 Via1 cuts each) and by 20 µm on the lower head of the sense resistor. The upper head of the sense resistor is run out by 3 µm with ``kelvin_head``, whose contacts and metal start 0.25 µm past the generated row. The resistors with run-out heads and their dummies are drawn without the generator's guard ring to make room, and the ladder around their rows takes its place. DRC and LVS accept the longer heads, since the resistor bodies are unchanged. The cut counts of the run-out heads are those of the drawn GDS. Each riser tap is checked for its track's current as well, and the cp and cn taps, which the 2.3 µm riser and track would have held to 9 cuts, grow to 2.71 µm along the riser.
 
 Base routes
 -----------
