@@ -226,7 +226,7 @@ op, on     +0.42 %
 ifp, ifn   -4.87 %
 =========  =========================
 
-The IF offset of a mixer with no mismatch follows the differential sum (Cbp,rfp + Cbn,rfn) - (Cbp,rfn + Cbn,rfp), because LO that reaches the gm bases in phase with the quad's own drive mixes down to DC. The sum is +0.13 fF. When the quad base tracks ran beside the gm base tracks in the resistor row (Metal2, rfp, bp, bn, rfn at 0.4 µm spacing for 84 µm), it was +22.5 fF, and the offset with no mismatch was -23 mV against +0.65 mV with those four capacitors deleted from the netlist. Mirroring cannot cancel such a sum, because each base couples most to the RF track on its own side.
+The IF offset of a mixer with no mismatch follows the differential sum (Cbp,rfp + Cbn,rfn) - (Cbp,rfn + Cbn,rfp), because LO that reaches the gm bases in phase with the quad's own drive mixes down to DC. The sum is +0.13 fF. When the quad base tracks ran beside the gm base tracks in the resistor row (Metal2, rfp, bp, bn, rfn at 0.4 µm spacing for 84 µm), it was +22.5 fF, and the offset bench with no mismatch gave -23 mV on that drawing, against +0.65 mV with those four capacitors deleted from its netlist. Mirroring cannot cancel such a sum, because each base couples most to the RF track on its own side.
 
 Each quad base node carries its 16 device bases, its wiring, and its coupling to the other phase twice over, because the LO drives the two phases in antiphase. The total was measured with a copy of ``benches/core_gm.sp`` that drives lop and lon in antiphase at 5.8 GHz from ideal sources, with the core biased as in its rows. The load on bp is worked out from the voltage across the 18 µm coupling capacitor and that capacitor's own model admittance, run in the same deck (``signoff sim`` of a copy of ``signoff/mixer_core.toml`` with that deck, ``--corner tt``). The schematic figure is the bases alone, at the quad's operating point with the LO off.
 
@@ -240,6 +240,17 @@ extracted c, earlier drawing  290.4     291.6     0.626
 ============================  ========  ========  ===========================
 
 The wiring adds 66 fF to each base node, where it added 196 fF. Of that, 31 fF is to gnd, twice 10 fF to the other phase and 11 fF to e1 and e2 together. The rc row was run before the last merge of the sense and sink changes, which do not touch the quad.
+
+In the whole macro (core extracted c, tt) the present drawing gives the figures below. The offsets come from ``signoff sim signoff/noomix.toml offset --corner tt --samples 0``, with ``--schematic`` for the schematic column, and from the same command with 20 mismatch samples (``-j 2`` in place of ``--samples 0``). The LO swing is half the peak-to-peak voltage of ``xdut.xcore.bp`` and ``xdut.xcore.bn`` from 60 to 70 ns of a copy of ``benches/conversion.sp`` that saves and measures those nodes (``signoff sim`` of a copy of ``signoff/noomix.toml`` with that deck, ``--corner tt``).
+
+========================================  ===============  ==============
+Figure                                    Extracted c      Schematic
+========================================  ===============  ==============
+IF offset, no mismatch                    +1.30 mV         +0.87 mV
+IF offset, 20 samples                     sigma 4.12 mV,   not run
+                                          3 sigma 12.8 mV
+LO swing at bp, at bn (peak, each side)   0.182, 0.179 V   0.241, 0.239 V
+========================================  ===============  ==============
 
 Results
 -------
