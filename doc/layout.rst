@@ -255,17 +255,20 @@ LO swing at bp, at bn (peak, each side)   0.182, 0.179 V   0.241, 0.239 V
 Results
 -------
 
-From ``signoff run signoff/mixer_core.toml -j 2`` (run folder /tmp/h4/core, SIGNOFF PASS, rc extraction):
+From ``signoff run signoff/mixer_core.toml -j 2`` on the present drawing (SIGNOFF PASS, rc extraction, every planted fault caught):
 
 =================================  =============================================================================
 Figure                             Value
 =================================  =============================================================================
-size                               209.2 x 267.2 µm
-area (``mixer_core.area_um2``)     55892 µm²
+size                               202.0 x 331.6 µm
+area (``mixer_core.area_um2``)     66985 µm²
 DRC (kit KLayout deck)             0 errors
-LVS                                105 devices and 23 ports match, 12 npn13G2 and 8 rppd shorted dummies dropped
-wiring (``mixer_core.wiring_fF``)  1488 fF, 1829 resistors in the rc netlist
+LVS                                107 devices and 23 ports match, 16 npn13G2 and 12 rppd shorted dummies dropped
+wiring (``mixer_core.wiring_fF``)  1390 fF, 2542 resistors in the rc netlist
+gm row, rc                         17.24 (tt), 16.84 (ss_hot), 17.11 (ss_cold), 17.50 mS (ff_cold)
 =================================  =============================================================================
+
+The tables below are from an earlier drawing, before the quad base nodes were redrawn and the sense resistor was rebuilt, and were not repeated.
 
 The core's rows at every corner, extracted rc (the run above) and extracted c (``signoff sim`` of a copy of the same configuration with parasitics = "c", ``core_gm --corner tt,ss_hot,ss_cold,ff_cold -j 2``, run folder /tmp/h4/core_c). The reference tail is the schematic gm pair in the same deck, and the schematic gm comes from ``signoff sim signoff/mixer_core.toml core_gm --schematic`` at the same corners (run folder /tmp/h4/core_sch).
 
