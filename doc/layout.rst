@@ -250,7 +250,10 @@ IF offset, no mismatch                    +1.30 mV         +0.87 mV
 IF offset, 20 samples                     sigma 4.12 mV,   not run
                                           3 sigma 12.8 mV
 LO swing at bp, at bn (peak, each side)   0.182, 0.179 V   0.241, 0.239 V
+LO swing at lop (peak)                    0.238 V          0.273 V
 ========================================  ===============  ==============
+
+The extracted bases reach 0.18 V of the 0.25 V that the LO path was designed for. Two losses share the shortfall about equally. The divider of the coupling capacitor and the base node passes 0.77 of lop (0.88 on the schematic), and the LO buffer, whose outputs are 200 Ω loads, falls by 13 % at lop under the heavier load of the extracted base nodes.
 
 Results
 -------
