@@ -92,8 +92,8 @@ emitter resistor heads, run out 2 µm    4.45        Via1, contact           129
 emitter resistor body                   4.45        rppd                    12 µm           7.2             1.62
 lower heads onto the mon plate          4.45        Via2                    69              13.8            3.1
 mon plate onto the rsil force plate     8.9         Via2                    200             40              4.5
-rsil upper force run-out (3 µm)         8.9         Via1, contact           160, 385        32, 57.8        3.6
-rsil lower head, run out 20 µm          8.9         Via1, contact           1600, 3083      320, 462        36
+rsil upper force run-out (3 µm)         8.9         Via1, contact           205, 385        41, 57.8        4.6
+rsil lower head, run out 20 µm          8.9         Via1, contact           1729, 3083      346, 462        39
 rsil landing to the gnd port            8.9         Metal2 neck             14 µm           14              1.57
 each gm emitter                         0.56        Via2, Metal3, Via3      6, 1.2 µm, 4    1.2, 1.2, 0.8   1.44
 ep and en tracks, per row               2.23        Metal4                  2.3 µm          2.3             1.03
@@ -161,69 +161,86 @@ total                                           25.3 Ω     25.7 Ω
 
 The same run measured 768.7 Ω at the quad bases and 746.8 Ω at the gm bases on the schematic, so about 26 Ω of wire keeps both under the 0.9 kΩ of the budget. Magic extracts no resistance in the wires to an npn13G2, so the extracted netlist sees only the part from the net's label to the resistor. The follower bases share the op and on tracks and risers, which are as wide.
 
+Tail monitor sense
+------------------
+
+The tail monitor reads the sense resistor (rsil, 20 x 11.28 µm, 4.40 Ω in the kit's model with its heads, of which the heads are 0.45 Ω) at the mon port against the core's gnd port. The upper end is a four-wire sense. The generated contact row of the upper head, next to the body, keeps its own contacts, Via1 and Metal2 pad, and a Metal2 wire from that pad is the mon port. The tail current enters through a separate run-out past it (``kelvin_head``), whose Metal1 and Metal2 start 0.25 µm beyond the generated row, so no tail current flows in the sense path. The lower end of the body is the ground reference itself. A sense wire from the lower head to the gnd port would be a second return in parallel with the force path, because the core has one gnd port, so the lower head carries the tail current on a 20 µm run-out (3083 contacts, 1729 Via1 cuts) straight onto a Metal2 landing. The landing reaches the gnd port through one half of a Metal2 neck, and the spine's plate through the other half, so no other return crosses the sense resistor's metal. The rc extraction puts 30.5 mΩ between the lower end of the body and the gnd port (``signoff extract signoff/mixer_core.toml``, one lumped resistor), which is the whole of the reading's error.
+
+The reading outside the core is taken against the tester's ground, so any resistance that the sense return shares with the macro's ground route adds to it. The reading moves by 1 µV per mΩ of shared resistance for each mA of ground current that the resistance carries. The core's own return alone is 13.7 mA at tt (tail, both quad sinks and both output sinks, from the rc run below), which moves the 24.5 mV reading by 13.7 µV, or 0.056 %, per mΩ. At ss_cold the figures are 11.3 mA and 17.8 mV, or 0.063 % per mΩ, so 2 % of the reading is spent by about 32 mΩ, and less once the rest of the macro's return shares the route.
+
+The schematic and the capacitance-only extraction simulate the rsil with its model heads (postsim=0), so on them the reading is 10.0 to 13.3 % above the body (``signoff sim signoff/mixer_core.toml core_gm --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 1``). The macro's own tail monitor rows, which run on the "c" extraction against a schematic rsil copy, see the model value, while the drawn four-wire sense reads the body.
+
 Extraction
 ----------
 
-``signoff/mixer_core.toml`` extracts the core with wire resistance (parasitics = "rc"). Magic joins every npn13G2 terminal of a net at one point of that net. A net with a port is joined at its port, and ``node`` labels each other npn13G2 net (te, cp, cn, op, on, bp, bn, r1, r2) where its units' currents meet, so the resistance between that point and the rest of the net is what the wiring really adds. Without the te label the tail sink emitters were joined at one unit's emitter, and the extraction put the whole tail current through that unit's Via2 array (2.8 Ω). The quad emitter ports e1 and e2 sit where the coupling capacitors' spurs meet the quad's risers, so the RF current reaches them as it reaches the quad.
+``signoff/mixer_core.toml`` extracts the core with wire resistance (parasitics = "rc"). Magic joins every npn13G2 terminal of a net at one point of that net. A net with a port is joined at its port, and ``node`` labels each other npn13G2 net (te, cp, cn, op, on, bp, bn, r1, r2) where its units' currents meet, so the resistance between that point and the rest of the net is what the wiring really adds. Without the te label the tail sink emitters were joined at one unit's emitter, and the extraction put the whole tail current through that unit's Via2 array (2.8 Ω). The r1 and r2 labels sit where each sink resistor's riser lands on its track. The quad emitter ports e1 and e2 sit where the coupling capacitors' spurs meet the quad's risers, so the RF current reaches them as it reaches the quad.
 
-With "rc" the kit's rppd and rsil are simulated with postsim=1, which drops the model's own head resistance because the extraction supplies it. The tail path's wire resistance was found by zeroing the extracted resistors of one net at a time (ff_cold, before the rsil heads were run out): the mon net cost 4.4 % of the tail, gnd 2.6 % and te 2.0 %, most of it in the generated heads' single contact rows.
+With "rc" the kit's rppd and rsil are simulated with postsim=1, which drops the model's own head resistance because the extraction supplies it. Magic's tech file gives poly no sheet resistance, so the run-out poly of a head is extracted as a node, and the head's contacts and vias are what the extraction adds. A run-out head can therefore be extracted lower than the model's head, which is why the tail, whose emitter resistors have run-out heads, comes out about 1 % above its schematic copy.
 
-The core's rows are those of the core alone (``benches/core_gm.sp``). The testbench supplies the bias block, the off-core coils, a differential drive through 100 pF and an AC ground on each quad emitter node. Beside the extracted core it holds a schematic ``gm_pair`` on a bias copy of its own, and prints both tail currents and the loss ``tail_loss_pct``. The loss reads plainly as the cost of the wires, independent of the corner's own tail current, and gm_pair is not a listed cell, so it stays schematic in the same deck. The same deck reads the mon port against the extracted tail current times a schematic rsil (w = 10 µm, l = 5 µm) carrying 1 mA, and prints the difference as ``kelvin_error_pct``. Capacitance alone hides the tail loss, as the c columns below show.
+The core's rows are those of the core alone (``benches/core_gm.sp``). The testbench supplies the bias block, the off-core coils, a differential drive through 100 pF and an AC ground on each quad emitter node. Beside the extracted core it holds a schematic copy of the core on a bias copy of its own, built from the unlisted ``gm_pair``, ``quad`` and ``if_load`` with the top level of ``circuits/mixer_core.spice`` repeated, and it gives each DC branch as the extracted current over the copy's, less one. The tail is read in the off-core emitter coils and each quad sink in its off-core choke. The output sinks are read in a second operating point in which each output is forced 0.6 V under the supply. That holds the followers off, so the forcing source carries the sink alone, at a higher drain voltage than in use. The Kelvin row divides the mon port's voltage by the sense resistor's current, which is the tail plus the tail sink's base current read at the vb_ptat port, times the body. The body comes from a schematic rsil of the drawn size with postsim=1, which leaves rsh_rsil l / (w + 0.01 µm) of the kit's model at the corner's sheet resistance and temperature, read at 1 mA.
 
-============  ===========================================================  ================
-Row           What it bounds                                               Limit
-============  ===========================================================  ================
-tail_loss     extracted tail against the schematic gm pair's tail          -5 to +5 %
-kelvin_sense  mon against the extracted tail x a schematic rsil            -15 to +5 %
-gm            RF current into e1 and e2 over the gm base voltage, 5.8 GHz  at least 16.2 mS
-============  ===========================================================  ================
+============  ============================================================  ================
+Row           What it bounds                                                Limit
+============  ============================================================  ================
+branch_tail   extracted tail against the schematic copy                     -2 to +2 %
+branch_sink1  quad sink s1 against the schematic copy                       -2 to +2 %
+branch_sink2  quad sink s2 against the schematic copy                       -2 to +2 %
+branch_out1   output sink on ifp, followers held off, against the copy      -2 to +2 %
+branch_out2   output sink on ifn, followers held off, against the copy      -2 to +2 %
+kelvin_sense  mon against the gnd port over the sense current x the body    -2 to +2 %
+gm            RF current into e1 and e2 over the gm base voltage, 5.8 GHz   at least 16.2 mS
+============  ============================================================  ================
 
-The Kelvin wire leaves the upper head of the rsil out of its reading. With "rc" the kit's model drops that head's resistance (postsim=1) and the extraction gives only the wiring in its place, so the reading is low by about the head's share, which the model gives as rzspec/w = 0.45 Ω of the 4.40 Ω at w = 10 µm (-10 %). The kelvin_sense window is placed below zero for that reason. The gm row is kept at 16.2 mS, about 96 % of the least rc figure (16.90 mS at ss_hot) and above the specification's 13 mS.
+The gm row is kept at 16.2 mS, about 96 % of the least rc figure and above the specification's 13 mS.
+
+High-resistance extraction
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+signoff extracts with Magic's default style, in which a via cut is 9 Ω and a contact 15 to 17 Ω. ``make core-hires`` extracts the core with Magic's high-resistance style ngspice(hrhc) instead (20 Ω per via cut, 20 and 22 Ω per contact, and the high metal sheets), using ``layout/extract_hires.tcl`` and ``layout/hires.py``, and runs ``sweeps/mixer_core_hires.toml``, which points ``extracted`` at that netlist. ``hires.py`` flattens the GDS without the generated cells' own labels, on which Magic's resistance extraction crashes, and then puts each npn13G2 emitter, which Magic leaves on a node of its own, on its schematic net by the unit's collector and base. It drops the capacitors of 19 floating pieces of resistor poly, which leave the operating point singular. The netlist is not reduced (16601 resistors), and the style's capacitance is the high one as well.
+
+=======  =====  ======  ======  ======  ======  ==========  =====
+Corner   Tail   Sink 1  Sink 2  Out 1   Out 2   Kelvin      gm
+         (%)    (%)     (%)     (%)     (%)     (%)         (mS)
+=======  =====  ======  ======  ======  ======  ==========  =====
+ss_hot   +0.34  -2.02   -1.86   -1.08   -1.08   +0.80       14.92
+ff_cold  -0.13  -2.42   -2.20   -1.96   -1.96   +1.75       15.61
+=======  =====  ======  ======  ======  ======  ==========  =====
+
+Every branch keeps within 5 % (SIGNOFF PASS on its rows). The Kelvin and gm columns are the same deck's prints, which that configuration does not judge. The gm figures fall below the 16.2 mS of the core's row because this style also takes the high capacitance.
 
 Results
 -------
 
-From ``signoff run signoff/mixer_core.toml -j 2`` (run folder /tmp/h4/core, SIGNOFF PASS, rc extraction):
+From ``signoff run signoff/mixer_core.toml -j 2`` (SIGNOFF PASS, rc extraction):
 
 =================================  =============================================================================
 Figure                             Value
 =================================  =============================================================================
-size                               209.2 x 267.2 µm
-area (``mixer_core.area_um2``)     55892 µm²
+size                               209.2 x 301.2 µm
+area (``mixer_core.area_um2``)     63011 µm²
 DRC (kit KLayout deck)             0 errors
 LVS                                105 devices and 23 ports match, 12 npn13G2 and 8 rppd shorted dummies dropped
-wiring (``mixer_core.wiring_fF``)  1488 fF, 1829 resistors in the rc netlist
+wiring (``mixer_core.wiring_fF``)  1552 fF, 1821 resistors in the rc netlist
 =================================  =============================================================================
 
-The core's rows at every corner, extracted rc (the run above) and extracted c (``signoff sim`` of a copy of the same configuration with parasitics = "c", ``core_gm --corner tt,ss_hot,ss_cold,ff_cold -j 2``, run folder /tmp/h4/core_c). The reference tail is the schematic gm pair in the same deck, and the schematic gm comes from ``signoff sim signoff/mixer_core.toml core_gm --schematic`` at the same corners (run folder /tmp/h4/core_sch).
+The core's rows at every corner from the same run, extracted rc. The schematic gm comes from ``signoff sim signoff/mixer_core.toml core_gm --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 1``.
 
-=======  =========  =======  =======  ======  =========  ========
-Corner   Reference  Tail rc  Loss rc  Loss c  Kelvin rc  Kelvin c
-         tail (mA)  (mA)     (%)      (%)     (%)        (%)
-=======  =========  =======  =======  ======  =========  ========
-tt       6.083      5.964    1.96     0.00    -9.98      +0.15
-ss_hot   6.153      6.088    1.06     0.00    -10.90     +0.45
-ss_cold  4.911      4.800    2.25     0.00    -6.53      +0.13
-ff_cold  6.213      6.035    2.87     0.00    -8.28      +0.04
-=======  =========  =======  =======  ======  =========  ========
+=======  =====  ======  ======  ======  ======  ======  =====  =========
+Corner   Tail   Sink 1  Sink 2  Out 1   Out 2   Kelvin  gm     gm sch.
+         (%)    (%)     (%)     (%)     (%)     (%)     (mS)   (mS)
+=======  =====  ======  ======  ======  ======  ======  =====  =========
+tt       +1.18  -1.00   -0.84   -1.03   -1.03   +0.77   17.26  20.48
+ss_hot   +1.24  -0.99   -0.85   -0.75   -0.75   +0.52   16.84  20.14
+ss_cold  +0.90  -0.81   -0.65   -1.06   -1.06   +0.85   17.12  20.34
+ff_cold  +1.16  -1.03   -0.84   -1.45   -1.45   +1.13   17.53  20.75
+=======  =====  ======  ======  ======  ======  ======  =====  =========
 
-=======  ==========  =========  =================
-Corner   gm rc (mS)  gm c (mS)  gm schematic (mS)
-=======  ==========  =========  =================
-tt       17.32       17.79      20.48
-ss_hot   16.90       17.55      20.14
-ss_cold  17.18       17.74      20.35
-ff_cold  17.60       17.92      20.75
-=======  ==========  =========  =================
-
-The drawn core loses 12.8 to 13.6 % of its schematic gm to wiring capacitance alone (c against schematic) and 15.2 to 16.1 % with wire resistance as well. Most of the capacitance is on ep and en. On an earlier revision of the drawing, removing the extracted capacitors of those two nets alone raised the c figure at tt from 17.7 to 19.7 mS. Capacitance on the emitter node raises the impedance of the off-core 1.4 nH degeneration at 5.8 GHz. Wire resistance costs at most 2.9 % of the tail and 3.7 % of gm (rc against c). The quad sink current is 4.8 % lower with rc than on the schematic at tt (2.649 against 2.782 mA per side). That figure is from the tt decks of the rc and schematic runs above, rerun in ngspice with the current of the two quad chokes printed. On the earlier revision most of this loss lay in the sink resistors' generated heads and the gnd return.
-
-With "rc" the Kelvin wire reads 6.5 to 10.9 % low over the corners (10.0 % at tt), close to the 0.45 Ω upper head that it leaves out (see Extraction). With "c" the reading is within 0.5 % of the schematic rsil, as on the schematic.
+The drawn core loses 15.5 to 16.4 % of its schematic gm, most of it to capacitance on ep and en. On an earlier revision of the drawing, removing the extracted capacitors of those two nets alone raised the capacitance-only figure at tt from 17.7 to 19.7 mS, because capacitance on the emitter node raises the impedance of the off-core 1.4 nH degeneration at 5.8 GHz. The output sinks have no degeneration and are the branch most sensitive to ground drop. The wider spine, their source track's stack spread over 28 µm and the larger stacks of the star and the sink plate took them from -1.79 to -1.03 % at tt, while the run-out heads of the sink resistors took the quad sinks from -4.9 to -1.0 % (``signoff sim signoff/mixer_core.toml core_gm --corner tt`` on each revision).
 
 Whole macro
 -----------
 
-``signoff/noomix.toml`` extracts the core with capacitance only, because a whole-macro conversion transient with the rc extraction took 2.8 times as long (413 s against 145 s at tt). The core's own rows on rc, above, are the evidence that its wires cost under 5 %.
+``signoff/noomix.toml`` extracts the core with capacitance only, because a whole-macro conversion transient with the rc extraction took 2.8 times as long (413 s against 145 s at tt). The core's own rows on rc, above, are the evidence that its wires cost under 2 % of each DC branch.
 
 The timing comes from one conversion run at tt each, with the core extracted rc and c (``signoff sim`` of a scratch copy of ``signoff/noomix.toml`` with the core's parasitics switched, ``conversion --corner tt -j 1``). Both runs took the core as drawn before the IF loads were enlarged and the branch currents raised, when its rc netlist held 2073 resistors, and they were not repeated for the present drawing. An earlier run, with the previous bias block and one follower diode per side, found no operating point with "c" (the HBT temperature limiter received NaN), while the rc run converged.
 
@@ -239,13 +256,17 @@ CPU time           413 s       145 s
 Planted faults
 --------------
 
-Both are ``[[fault]]`` entries of ``signoff/mixer_core.toml`` built with ``make layout``, and both are caught in the run above.
+Each is a ``[[fault]]`` entry of ``signoff/mixer_core.toml`` built with ``make layout``, and each is caught in the run above. Since every via call takes its current, a single cut can only be slipped in as a small box marked signal-only (current 0), which is how the two cut faults are written.
 
-=============================  ==================================================  ====================================
-Patch                          Slip                                                Caught by
-=============================  ==================================================  ====================================
-``quad_bases_swapped.patch``   the quad's upper row takes its base tracks in the   LVS
-                               wrong order, so its units see the other LO phase
-``tail_single_cut.patch``      the rsil's return to the gnd star is one Via2 cut   tail_loss, 18.7 to 25.5 % over the
-                                                                                   four corners
-=============================  ==================================================  ====================================
+=================================  ==================================================  ====================================
+Patch                              Slip                                                Caught by
+=================================  ==================================================  ====================================
+``quad_bases_swapped.patch``       the quad's upper row takes its base tracks in the   LVS
+                                   wrong order, so its units see the other LO phase
+``tail_single_cut.patch``          the sense resistor's force plate reaches the mon    branch_tail, -17.2 to -23.3 % over
+                                   plate through one Via2 cut                          the four corners
+``sink_single_cut.patch``          the s1 sink resistor's return to the gnd plate is   branch_sink1, -12.0 to -16.0 %
+                                   one Via2 cut
+``sense_on_force_plate.patch``     the mon port sits on the force plate of the sense   kelvin_sense, +1.94 to +4.24 %,
+                                   resistor's upper head                               outside at three corners
+=================================  ==================================================  ====================================

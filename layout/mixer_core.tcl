@@ -525,7 +525,7 @@ set y [expr {$y_drain + $if_width / 2 + 0.5}]
 lappend bars $y
 
 # gnd returns on topmetal1 down the axis to the star under the sense resistor; the output sinks
-# have no degeneration and lose about 0.8 % of their current per mv of drop, which sets the width
+# have no degeneration, so the drop along the spine sets their current, and the width with it
 set spine_width 30.0
 vwire metal6 0 $y_gnd_spine [expr {$y_source + 1.0}] $spine_width
 

@@ -57,11 +57,13 @@ Rows of the project's own:
 | tail_monitor | 0.43 % | ss_hot | within 5 % | tail_monitor |
 | tail_monitor_changed | 0.41 % | ss_hot | within 5 % | tail_monitor |
 | tail_monitor_moved | 22.5 % | ss_hot | at least 10 % | tail_monitor |
-| core tail_loss (mixer_core alone, extracted rc) | 2.87 % | ff_cold | within 5 % | core_gm, signoff/mixer_core.toml |
-| core kelvin_sense (extracted rc) | -10.9 % | ss_hot | -15 to +5 % | core_gm |
-| core gm (extracted rc) | 16.90 mS | ss_hot | at least 16.2 mS | core_gm |
+| core branch_tail (mixer_core alone, extracted rc) | +1.24 % | ss_hot | within 2 % | core_gm, signoff/mixer_core.toml |
+| core branch_sink1, branch_sink2 | -1.03 %, -0.85 % | ff_cold, ss_hot | within 2 % | core_gm |
+| core branch_out1, branch_out2 | -1.45 %, -1.45 % | ff_cold | within 2 % | core_gm |
+| core kelvin_sense (extracted rc) | +1.13 % | ff_cold | within 2 % | core_gm |
+| core gm (extracted rc) | 16.84 mS | ss_hot | at least 16.2 mS | core_gm |
 
-The core passes DRC and LVS with 1488 fF of extracted wiring in the same run. Every planted fault is caught there: no_startup, balun_arm_reversed, monitor_on_ground and selects_swapped in signoff/noomix.toml, quad_bases_swapped and tail_single_cut in signoff/mixer_core.toml. The IF offset's mean comes from the LO's self-mixing through the core's wiring (doc/design_notes.rst). The input compression point, the crossings and the S11 sweep were last run on the schematic or on the earlier core (doc/design_notes.rst, doc/crossings.rst).
+The core's rows come from `signoff run signoff/mixer_core.toml -j 2` on the redrawn core, not yet from a CI run; the core passes DRC and LVS there with 1552 fF of extracted wiring. Every planted fault is caught: no_startup, balun_arm_reversed, monitor_on_ground and selects_swapped in signoff/noomix.toml (CI run), quad_bases_swapped, tail_single_cut, sink_single_cut and sense_on_force_plate in signoff/mixer_core.toml. The IF offset's mean comes from the LO's self-mixing through the core's wiring (doc/design_notes.rst). The input compression point, the crossings and the S11 sweep were last run on the schematic or on the earlier core (doc/design_notes.rst, doc/crossings.rst).
 
 ## Blocks
 
