@@ -28,7 +28,7 @@ cmon dcmon 0 10p
 
 * copy of the sense resistor, read at 1 ma
 isense 0 rsense 1m
-xsense rsense 0 0 rsil w=10u l=5u
+xsense rsense 0 0 rsil w=20u l=11.28u
 
 .control
 * the tail current is the pair's emitter current through both off-core emitter coils

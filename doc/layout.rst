@@ -168,7 +168,7 @@ The tail monitor reads the sense resistor (rsil, 20 x 11.28 µm, 4.40 Ω in the 
 
 The reading outside the core is taken against the tester's ground, so any resistance that the sense return shares with the macro's ground route adds to it. The reading moves by 1 µV per mΩ of shared resistance for each mA of ground current that the resistance carries. The core's own return alone is 13.7 mA at tt (tail, both quad sinks and both output sinks, from the rc run below), which moves the 24.5 mV reading by 13.7 µV, or 0.056 %, per mΩ. At ss_cold the figures are 11.3 mA and 17.8 mV, or 0.063 % per mΩ, so 2 % of the reading is spent by about 32 mΩ, and less once the rest of the macro's return shares the route.
 
-The schematic and the capacitance-only extraction simulate the rsil with its model heads (postsim=0), so on them the reading is 10.0 to 13.3 % above the body (``signoff sim signoff/mixer_core.toml core_gm --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 1``). The macro's own tail monitor rows, which run on the "c" extraction against a schematic rsil copy, see the model value, while the drawn four-wire sense reads the body.
+The schematic and the capacitance-only extraction simulate the rsil with its model heads (postsim=0), so on them the reading is 10.0 to 13.3 % above the body (``signoff sim signoff/mixer_core.toml core_gm --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 1``). The macro's own tail monitor rows, which run on the "c" extraction against a schematic rsil copy of the drawn size, see the model value, while the drawn four-wire sense reads the body. Those rows read 0.03 to 0.43 % (tail_monitor), 0.03 to 0.41 % (tail_monitor_changed) and 22.5 to 35.0 % (tail_monitor_moved) at tt, ss_hot, ss_cold and ff_cold (``signoff sim signoff/noomix.toml tail_monitor --corner tt,ss_hot,ss_cold,ff_cold -j 2``). With the copy left at the earlier 10 x 5 µm they read -1.56 to +1.75 %, because the heads' share and temperature coefficient differ with the size.
 
 Extraction
 ----------
