@@ -46,7 +46,7 @@ Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V an
 | model_agreement | +0.14 dB | ff_cold | within 1 dB | model |
 | flow_routing, flow_setup, flow_hold | 0, 1.432 ns, 0.160 ns | routed, slow and fast corners, 5 % derate | 0, at least 0 ns | flow |
 | nf_ssb (stretch) | 8.94 dB at 290 K, estimate from .noise with the quad frozen, schematic sub-blocks | tt | at most 12 dB | noise |
-| if_offset (stretch) | -44.7 mV at 3 sigma, unmet | tt, 20 samples | 3 sigma within 30 mV | offset |
+| if_offset (stretch) | 12.8 mV at 3 sigma, sigma 4.12 mV, from `signoff sim signoff/noomix.toml offset --corner tt -j 2` on the redrawn core, not yet a CI run | tt, 20 samples | 3 sigma within 30 mV | offset |
 
 Rows of the project's own:
 
@@ -58,12 +58,12 @@ Rows of the project's own:
 | tail_monitor_changed | 0.41 % | ss_hot | within 5 % | tail_monitor |
 | tail_monitor_moved | 22.5 % | ss_hot | at least 10 % | tail_monitor |
 | core branch_tail (mixer_core alone, extracted rc) | +1.24 % | ss_hot | within 2 % | core_gm, signoff/mixer_core.toml |
-| core branch_sink1, branch_sink2 | -1.03 %, -0.85 % | ff_cold, ss_hot | within 2 % | core_gm |
-| core branch_out1, branch_out2 | -1.45 %, -1.45 % | ff_cold | within 2 % | core_gm |
+| core branch_sink1, branch_sink2 | -1.11 %, -0.91 % | ff_cold, ss_hot | within 2 % | core_gm |
+| core branch_out1, branch_out2 | -1.51 %, -1.51 % | ff_cold | within 2 % | core_gm |
 | core kelvin_sense (extracted rc) | +1.13 % | ff_cold | within 2 % | core_gm |
 | core gm (extracted rc) | 16.84 mS | ss_hot | at least 16.2 mS | core_gm |
 
-The core's rows come from `signoff run signoff/mixer_core.toml -j 2` on the redrawn core, not yet from a CI run; the core passes DRC and LVS there with 1552 fF of extracted wiring. Every planted fault is caught: no_startup, balun_arm_reversed, monitor_on_ground and selects_swapped in signoff/noomix.toml (CI run), quad_bases_swapped, tail_single_cut, sink_single_cut and sense_on_force_plate in signoff/mixer_core.toml. The IF offset's mean comes from the LO's self-mixing through the core's wiring (doc/design_notes.rst). The input compression point, the crossings and the S11 sweep were last run on the schematic or on the earlier core (doc/design_notes.rst, doc/crossings.rst).
+The core's rows come from `signoff run signoff/mixer_core.toml -j 2` on the redrawn core, not yet from a CI run; the core passes DRC and LVS there with 1390 fF of extracted wiring. Every planted fault is caught: no_startup, balun_arm_reversed, monitor_on_ground and selects_swapped in signoff/noomix.toml (CI run), quad_bases_swapped, tail_single_cut, sink_single_cut and sense_on_force_plate in signoff/mixer_core.toml. With the quad base nodes redrawn, the IF offset with no mismatch is +1.30 mV extracted against +0.87 mV on the schematic, and `make coupling` prints the coupling table of the core's RF, LO and IF nets (doc/layout.rst). The input compression point, the crossings and the S11 sweep were last run on the schematic or on the earlier core (doc/design_notes.rst, doc/crossings.rst).
 
 ## Blocks
 
