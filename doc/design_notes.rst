@@ -287,7 +287,26 @@ The second attempt raised the quad current and with it the DC drop on the loads 
 
 A cold-start operating point failed in 9 of 20 mismatch samples with a NaN from the HBT self-heating, and the same samples run with the HBT mismatch taken out. The offset bench therefore ramps the supplies from zero with uic and turns the LO on at 1 µs; on two samples that both forms finished, the offsets agreed within 0.002 mV.
 
-The drawn core keeps three followers per side with the 8.5 x 13.4 µm loads of the third attempt, because its follower row holds ten unit slots, two collector diodes and three followers on each side. On the extracted core the offset bench then gives a 3 sigma offset of -42.4 mV about a mean of -22.4 mV (sigma 6.65 mV, `signoff sim signoff/noomix.toml offset --corner tt -j 3`, 20 samples, extracted c), so the spread stays near the schematic's and the mean carries the miss. Without mismatch the same deck gives -23.0 mV extracted against +0.87 mV on the schematic, and 0 mV on both with the LO off, so the mean is the LO mixing with itself through the wiring. The extracted netlist couples bp 10.7 fF to rfp and bn 13.4 fF to rfn, while each couples less than 1 fF to the other side's gm base: every p net rises on the left of the device column and every n net on the right, so each quad base track runs beside and across its own side's gm base riser, and the two LO phases reach the gm pair as a differential signal that the quad converts to DC. The fix is a drawing change that is not made yet: the quad base tracks must couple equally to rfp and rfn (base risers split over both sides, or a grounded shield between the base and gm risers). Until then if_offset stays unmet.
+The drawn core keeps three followers per side with the 8.5 x 13.4 µm loads of the third attempt, because its follower row holds ten unit slots, two collector diodes and three followers on each side. On the extracted core the offset bench then gives a 3 sigma offset of -42.4 mV about a mean of -22.4 mV (sigma 6.65 mV, `signoff sim signoff/noomix.toml offset --corner tt -j 3`, 20 samples, extracted c), so the spread stays near the schematic's and the mean carries the miss. Without mismatch the same deck gives -23.0 mV extracted against +0.87 mV on the schematic, and 0 mV on both with the LO off, so the mean is the LO mixing with itself through the wiring. The extracted netlist couples bp 10.7 fF to rfp and bn 13.4 fF to rfn, while each couples less than 1 fF to the other side's gm base: every p net rises on the left of the device column and every n net on the right, so each quad base track runs beside and across its own side's gm base riser, and the two LO phases reach the gm pair as a differential signal that the quad converts to DC. The core was then redrawn so that no LO track runs beside an RF track (Core drawn for capacitance, below).
+
+Core drawn for capacitance
+--------------------------
+
+The first redraw of the core carried its currents but put about 290 fF on each quad base node (16 device bases, wiring on 2 µm tracks across the whole ladder with risers outside it, and 50 fF from bp to bn), 84 to 90 fF on each gm base, and a differential LO-to-RF coupling of 22.5 fF, which became the -23 mV mean of the IF offset. In the present drawing each quad base rises on Metal3 inside the array, from its base resistor's head through the four quad rows to its Cq, which stands in a band of its own just above the quad. The quad base tracks are 1 µm wide, 3 µm apart and reach only their own units, and their order alternates from row to row. No LO track runs beside an RF track anywhere, so no cage or twist was needed. `make coupling` reads the coupling table from the extraction (doc/layout.rst).
+
+Four things were met on the way:
+
+- A widened gm riser tap in the base resistor row came 0.1 µm from a head landing on Metal2 (DRC M2.b), so the row's track was moved up 0.3 µm.
+- A quad track under 1 µm leaves the stub's Via1 box fewer than the two guaranteed cuts that the base current needs, so 1 µm is the narrowest quad base track.
+- In a scratch AC deck that worked out the base node capacitance, ngspice read the literal (0+1j) as a real number and gave -47 fF; the function j() gives the imaginary unit.
+- Each quad base node still carries 161 fF (95 fF of device bases, 31 fF of wiring to ground, 9.7 fF to the other phase counted twice, 11 fF to e1 and e2). Widening the bp-bn gap from 3 to 6 µm took the coupling only to 9.0 fF, so what is left sits in the stubs and the abutting kit cells.
+
+Branch currents of the redrawn returns
+--------------------------------------
+
+The branch rows compare each DC branch of the extracted core with a schematic copy in the same deck (benches/core_gm.sp). On the first redraw the quad sinks read -4.9 %, because the generated resistor heads and small vias added about 3 Ω to their 41 Ω emitter resistors. Both heads of each sink resistor are now run out with more contact rows (no guard ring, dummies tied to the ladder) and the r-riser and gnd-plate vias widened, which brings them to about -1 %. The output sinks read -1.8 %, because they have no degeneration and saw the drop of the ground spine and its stack, and a 30 µm spine (40 µm broke the TopMetal1 slit rule) with stacks spread along the source track brought them to about -1 %. With its heads run out the tail reads about +1.2 %, because Magic gives the run-out poly no sheet resistance, so the drawn heads extract lower than the model's heads.
+
+The first run of `make core-hires` found no operating point. Nineteen floating poly pieces that carry only capacitors left the matrix singular, and the extraction script now drops those capacitors. signoff has no setting for Magic's extraction style, so that target extracts the core itself. Magic's resistance extraction crashed on the generated cells' own labels, which the script strips, and the script places each npn13G2 emitter on its net from the collector and base (layout/hires.py).
 
 Model limiter knee
 ------------------
