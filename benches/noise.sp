@@ -18,7 +18,9 @@ xbias vcc 0 vb_gm vb_quad vb_lo vb_ptat vb_ztc vg_sink bias
 * rf from 50 ohm
 vrf rfs 0 dc 0 ac 1
 rrf rfs rf 50
-xrfbal rf rfp rfn 0 rf_balun
+xrfbal rf rbp rbn 0 rf_balun
+xls1 rbp rfp coil l=1.3n
+xls2 rbn rfn coil l=1.3n
 
 * gm pair and its coils
 xgm rfp rfn cp cn ep en tail dp dn mon vb_gm vb_ptat 0 gm_pair

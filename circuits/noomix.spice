@@ -3,7 +3,9 @@
 xbias vcc gnd vb_gm vb_quad vb_lo vb_ptat vb_ztc vg_sink bias
 
 * rf path
-xrfbal rf rfp rfn gnd rf_balun
+xrfbal rf rbp rbn gnd rf_balun
+xls1 rbp rfp coil l=1.3n ; series half of the l-match, tunes out the gm base wiring
+xls2 rbn rfn coil l=1.3n
 xcore rfp rfn lop lon ifp ifn ep en tail dp dn e1 e2 s1 s2 mon vcc gnd vb_gm vb_ptat vb_quad vb_ztc vg_sink mixer_core
 xle1 ep tail coil l=1.4n ; real part of the input near 200 ohm
 xle2 en tail coil l=1.4n

@@ -371,7 +371,7 @@ def coupling():
 
 def gm_pair():
     return ("vrf rfs 0 sin(0 {rf_source} 5.81e9)\nrrf rfs rf 50\n"
-            + copied("noomix", ["xrfbal", "xle1", "xle2", "xlc1", "xlc2", "xw3", "xw4"])
+            + copied("noomix", ["xrfbal", "xls1", "xls2", "xle1", "xle2", "xlc1", "xlc2", "xw3", "xw4"])
             + copied("mixer_core", ["xgm"]))
 
 
