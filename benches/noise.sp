@@ -59,7 +59,9 @@ xw4 rfn 0 cparasitic c=20f
 xw5 ifp 0 cparasitic c=30f
 xw6 ifn 0 cparasitic c=30f
 
-* estimated wire loads inside the core
+* estimated wire loads inside the core, the gm bases from the c extraction (72 to 90 ff)
+xwr1 rfp 0 cparasitic c=80f
+xwr2 rfn 0 cparasitic c=80f
 xwc1 cp 0 cparasitic c=20f
 xwc2 cn 0 cparasitic c=20f
 xwe1 e1 0 cparasitic c=20f

@@ -27,6 +27,8 @@ vprobe dcmon dcmon_load 0
 rmon dcmon_load 0 1meg
 cmon dcmon_load 0 10p
 
+.include $ROOT/benches/operating_point.inc
+
 .control
 save i(vprobe) @n.xdut.xdet.xm1.nsg13_hv_nmos[ids]
 tran 5p 40n 0 5p

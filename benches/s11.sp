@@ -25,6 +25,8 @@ cif2 ifn 0 1p
 rmon dcmon 0 1meg
 cmon dcmon 0 10p
 
+.include $ROOT/benches/operating_point.inc
+
 .control
 set wr_singlescale
 set wr_vecnames

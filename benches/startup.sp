@@ -29,6 +29,8 @@ xdut vcc vdd 0 rf lo ifp ifn tm1 tm0 dcmon noomix
 * the on state for the reference operating point, so that it is found with the start-up device missing too
 .nodeset v(xdut.xbias.nb)=0.8 v(xdut.xbias.e2)=0.05
 
+.include $ROOT/benches/operating_point.inc
+
 .control
 * the ptat core current is read as the drop on its delta-vbe resistor, 0.2 us after the ramp ends;
 * with the core left off the step falls to about 6 ps once the ramp ends, so each later microsecond costs minutes

@@ -478,7 +478,7 @@ def macro_deck(paths, dbm=-30):
 
 def model_deck(values, settings, osdi=None):
     title, body = conversion_text().split("\n", 1)
-    body = body.replace(".include $ROOT/circuits/noomix.spice\n", "")
+    body = body.replace(".include $ROOT/circuits/noomix.spice\n", "").replace(".include $ROOT/benches/operating_point.inc\n", "")
     lines = body.split("\n")
     duts = [index for index, line in enumerate(lines) if line.startswith("xdut ")]
     if len(duts) != 1:
