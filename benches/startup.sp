@@ -26,10 +26,22 @@ cmon dcmon 0 10p
 
 xdut vcc vdd 0 rf lo ifp ifn tm1 tm0 dcmon noomix
 
-* the on state for the reference operating point, so that it is found with the start-up device missing too
-.nodeset v(xdut.xbias.nb)=0.8 v(xdut.xbias.e2)=0.05
-
-.include $ROOT/benches/operating_point.inc
+* the on state for the reference operating point, so that it is found with the start-up device missing too;
+* scaled by vstart, because uic takes a nodeset as the state at zero time and the ramp must start from zero
+.nodeset v(xdut.dn)={vstart*(vdd-0.07)} v(xdut.dp)={vstart*(vdd-0.07)} v(xdut.e1)={vstart*(vdd-2.17)} v(xdut.e2)={vstart*(vdd-2.17)}
+.nodeset v(xdut.en)={vstart*(vdd-2.17)} v(xdut.ep)={vstart*(vdd-2.17)} v(xdut.hold)={vstart*(vdd-1.26)} v(xdut.lbn)={vstart*(vdd-1.13)}
+.nodeset v(xdut.lbp)={vstart*(vdd-1.13)} v(xdut.ln)={vstart*(vdd-0.42)} v(xdut.lon)={vstart*(vdd-0.67)} v(xdut.lop)={vstart*(vdd-0.67)}
+.nodeset v(xdut.lp)={vstart*(vdd-0.42)} v(xdut.ls)={vstart*(vdd-0.40)} v(xdut.rbn)={vstart*(vdd-1.34)} v(xdut.rbp)={vstart*(vdd-1.34)}
+.nodeset v(xdut.rfn)={vstart*(vdd-1.34)} v(xdut.rfp)={vstart*(vdd-1.34)} v(xdut.s1)={vstart*(vdd-2.23)} v(xdut.s2)={vstart*(vdd-2.23)}
+.nodeset v(xdut.tail)={vstart*(vdd-2.19)} v(xdut.vb_gm)={vstart*(vdd-1.34)} v(xdut.vb_lo)={vstart*(vdd-1.13)} v(xdut.vb_ptat)={vstart*1.02}
+.nodeset v(xdut.vb_quad)={vstart*(vdd-1.36)} v(xdut.vb_ztc)={vstart*0.98} v(xdut.vg_sink)={vstart*1.30}
+.nodeset v(xdut.xbias.c2)={vstart*0.77} v(xdut.xbias.cp)={vstart*1.81} v(xdut.xbias.cq)={vstart*(vdd-0.34)} v(xdut.xbias.cv)={vstart*1.53}
+.nodeset v(xdut.xbias.cz)={vstart*1.77} v(xdut.xbias.dv)={vstart*(vdd-1.40)} v(xdut.xbias.e2)={vstart*0.06} v(xdut.xbias.ep)={vstart*0.20}
+.nodeset v(xdut.xbias.eq)={vstart*0.15} v(xdut.xbias.ez)={vstart*0.15} v(xdut.xbias.fp)={vstart*(vdd-1.34)} v(xdut.xbias.fv)={vstart*(vdd-1.63)}
+.nodeset v(xdut.xbias.fz)={vstart*(vdd-1.33)} v(xdut.xbias.kick)={vstart*0.73} v(xdut.xbias.kp)={vstart*1.36} v(xdut.xbias.kv)={vstart*1.02}
+.nodeset v(xdut.xbias.kz)={vstart*1.25} v(xdut.xbias.lq)={vstart*(vdd-2.04)} v(xdut.xbias.mq)={vstart*(vdd-1.28)} v(xdut.xbias.nb)={vstart*0.77}
+.nodeset v(xdut.xbias.ng)={vstart*1.82} v(xdut.xbias.pg)={vstart*(vdd-1.32)} v(xdut.xbias.sgm)={vstart*(vdd-0.51)} v(xdut.xbias.slo)={vstart*(vdd-0.30)}
+.nodeset v(xdut.xbias.uq)={vstart*(vdd-0.53)} v(xdut.xbias.vbv)={vstart*0.75}
 
 .control
 * the ptat core current is read as the drop on its delta-vbe resistor, 0.2 us after the ramp ends;
