@@ -30,10 +30,21 @@ cmon dcmon 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rf) v(rf3)
+save v(rf) v(rf3) v(xdut.xcore.bp) v(xdut.xcore.bn)
 tran 5p 70n 0 5p
 let vport = v(rf)
 let vsrc = v(rf3)
 wrdata s11.txt vport vsrc
+
+* lo swing at the quad bases, the smaller side
+meas tran bp_high max v(xdut.xcore.bp) from=20n to=70n
+meas tran bp_low min v(xdut.xcore.bp) from=20n to=70n
+meas tran bn_high max v(xdut.xcore.bn) from=20n to=70n
+meas tran bn_low min v(xdut.xcore.bn) from=20n to=70n
+let sides = vector(2)
+let sides[0] = (bp_high-bp_low)/2
+let sides[1] = (bn_high-bn_low)/2
+let lo_swing_v = vecmin(sides)
+print lo_swing_v
 .endc
 .end
