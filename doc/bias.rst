@@ -8,14 +8,14 @@ The bias block contains a self-biased PTAT core, a zero-TC current, three VCC-re
 
 Start-up is a weak PMOS pull-up (xmpu) on a kick node that turns on an NMOS (xmsu) from the PMOS gate line into the core's diode. A copy of the core's diode (xqsd) pulls the kick down once the core conducts, and an NMOS follower of the cascode gate (xmkc) catches the kick near the diode's own level, so that xqsd stays out of saturation and xmsu sees about zero Vgs.
 
-The zero-TC current (0.345 mA) is 39 % PTAT plus 61 % Vbe/R from a Vbe-over-R cell of 12.3 kΩ. The reference of the gm and LO tails (0.25 mA at tt, on vb_ptat) is 70 % PTAT and 30 % Vbe/R, which raises the tails at -40 C for the input compression point and lowers them at 125 C. vb_ptat and vb_ztc are the bases of reference npns at a third and a half of their sinks' unit current, whose emitter resistors add VT ln 3 and VT ln 2 so that a sink of unit density copies them. Each has an npn beta helper whose collector sits one NMOS Vgs below VCC. A resistor in each reference collector (20 kΩ for xqv, 1.8 kΩ for xqp, 1.5 kΩ for xqz) drops 0.45 to 0.52 V, so the reference devices stay under 1.5 V Vce, and a cap_cmim on each collector node (0.8, 1.0 and 1.7 pF) sets the loop's dominant pole. vg_sink is a diode-connected half-unit sg13_hv NMOS at 125 uA. The quad sinks run at 0.69 mA per unit, 15 % above the 0.6 mA of the first design, so each side carries 2.78 mA at tt.
+The zero-TC current (0.3 mA) is 39 % PTAT plus 61 % Vbe/R from a Vbe-over-R cell of 12.3 kΩ. The reference of the gm and LO tails (0.25 mA at tt, on vb_ptat) is 70 % PTAT and 30 % Vbe/R, which raises the tails at -40 C for the input compression point and lowers them at 125 C. vb_ptat is the base of four reference npn units at a twelfth of the tail unit density, and vb_ztc of one npn at half its sink unit's current. Their emitter resistors add VT ln 12 and VT ln 2, so that a sink of unit density copies them. The vb_ptat reference and the PTAT core's emitter resistor are each four parallel rppd strips, so that the area and sheet mismatch of single devices averages out. Each has an npn beta helper whose collector sits one NMOS Vgs below VCC. A resistor in each reference collector (20 kΩ for xqv, 1.8 kΩ for the xqp units, 1.5 kΩ for xqz) drops 0.45 to 0.52 V, so the reference devices stay under 1.5 V Vce, and a cap_cmim on each collector node (0.8, 1.0 and 1.7 pF) sets the loop's dominant pole. vg_sink is a diode-connected half-unit sg13_hv NMOS at 125 uA. The quad sinks run at 0.6 mA per unit, so each side carries about 2.4 mA at tt.
 
-vb_gm and vb_lo are a PTAT drop from VCC buffered by an npn follower at 0.35 mA on an sg13_hv NMOS sink. vb_quad is a node 2.17 V below VCC, set by the zero-TC current in an rppd, with two diodes above it fed from a 20 kΩ rppd and a 0.35 mA follower whose collector drops 0.35 V on a 0.9 kΩ rppd.
+vb_gm and vb_lo are a PTAT drop from VCC buffered by an npn follower at 0.2 mA on an sg13_hv NMOS sink. vb_quad is a node 2.17 V below VCC, set by the zero-TC current in an rppd, with two diodes above it fed from a 20 kΩ rppd and a 0.2 mA follower whose collector drops 0.35 V on a 0.9 kΩ rppd.
 
 Operating point
 ---------------
 
-Every MOS of the bias block and every sink that copies one of its references, from one operating point of the whole macro on the schematic at each corner with the LO and RF off (`make bias-table`). The margin is Vds - Vdsat for a MOS, with Vdsat as the kit's PSP model gives it, and Vce - 0.4 V for an npn13G2. The outputs of the same runs:
+Every MOS of the bias block and every sink that copies one of its references, from one operating point of the whole macro on the schematic at each corner with the LO and RF off (`make bias-table`). The tables are those of the earlier bias (0.345 mA zero-TC reference, 0.35 mA followers, one xqp) and have not been rerun since. The margin is Vds - Vdsat for a MOS, with Vdsat as the kit's PSP model gives it, and Vce - 0.4 V for an npn13G2. The outputs of the same runs:
 
 .. list-table::
    :header-rows: 1

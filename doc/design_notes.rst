@@ -3,10 +3,48 @@ Design notes
 
 Each entry records a value that departs from the plan, or a failure met while designing, with its cause and fix. Each figure names its run and says whether the core was the schematic or the extraction.
 
-Input match without a separate L-match
---------------------------------------
+Input L-match
+-------------
 
-The plan put an L-match between the balun and the transconductor. With 0.6 pF base-emitter cap_cmim and 1.4 nH emitter coils, the pair's own differential input is close to 200 Ω (190 - j20 Ω at 5.8 GHz in an AC run of gm_pair with 1.3 nH, 225 - j11 Ω with 1.6 nH), so the lattice balun meets it directly and the L-match is left out (schematic). The series 3 pF blocks remain for DC. The transconductance from the differential input to the differential collector current is 19 mS in that run, against 13 mS in the plan, so the gain margin is larger and the compression is set by the 6 mA tail.
+The first schematic left the L-match out, because the pair's own differential input was close to 200 Ω (190 - j20 Ω at 5.8 GHz in an AC run of gm_pair). The wiring of the drawn core then put 72 to 90 fF on each gm base, and S11 rose from -19.7 dB (schematic core) to -12.2 dB at tt and -10.97 dB at ff_cold. A series coil of 1.3 nH (the Q = 10 coil model) now sits in each arm between the balun's DC blocks and the core, in circuits/noomix.spice, with the same value at every corner. The noise bench carries the same coils and 80 fF on each gm base in place of the extraction.
+
+S11 with the coils, extracted core (c), LO on (`signoff sim signoff/noomix.toml s11 --corner tt,ss_hot,ss_cold,ff_cold -j 2` and `signoff sim sweeps/noomix.toml s11 --corner ff_hot_low,ss_passives_bcs,ff_passives_wcs -j 2`), before the bias change below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 5.725 GHz (dB)
+     - 5.8 GHz (dB)
+     - 5.875 GHz (dB)
+   * - tt
+     - -24.59
+     - -23.30
+     - -22.78
+   * - ss_hot
+     - -29.78
+     - -28.77
+     - -29.84
+   * - ss_cold
+     - -26.93
+     - -25.69
+     - -24.97
+   * - ff_cold
+     - -19.33
+     - -18.74
+     - -18.32
+   * - ff_hot_low
+     - -24.33
+     - -22.96
+     - -22.30
+   * - ss_passives_bcs
+     - -24.35
+     - -22.89
+     - -22.32
+   * - ff_passives_wcs
+     - -23.41
+     - -22.68
+     - -22.12
 
 Coupling capacitor and collector choke
 --------------------------------------
@@ -298,3 +336,18 @@ Quad conversion above 2/π
 -------------------------
 
 The quad block bench gives an IF current 0.642 times the RF current that the same injection puts through the frozen quad at tt, 0.85 % more than the 2/π (0.637) of ideal switching, which a plain tanh steering cannot reach. The split of the injected current between the quad and the sink chokes does not explain it: with ammeters in series with the chokes, their RF current was 0.174 mA frozen and 0.172 mA switching (scratch copies of the block decks at tt, not committed), which moves the quad's share by 0.2 %. The cause is not found. The model scales the tanh steering by kq, the measured ratio over the fundamental of tanh at the measured base drive, so the excess is carried into the model as measured. kq is 1.006 to 1.011 over the corners.
+
+Operating point from a nodeset
+------------------------------
+
+The 1 TΩ node shunt is out of the [spice] options. Every whole-macro deck whose transient starts from an operating point includes benches/operating_point.inc, a .nodeset on the top-level nets and the bias nodes, taken from a converged operating point at tt, with each net that follows VCC written as an offset from {vdd}. With it the operating points of the conversion, s11, s11_sweep, detector, power_order and compression_sweep decks converge at the four corners and at the three crossings, where without it the s11 deck stopped on the HBT self-heating NaN at ss_cold. The startup deck scales the same seeds by vstart, because uic takes a nodeset as the state at zero time, and its ramp must start from zero. A supply ramp was not used for the RF benches, because their 5 ps step would run through the microsecond that the bias needs to settle.
+
+The seeds do not follow a change of the bias. Stale seeds after the bias change below stopped the s11 operating point at tt, and so did seeds regenerated from a converged state, so the nodeset must be regenerated and checked at every corner whenever the bias moves.
+
+Bias mismatch and supply current
+--------------------------------
+
+A sensitivity run of the bias block bench at tt (each npn13G2 area up by the kit's 10 % sigma in turn, each MOS gate offset by its kit sigma, each rppd length up by 1.5 % and width up by 10 nm) split the tail current's spread. With one Nx = 1 device against one Nx = 8 device, the delta-Vbe pair gave 3.9 and 3.7 % of tail per sigma, and the single xqp 1.5 %. The resistors of the PTAT core (xr1) and of the tail reference (xrp) gave 1.3 and 1.7 % per 1.5 % of sheet. The PTAT core's positive loop gain of 0.35 multiplies its own errors by about 1.5, so the pair's drop (ptat_drop_mv of the supply bench) spreads by 3.6 % even with 4 against 32 units.
+
+With the pair as 4 against 32 units, xqp as four units and xr1 and xrp each as four strips, 20 samples at tt of the supply bench gave a tail sigma of 3.34 % and a supply current of 19.11 mA mean with 0.443 mA sigma. A pair of 8 against 64 units gives 1.6 and 0.6 % per unit sigma in the sensitivity run, about 2.9 % of tail in all. Either array left the operating point of the whole macro at tt without convergence, while every change of the bias alone converged, so the pair is back at one against eight and the rest is kept.
+
