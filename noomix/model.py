@@ -370,7 +370,7 @@ def coupling():
 
 def gm_pair():
     return (f"vrf rfs 0 sin(0 {{rf_source}} {RF_HZ:.6g})\nrrf rfs rf 50\n"
-            + copied("noomix", ["xrfbal", "xle1", "xle2", "xlc1", "xlc2", "xw3", "xw4"])
+            + copied("noomix", ["xrfbal", "xls1", "xls2", "xle1", "xle2", "xlc1", "xlc2", "xw3", "xw4"])
             + copied("mixer_core", ["xgm"]))
 
 
@@ -478,7 +478,7 @@ def macro_deck(paths, dbm=-30):
 
 def model_deck(values, settings, osdi=None):
     title, body = conversion_text().split("\n", 1)
-    body = body.replace(".include $ROOT/circuits/noomix.spice\n", "")
+    body = body.replace(".include $ROOT/circuits/noomix.spice\n", "").replace(".include $ROOT/benches/operating_point.inc\n", "")
     lines = body.split("\n")
     duts = [index for index, line in enumerate(lines) if line.startswith("xdut ")]
     if len(duts) != 1:

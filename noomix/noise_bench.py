@@ -13,6 +13,7 @@ from .tones import IF_HZ, IMAGE_HZ, LO_HZ, RF_HZ
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_FILE = ROOT / "circuits/noomix.spice"
+NODESET_FILE = ROOT / "benches/operating_point.inc"
 TOP = "noomix"
 CORE = "mixer_core"
 CORE_INSTANCE = "xcore"
@@ -166,7 +167,7 @@ def measure(folder, paths, celsius, hold=None):
     """The SSB estimate on the drawn core, with the quad frozen at the lo drive measured at its bases."""
     cells, found = cells_and_groups(paths)
     (folder / "groups.json").write_text(json.dumps(found, indent=1) + "\n")
-    top = [*paths, TOP_FILE]
+    top = [*paths, TOP_FILE, NODESET_FILE]
     cpu = 0.0
     measured = {}
     if hold is None:
