@@ -251,3 +251,108 @@ The plan change that followed was worked through by hand from the netlists and t
      - medium
      - Base routes of every npn13G2 that can pass 1.5 V Vce are drawn wide with via arrays, at most 30 Ω of wire.
      - the base-route wire worked from the drawn geometry at the kit's highest values (25.3 Ω quad, 25.7 Ω gm, doc/layout.rst); base_resistance on the c extraction, because Magic extracts no resistance in the wires to an npn13G2
+
+Review of the redrawn core
+--------------------------
+
+With the core redrawn on current-sized wiring and extracted with wire resistance, the circuits, benches, GDS, extracted netlists, model, measurement code and documents were read and parts re-run. The plan review that followed added P5 to P9. Each case was seen in a simulation, in the GDS or in a file, except where it says estimated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The drawn core put 72 to 90 fF on each gm base, and S11 fell to -10.97 dB at ff_cold in CI.
+     - high
+     - A 1.3 nH series L-match coil (Q = 10) per arm between the balun's DC blocks and the core, and the gm base tracks drawn 1.4 µm wide and 1.6 µm apart, which leaves about 55 fF per base.
+     - project rows s11_match_5725, s11_match_5800 and s11_match_5875 (at most -15 dB) at every corner; the crossings were run on the earlier bias only
+   * - R2
+     - Quad base and gm base tracks side by side gave a 22.5 fF differential LO-to-RF coupling and a -23 mV offset mean.
+     - high
+     - Quad bases rise inside the array to Cq in a band of their own over the quad, so no LO track runs beside an RF track; four followers per side.
+     - ``make coupling`` (differential sum +0.13 fF); offset without mismatch +1.30 mV extracted against +0.87 mV schematic; if_offset
+   * - R3
+     - The quad base tracks kept one order in every row, so bp and bn loaded the two LO phases unequally.
+     - medium
+     - Base and collector track order alternates from row to row; every differential pair's total capacitance is matched within 5 %.
+     - the coupling table of doc/layout.rst (``make coupling``)
+   * - R4
+     - The LO reached the quad bases at 0.105 to 0.143 V per side against 0.25 V.
+     - medium
+     - Each base node cut from about 290 to 161 fF. The LO buffer and Cq are not retuned yet.
+     - project row lo_swing, unmet and listed in signoff/pending
+   * - R5
+     - The tail monitor's sense shared metal with the force path, and a sense moved onto the current plate passed the old window.
+     - high
+     - A four-wire sense from the body's edge of a 20 x 11.28 µm rsil of the same value, apart from the force run-out.
+     - kelvin_sense within 2 % at every corner; fault sense_on_force_plate
+   * - R6
+     - A via call with no current accepted a single cut on a quad sink return.
+     - high
+     - via, stack and topvia take their current with no default, and every DC branch has a row against a schematic copy.
+     - branch_tail, branch_sink1, branch_sink2, branch_out1 and branch_out2 within 2 %; faults sink_single_cut and tail_single_cut
+   * - R7
+     - The extraction used typical wire resistance at every corner.
+     - medium
+     - One recorded run with Magic's high-resistance style at ss_hot and ff_cold.
+     - ``make core-hires`` (every branch within 5 %, doc/layout.rst)
+   * - R8
+     - The supply current spread by 1.27 mA sigma under mismatch, because the delta-Vbe pair is one instance against one.
+     - high
+     - The mismatch split was run (design notes). The tail reference is four units, the quad sinks are back at 0.6 mA per unit and the bias followers at 0.2 mA, which brings the nominal to 19.3 mA. The pair as 4 against 32 units met the row but the whole-macro operating point at tt did not converge with it, so the pair stays one against eight for now.
+     - project row supply_current_3sigma, unmet and listed in signoff/pending
+   * - R9
+     - The ss_cold operating point rested on a 1 TΩ node shunt.
+     - medium
+     - The shunt is removed. Every whole-macro deck that starts from an operating point reads a typical .nodeset (benches/operating_point.inc), and the start-up deck scales it by its ramp.
+     - every bench of the CI run at every corner
+   * - R10
+     - The noise estimate froze schematic sub-blocks at a base drive the drawn core does not reach.
+     - medium
+     - The noise bench runs the whole macro with the extracted core, measures the LO drive at the quad bases at each corner, and freezes the quad there; switching noise is left out and said so.
+     - nf_ssb; doc/noise.rst
+   * - R11
+     - The datasheet and several documents described superseded circuits and cited scratch run folders.
+     - high
+     - Every datasheet figure sits in a table that ``make datasheet`` writes from the CI run and the longer runs, and the prose quotes none.
+     - reading; the tables are regenerated once the longer runs are made on this core
+   * - R12
+     - Four slips of the model's glue passed every test.
+     - medium
+     - Known-answer tests of the noise factor, the reference gain and the steering near x = 3; the model bench prints nf_model_db beside nf_ssb_db.
+     - tests/test_model.py
+   * - R13
+     - The layout picture drew outlines only; six readers of ngspice's printed values; the tones defined in four modules.
+     - low
+     - Filled layers at part opacity; one reader (noomix/ngspice.py, printed) and one home for the tones (noomix/tones.py).
+     - tests/test_ngspice.py; reading
+   * - P5
+     - Retuning the buffer cannot reach 0.2 V per side while each base node carries about 0.27 pF.
+     - high
+     - The base node was cut first, to 161 fF; the retune against the extracted base network is still to come.
+     - lo_swing
+   * - P6
+     - Returning the quad current alone leaves the supply above 21 mA at mean plus 3 sigma.
+     - high
+     - The bias followers were cut to 0.2 mA as well; ``make p1db`` has not been run on this bias yet.
+     - supply_current_3sigma; make p1db
+   * - P7
+     - Mirroring cannot cancel same-side coupling, and a coplanar shield leaks.
+     - medium-high
+     - No LO track runs beside an RF track, so the same-side coupling is gone rather than shielded.
+     - offset without mismatch; if_offset
+   * - P8
+     - DCMON is read against the tester's ground through shared resistance.
+     - medium-high
+     - The 2 % row at the core's gnd port now; doc/layout.rst gives the reading's shift per mΩ of shared ground.
+     - kelvin_sense; the macro's row once it is assembled
+   * - P9
+     - A 1 + 8 pair leaves the tail near 5.9 % sigma, and the pair explains only part of the 7.9 %.
+     - medium
+     - The split: each pair device gives about 3.8 % of tail per sigma, the single xqp 1.5 % and the resistors 1.3 to 1.7 %. xqp is now four units; the pair's arrays wait on the operating point.
+     - supply_current_3sigma
