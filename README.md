@@ -58,7 +58,7 @@ Rows of the project's own:
 | tail_monitor_changed | 0.41 % | ss_hot | within 5 % | tail_monitor |
 | tail_monitor_moved | 22.5 % | ss_hot | at least 10 % | tail_monitor |
 | s11_match_5725, _5800, _5875 | -19.00, -18.43, -18.03 dB (the s11 command above) | ff_cold | at most -15 dB | s11 |
-| lo_swing | about 0.18 V per side at tt on the redrawn core (scratch copy of the conversion deck); 0.105 V at ss_cold on the earlier core (s11 command above), unmet, listed in signoff/pending | ss_cold | at least 0.2 V | s11 |
+| lo_swing | 0.148 V per side (0.185 V at tt), read from the s11 run folders of a .ci/run on the merged state, unmet, listed in signoff/pending | ss_cold | at least 0.2 V | s11 |
 | supply_current_3sigma | 23.14 mA mean plus 3 sigma (`signoff sim signoff/noomix.toml supply --corner tt --samples 20 -j 2`), unmet, listed in signoff/pending | tt, 20 samples | at most 21 mA | supply |
 | core branch_tail (mixer_core alone, extracted rc) | +1.24 % | ss_hot | within 2 % | core_gm, signoff/mixer_core.toml |
 | core branch_sink1, branch_sink2 | -1.11 %, -0.91 % | ff_cold, ss_hot | within 2 % | core_gm |
