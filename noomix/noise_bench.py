@@ -72,11 +72,16 @@ rif2 ifn 0 2k
 cif2 ifn 0 1p
 rmon dcmon 0 1meg
 cmon dcmon 0 10p
-"""
+{nodeset}"""
+
+
+def nodeset():
+    # vb_quad is a port of the probed macro, so its seed names the bench's node
+    return NODESET_FILE.read_text().replace("v(xdut.vb_quad)", "v(qvb)")
 
 
 def drive_deck(paths, cells):
-    return (f"* noomix lo drive at the quad bases, rf idle\n{includes(paths)}{cells}{BENCH.format()}"
+    return (f"* noomix lo drive at the quad bases, rf idle\n{includes(paths)}{cells}{BENCH.format(nodeset=nodeset())}"
             f"vrf rfs 0 0\nrrf rfs rf 50\n"
             f"vlo los 0 sin(0 {source_amplitude(LO_DBM):.6g} {LO_HZ:.6g})\nrlo los lo 50\n"
             ".control\nset wr_singlescale\nset wr_vecnames\nsave v(qbp) v(qbn)\n"
@@ -101,7 +106,7 @@ def frozen_deck(paths, cells, hold):
     return f"""* noomix noise, quad frozen at its lo extremes on the drawn core
 {includes(paths)}{cells}.options sparse
 .param hold={hold:.6g} state=1
-{BENCH.format()}vrf rfs 0 dc 0 ac 1
+{BENCH.format(nodeset=nodeset())}vrf rfs 0 dc 0 ac 1
 rrf rfs rf 50
 rlo lo 0 50
 vhp hp qvb dc {{state*hold}}
@@ -167,7 +172,7 @@ def measure(folder, paths, celsius, hold=None):
     """The SSB estimate on the drawn core, with the quad frozen at the lo drive measured at its bases."""
     cells, found = cells_and_groups(paths)
     (folder / "groups.json").write_text(json.dumps(found, indent=1) + "\n")
-    top = [*paths, TOP_FILE, NODESET_FILE]
+    top = [*paths, TOP_FILE]
     cpu = 0.0
     measured = {}
     if hold is None:
