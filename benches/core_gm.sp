@@ -84,6 +84,8 @@ rforce2_ref ifn_ref force2_ref 1t
 isense 0 rsense 1m
 xsense rsense 0 0 rsil w=20u l=11.28u postsim=1
 
+.include $ROOT/benches/core_gm_op.inc
+
 .control
 op
 let tail_ma = 1000*(i(l.xle1.l1)+i(l.xle2.l1))

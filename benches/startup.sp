@@ -43,6 +43,8 @@ xdut vcc vdd 0 rf lo ifp ifn tm1 tm0 dcmon noomix
 .nodeset v(xdut.xbias.ng)={vstart*1.82} v(xdut.xbias.pg)={vstart*(vdd-1.32)} v(xdut.xbias.sgm)={vstart*(vdd-0.51)} v(xdut.xbias.slo)={vstart*(vdd-0.30)}
 .nodeset v(xdut.xbias.uq)={vstart*(vdd-0.53)} v(xdut.xbias.vbv)={vstart*0.75}
 
+.nodeset v(xdut.xcore.cp)={vstart*(vdd-0.93)} v(xdut.xcore.cn)={vstart*(vdd-0.93)} v(xdut.xcore.op)={vstart*(vdd-0.99)} v(xdut.xcore.on)={vstart*(vdd-0.99)}
+.nodeset v(xdut.xcore.bp)={vstart*(vdd-1.33)} v(xdut.xcore.bn)={vstart*(vdd-1.33)} v(ifp)={vstart*(vdd-1.83)} v(ifn)={vstart*(vdd-1.83)}
 .control
 * the ptat core current is read as the drop on its delta-vbe resistor, 0.2 us after the ramp ends;
 * with the core left off the step falls to about 6 ps once the ramp ends, so each later microsecond costs minutes

@@ -363,6 +363,11 @@ The 1 TΩ node shunt is out of the [spice] options. Every whole-macro deck whose
 
 The seeds do not follow a change of the bias. Stale seeds after the bias change below stopped the s11 operating point at tt, and so did seeds regenerated from a converged state, so the nodeset must be regenerated and checked at every corner whenever the bias moves.
 
+Off HBTs and the self-heating NaN
+---------------------------------
+
+The CI run on the redrawn core lost the core bench at tt (every stepping method failed) and, on this machine too, the model bench at tt, where the noise bench's frozen deck found no operating point. One npn13G2 with its base held at 0.1 V or less against its emitter, or with all three terminals on one node, sends a NaN into the temperature limiter of the kit's self-heating model in the first Newton iteration of an operating point; held at 0.3 V it does not (single-device decks at tt, not committed). The core's 16 end dummies, and the detector followers with their sink off in TM = 00, are such devices, so every operating point of the macro starts with that NaN, and whether gmin stepping then recovers depends on the seeds: the same deck failed or passed as options or temperature moved a little (the core bench at 10 to 50 C, the frozen deck with a hold of 0.10 to 0.25 V). The bias block alone with its seeds converges without it. Seeding the nets inside the core (gm and quad collectors, quad bases, follower collectors, sink emitters) removed every failure seen: the core bench at the four corners and at 0 to 50 C over the four process corners, the frozen deck at every hold tried, and the start-up fault at tt, where the reference operating point with the start-up device removed had failed. The core bench's seeds are written from benches/operating_point.inc by `python3 -m noomix.seeds write`, and a test checks that they are. A floating collector on the dummies removed the NaN from the core bench alone, but not from the whole macro, and the dummies stay tied to ground.
+
 Bias mismatch and supply current
 --------------------------------
 

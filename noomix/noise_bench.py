@@ -75,9 +75,15 @@ cmon dcmon 0 10p
 {nodeset}"""
 
 
-def nodeset():
+# seeds of the probed nets, typical values: the quad bases sit at vb_quad, its collectors under the if load
+PROBE_SEEDS = ".nodeset v(qbp)={vdd-1.36} v(qbn)={vdd-1.36} v(qop)={vdd-0.99} v(qon)={vdd-0.99}\n"
+FROZEN_SEEDS = (".nodeset v(qbp)={vdd-1.36+state*hold} v(qbn)={vdd-1.36-state*hold} v(hp)={vdd-1.36+state*hold}\n"
+                ".nodeset v(hn)={vdd-1.36-state*hold} v(qop)={vdd-0.99} v(qon)={vdd-0.99}\n")
+
+
+def nodeset(probes=PROBE_SEEDS):
     # vb_quad is a port of the probed macro, so its seed names the bench's node
-    return NODESET_FILE.read_text().replace("v(xdut.vb_quad)", "v(qvb)")
+    return NODESET_FILE.read_text().replace("v(xdut.vb_quad)", "v(qvb)") + probes
 
 
 def drive_deck(paths, cells):
@@ -106,7 +112,7 @@ def frozen_deck(paths, cells, hold):
     return f"""* noomix noise, quad frozen at its lo extremes on the drawn core
 {includes(paths)}{cells}.options sparse
 .param hold={hold:.6g} state=1
-{BENCH.format(nodeset=nodeset())}vrf rfs 0 dc 0 ac 1
+{BENCH.format(nodeset=nodeset(FROZEN_SEEDS))}vrf rfs 0 dc 0 ac 1
 rrf rfs rf 50
 rlo lo 0 50
 vhp hp qvb dc {{state*hold}}
