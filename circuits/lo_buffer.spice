@@ -10,8 +10,8 @@ xq1 outn inp tail gnd npn13G2 Nx=2 ; 2.5 ma peak when switched, 1.25 ma per emit
 xq2 outp inn tail gnd npn13G2 Nx=2 ; as xq1
 
 * loads
-xrl1 outp lp gnd rppd w=3u l=2.1u ; 200 ohm, 0.3 v fundamental per side before cq
-xrl2 outn ln gnd rppd w=3u l=2.1u ; 200 ohm, as xrl1
+xrl1 outp lp gnd rppd w=3u l=1.155u ; 123 ohm, near the best q with 5.6 nh against the quad base load
+xrl2 outn ln gnd rppd w=3u l=1.155u ; 123 ohm, as xrl1
 xrs vcc ls gnd rppd w=6u l=3.45u ; 160 ohm, drops 0.4 v at 2.5 ma to hold the off-device vce
 
 * tail sink

@@ -17,8 +17,8 @@ xlq2 s2 e2 coil l=6n
 * lo path
 xlobal lo lbp lbn gnd lo_balun
 xlobuf lbp lbn lop lon lp ln ls vcc gnd vb_lo vb_ptat lo_buffer
-xlp1 lp ls coil l=2.7n ; shunt peaking, 0.25 v per side at the quad
-xlp2 ln ls coil l=2.7n
+xlp1 lp ls coil l=5.6n ; resonates the lop load, 0.22 v per side at the quad at ss_cold
+xlp2 ln ls coil l=5.6n
 xdet lbp lbn hold det_gate vcc gnd lo_detector
 
 * test mode

@@ -1,6 +1,6 @@
 lo path block bench: balun, buffer, detector and test switch
 
-.param vdd=3.3 vdd_core=1.2 lo_dbm=-4 lpeak=2.7n
+.param vdd=3.3 vdd_core=1.2 lo_dbm=-4 lpeak=5.6n
 .param lo_amp={2*sqrt(2*50*10**(lo_dbm/10)*1e-3)}
 
 .include ../../circuits/coil.spice
