@@ -24,6 +24,9 @@ cif2 ifn 0 1p
 rmon dcmon 0 1meg
 cmon dcmon 0 10p
 
+* a millivolt offset on a volt of common mode, so the tighter tolerance of the earlier runs is kept here
+.options reltol=1e-4
+
 .control
 * the supplies ramp from zero (uic), because some mismatch samples find no operating point from a cold start;
 * the maximum step is left to its default, the 1 ns print step, so the ramp is cheap and the lo's steps come from

@@ -363,6 +363,13 @@ The 1 TΩ node shunt is out of the [spice] options. Every whole-macro deck whose
 
 The seeds do not follow a change of the bias. Stale seeds after the bias change below stopped the s11 operating point at tt, and so did seeds regenerated from a converged state, so the nodeset must be regenerated and checked at every corner whenever the bias moves.
 
+LO swing on the extracted base network
+--------------------------------------
+
+First attempt: with each quad base node cut to 161 fF and the buffer unchanged (200 ohm loads, 2.7 nH peaking), the s11 bench of a .ci/run gave 0.148 V (ss_cold) to 0.191 V (ff_cold) per side at the quad bases, against the 0.2 V of lo_swing. A scratch copy of the s11 deck with the RF off (whole macro, extracted c, four corners) split the loss: Cq and the base node pass 0.77 of the buffer output at every corner, and the buffer output itself swung 0.197 V at ss_cold and 0.243 V at tt, with the LO tail at 2.28 and 2.64 mA. From those swings the output node carries about 0.21 pF, against which a 200 ohm load in series with 2.7 nH presents about 145 ohm. A series R-L load across a capacitance peaks where its reactance is about 1/(omega C) and R is small: 100 to 150 ohm with 5.3 to 6.5 nH gives 190 to 225 ohm in that estimate.
+
+Second attempt: three pairs were run on the same scratch deck at the four corners, 123 ohm with 5.6 nH, 141 ohm with 6 nH and 162 ohm with 6.5 nH, which gave 0.222, 0.217 and 0.214 V per side at ss_cold and 0.296, 0.287 and 0.282 V at tt. The buffer now has 123 ohm loads (rppd 3 x 1.155 um) and 5.6 nH coils. Cq, the tail current and the core are unchanged. The collectors sit about 0.6 V under VCC, so the base-collector junction of the on device is forward biased by about 0.1 V at the swing's extremes.
+
 Off HBTs and the self-heating NaN
 ---------------------------------
 
@@ -374,4 +381,10 @@ Bias mismatch and supply current
 A sensitivity run of the bias block bench at tt (each npn13G2 area up by the kit's 10 % sigma in turn, each MOS gate offset by its kit sigma, each rppd length up by 1.5 % and width up by 10 nm) split the tail current's spread. With one Nx = 1 device against one Nx = 8 device, the delta-Vbe pair gave 3.9 and 3.7 % of tail per sigma, and the single xqp 1.5 %. The resistors of the PTAT core (xr1) and of the tail reference (xrp) gave 1.3 and 1.7 % per 1.5 % of sheet. The PTAT core's positive loop gain of 0.35 multiplies its own errors by about 1.5, so the pair's drop (ptat_drop_mv of the supply bench) spreads by 3.6 % even with 4 against 32 units.
 
 With the pair as 4 against 32 units, xqp as four units and xr1 and xrp each as four strips, 20 samples at tt of the supply bench gave a tail sigma of 3.34 % and a supply current of 19.11 mA mean with 0.443 mA sigma. A pair of 8 against 64 units gives 1.6 and 0.6 % per unit sigma in the sensitivity run, about 2.9 % of tail in all. Either array left the operating point of the whole macro at tt without convergence, while every change of the bias alone converged, so the pair is back at one against eight and the rest is kept.
+
+First attempt at supply_current_3sigma: with the pair at one against eight, the supply bench (20 samples at tt, extracted c) gave a mean of 19.39 mA and a sigma of 1.248 mA, 23.34 mA at 3 sigma, with a tail sigma of 7.99 %.
+
+Second attempt: the pair as 4 against 32 units, run again once the seeds inside the core were in (see Off HBTs and the self-heating NaN), still left the whole macro without an operating point at tt (the scratch copy of the s11 deck with the RF off), while ss_cold, ss_hot and ff_cold converged.
+
+Third attempt: 2 against 16 units converged at the four corners and gave 19.19 mA mean, 0.643 mA sigma and 21.12 mA at 3 sigma (tail sigma 4.34 %); 3 against 24 units converged at the four corners and gave 19.03 mA mean, 0.569 mA sigma and 20.74 mA at 3 sigma (tail sigma 3.90 %), which meets the row (supply bench, 20 samples at tt, extracted c). The pair is now 3 against 24 units. The tail sigma stays above the 3 % aimed at; the row on the supply current is met. With unit devices on both sides the delta-Vbe drop moved from 43.1 to 45.7 mV at ff_cold and from 56.3 to 55.4 mV at tt, so the bias currents rise by about 6 % at ff_cold (the supply current there from 20.1 to 21.8 mA in the scratch deck) and fall by 1.6 % at tt; the locked supply current row is set at tt only.
 

@@ -284,8 +284,8 @@ With the core redrawn on current-sized wiring and extracted with wire resistance
    * - R4
      - The LO reached the quad bases at 0.105 to 0.143 V per side against 0.25 V.
      - medium
-     - Each base node cut from about 290 to 161 fF. The LO buffer and Cq are not retuned yet.
-     - project row lo_swing, unmet and listed in signoff/pending
+     - Each base node cut from about 290 to 161 fF; the buffer loads cut to 123 ohm and resonated against the extracted base load by 5.6 nH peaking coils.
+     - project row lo_swing on the s11 bench at every corner
    * - R5
      - The tail monitor's sense shared metal with the force path, and a sense moved onto the current plate passed the old window.
      - high
@@ -334,8 +334,8 @@ With the core redrawn on current-sized wiring and extracted with wire resistance
    * - P5
      - Retuning the buffer cannot reach 0.2 V per side while each base node carries about 0.27 pF.
      - high
-     - The base node was cut first, to 161 fF; the retune against the extracted base network is still to come.
-     - lo_swing
+     - The base node was cut first, to 161 fF; then the buffer's load was retuned on the whole macro with the extracted core, and the model bench prints the block bench's swing (lo_block_swing_v), whose quad carries the extracted base wiring.
+     - lo_swing; model bench
    * - P6
      - Returning the quad current alone leaves the supply above 21 mA at mean plus 3 sigma.
      - high

@@ -15,7 +15,7 @@ bases.
 
 ``lo_buffer`` is an emitter-coupled npn13G2 pair (Nx = 2 each) on a 2.5 mA
 npn tail (Nx = 3, 60 ohm rppd emitter resistor, driven from vb_ptat).
-The bases sit at VCC - 1.1 V through 700 ohm rppd resistors. The 200 ohm rppd
+The bases sit at VCC - 1.1 V through 700 ohm rppd resistors. The 123 ohm rppd
 loads hang from the lp and ln pins, and the shunt-peaking coils between lp,
 ln and ls are placed at the top level. A shared 160 ohm rppd from VCC to ls
 drops 0.4 V, which keeps the off device below 2.0 V at 3.6 V and -40 C.
@@ -39,8 +39,10 @@ sel_tail connects mon to DCMON the same way.
 Top-level coils
 ---------------
 
-The buffer needs 2.7 nH coils between lp and ls and between ln and ls for
-0.25 V per side at the quad bases at LO -4 dBm.
+The buffer needs 5.6 nH coils between lp and ls and between ln and ls. With
+the 123 ohm loads they resonate the buffer output against Cq in series with
+the quad base node (about 0.21 pF in all at each output, read from the
+swings), which gives the largest load impedance that the loads allow.
 
 Measured figures
 ----------------
@@ -97,8 +99,10 @@ Changes from the plan
 
 A 600 ohm rppd across the balun secondary was added, because the base
 resistors alone present 1.4 kohm rather than 400 ohm. The shunt-peaking coils
-are 2.7 nH, found by a sweep (1.5 nH gives 0.205 V, 3 nH gives 0.263 V per
-side at the quad bases).
+were 2.7 nH on 200 ohm loads, found by a sweep on the lumped base load of the
+block bench. Against the extracted base network they gave 0.152 V per side at
+ss_cold, and the loads and coils were retuned on the whole macro (see the
+design notes, LO swing on the extracted base network).
 
 Failures met
 ------------
