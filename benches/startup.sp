@@ -45,6 +45,9 @@ xdut vcc vdd 0 rf lo ifp ifn tm1 tm0 dcmon noomix
 
 .nodeset v(xdut.xcore.cp)={vstart*(vdd-0.93)} v(xdut.xcore.cn)={vstart*(vdd-0.93)} v(xdut.xcore.op)={vstart*(vdd-0.99)} v(xdut.xcore.on)={vstart*(vdd-0.99)}
 .nodeset v(xdut.xcore.bp)={vstart*(vdd-1.33)} v(xdut.xcore.bn)={vstart*(vdd-1.33)} v(ifp)={vstart*(vdd-1.83)} v(ifn)={vstart*(vdd-1.83)}
+* the detector followers turn off during the ramp, where the looser tolerance of the rf benches stopped the step
+.options reltol=1e-4
+
 .control
 * the ptat core current is read as the drop on its delta-vbe resistor, 0.2 us after the ramp ends;
 * with the core left off the step falls to about 6 ps once the ramp ends, so each later microsecond costs minutes

@@ -6,9 +6,8 @@ xmp1 ng pg vcc vcc sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=1
 xmp2 pg pg vcc vcc sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xmn1 ng ng nb gnd sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; cascode bias, holds q2 near one vbe, wide for the vgs at 3 v
 xmn2 pg ng c2 gnd sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xq1a nb nb gnd gnd npn13G2 Nx=1 ; 3 against 24 units set the 1:8 delta vbe, repeated so that the area mismatch averages
+xq1a nb nb gnd gnd npn13G2 Nx=1 ; 2 against 16 units set the 1:8 delta vbe, repeated so that the area mismatch averages
 xq1b nb nb gnd gnd npn13G2 Nx=1
-xq1c nb nb gnd gnd npn13G2 Nx=1
 xq2_1 c2 nb e2 gnd npn13G2 Nx=1
 xq2_2 c2 nb e2 gnd npn13G2 Nx=1
 xq2_3 c2 nb e2 gnd npn13G2 Nx=1
@@ -25,14 +24,6 @@ xq2_13 c2 nb e2 gnd npn13G2 Nx=1
 xq2_14 c2 nb e2 gnd npn13G2 Nx=1
 xq2_15 c2 nb e2 gnd npn13G2 Nx=1
 xq2_16 c2 nb e2 gnd npn13G2 Nx=1
-xq2_17 c2 nb e2 gnd npn13G2 Nx=1
-xq2_18 c2 nb e2 gnd npn13G2 Nx=1
-xq2_19 c2 nb e2 gnd npn13G2 Nx=1
-xq2_20 c2 nb e2 gnd npn13G2 Nx=1
-xq2_21 c2 nb e2 gnd npn13G2 Nx=1
-xq2_22 c2 nb e2 gnd npn13G2 Nx=1
-xq2_23 c2 nb e2 gnd npn13G2 Nx=1
-xq2_24 c2 nb e2 gnd npn13G2 Nx=1
 xr1 e2 gnd gnd rppd w=2u l=8.3u ; vt ln8 over 50 ua
 
 * start-up
