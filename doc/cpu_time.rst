@@ -99,3 +99,51 @@ With eight gm units per side, eight instances per quad device and three follower
      -
 
 Each whole-macro transient stays near 80 s, under the plan's 2 CPU-minutes, so the counts need no change for the CPU time of CI.
+
+Relaxed tolerance
+-----------------
+
+With reltol = 1e-3 on the macro's runs (1e-4 kept in the offset and start-up decks, design notes, Simulator tolerance and CI time), a .ci/run in a fresh clone with an empty HOME took 18.9 minutes on 8 cores (117 CPU-minutes): 51 s of pytest, 2.6 minutes for signoff/mixer_core.toml, 799 s in the noomix spec runs and 144 s in its four faults. The run before it, with 1e-4 everywhere, took 33.8 minutes, 1510 s of them in the spec runs. The table gives the wall time of each bench's runs in that CI run, added over its corners or samples, read from the times of the files in each run folder; the runs shared the 8 cores, so a run's wall time is longer than its CPU time alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time, all runs (s)
+   * - conversion
+     - 4
+     - 851
+   * - s11
+     - 4
+     - 342
+   * - breakdown (two ngspice a run)
+     - 6
+     - 1032
+   * - detector
+     - 4
+     - 686
+   * - model (two ngspice at a time)
+     - 4
+     - 1110
+   * - noise
+     - 1
+     - 101
+   * - offset
+     - 20
+     - 1766
+   * - power_order
+     - 4
+     - 185
+   * - startup
+     - 4
+     - 53
+   * - tail_monitor
+     - 4
+     - 33
+   * - supply
+     - 20
+     - 69
+   * - flow
+     - 1
+     - 77

@@ -370,6 +370,11 @@ First attempt: with each quad base node cut to 161 fF and the buffer unchanged (
 
 Second attempt: three pairs were run on the same scratch deck at the four corners, 123 ohm with 5.6 nH, 141 ohm with 6 nH and 162 ohm with 6.5 nH, which gave 0.222, 0.217 and 0.214 V per side at ss_cold and 0.296, 0.287 and 0.282 V at tt. The buffer now has 123 ohm loads (rppd 3 x 1.155 um) and 5.6 nH coils. Cq, the tail current and the core are unchanged. The collectors sit about 0.6 V under VCC, so the base-collector junction of the on device is forward biased by about 0.1 V at the swing's extremes.
 
+Simulator tolerance and CI time
+-------------------------------
+
+The .ci/run on the redrawn core took 33.8 minutes on 8 cores (1510 s in the noomix spec runs), over the 30 minutes allowed, with reltol = 1e-4 on every run. With the ngspice default of 1e-3, the conversion and s11 benches at tt took 201 s of user CPU against 524 s, and read 19.414 against 19.533 dB of conversion gain, -0.280 against -0.289 dB of compression, 19.343 against 19.339 mA of supply current, 0.2949 against 0.2949 V of LO swing, and S11 0.2 to 0.3 dB less deep (-26.10 against -25.83 dB at 5.725 GHz) (`signoff sim signoff/noomix.toml conversion s11 --corner tt`, one run in a copy with the option changed). The macro's runs now use 1e-3. Two decks keep 1e-4 with their own .options line: the offset deck, whose figure is a millivolt on a volt of common mode, and the start-up deck, whose supply ramp stopped on a timestep too small in the detector followers at ss_hot and ff_cold with 1e-3 (in that CI run), as an earlier ramp had at ss_cold. The next .ci/run took 19.1 minutes.
+
 Off HBTs and the self-heating NaN
 ---------------------------------
 

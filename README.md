@@ -29,44 +29,44 @@ TM[1:0] ─[tm_decode]─[tm_switch: level shifters + sg13_hv gates]── DCMON
 
 ## Results
 
-Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V and 125 C; ss_cold, ss at 3.0 V and -40 C; ff_cold, ff at 3.6 V and -40 C), on the whole macro with the drawn core extracted with capacitance only (c), unless it says otherwise. Rows marked "earlier CI run" come from the last .ci/run before the L-match, the redrawn core and the cut bias (17.9 minutes on 8 cores, both configurations SIGNOFF PASS) and are not yet renewed. Rows marked with a command come from that command on the present circuits. The whole table of a run is left in build/signoff/noomix/spec/table.md. signoff labels the noomix rows "on the schematic" although mixer_core is simulated from its extraction.
+Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V and 125 C; ss_cold, ss at 3.0 V and -40 C; ff_cold, ff at 3.6 V and -40 C), from the CI run: a .ci/run (`make check`) in a fresh clone with an empty HOME, 18.9 minutes on 8 cores, on the whole macro with the drawn core extracted with capacitance only (c), mixer_core SIGNOFF PASS and noomix SIGNOFF OPEN (one row listed in signoff/pending). The whole table of a run is left in build/signoff/noomix/spec/table.md. signoff labels the noomix rows "on the schematic" although mixer_core is simulated from its extraction.
 
 | Row | Figure | Where | Specification's limit | Bench |
 |---|---|---|---|---|
-| cg_typical | 19.33 dB (`signoff sim signoff/noomix.toml conversion --corner tt,ss_cold -j 2`) | tt | at least 15 dB | conversion |
-| cg_corners | 18.41 dB (earlier CI run) | ss_hot | at least 12 dB | conversion |
-| compression | -0.32 dB (same command as cg_typical) | ss_cold | within 1 dB | conversion |
-| supply_current | 19.31 mA (same command) | tt | at most 21 mA | conversion |
-| s11_5725, s11_5800, s11_5875 | -19.00, -18.43, -18.03 dB (`signoff sim signoff/noomix.toml s11 --corner tt,ss_hot,ss_cold,ff_cold -j 2`, before the core was redrawn for capacitance) | ff_cold | at most -10 dB | s11 |
-| vce_peak | 1.698 V (earlier CI run) | ff_cold at 3.6 V, -40 C | at most 2.2 V | breakdown |
-| base_resistance | 811.9 Ω (earlier CI run) | ss_cold at 3.6 V, 125 C | at most 1 kΩ | breakdown |
-| detector_step | 118.6 mV (earlier CI run) | ss_hot | at least 50 mV | detector |
-| startup | 1.000 (`signoff sim signoff/noomix.toml startup`, every corner) | every corner | 0.95 to 1.05 | startup |
+| cg_typical | 19.39 dB | tt | at least 15 dB | conversion |
+| cg_corners | 18.93 dB (18.93 to 19.69) | ss_hot | at least 12 dB | conversion |
+| compression | -0.34 dB | ss_cold | within 1 dB | conversion |
+| supply_current | 19.16 mA | tt | at most 21 mA | conversion |
+| s11_5725, s11_5800, s11_5875 | -19.93, -19.74, -19.86 dB | ff_cold | at most -10 dB | s11 |
+| vce_peak | 1.817 V | ss_cold at 3.6 V, -40 C | at most 2.2 V | breakdown |
+| base_resistance | 879.3 Ω | ss_cold at 3.6 V, 125 C | at most 1 kΩ | breakdown |
+| detector_step | 118.9 mV | ss_hot | at least 50 mV | detector |
+| startup | 1.000 | every corner | 0.95 to 1.05 | startup |
 | logic_bench, logic_reset | 0, 0 | Icarus, RTL | 0, 0 | logic |
-| model_agreement | +0.14 dB (earlier CI run); -0.012 dB at tt (`signoff sim signoff/noomix.toml model --corner tt`) | ff_cold | within 1 dB | model |
+| model_agreement | +0.105 dB | ff_cold | within 1 dB | model |
 | flow_routing, flow_setup, flow_hold | 0, 1.432 ns, 0.160 ns | routed, slow and fast corners, 5 % derate | 0, at least 0 ns | flow |
-| nf_ssb (stretch) | 8.97 dB at 290 K, estimate from .noise with the extracted quad frozen at its measured drive (`signoff sim signoff/noomix.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 4`, before the L-match) | tt | at most 12 dB | noise |
-| if_offset (stretch) | 12.8 mV at 3 sigma, sigma 4.12 mV, from `signoff sim signoff/noomix.toml offset --corner tt -j 2` on the redrawn core, not yet a CI run | tt, 20 samples | 3 sigma within 30 mV | offset |
+| nf_ssb (stretch) | 9.29 dB at 290 K, estimate from .noise with the extracted quad frozen at its measured drive | tt | at most 12 dB | noise |
+| if_offset (stretch) | 14.56 mV at 3 sigma (samples from -10.9 to 14.6 mV) | tt, 20 samples | 3 sigma within 30 mV | offset |
 
 Rows of the project's own:
 
 | Row | Figure | Where | Limit | Bench |
 |---|---|---|---|---|
-| power_order (DCMON leakage, VDD at 0 V) | 0.00051 µA (earlier CI run) | ff_cold | under 1 µA | power_order |
-| power_order_sink | 1.9e-6 µA | ss_hot | under 1 µA | power_order |
+| power_order (DCMON leakage, VDD at 0 V) | 0.00035 µA | ff_cold | under 1 µA | power_order |
+| power_order_sink | 2.0e-6 µA | ss_hot | under 1 µA | power_order |
 | tail_monitor | 0.43 % | ss_hot | within 5 % | tail_monitor |
 | tail_monitor_changed | 0.41 % | ss_hot | within 5 % | tail_monitor |
-| tail_monitor_moved | 22.5 % | ss_hot | at least 10 % | tail_monitor |
-| s11_match_5725, _5800, _5875 | -19.00, -18.43, -18.03 dB (the s11 command above) | ff_cold | at most -15 dB | s11 |
-| lo_swing | 0.148 V per side (0.185 V at tt), read from the s11 run folders of a .ci/run on the merged state, unmet, listed in signoff/pending | ss_cold | at least 0.2 V | s11 |
-| supply_current_3sigma | 23.14 mA mean plus 3 sigma (`signoff sim signoff/noomix.toml supply --corner tt --samples 20 -j 2`), unmet, listed in signoff/pending | tt, 20 samples | at most 21 mA | supply |
+| tail_monitor_moved | 19.3 % | ff_cold | at least 10 % | tail_monitor |
+| s11_match_5725, _5800, _5875 | -19.93, -19.74, -19.86 dB | ff_cold | at most -15 dB | s11 |
+| lo_swing | 0.215 V per side (0.215 to 0.321 V) | ss_cold | at least 0.2 V | s11 |
+| supply_current_3sigma | 21.12 mA mean plus 3 sigma (mean 19.19 mA, sigma 0.643 mA), unmet, listed in signoff/pending | tt, 20 samples | at most 21 mA | supply |
 | core branch_tail (mixer_core alone, extracted rc) | +1.24 % | ss_hot | within 2 % | core_gm, signoff/mixer_core.toml |
-| core branch_sink1, branch_sink2 | -1.11 %, -0.91 % | ff_cold, ss_hot | within 2 % | core_gm |
-| core branch_out1, branch_out2 | -1.51 %, -1.51 % | ff_cold | within 2 % | core_gm |
+| core branch_sink1, branch_sink2 | -1.13 %, -0.93 % | ff_cold, ss_hot | within 2 % | core_gm |
+| core branch_out1, branch_out2 | -1.41 %, -1.41 % | ff_cold | within 2 % | core_gm |
 | core kelvin_sense (extracted rc) | +1.13 % | ff_cold | within 2 % | core_gm |
-| core gm (extracted rc) | 16.84 mS | ss_hot | at least 16.2 mS | core_gm |
+| core gm (extracted rc) | 16.83 mS | ss_hot | at least 16.2 mS | core_gm |
 
-The core's rows come from `signoff run signoff/mixer_core.toml -j 2` on the redrawn core, not yet from a CI run; the core passes DRC and LVS there with 1390 fF of extracted wiring. Every planted fault is caught: no_startup, balun_arm_reversed, monitor_on_ground and selects_swapped in signoff/noomix.toml (CI run), quad_bases_swapped, tail_single_cut, sink_single_cut and sense_on_force_plate in signoff/mixer_core.toml. With the quad base nodes redrawn, the IF offset with no mismatch is +1.30 mV extracted against +0.87 mV on the schematic, and `make coupling` prints the coupling table of the core's RF, LO and IF nets (doc/layout.rst). The input compression point, the crossings and the S11 sweep were last run on the schematic or on the earlier core (doc/design_notes.rst, doc/crossings.rst).
+The core's rows come from `signoff run signoff/mixer_core.toml` in the same CI run, where the core passes DRC and LVS with its extracted wiring. Every planted fault is caught in that run: no_startup, balun_arm_reversed, monitor_on_ground and selects_swapped in signoff/noomix.toml, quad_bases_swapped, tail_single_cut, sink_single_cut and sense_on_force_plate in signoff/mixer_core.toml. `make coupling` prints the coupling table of the core's RF, LO and IF nets (doc/layout.rst). The crossings, the input compression point and the S11 sweep are in doc/crossings.rst and the datasheet, each with the run that made it.
 
 ## Blocks
 
