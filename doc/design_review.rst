@@ -304,13 +304,13 @@ With the core redrawn on current-sized wiring and extracted with wire resistance
    * - R8
      - The supply current spread by 1.27 mA sigma under mismatch, because the delta-Vbe pair is one instance against one.
      - high
-     - The mismatch split was run (design notes). The tail reference is four units, the quad sinks are back at 0.6 mA per unit and the bias followers at 0.2 mA, which brings the nominal to 19.3 mA. The pair as 4 against 32 units met the row but the whole-macro operating point at tt did not converge with it, so the pair stays one against eight for now.
-     - project row supply_current_3sigma, unmet and listed in signoff/pending
+     - The mismatch split was run (design notes). The tail reference is four units, the quad sinks are back at 0.6 mA per unit and the bias followers at 0.2 mA, which brings the nominal to 19.3 mA. The pair is now 2 against 16 units (4 against 32 found no operating point at tt; 3 against 24 met the row but raised the bias currents at ff_cold), which takes the spread to 0.643 mA sigma and 21.12 mA at 3 sigma, still 0.12 mA over.
+     - project row supply_current_3sigma, unmet after three attempts and listed in signoff/pending
    * - R9
      - The ss_cold operating point rested on a 1 TΩ node shunt.
      - medium
-     - The shunt is removed. Every whole-macro deck that starts from an operating point reads a typical .nodeset (benches/operating_point.inc), and the start-up deck scales it by its ramp.
-     - every bench of the CI run at every corner
+     - The shunt is removed. Every whole-macro deck that starts from an operating point reads a typical .nodeset (benches/operating_point.inc), and the start-up deck scales it by its ramp. Off npn13G2 devices (the core's end dummies among them) send a NaN into the self-heating model's temperature limiter in every operating point, so the core bench, the frozen noise deck and the start-up deck seed the nets inside the core as well (design notes, Off HBTs and the self-heating NaN).
+     - every bench of the CI run at every corner; the core bench at 0 to 50 C on the four process corners
    * - R10
      - The noise estimate froze schematic sub-blocks at a base drive the drawn core does not reach.
      - medium
@@ -339,7 +339,7 @@ With the core redrawn on current-sized wiring and extracted with wire resistance
    * - P6
      - Returning the quad current alone leaves the supply above 21 mA at mean plus 3 sigma.
      - high
-     - The bias followers were cut to 0.2 mA as well; ``make p1db`` has not been run on this bias yet.
+     - The bias followers were cut to 0.2 mA as well, and the pair made of unit arrays (R8).
      - supply_current_3sigma; make p1db
    * - P7
      - Mirroring cannot cancel same-side coupling, and a coplanar shield leaks.
@@ -354,5 +354,5 @@ With the core redrawn on current-sized wiring and extracted with wire resistance
    * - P9
      - A 1 + 8 pair leaves the tail near 5.9 % sigma, and the pair explains only part of the 7.9 %.
      - medium
-     - The split: each pair device gives about 3.8 % of tail per sigma, the single xqp 1.5 % and the resistors 1.3 to 1.7 %. xqp is now four units; the pair's arrays wait on the operating point.
+     - The split: each pair device gives about 3.8 % of tail per sigma, the single xqp 1.5 % and the resistors 1.3 to 1.7 %. xqp is now four units and the pair 2 against 16 units, which gives a tail sigma of 4.34 % (20 samples at tt).
      - supply_current_3sigma
