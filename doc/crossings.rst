@@ -32,7 +32,98 @@ The locked corners pair slow devices with high resistors and fast devices with l
      - wcs
      - bcs
 
-Results of one `make crossings` run (extracted core). Every row holds at every crossing except the supply current, whose limit applies at typical only.
+Results of `make crossings` on the present circuits (L-match, core redrawn for capacitance, LO buffer retuned, pair of 2 against 16 units, reltol 1e-3), whole macro with the core extracted with capacitance only (c). Every row holds at every crossing except the supply current, whose limit applies at typical only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_bcs
+     - ff_passives_wcs
+     - Limit
+   * - conversion gain (dB)
+     - 19.69
+     - 18.89
+     - 18.57
+     - 20.08
+     - at least 12
+   * - compression at -10 dBm (dB)
+     - -0.34
+     - -0.23
+     - -0.25
+     - -0.31
+     - within 1
+   * - S11 at 5.725, 5.8, 5.875 GHz (dB)
+     - -24.8, -24.9, -24.6
+     - -31.0, -30.9, -32.1
+     - -35.2, -35.8, -38.3
+     - -21.8, -21.6, -21.5
+     - at most -15 (s11_match), -10 (locked)
+   * - LO swing per side at the quad bases (V)
+     - 0.215
+     - 0.398
+     - 0.302
+     - 0.282
+     - at least 0.2
+   * - supply current, TM = 00 (mA)
+     - 15.55
+     - 23.11
+     - 20.59
+     - 17.94
+     - 21 at tt only
+   * - detector step (mV)
+     - 130.0
+     - 117.6
+     - 122.0
+     - 129.1
+     - at least 50
+   * - start_ratio
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0.95 to 1.05
+   * - DCMON leakage, VDD at 0 V (µA)
+     - 4.4e-05
+     - 0.0016
+     - 6.1e-05
+     - 1.7e-05
+     - under 1
+   * - detector sink, VDD at 0 V (µA)
+     - 9.5e-13
+     - 1.1e-05
+     - 1.9e-09
+     - 2.1e-08
+     - under 1
+   * - tail monitor error (%)
+     - 0.12
+     - 0.12
+     - 0.25
+     - 0.07
+     - within 5
+   * - tail monitor error, tail changed (%)
+     - 0.11
+     - 0.11
+     - 0.23
+     - 0.06
+     - within 5
+   * - tail fall under the change (%)
+     - 21.2
+     - 32.3
+     - 31.7
+     - 22.0
+     - at least 10
+
+The supply current reaches 23.1 mA at ff_hot_low and 20.6 mA at ss_passives_bcs, neither a corner of the supply current row, which the specification sets at typical, 3.3 V and 27 C (19.16 mA in the CI run). No block stopped working at a crossing, so no case was added as a row.
+
+Earlier run
+-----------
+
+The results below are of an earlier `make crossings` run, on the earlier drawn core with the first bias, kept for comparison.
+
+Results of that earlier run (extracted core). Every row holds at every crossing except the supply current, whose limit applies at typical only.
 
 .. list-table::
    :header-rows: 1
@@ -114,8 +205,8 @@ The supply current reaches 23.8 mA at ff_hot_low, because the PTAT tail grows wi
 
 The quad sinks' room at 3.0 V and 125 C, reasoned at 0.37 V in the review of the first landing, was not read directly. The runs at 3.0 V and 125 C show no sign of a sink in saturation: 18.21 dB and -0.17 dB at the locked ss_hot corner, 18.61 dB and -0.14 dB at ff_hot_low.
 
-Present core, schematic
------------------------
+Eight-unit core, schematic (earlier)
+------------------------------------
 
 The same benches were run once more on the schematic of the core with eight gm units per side, eight instances per quad device and three followers per side, with the bias that followed those counts, because the drawn core does not have them yet (`signoff sim sweeps/noomix.toml conversion s11 detector startup tail_monitor power_order --corner ss_cold,ff_hot_low,ss_passives_bcs,ff_passives_wcs --samples 0 --schematic -j 2`). The datasheet's characteristics take their minimum and maximum over this run and the four locked corners.
 
