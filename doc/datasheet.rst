@@ -196,7 +196,7 @@ Input compression and S11 over frequency come from longer runs outside CI. The i
    :file: data/s11_sweep_summary.csv
    :header-rows: 1
 
-State of the tables: ``make datasheet`` has not yet been run on the present core (L-match, redrawn core, cut bias), because ``make crossings``, ``make p1db``, ``make s11-sweep`` and ``make ratings`` have not been run on it. characteristics.csv and characteristic_runs.csv still hold the schematic runs named in the second table, and ratings.csv, core_rows.csv, mixer_core_layout.csv, compression_points.csv, s11_sweep_summary.csv, noise.csv and tables.csv are not written yet, so those tables are empty in a build of this document. The README's results table holds the CI run of the present core.
+State of the tables: ``make datasheet`` was run on the present circuits from the CI run, ``make crossings``, ``make p1db``, ``make s11-sweep`` and ``make ratings``. The model curves of doc/data/model_compression.csv come from ``make model-curve`` on an earlier state of the circuits and were not rerun.
 
 Every table of this datasheet is written by ``make datasheet`` from the CI run (``make check``), ``make crossings``, ``make p1db``, ``make s11-sweep`` and ``make ratings``, except doc/data/model_compression.csv, which ``make model-curve`` writes. Each table's run and finishing time are given here:
 

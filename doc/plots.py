@@ -265,10 +265,10 @@ def rows_table(run, command, name, folder=DATA):
           ["Row", "Least (where)", "Largest (where)"], lines, folder, included=True)
 
 
-def bench_table(run, command, bench, names, name, folder=DATA):
-    """Figures that a bench printed at each corner of a run, a row per corner."""
+def bench_table(run, command, bench, names, name, folder=DATA, corners=CORNERS):
+    """Figures that a bench printed at each of its corners in a run, a row per corner."""
     lines = []
-    for corner in CORNERS:
+    for corner in corners:
         place = run / "spec" / bench / corner
         logs = [place / log for log in ("command.log", "run.log", "post.log") if (place / log).is_file()]
         if not logs:
@@ -280,7 +280,7 @@ def bench_table(run, command, bench, names, name, folder=DATA):
         if missing:
             raise DataError(f"{place} has no {', '.join(missing)}")
         lines.append([corner, *[f"{figures[figure]:.4g}" for figure in names]])
-    write(name, f"{netlist(run / 'spec' / bench / CORNERS[0])}, {command} (run folder {run}), written by doc/plots.py table",
+    write(name, f"{netlist(run / 'spec' / bench / corners[0])}, {command} (run folder {run}), written by doc/plots.py table",
           ["corner", *names], lines, folder, included=True)
 
 
@@ -476,7 +476,8 @@ def main():
             chosen = args.run or [("CI run", "build/signoff/noomix", "make check"),
                                   ("crossings", "build/crossings", "make crossings")]
             table_data({name: Path(folder) for name, folder, _ in chosen}, {name: command for name, _, command in chosen})
-            bench_table(Path(chosen[0][1]), chosen[0][2], "noise", NOISE_FIGURES, "noise.csv")
+            # the locked nf_ssb row, and so the CI run, sets the noise at typical only
+            bench_table(Path(chosen[0][1]), chosen[0][2], "noise", NOISE_FIGURES, "noise.csv", corners=("tt",))
             rows_table(Path(args.core), args.core_command, "core_rows.csv")
             layout_table(Path(args.core), args.core_command, "mixer_core")
             rows_table(Path(args.ratings), args.ratings_command, "ratings.csv")
