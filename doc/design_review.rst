@@ -334,7 +334,7 @@ With the core redrawn on current-sized wiring and extracted with wire resistance
    * - P5
      - Retuning the buffer cannot reach 0.2 V per side while each base node carries about 0.27 pF.
      - high
-     - The base node was cut first, to 161 fF; then the buffer's load was retuned on the whole macro with the extracted core, and the model bench prints the block bench's swing (lo_block_swing_v), whose quad carries the extracted base wiring.
+     - The base node was cut first, to 161 fF; then the buffer's load was retuned on the whole macro with the extracted core, and the model bench prints the block deck's base drive (lo_block_drive_v), whose quad carries the extracted base wiring.
      - lo_swing; model bench
    * - P6
      - Returning the quad current alone leaves the supply above 21 mA at mean plus 3 sigma.

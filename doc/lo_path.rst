@@ -48,8 +48,9 @@ Measured figures
 ----------------
 
 On the whole macro with the extracted core, the CI run's s11 bench reads 0.215 V (ss_cold) to 0.321 V
-(ff_cold) per side at the quad bases at LO -4 dBm (row lo_swing). The model bench prints the same swing
-from its LO block deck, whose quad carries the extracted wiring of the base nodes (lo_block_swing_v).
+(ff_cold) per side at the quad bases at LO -4 dBm (row lo_swing). The model bench prints the LO's fundamental
+at the quad bases from its LO block deck, whose quad carries the extracted wiring of the base nodes, as half
+of the differential base drive (lo_block_drive_v); the row reads peak to peak over two, harmonics included.
 
 The table below is from the block testbench with the earlier buffer (200 ohm loads, 2.7 nH coils) and
 has not been rerun with the present one. Block testbench ``benches/blocks/lo.sp`` (schematic, tt models) loads each

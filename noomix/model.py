@@ -598,7 +598,7 @@ def measure(folder, paths, settings):
                    "limiter_error_db": max(abs(error) for error in errors), "nf_ssb_db": estimate["nf_ssb_db"],
                    "nf_model_db": model_noise_figure(model_logs["model_noise"], settings["temp"]),
                    "gm_ms": values["gm"] * 1e3, "isat_ma": values["isat"] * 1e3, "smooth": values["smooth"],
-                   "isoft_ma": values["isoft"] * 1e3, "lo_block_swing_v": switching["base_drive"] / 2,
+                   "isoft_ma": values["isoft"] * 1e3, "lo_block_drive_v": switching["base_drive"] / 2,
                    "kq": values["kq"], "alo": values["alo"], "rl_ohm": values["rl"], "cl_pf": values["cl"] * 1e12,
                    "af": values["af"], "rout_ohm": values["rout"], "vdc_open_v": values["vdc"], "vdc_loaded_v": load["vdc_loaded"],
                    "zin_real_ohm": points[0]["impedance"].real,

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, noise
+from . import ngspice, noise, seeds
 from .netlist import NetlistError, expose, parse
 from .ngspice import includes, source_amplitude
 from .spectrum import MeasureError, last, read_wrdata, report, tones
@@ -75,10 +75,16 @@ cmon dcmon 0 10p
 {nodeset}"""
 
 
-# seeds of the probed nets, typical values: the quad bases sit at vb_quad, its collectors under the if load
-PROBE_SEEDS = ".nodeset v(qbp)={vdd-1.36} v(qbn)={vdd-1.36} v(qop)={vdd-0.99} v(qon)={vdd-0.99}\n"
-FROZEN_SEEDS = (".nodeset v(qbp)={vdd-1.36+state*hold} v(qbn)={vdd-1.36-state*hold} v(hp)={vdd-1.36+state*hold}\n"
-                ".nodeset v(hn)={vdd-1.36-state*hold} v(qop)={vdd-0.99} v(qon)={vdd-0.99}\n")
+def probe_seeds(hold=""):
+    # the probed nets take the core's own seeds (noomix/seeds.py); a frozen deck moves the bases by the hold
+    value = {net: seeds.INNER[net].strip("{}") for net in PROBES}
+    return (f".nodeset v(qbp)={{{value['bp']}{hold and '+' + hold}}} v(qbn)={{{value['bn']}{hold and '-' + hold}}}"
+            f" v(qop)={{{value['op']}}} v(qon)={{{value['on']}}}\n"
+            + (f".nodeset v(hp)={{{value['bp']}+{hold}}} v(hn)={{{value['bn']}-{hold}}}\n" if hold else ""))
+
+
+PROBE_SEEDS = probe_seeds()
+FROZEN_SEEDS = probe_seeds("state*hold")
 
 
 def nodeset(probes=PROBE_SEEDS):
