@@ -172,7 +172,7 @@ The benches drive RF and LO from 50 Ω sources with RF at 5.81 GHz and LO at 5.7
 Electrical characteristics
 --------------------------
 
-Typical is the tt figure of the CI run. Minimum and maximum are taken over every run inside the operating conditions, the four locked corners of the CI run and the crossings of the ranges (ff_hot_low, ss_passives_bcs and ff_passives_wcs, doc/crossings.rst), each with its corner and run in parentheses. ss_cold is both a locked corner and a crossing. TM = 00 and RF is at -30 dBm unless a condition says otherwise. The label says whether mixer_core was simulated from its extraction or from its schematic. Every other cell is simulated from its SPICE netlist.
+Typical is the tt figure of the CI run. Minimum and maximum are taken over every run inside the operating conditions, the four locked corners of the CI run and the crossings of the ranges (ff_hot_low, ss_passives_bcs and ff_passives_wcs, doc/crossings.rst), each with its corner and run in parentheses. ss_cold is both a locked corner and a crossing. TM = 00 and RF is at -30 dBm unless a condition says otherwise. The label says whether mixer_core was simulated from its extraction or from its schematic. Extracted means the core extracted with capacitance only (c), which leaves out the resistance of the drawn wires. The S11 figures are those of the c extraction, and the typical and minimum S11 figures are not claimed for the core with its wire resistance. Every other cell is simulated from its SPICE netlist.
 
 .. csv-table::
    :file: data/characteristics.csv
@@ -192,7 +192,7 @@ Input compression and S11 over frequency come from longer runs outside CI. The i
    :file: data/compression_points.csv
    :header-rows: 1
 
-.. csv-table::
+.. csv-table:: S11 over frequency (s11 sweep run, extracted, capacitance only)
    :file: data/s11_sweep_summary.csv
    :header-rows: 1
 
@@ -216,7 +216,7 @@ Conversion gain against RF input power at tt and ss_cold, the transistors (p1db 
 
 .. image:: p1db.png
 
-S11 from 5.6 to 6.0 GHz with the LO on at -4 dBm (s11 sweep run). Nine tones at -30 dBm each, 50 MHz apart and with Schroeder phases, drive the port at once, and each reflection is fitted at its own frequency with the LO and every tone's image about the LO in the fit.
+S11 from 5.6 to 6.0 GHz with the LO on at -4 dBm (s11 sweep run, extracted, capacitance only). Nine tones at -30 dBm each, 50 MHz apart and with Schroeder phases, drive the port at once, and each reflection is fitted at its own frequency with the LO and every tone's image about the LO in the fit.
 
 .. image:: s11_sweep.png
 

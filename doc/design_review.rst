@@ -331,6 +331,11 @@ With the core redrawn on current-sized wiring and extracted with wire resistance
      - low
      - Filled layers at part opacity; one reader (noomix/ngspice.py, printed) and one home for the tones (noomix/tones.py).
      - tests/test_ngspice.py; reading
+   * - R14
+     - The datasheet labelled S11 extracted without saying the core carries capacitance only; wire resistance worsens it.
+     - low
+     - The datasheet names the c extraction behind every S11 figure and claims typical and minimum for it alone.
+     - reading
    * - P5
      - Retuning the buffer cannot reach 0.2 V per side while each base node carries about 0.27 pF.
      - high
