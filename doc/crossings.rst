@@ -44,22 +44,22 @@ Results of `make crossings` on the present circuits (L-match, core redrawn for c
      - ff_passives_wcs
      - Limit
    * - conversion gain (dB)
-     - 19.69
-     - 18.89
-     - 18.57
-     - 20.08
+     - 19.71
+     - 18.91
+     - 18.59
+     - 20.10
      - at least 12
    * - compression at -10 dBm (dB)
-     - -0.34
+     - -0.33
      - -0.23
-     - -0.25
+     - -0.24
      - -0.31
      - within 1
    * - S11 at 5.725, 5.8, 5.875 GHz (dB)
-     - -24.8, -24.9, -24.6
-     - -31.0, -30.9, -32.1
-     - -35.2, -35.8, -38.3
-     - -21.8, -21.6, -21.5
+     - -24.9, -25.0, -24.6
+     - -31.1, -31.0, -32.3
+     - -35.3, -35.9, -38.7
+     - -21.9, -21.6, -21.5
      - at most -15 (s11_match), -10 (locked)
    * - LO swing per side at the quad bases (V)
      - 0.215
@@ -86,10 +86,10 @@ Results of `make crossings` on the present circuits (L-match, core redrawn for c
      - 1
      - 0.95 to 1.05
    * - DCMON leakage, VDD at 0 V (µA)
-     - 4.4e-05
+     - 5.5e-05
      - 0.0016
-     - 6.1e-05
-     - 1.7e-05
+     - 6.7e-05
+     - 5.1e-05
      - under 1
    * - detector sink, VDD at 0 V (µA)
      - 9.5e-13

@@ -251,7 +251,7 @@ The readings at DCMON in modes 01 and 10 are in the electrical characteristics, 
 Layout
 ------
 
-The drawn core, mixer_core, contains the gm pair with its tail sink and level-shift diodes, the coupling capacitors, the common-centroid switch quad with its sinks, and the IF load with its followers. Its own configuration (signoff/mixer_core.toml) runs DRC with the kit's KLayout deck, LVS, an extraction with wire resistance and the core's rows (doc/layout.rst). The coils, baluns, LO buffer, detector, bias and test-mode switch have no layout yet.
+The drawn core, mixer_core, contains the gm pair with its tail sink and level-shift diodes, the coupling capacitors, the common-centroid switch quad with its sinks, and the IF load with its followers. Its own configuration (signoff/mixer_core.toml) runs DRC with the kit's KLayout deck, LVS, an extraction with wire resistance and the core's rows (doc/layout.rst). The wide-line spaces Mn.e and Mn.f, which that deck does not flag, are measured by tests/test_spacing.py. The coils, baluns, LO buffer, detector, bias and test-mode switch have no layout yet.
 
 .. csv-table::
    :file: data/mixer_core_layout.csv

@@ -391,5 +391,5 @@ First attempt at supply_current_3sigma: with the pair at one against eight, the 
 
 Second attempt: the pair as 4 against 32 units, run again once the seeds inside the core were in (see Off HBTs and the self-heating NaN), still left the whole macro without an operating point at tt (the scratch copy of the s11 deck with the RF off), while ss_cold, ss_hot and ff_cold converged.
 
-Third attempt: 2 against 16 units converged at the four corners and gave 19.19 mA mean, 0.643 mA sigma and 21.12 mA at 3 sigma (tail sigma 4.34 %); 3 against 24 units converged at the four corners and gave 19.03 mA mean, 0.569 mA sigma and 20.74 mA at 3 sigma (tail sigma 3.90 %), which met the row (supply bench, 20 samples at tt, extracted c). But with 3 against 24 units the delta-Vbe drop rose from 43.1 to 45.7 mV at ff_cold (56.3 to 55.4 mV at tt), the bias currents there rose by 6 to 10 % (the supply current of the scratch deck from 20.1 to 21.8 mA, the tail from 6.5 to 7.2 mA), and in the .ci/run that followed tail_monitor_moved fell to 9.28 % at ff_cold against its 10 %. The cause of that rise at -40 C was not found in this work. The pair is 2 against 16 units, with which tail_monitor_moved is 19.3 % at ff_cold and the scratch deck's supply current at ff_cold is 19.9 mA; supply_current_3sigma stays unmet at 21.12 mA and is listed in signoff/pending.
+Third attempt: 2 against 16 units converged at the four corners and gave 19.19 mA mean, 0.643 mA sigma and 21.12 mA at 3 sigma (tail sigma 4.34 %); 3 against 24 units converged at the four corners and gave 19.03 mA mean, 0.569 mA sigma and 20.74 mA at 3 sigma (tail sigma 3.90 %), which met the row (supply bench, 20 samples at tt, extracted c). But with 3 against 24 units the delta-Vbe drop rose from 43.1 to 45.7 mV at ff_cold (56.3 to 55.4 mV at tt), the bias currents there rose by 6 to 10 % (the supply current of the scratch deck from 20.1 to 21.8 mA, the tail from 6.5 to 7.2 mA), and in the .ci/run that followed tail_monitor_moved fell to 9.28 % at ff_cold against its 10 %. The cause of that rise at -40 C was not found in this work. The pair is 2 against 16 units, with which tail_monitor_moved is 19.3 % at ff_cold and the scratch deck's supply current at ff_cold is 19.9 mA; supply_current_3sigma stays unmet (21.18 mA at 3 sigma on the present drawing, whose extracted netlist hands the 20 samples' draws to the devices in another order) and is listed in signoff/pending.
 

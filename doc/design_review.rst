@@ -275,7 +275,7 @@ With the core redrawn on current-sized wiring and extracted with wire resistance
      - Quad base and gm base tracks side by side gave a 22.5 fF differential LO-to-RF coupling and a -23 mV offset mean.
      - high
      - Quad bases rise inside the array to Cq in a band of their own over the quad, so no LO track runs beside an RF track; four followers per side.
-     - ``make coupling`` (differential sum +0.13 fF); offset without mismatch +1.30 mV extracted against +0.87 mV schematic; if_offset
+     - ``make coupling`` (differential sum +0.13 fF); offset without mismatch +2.34 mV extracted against +0.84 mV schematic; if_offset
    * - R3
      - The quad base tracks kept one order in every row, so bp and bn loaded the two LO phases unequally.
      - medium
@@ -304,7 +304,7 @@ With the core redrawn on current-sized wiring and extracted with wire resistance
    * - R8
      - The supply current spread by 1.27 mA sigma under mismatch, because the delta-Vbe pair is one instance against one.
      - high
-     - The mismatch split was run (design notes). The tail reference is four units, the quad sinks are back at 0.6 mA per unit and the bias followers at 0.2 mA, which brings the nominal to 19.3 mA. The pair is now 2 against 16 units (4 against 32 found no operating point at tt; 3 against 24 met the row but raised the bias currents at ff_cold), which takes the spread to 0.643 mA sigma and 21.12 mA at 3 sigma, still 0.12 mA over.
+     - The mismatch split was run (design notes). The tail reference is four units, the quad sinks are back at 0.6 mA per unit and the bias followers at 0.2 mA, which brings the nominal to 19.3 mA. The pair is now 2 against 16 units (4 against 32 found no operating point at tt; 3 against 24 met the row but raised the bias currents at ff_cold), which takes the spread to 0.660 mA sigma and 21.18 mA at 3 sigma, still 0.18 mA over.
      - project row supply_current_3sigma, unmet after three attempts and listed in signoff/pending
    * - R9
      - The ss_cold operating point rested on a 1 TΩ node shunt.
@@ -336,6 +336,11 @@ With the core redrawn on current-sized wiring and extracted with wire resistance
      - low
      - The datasheet names the c extraction behind every S11 figure and claims typical and minimum for it alone.
      - reading
+   * - R15
+     - Each emitter Via2 pad stood 0.23 µm from a wide Metal2 track (94 pairs) and a Metal3 riser (6), under the kit's 0.24 µm (M2.e, M3.e). The kit's deck, shielded, flags no such pair.
+     - medium
+     - Collector tracks start 1.05 µm over the row; noomix/spacing.py measures Mn.e and Mn.f on Metal2 to Metal5 unshielded.
+     - tests/test_spacing.py on the drawn core and on known cases
    * - P5
      - Retuning the buffer cannot reach 0.2 V per side while each base node carries about 0.27 pF.
      - high
@@ -359,5 +364,5 @@ With the core redrawn on current-sized wiring and extracted with wire resistance
    * - P9
      - A 1 + 8 pair leaves the tail near 5.9 % sigma, and the pair explains only part of the 7.9 %.
      - medium
-     - The split: each pair device gives about 3.8 % of tail per sigma, the single xqp 1.5 % and the resistors 1.3 to 1.7 %. xqp is now four units and the pair 2 against 16 units, which gives a tail sigma of 4.34 % (20 samples at tt).
+     - The split: each pair device gives about 3.8 % of tail per sigma, the single xqp 1.5 % and the resistors 1.3 to 1.7 %. xqp is now four units and the pair 2 against 16 units, which gives a tail sigma of 4.53 % (20 samples at tt).
      - supply_current_3sigma

@@ -50,7 +50,7 @@ The devices stand in one column of ten unit slots at a 7.2 µm pitch, p side on 
 #. IF load resistors (rppd 8.5 x 13.4 µm, heads run out) with end dummies, and the vcc bus
 #. output sink NMOS devices
 
-In every npn13G2 row the base tracks lie under the row and the collector tracks over it, on Metal2. Collector and base strips of the kit cell reach their tracks on Metal1 stubs with a Via1 array at the track. Emitters leave on a Via2 array over the cell's emitter pad and a Metal3 riser, to Metal4 tracks (gm pair, quad sinks, followers), to a Metal2 track (level-shift diodes and follower diodes) or to a Metal3 plate (tail sink). The quad emitters of each pair are strapped on Metal2 along the row and joined by one Metal3 riser per pair, between slots 3 and 4 (±7.2 µm). Nets that join rows run on Metal3 risers outside the ladder, p nets on the left and n nets on the right, and tracks cross the risers freely. The gm emitter tracks keep clear of the base tracks, and cp and cn, dp and dn, ep and en are 2 µm apart, because capacitance on these nodes costs gm at 5.8 GHz (see Extraction).
+In every npn13G2 row the base tracks lie under the row and the collector tracks over it, on Metal2, each starting 1.05 µm from the row's centre line, which leaves 0.265 µm below and 0.28 µm above the 1.55 µm Via2 pad over each emitter (the kit's rules M2.e and M3.e ask 0.24 µm beside a line wider than 0.39 µm over a run of more than 1 µm). Collector and base strips of the kit cell reach their tracks on Metal1 stubs with a Via1 array at the track. Emitters leave on a Via2 array over the cell's emitter pad and a Metal3 riser, to Metal4 tracks (gm pair, quad sinks, followers), to a Metal2 track (level-shift diodes and follower diodes) or to a Metal3 plate (tail sink). The quad emitters of each pair are strapped on Metal2 along the row and joined by one Metal3 riser per pair, between slots 3 and 4 (±7.2 µm). Nets that join rows run on Metal3 risers outside the ladder, p nets on the left and n nets on the right, and tracks cross the risers freely. The gm emitter tracks keep clear of the base tracks, and cp and cn, dp and dn, ep and en are 2 µm apart, because capacitance on these nodes costs gm at 5.8 GHz (see Extraction).
 
 The quad base nodes are drawn for low capacitance, because every femtofarad on bp or bn divides the LO that the 0.5 pF coupling capacitor delivers. They have no riser outside the ladder. Each rises on Metal3 (2 µm) at ±18.6 µm, from the upper head of its base resistor through the four quad rows, where a 2 x 2 µm Via2 array taps the row's base track, to the top plate of its LO coupling capacitor just over the quad. The quad base tracks are 1 µm wide and 3 µm apart, lie 1.4 µm clear of the emitter strap and reach only the units that they serve. The op and on tracks of the quad also end at their last unit. The gm base tracks are 1.4 µm wide and 1.6 µm apart, and the gm base resistors sit near the rfp and rfn risers, so that their tracks in the resistor row are 17 µm long. No LO track runs beside an RF track anywhere in the core, which is what keeps the LO-to-RF coupling balanced (see Coupling).
 
@@ -176,7 +176,7 @@ The tail monitor reads the sense resistor (rsil, 20 x 11.28 µm, 4.40 Ω in the 
 
 The reading outside the core is taken against the tester's ground, so any resistance that the sense return shares with the macro's ground route adds to it. The reading moves by 1 µV per mΩ of shared resistance for each mA of ground current that the resistance carries. The core's own return alone is 13.7 mA at tt (tail, both quad sinks and both output sinks, from the rc run below), which moves the 24.5 mV reading by 13.7 µV, or 0.056 %, per mΩ. At ss_cold the figures are 11.3 mA and 17.8 mV, or 0.063 % per mΩ, so 2 % of the reading is spent by about 32 mΩ, and less once the rest of the macro's return shares the route.
 
-The schematic and the capacitance-only extraction simulate the rsil with its model heads (postsim=0), so on them the reading is 10.0 to 13.3 % above the body (``signoff sim signoff/mixer_core.toml core_gm --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 1``). The macro's own tail monitor rows, which run on the "c" extraction against a schematic rsil copy of the drawn size, see the model value, while the drawn four-wire sense reads the body. Those rows read 0.03 to 0.43 % (tail_monitor), 0.03 to 0.41 % (tail_monitor_changed) and 22.5 to 35.0 % (tail_monitor_moved) at tt, ss_hot, ss_cold and ff_cold (``signoff sim signoff/noomix.toml tail_monitor --corner tt,ss_hot,ss_cold,ff_cold -j 2``). With the copy left at the earlier 10 x 5 µm they read -1.56 to +1.75 %, because the heads' share and temperature coefficient differ with the size.
+The schematic and the capacitance-only extraction simulate the rsil with its model heads (postsim=0), so on them the reading is 10.0 to 13.3 % above the body (``signoff sim signoff/mixer_core.toml core_gm --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 1``). The macro's own tail monitor rows, which run on the "c" extraction against a schematic rsil copy of the drawn size, see the model value, while the drawn four-wire sense reads the body. Those rows read 0.03 to 0.43 % (tail_monitor), 0.03 to 0.41 % (tail_monitor_changed) and 19.3 to 26.8 % (tail_monitor_moved) at tt, ss_hot, ss_cold and ff_cold (``signoff run signoff/noomix.toml``). With the copy left at the earlier 10 x 5 µm they read -1.56 to +1.75 %, because the heads' share and temperature coefficient differ with the size.
 
 Extraction
 ----------
@@ -214,7 +214,7 @@ ss_hot   +0.34  -2.02   -1.86   -1.08   -1.08   +0.80       14.92
 ff_cold  -0.13  -2.42   -2.20   -1.96   -1.96   +1.75       15.61
 =======  =====  ======  ======  ======  ======  ==========  =====
 
-Every branch keeps within 5 % (SIGNOFF PASS on its rows). The Kelvin and gm columns are the same deck's prints, which that configuration does not judge. The gm figures fall below the 16.2 mS of the core's row because this style also takes the high capacitance.
+The table was run on an earlier drawing. On the present drawing and benches ``make core-hires`` stops before the operating point: ngspice refuses the core bench's .nodeset line, which names xcore.xgm_te and xcore.xload_cf1, nets that the flattened high-resistance netlist does not hold. On that earlier run every branch kept within 5 % (SIGNOFF PASS on its rows). The Kelvin and gm columns are the same deck's prints, which that configuration does not judge. The gm figures fall below the 16.2 mS of the core's row because this style also takes the high capacitance.
 
 Coupling
 --------
@@ -224,34 +224,34 @@ Coupling
 =====  =========  =======  ==========================================================================================================================
 Net    Total fF   gnd fF   Couplings above 0.5 fF (fF)
 =====  =========  =======  ==========================================================================================================================
-rfp        54.69    29.17  ep 9.77, rfn 5.25, cp 4.96, en 4.12, e1 1.11
-rfn        55.22    29.75  en 10.19, rfp 5.25, ep 4.12, cn 3.69, e2 1.11, cp 0.79
-bp         58.68    30.52  bn 9.73, e1 6.63, e2 4.76, on 2.83, lop 2.01, op 1.83
-bn         59.04    31.72  bp 9.73, e2 6.38, e1 5.00, op 2.01, lon 2.01, on 1.82
-lop         7.61     5.22  bp 2.01
+rfp        54.70    29.20  ep 9.77, rfn 5.25, cp 4.93, en 4.12, e1 1.11
+rfn        55.23    29.77  en 10.19, rfp 5.25, ep 4.12, cn 3.69, e2 1.11, cp 0.77
+bp         58.70    30.50  bn 9.73, e1 6.64, e2 4.76, on 2.87, lop 2.01, op 1.84
+bn         59.06    31.70  bp 9.73, e2 6.39, e1 5.00, op 2.03, lon 2.01, on 1.82
+lop         7.61     5.21  bp 2.01
 lon         7.53     5.24  bn 2.01
-e1         74.02    34.72  on 9.11, op 8.99, bp 6.63, bn 5.00, cp 3.19, vb_gm 2.08, dn 2.02, rfp 1.11, vb_quad 0.99
-e2         73.78    34.98  on 9.11, op 8.99, bn 6.38, bp 4.76, cn 3.19, vb_gm 2.08, dn 2.02, rfn 1.11, vb_quad 0.99
-cp         62.55    30.95  cn 8.37, ep 5.78, rfp 4.96, en 4.59, dp 3.90, e1 3.19, rfn 0.79
-cn         63.14    40.78  cp 8.37, rfn 3.69, e2 3.19, en 2.28, dn 2.13, dp 2.12, ep 0.56
-op        152.52    73.29  on 34.96, ifp 10.49, e1 8.99, e2 8.99, vcc 6.19, ifn 2.85, bn 2.01, bp 1.83, xload_cf1 1.22, s1 0.87, net_n9_3_292_67 0.62
-on        151.88    75.76  op 34.96, ifn 9.41, e1 9.11, e2 9.11, vcc 6.19, bp 2.83, bn 1.82, ifp 0.98, s2 0.87, net_0_8_292_67 0.62
-ifp        56.48    23.37  ifn 11.58, op 10.49, vcc 4.44, xload_cf1 2.92, vg_sink 2.43, on 0.98
-ifn        59.29    25.88  ifp 11.58, on 9.41, vcc 4.44, op 2.85, vg_sink 2.43, xload_cf1 2.18, xload_cf2 0.53
-ep         55.95    29.42  rfp 9.77, en 6.26, cp 5.78, rfn 4.12, cn 0.56
-en         58.40    30.06  rfn 10.19, ep 6.26, cp 4.59, rfp 4.12, cn 2.28, tail 0.90
+e1         72.03    34.75  on 8.09, op 7.98, bp 6.64, bn 5.00, cp 3.19, vb_gm 2.08, dn 2.02, rfp 1.11, vb_quad 0.99
+e2         71.79    35.00  on 8.09, op 7.98, bn 6.39, bp 4.76, cn 3.19, vb_gm 2.08, dn 2.02, rfn 1.11, vb_quad 0.99
+cp         60.59    30.87  cn 8.41, ep 5.13, rfp 4.93, en 3.70, dp 3.57, e1 3.19, rfn 0.77
+cn         62.96    40.84  cp 8.41, rfn 3.69, e2 3.19, en 2.31, dn 2.15, dp 1.80, ep 0.56
+op        150.76    73.46  on 35.02, ifp 10.49, e1 7.98, e2 7.98, vcc 6.21, ifn 2.85, bn 2.03, bp 1.84, xload_cf1 1.19, s1 0.87, net_n9_3_292_92 0.62
+on        150.12    75.90  op 35.02, ifn 9.41, e1 8.09, e2 8.09, vcc 6.21, bp 2.87, bn 1.82, ifp 0.98, s2 0.87, net_0_8_292_92 0.62
+ifp        56.15    23.38  ifn 11.58, op 10.49, vcc 4.43, xload_cf1 2.58, vg_sink 2.43, on 0.98
+ifn        58.89    25.89  ifp 11.58, on 9.41, vcc 4.43, op 2.85, vg_sink 2.43, xload_cf1 1.76, xload_cf2 0.54
+ep         55.31    29.43  rfp 9.77, en 6.26, cp 5.13, rfn 4.12, cn 0.56
+en         57.55    30.06  rfn 10.19, ep 6.26, rfp 4.12, cp 3.70, cn 2.31, tail 0.90
 =====  =========  =======  ==========================================================================================================================
 
 =========  =========================
 Pair       Mismatch of the totals
 =========  =========================
-rfp, rfn   -0.97 %
+rfp, rfn   -0.98 %
 bp, bn     -0.62 %
-ep, en     -4.27 %
-cp, cn     -0.94 %
-e1, e2     +0.32 %
-op, on     +0.42 %
-ifp, ifn   -4.87 %
+ep, en     -3.96 %
+cp, cn     -3.83 %
+e1, e2     +0.33 %
+op, on     +0.43 %
+ifp, ifn   -4.78 %
 =========  =========================
 
 The IF offset of a mixer with no mismatch follows the differential sum (Cbp,rfp + Cbn,rfn) - (Cbp,rfn + Cbn,rfp), because LO that reaches the gm bases in phase with the quad's own drive mixes down to DC. The sum is +0.13 fF. When the quad base tracks ran beside the gm base tracks in the resistor row (Metal2, rfp, bp, bn, rfn at 0.4 µm spacing for 84 µm), it was +22.5 fF, and the offset bench with no mismatch gave -23 mV on that drawing, against +0.65 mV with those four capacitors deleted from its netlist. Mirroring cannot cancel such a sum, because each base couples most to the RF track on its own side.
@@ -267,21 +267,21 @@ extracted rc                  160.5     161.0     0.751
 extracted c, earlier drawing  290.4     291.6     0.626
 ============================  ========  ========  ===========================
 
-The wiring adds 66 fF to each base node, where it added 196 fF. Of that, 31 fF is to gnd, twice 10 fF to the other phase and 11 fF to e1 and e2 together. The rc row was run before the last merge of the sense and sink changes, which do not touch the quad.
+The wiring adds 66 fF to each base node, where it added 196 fF. Of that, 31 fF is to gnd, twice 10 fF to the other phase and 11 fF to e1 and e2 together. The rc row was run before the last merge of the sense and sink changes, which do not touch the quad, and the extracted rows before the Metal2 tracks over each npn13G2 row were moved 0.05 µm up, which changed the wiring of bp and bn by 0.02 fF (coupling table above).
 
-In the whole macro (core extracted c, tt) the present drawing gives the figures below. The offsets come from ``signoff sim signoff/noomix.toml offset --corner tt --samples 0``, with ``--schematic`` for the schematic column, and from the same command with 20 mismatch samples (``-j 2`` in place of ``--samples 0``). The LO swing is half the peak-to-peak voltage of ``xdut.xcore.bp`` and ``xdut.xcore.bn`` from 60 to 70 ns of a copy of ``benches/conversion.sp`` that saves and measures those nodes (``signoff sim`` of a copy of ``signoff/noomix.toml`` with that deck, ``--corner tt``).
+In the whole macro (core extracted c, tt) the present drawing gives the figures below. The offsets come from ``signoff sim signoff/noomix.toml offset --corner tt --samples 0``, with ``--schematic`` for the schematic column, and from the if_offset row of ``signoff run signoff/noomix.toml`` (20 mismatch samples). Which device takes which draw follows the order of the devices in the extracted netlist, which any change to the drawing reorders, so the 20-sample figures move by more than the drawing does. The LO swing is half the peak-to-peak voltage of ``xdut.xcore.bp`` and ``xdut.xcore.bn`` from 60 to 70 ns of a copy of ``benches/conversion.sp`` that saves and measures those nodes (``signoff sim`` of a configuration that includes ``signoff/noomix.toml`` and adds that deck as a bench, ``--corner tt``, with ``--schematic`` for the schematic column).
 
 ========================================  ===============  ==============
 Figure                                    Extracted c      Schematic
 ========================================  ===============  ==============
-IF offset, no mismatch                    +1.30 mV         +0.87 mV
-IF offset, 20 samples                     sigma 4.12 mV,   not run
-                                          3 sigma 12.8 mV
-LO swing at bp, at bn (peak, each side)   0.182, 0.179 V   0.241, 0.239 V
-LO swing at lop (peak)                    0.238 V          0.273 V
+IF offset, no mismatch                    +2.34 mV         +0.84 mV
+IF offset, 20 samples                     mean 1.89 mV,    not run
+                                          sigma 2.99 mV
+LO swing at bp, at bn (peak, each side)   0.293, 0.290 V   0.407, 0.404 V
+LO swing at lop (peak)                    0.378 V          0.462 V
 ========================================  ===============  ==============
 
-The extracted bases reach 0.18 V of the 0.25 V that the LO path was designed for. Two losses share the shortfall about equally. The divider of the coupling capacitor and the base node passes 0.77 of lop (0.88 on the schematic), and the LO buffer, whose outputs are 200 Ω loads, falls by 13 % at lop under the heavier load of the extracted base nodes.
+The extracted bases reach 0.29 V at tt, 72 % of the schematic's 0.41 V. Two losses share the shortfall. The divider of the coupling capacitor and the base node passes 0.78 of lop (0.88 on the schematic), and the LO buffer, whose outputs are 123 Ω loads with 5.6 nH peaking coils, falls by 18 % at lop under the heavier load of the extracted base nodes. The least swing over the corners is the lo_swing row's (README).
 
 Results
 -------
@@ -291,12 +291,15 @@ From ``signoff run signoff/mixer_core.toml -j 2`` on the present drawing (SIGNOF
 =================================  =============================================================================
 Figure                             Value
 =================================  =============================================================================
-size                               202.0 x 331.6 µm
-area (``mixer_core.area_um2``)     66985 µm²
+size                               202.0 x 331.9 µm
+area (``mixer_core.area_um2``)     67036 µm²
 DRC (kit KLayout deck)             0 errors
+wide-line space                    0 pairs under Mn.e or Mn.f on Metal2 to Metal5 (``python3 -m noomix.spacing``)
 LVS                                107 devices and 23 ports match, 16 npn13G2 and 12 rppd shorted dummies dropped
-wiring (``mixer_core.wiring_fF``)  1390 fF, 2542 resistors in the rc netlist
+wiring (``mixer_core.wiring_fF``)  1382 fF, 2426 resistors in the rc netlist
 =================================  =============================================================================
+
+The kit's KLayout deck checks the wide-line spaces Mn.e and Mn.f as the separation of each metal from its own wide part, with KLayout's shielding on. The wide line's own edge on the metal layer then shields every pair, so the deck reports none: two wide Metal2 boxes 0.23 µm apart over a 1.85 µm run pass its metaln table in deep and in flat mode. ``noomix/spacing.py`` measures both rules on Metal2 to Metal5 with shielding off, taking the space, width and run from the kit's tech file, and counts each pair of facing edges once. ``tests/test_spacing.py`` runs it on the drawn core, which must show no pair, and on the known cases of ``tests/cases/spacing.txt``.
 
 The core's rows at every corner from the same run, extracted rc. The schematic gm comes from ``signoff sim signoff/mixer_core.toml core_gm --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 1``.
 
@@ -304,13 +307,13 @@ The core's rows at every corner from the same run, extracted rc. The schematic g
 Corner   Tail   Sink 1  Sink 2  Out 1   Out 2   Kelvin  gm     gm sch.
          (%)    (%)     (%)     (%)     (%)     (%)     (mS)   (mS)
 =======  =====  ======  ======  ======  ======  ======  =====  =========
-tt       +1.18  -1.07   -0.90   -1.08   -1.08   +0.77   17.24  20.48
-ss_hot   +1.24  -1.05   -0.91   -0.79   -0.79   +0.52   16.84  20.14
-ss_cold  +0.90  -0.86   -0.71   -1.10   -1.10   +0.85   17.11  20.34
-ff_cold  +1.16  -1.11   -0.91   -1.51   -1.51   +1.13   17.50  20.75
+tt       +1.18  -1.09   -0.92   -1.01   -1.01   +0.77   17.29  20.48
+ss_hot   +1.24  -1.07   -0.94   -0.74   -0.74   +0.52   16.87  20.14
+ss_cold  +0.90  -0.88   -0.73   -1.02   -1.02   +0.85   17.16  20.34
+ff_cold  +1.17  -1.13   -0.93   -1.41   -1.41   +1.13   17.56  20.75
 =======  =====  ======  ======  ======  ======  ======  =====  =========
 
-The drawn core loses 15.7 to 16.4 % of its schematic gm, most of it to capacitance on ep and en. On an earlier revision of the drawing, removing the extracted capacitors of those two nets alone raised the capacitance-only figure at tt from 17.7 to 19.7 mS, because capacitance on the emitter node raises the impedance of the off-core 1.4 nH degeneration at 5.8 GHz. The output sinks have no degeneration and are the branch most sensitive to ground drop. The wider spine, their source track's stack spread over 28 µm and the larger stacks of the star and the sink plate took them from -1.79 to -1.03 % at tt (-1.08 % with the present follower rows), while the run-out heads of the sink resistors took the quad sinks from -4.9 to -1.0 % (``signoff sim signoff/mixer_core.toml core_gm --corner tt`` on each revision).
+The drawn core loses 15.4 to 16.2 % of its schematic gm, most of it to capacitance on ep and en. On an earlier revision of the drawing, removing the extracted capacitors of those two nets alone raised the capacitance-only figure at tt from 17.7 to 19.7 mS, because capacitance on the emitter node raises the impedance of the off-core 1.4 nH degeneration at 5.8 GHz. The output sinks have no degeneration and are the branch most sensitive to ground drop. The wider spine, their source track's stack spread over 28 µm and the larger stacks of the star and the sink plate took them from -1.79 to -1.03 % at tt (-1.01 % on the present drawing), while the run-out heads of the sink resistors took the quad sinks from -4.9 to -1.0 % (``signoff sim signoff/mixer_core.toml core_gm --corner tt`` on each revision).
 
 Whole macro
 -----------

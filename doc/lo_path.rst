@@ -47,7 +47,7 @@ swings), which gives the largest load impedance that the loads allow.
 Measured figures
 ----------------
 
-On the whole macro with the extracted core, the CI run's s11 bench reads 0.215 V (ss_cold) to 0.321 V
+On the whole macro with the extracted core, the CI run's s11 bench reads 0.215 V (ss_cold) to 0.320 V
 (ff_cold) per side at the quad bases at LO -4 dBm (row lo_swing). The model bench prints the LO's fundamental
 at the quad bases from its LO block deck, whose quad carries the extracted wiring of the base nodes, as half
 of the differential base drive (lo_block_drive_v); the row reads peak to peak over two, harmonics included.

@@ -156,7 +156,8 @@ proc tracks {layer spec currents} {
 
 # a band of one npn row between bars: base tracks under the row, collector tracks over it,
 # and metal4 emitter tracks on either side; currents maps each net with a riser to the current
-# of its tap; sets ::y to the next bar
+# of its tap; sets ::y to the next bar. the metal2 tracks start 1.05 um either side of the row,
+# at least the 0.24 um of M2.e and M3.e from the 1.55 um emitter via pads
 proc npn_band {name currents below above {m4below {}} {m4above {}}} {
     global y bar npn band
     lappend ::bars $y
@@ -172,7 +173,7 @@ proc npn_band {name currents below above {m4below {}} {m4above {}}} {
     set band($name,y) $row
     set band($name,bases) [stack_tracks [expr {$row - 1.05}] -1 $below edge]
     set band($name,m4below) [stack_tracks [expr {$row - 1.05}] -1 $m4below edge]
-    set band($name,collectors) [stack_tracks [expr {$row + 1.0}] 1 $above top_c]
+    set band($name,collectors) [stack_tracks [expr {$row + 1.05}] 1 $above top_c]
     set band($name,m4above) [stack_tracks [expr {$row + 1.0}] 1 $m4above top_e]
     set ceiling [expr {max($row + $npn(top) + 0.65, $top_c + 0.3, $top_e + 0.3)}]
     set band($name,tap) $floor

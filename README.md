@@ -33,40 +33,40 @@ Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V an
 
 | Row | Figure | Where | Specification's limit | Bench |
 |---|---|---|---|---|
-| cg_typical | 19.39 dB | tt | at least 15 dB | conversion |
-| cg_corners | 18.93 dB (18.93 to 19.69) | ss_hot | at least 12 dB | conversion |
-| compression | -0.34 dB | ss_cold | within 1 dB | conversion |
+| cg_typical | 19.41 dB | tt | at least 15 dB | conversion |
+| cg_corners | 18.95 dB (18.95 to 19.71) | ss_hot | at least 12 dB | conversion |
+| compression | -0.33 dB | ss_cold | within 1 dB | conversion |
 | supply_current | 19.16 mA | tt | at most 21 mA | conversion |
-| s11_5725, s11_5800, s11_5875 | -19.93, -19.74, -19.86 dB | ff_cold | at most -10 dB | s11 |
+| s11_5725, s11_5800, s11_5875 | -19.96, -19.77, -19.90 dB | ff_cold | at most -10 dB | s11 |
 | vce_peak | 1.817 V | ss_cold at 3.6 V, -40 C | at most 2.2 V | breakdown |
 | base_resistance | 879.3 Ω | ss_cold at 3.6 V, 125 C | at most 1 kΩ | breakdown |
 | detector_step | 118.9 mV | ss_hot | at least 50 mV | detector |
 | startup | 1.000 | every corner | 0.95 to 1.05 | startup |
 | logic_bench, logic_reset | 0, 0 | Icarus, RTL | 0, 0 | logic |
-| model_agreement | +0.105 dB | ff_cold | within 1 dB | model |
+| model_agreement | +0.106 dB | ff_cold | within 1 dB | model |
 | flow_routing, flow_setup, flow_hold | 0, 1.432 ns, 0.160 ns | routed, slow and fast corners, 5 % derate | 0, at least 0 ns | flow |
-| nf_ssb (stretch) | 9.29 dB at 290 K, estimate from .noise with the extracted quad frozen at its measured drive | tt | at most 12 dB | noise |
-| if_offset (stretch) | 14.56 mV at 3 sigma (samples from -10.9 to 14.6 mV) | tt, 20 samples | 3 sigma within 30 mV | offset |
+| nf_ssb (stretch) | 9.31 dB at 290 K, estimate from .noise with the extracted quad frozen at its measured drive | tt | at most 12 dB | noise |
+| if_offset (stretch) | 10.85 mV at 3 sigma (mean 1.89 mV, sigma 2.99 mV, samples from -5.7 to 6.8 mV) | tt, 20 samples | 3 sigma within 30 mV | offset |
 
 Rows of the project's own:
 
 | Row | Figure | Where | Limit | Bench |
 |---|---|---|---|---|
-| power_order (DCMON leakage, VDD at 0 V) | 0.00035 µA | ff_cold | under 1 µA | power_order |
+| power_order (DCMON leakage, VDD at 0 V) | 0.00036 µA | ss_hot | under 1 µA | power_order |
 | power_order_sink | 2.0e-6 µA | ss_hot | under 1 µA | power_order |
 | tail_monitor | 0.43 % | ss_hot | within 5 % | tail_monitor |
 | tail_monitor_changed | 0.41 % | ss_hot | within 5 % | tail_monitor |
 | tail_monitor_moved | 19.3 % | ff_cold | at least 10 % | tail_monitor |
-| s11_match_5725, _5800, _5875 | -19.93, -19.74, -19.86 dB | ff_cold | at most -15 dB | s11 |
-| lo_swing | 0.215 V per side (0.215 to 0.321 V) | ss_cold | at least 0.2 V | s11 |
-| supply_current_3sigma | 21.12 mA mean plus 3 sigma (mean 19.19 mA, sigma 0.643 mA), unmet, listed in signoff/pending | tt, 20 samples | at most 21 mA | supply |
+| s11_match_5725, _5800, _5875 | -19.96, -19.77, -19.90 dB | ff_cold | at most -15 dB | s11 |
+| lo_swing | 0.215 V per side (0.215 to 0.320 V) | ss_cold | at least 0.2 V | s11 |
+| supply_current_3sigma | 21.18 mA mean plus 3 sigma (mean 19.20 mA, sigma 0.660 mA), unmet, listed in signoff/pending | tt, 20 samples | at most 21 mA | supply |
 | core branch_tail (mixer_core alone, extracted rc) | +1.24 % | ss_hot | within 2 % | core_gm, signoff/mixer_core.toml |
-| core branch_sink1, branch_sink2 | -1.13 %, -0.93 % | ff_cold, ss_hot | within 2 % | core_gm |
+| core branch_sink1, branch_sink2 | -1.13 %, -0.94 % | ff_cold, ss_hot | within 2 % | core_gm |
 | core branch_out1, branch_out2 | -1.41 %, -1.41 % | ff_cold | within 2 % | core_gm |
 | core kelvin_sense (extracted rc) | +1.13 % | ff_cold | within 2 % | core_gm |
-| core gm (extracted rc) | 16.83 mS | ss_hot | at least 16.2 mS | core_gm |
+| core gm (extracted rc) | 16.87 mS | ss_hot | at least 16.2 mS | core_gm |
 
-The core's rows come from `signoff run signoff/mixer_core.toml` in the same CI run, where the core passes DRC and LVS with its extracted wiring. Every planted fault is caught in that run: no_startup, balun_arm_reversed, monitor_on_ground and selects_swapped in signoff/noomix.toml, quad_bases_swapped, tail_single_cut, sink_single_cut and sense_on_force_plate in signoff/mixer_core.toml. `make coupling` prints the coupling table of the core's RF, LO and IF nets (doc/layout.rst). The crossings, the input compression point and the S11 sweep are in doc/crossings.rst and the datasheet, each with the run that made it.
+The core's rows come from `signoff run signoff/mixer_core.toml` in the same CI run, where the core passes DRC and LVS with its extracted wiring. The wide-line spaces Mn.e and Mn.f on Metal2 to Metal5, which the kit's deck does not flag, are measured by `python3 -m noomix.spacing` in tests/test_spacing.py (doc/layout.rst). Every planted fault is caught in that run: no_startup, balun_arm_reversed, monitor_on_ground and selects_swapped in signoff/noomix.toml, quad_bases_swapped, tail_single_cut, sink_single_cut and sense_on_force_plate in signoff/mixer_core.toml. `make coupling` prints the coupling table of the core's RF, LO and IF nets (doc/layout.rst). The crossings, the input compression point and the S11 sweep are in doc/crossings.rst and the datasheet, each with the run that made it.
 
 ## Blocks
 
