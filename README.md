@@ -29,7 +29,7 @@ TM[1:0] ─[tm_decode]─[tm_switch: level shifters + sg13_hv gates]── DCMON
 
 ## Results
 
-Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V and 125 C; ss_cold, ss at 3.0 V and -40 C; ff_cold, ff at 3.6 V and -40 C), from the CI run: a .ci/run (`make check`) in a fresh clone with an empty HOME, 18.9 minutes on 8 cores, on the whole macro with the drawn core extracted with capacitance only (c), mixer_core SIGNOFF PASS and noomix SIGNOFF OPEN (one row listed in signoff/pending). The whole table of a run is left in build/signoff/noomix/spec/table.md. signoff labels the noomix rows "on the schematic" although mixer_core is simulated from its extraction.
+Each figure is the worst over the corners of its row (tt; ss_hot, ss at 3.0 V and 125 C; ss_cold, ss at 3.0 V and -40 C; ff_cold, ff at 3.6 V and -40 C), from the CI run: a .ci/run (`make check`) in a fresh clone with an empty HOME on 8 cores, on the whole macro with the drawn core extracted with capacitance only (c), mixer_core SIGNOFF PASS and noomix SIGNOFF OPEN (one row listed in signoff/pending). The whole table of a run is left in build/signoff/noomix/spec/table.md. signoff labels the noomix rows "on the schematic" although mixer_core is simulated from its extraction.
 
 | Row | Figure | Where | Specification's limit | Bench |
 |---|---|---|---|---|
