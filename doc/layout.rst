@@ -10,23 +10,24 @@ Drawing procedures
 
 ``layout/draw.tcl`` holds the drawn limits and the procedures below. Every wire that carries current takes its width from ``width_for`` and every via array its size from the current it is given, and ``via`` stops the build when an array would hold fewer cuts than its current needs. The current is a required argument of ``via``, ``stack`` and ``topvia``, so a call without one stops the build. A current of 0 is written only for a via that carries no DC: sense wires, capacitor landings, dummies and ladder ties. Base vias take the unit's collector current over a least current gain of 100 (the kit's npn13G2 has an ideal is/ibei near 250), and each riser tap grows along its riser until it holds the cuts for its track's current. Cut counts are those that a box is sure to hold whatever Magic's cut grid does, so the drawn arrays can have one row more.
 
-===================  ================================================================
-Procedure            Draws
-===================  ================================================================
-``width_for``        the width of a wire for a current, at least the layer's minimum
-``via``, ``stack``   a via array filling a metal box, checked against its current
-``topvia``           a TopVia1 array under a TopMetal1 pad
-``tap``, ``ring``    a contacted p+ substrate bar or ring on Metal1
-``stack_tracks``     named horizontal tracks stacked from an edge, with gaps
-``npn_row``          a row of kit npn13G2 cells with their stubs, vias and emitter risers
-``npn_dummy``        an npn13G2 with every terminal tied to the substrate bar below it
-``rppd_dummy``       an rppd with both heads tied to its own guard ring
-``poly_head``        a resistor head run out on poly with more contact and Via1 rows
-``kelvin_head``      a force run-out that leaves the generated head row free for a sense
-``rppd_dummy_tied``  an rppd dummy without guard ring, heads run out and strapped to the ladder
-``cmim``             a cap_cmim with its plate tabs and landings
-``node``, ``pin``    a net label, and a port
-===================  ================================================================
+====================  ================================================================
+Procedure             Draws
+====================  ================================================================
+``width_for``         the width of a wire for a current, at least the layer's minimum
+``via``, ``stack``    a via array filling a metal box, checked against its current
+``topvia``            a TopVia1 array under a TopMetal1 pad
+``tap``, ``ring``     a contacted p+ substrate bar or ring on Metal1
+``stack_tracks``      named horizontal tracks stacked from an edge, with gaps
+``npn_row``           a row of kit npn13G2 cells with their stubs, vias and emitter risers
+``npn_track_offset``  the first track's distance from an npn13G2 row, the wide-line space clear of its emitter pads
+``npn_dummy``         an npn13G2 with every terminal tied to the substrate bar below it
+``rppd_dummy``        an rppd with both heads tied to its own guard ring
+``poly_head``         a resistor head run out on poly with more contact and Via1 rows
+``kelvin_head``       a force run-out that leaves the generated head row free for a sense
+``rppd_dummy_tied``   an rppd dummy without guard ring, heads run out and strapped to the ladder
+``cmim``              a cap_cmim with its plate tabs and landings
+``node``, ``pin``     a net label, and a port
+====================  ================================================================
 
 Device counts and sizes are named variables at the top of ``layout/mixer_core.tcl`` and follow the schematics of ``gm_pair``, ``quad``, ``if_load`` and ``mixer_core``. Rows are generated from the counts, so a count or a size is a one-line change. The branch currents below are named there as well.
 
@@ -267,7 +268,7 @@ extracted rc                  160.5     161.0     0.751
 extracted c, earlier drawing  290.4     291.6     0.626
 ============================  ========  ========  ===========================
 
-The wiring adds 66 fF to each base node, where it added 196 fF. Of that, 31 fF is to gnd, twice 10 fF to the other phase and 11 fF to e1 and e2 together. The rc row was run before the last merge of the sense and sink changes, which do not touch the quad, and the extracted rows before the Metal2 tracks over each npn13G2 row were moved 0.05 µm up, which changed the wiring of bp and bn by 0.02 fF (coupling table above).
+The wiring adds 66 fF to each base node, where it added 196 fF. Of that, 31 fF is to gnd, twice 10 fF to the other phase and 11 fF to e1 and e2 together. The rc row was run before the last merge of the sense and sink changes, which do not touch the quad, and the extracted rows before the collector tracks of each npn13G2 row moved 0.05 µm further from the row, which changed the wiring of bp and bn by 0.02 fF (coupling table above).
 
 In the whole macro (core extracted c, tt) the present drawing gives the figures below. The offsets come from ``signoff sim signoff/noomix.toml offset --corner tt --samples 0``, with ``--schematic`` for the schematic column, and from the if_offset row of ``signoff run signoff/noomix.toml`` (20 mismatch samples). Which device takes which draw follows the order of the devices in the extracted netlist, which any change to the drawing reorders, so the 20-sample figures move by more than the drawing does. The LO swing is half the peak-to-peak voltage of ``xdut.xcore.bp`` and ``xdut.xcore.bn`` from 60 to 70 ns of a copy of ``benches/conversion.sp`` that saves and measures those nodes (``signoff sim`` of a configuration that includes ``signoff/noomix.toml`` and adds that deck as a bench, ``--corner tt``, with ``--schematic`` for the schematic column).
 
@@ -318,17 +319,17 @@ The drawn core loses 15.4 to 16.2 % of its schematic gm, most of it to capacitan
 Whole macro
 -----------
 
-``signoff/noomix.toml`` extracts the core with capacitance only, because a whole-macro conversion transient with the rc extraction took 2.8 times as long (413 s against 145 s at tt). The core's own rows on rc, above, are the evidence that its wires cost under 2 % of each DC branch.
+``signoff/noomix.toml`` extracts the core with capacitance only, because a whole-macro conversion run with the rc extraction takes 2.5 times the CPU (696 s against 278 s at tt) for 0.09 dB of gain and 0.04 % of supply current. The core's own rows on rc, above, are the evidence that its wires cost under 2 % of each DC branch.
 
-The timing comes from one conversion run at tt each, with the core extracted rc and c (``signoff sim`` of a scratch copy of ``signoff/noomix.toml`` with the core's parasitics switched, ``conversion --corner tt -j 1``). Both runs took the core as drawn before the IF loads were enlarged and the branch currents raised, when its rc netlist held 2073 resistors, and they were not repeated for the present drawing. An earlier run, with the previous bias block and one follower diode per side, found no operating point with "c" (the HBT temperature limiter received NaN), while the rc run converged.
+The figures come from one conversion run at tt on the present drawing with each extraction (``signoff sim signoff/noomix.toml conversion --corner tt -j 1``, and the same on a copy of ``signoff/noomix.toml`` with the core's parasitics set to "rc"), with the user CPU of the whole command. An earlier run, with the previous bias block and one follower diode per side, found no operating point with "c" (the HBT temperature limiter received NaN), while the rc run converged.
 
 =================  ==========  ==========
 Figure             rc          c
 =================  ==========  ==========
-conversion gain    18.70 dB    18.84 dB
-compression        -0.176 dB   -0.164 dB
-supply current     19.26 mA    19.60 mA
-CPU time           413 s       145 s
+conversion gain    19.32 dB    19.41 dB
+compression        -0.263 dB   -0.280 dB
+supply current     19.17 mA    19.16 mA
+CPU time           696 s       278 s
 =================  ==========  ==========
 
 Planted faults

@@ -23,6 +23,12 @@ set cut_margin 0.1
 set npn(bottom) -3.33
 set npn(top) 3.78
 set npn(half_width) 3.35
+# centre of the emitter, and the height of the via2 pad that npn_row puts over it
+set npn(emitter_y) -0.0075
+set npn(pad_height) 1.55
+
+# least space beside a metal2 to metal5 line wider than 0.39 um over a run of more than 1 um (Mn.e)
+set wide_space 0.24
 
 proc ceil_to {value step} {
     expr {ceil($value / $step - 1e-9) * $step}
@@ -185,6 +191,13 @@ proc npn_dummy {x y tap_y} {
     rect metal1 [expr {$x - 0.6}] [expr {$tap_y - 0.1}] [expr {$x + 0.6}] [expr {$y - 1.02}]
 }
 
+# distance from an npn row's centre to its first metal2 track on either side, which keeps the
+# wide-line space from the emitter pads
+proc npn_track_offset {} {
+    global npn wide_space
+    ceil_to [expr {$npn(pad_height) / 2.0 + abs($npn(emitter_y)) + $wide_space}] 0.05
+}
+
 # tracks stacked away from an edge at start, dir +1 upwards or -1 downwards; spec is a flat
 # list of net and width, where the net - leaves a gap of that width; the result maps each net
 # to {y width}, and endvar gets the far edge
@@ -232,9 +245,9 @@ proc npn_row {y units collectors bases emitters tap_y} {
 
         if {![dict exists $emitters $e]} { continue }
         set pad 1.85
-        while {[cuts_in $pad 1.55] < [cuts_for $current via2]} { set pad [expr {$pad + 0.41}] }
-        set yp [expr {$y - 0.0075}]
-        via 2 $x $yp $pad 1.55 $current
+        while {[cuts_in $pad $::npn(pad_height)] < [cuts_for $current via2]} { set pad [expr {$pad + 0.41}] }
+        set yp [expr {$y + $::npn(emitter_y)}]
+        via 2 $x $yp $pad $::npn(pad_height) $current
         lassign [dict get $emitters $e] layer ty tw
         set riser [width_for metal3 $current 1.2]
         if {$layer != 3} {

@@ -156,24 +156,25 @@ proc tracks {layer spec currents} {
 
 # a band of one npn row between bars: base tracks under the row, collector tracks over it,
 # and metal4 emitter tracks on either side; currents maps each net with a riser to the current
-# of its tap; sets ::y to the next bar. the metal2 tracks start 1.05 um either side of the row,
-# at least the 0.24 um of M2.e and M3.e from the 1.55 um emitter via pads
+# of its tap; sets ::y to the next bar. the metal2 tracks start npn_track_offset either side of
+# the row, clear of the emitter via pads by the wide-line space
 proc npn_band {name currents below above {m4below {}} {m4above {}}} {
     global y bar npn band
+    set off [npn_track_offset]
     lappend ::bars $y
     set floor [expr {$y + $bar}]
     set need_below [expr {-$npn(bottom) + 0.65}]
     foreach spec [list $below $m4below] {
         set height -0.4
         foreach {net width} $spec { set height [expr {$height + $width + 0.4}] }
-        set need [expr {$height + 1.05 + 0.3}]
+        set need [expr {$height + $off + 0.3}]
         if {$need > $need_below} { set need_below $need }
     }
     set row [expr {$floor + $need_below}]
     set band($name,y) $row
-    set band($name,bases) [stack_tracks [expr {$row - 1.05}] -1 $below edge]
+    set band($name,bases) [stack_tracks [expr {$row - $off}] -1 $below edge]
     set band($name,m4below) [stack_tracks [expr {$row - 1.05}] -1 $m4below edge]
-    set band($name,collectors) [stack_tracks [expr {$row + 1.05}] 1 $above top_c]
+    set band($name,collectors) [stack_tracks [expr {$row + $off}] 1 $above top_c]
     set band($name,m4above) [stack_tracks [expr {$row + 1.0}] 1 $m4above top_e]
     set ceiling [expr {max($row + $npn(top) + 0.65, $top_c + 0.3, $top_e + 0.3)}]
     set band($name,tap) $floor
@@ -387,8 +388,8 @@ for {set r 0} {$r < $quad_rows} {incr r} {
     set yq $band($name,y)
     npn_row $yq [with_dummies [in_slots $nets]] $band($name,collectors) $band($name,bases) {} $band($name,tap)
     foreach s {-1 1} {
-        hwire metal2 [expr {$yq - 0.0075}] [expr {$s * ([slot 5] - 0.925)}] [expr {$s * ([slot 8] + 0.925)}] 1.2
-        via 2 [expr {$s * $e_riser}] [expr {$yq - 0.0075}] $e_width 1.2 [expr {$i_quad / $quad_rows}]
+        hwire metal2 [expr {$yq + $npn(emitter_y)}] [expr {$s * ([slot 5] - 0.925)}] [expr {$s * ([slot 8] + 0.925)}] 1.2
+        via 2 [expr {$s * $e_riser}] [expr {$yq + $npn(emitter_y)}] $e_width 1.2 [expr {$i_quad / $quad_rows}]
     }
 }
 array unset reach
